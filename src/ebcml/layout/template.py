@@ -1,0 +1,51 @@
+"""The cell template: boundary, VDD/VSS Metal1 rails, VBN Metal3 rail,
+substrate tap strip, and the Metal2 pin-track grid. Every generator calls
+`frame()` last, once it knows the width its devices need."""
+from .. import tech
+from ..tech import nm
+from .draw import cont_row
+
+H = nm(tech.CELL_H)
+SITE = nm(tech.SITE_W)
+RAIL_HALF = nm(tech.RAIL_W) // 2
+VBN_Y = nm(tech.VBN_Y)
+VBN_HALF = nm(tech.VBN_W) // 2
+M2_PITCH = nm(tech.M2_PITCH)
+M2_OFFSET = nm(tech.M2_OFFSET)
+PIN_HALF = nm(tech.PIN_W) // 2
+# Tap strip under the VSS rail: Activ 0.3 um tall centred on the edge, pSD
+# over the full width (merges with the neighbour's; pSD.space is 0.31).
+TAP_HALF = 150
+TAP_PSD_HALF = TAP_HALF + nm(tech.RULE["pSD.enc_activ"])
+# Lowest Activ bottom of an nmos above the tap strip (gate to pSD 0.30).
+NMOS_Y0 = TAP_PSD_HALF + nm(tech.RULE["pSD.gate_space"]) + 20
+
+
+def track_x(i):
+    """Centre of Metal2 pin track i."""
+    return M2_OFFSET + i * M2_PITCH
+
+
+def first_track_at_or_after(x):
+    i = max(0, -(-(x - M2_OFFSET) // M2_PITCH))
+    return i
+
+
+def width_for(x_right):
+    """Cell width: the smallest site multiple that holds x_right."""
+    return -(-x_right // SITE) * SITE
+
+
+def frame(cv, width, taps=True):
+    """Boundary, rails, VBN rail and (unless a tapless cell) the tap strip."""
+    cv.rect("prBoundary", 0, 0, width, H)
+    cv.pin("VSS", "Metal1", 0, -RAIL_HALF, width, RAIL_HALF)
+    cv.pin("VDD", "Metal1", 0, H - RAIL_HALF, width, H + RAIL_HALF)
+    cv.pin("VBN", "Metal3", 0, VBN_Y - VBN_HALF, width, VBN_Y + VBN_HALF)
+    if taps:
+        cv.rect("Activ", 0, -TAP_HALF, width, TAP_HALF)
+        psd_over = nm(tech.RULE["pSD.enc_activ"])
+        cv.rect("pSD", -psd_over, -TAP_PSD_HALF, width + psd_over, TAP_PSD_HALF)
+        # Contacts kept 0.09 um in from the edges so that abutted cells'
+        # contacts stay 0.18 um apart.
+        cont_row(cv, 90, width - 90, 0)

@@ -1,0 +1,139 @@
+"""Technology, operating point and cell template: the one place for constants.
+
+Lengths are in micrometres unless a name ends in _NM (integer nanometres,
+the layout database unit). Every other module imports from here.
+"""
+import os
+from pathlib import Path
+
+# --------------------------------------------------------------------------
+# Paths
+REPO = Path(__file__).resolve().parents[2]
+BUILD = REPO / "build"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+KIT_KLAYOUT = KIT / "libs.tech" / "klayout"
+KIT_NGSPICE = KIT / "libs.tech" / "ngspice"
+KIT_MAGICRC = KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+# The kit's run_drc.py / run_lvs.py need a Python with klayout, pandas, docopt.
+KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+LIB_NAME = "ebcml"
+PREFIX = "ebcml_"
+
+# --------------------------------------------------------------------------
+# Operating point: the kit's own 1.5 V corner set, so that comparisons with
+# the kit's Liberty files are like for like.
+VDD_NOM = 1.50
+CORNERS = {
+    #  name: (MOS section, RES section, VDD, temperature in C)
+    "typ": ("mos_tt", "res_typ", 1.50, 25.0),
+    "slow": ("mos_ss", "res_wcs", 1.35, 125.0),
+    "fast": ("mos_ff", "res_bcs", 1.65, -40.0),
+}
+MAX_SERIES_LEVELS = 3          # switching levels above the two-device tail
+
+# Electrical design targets.
+SWING_TARGET = 0.30            # V single-ended (0.60 Vpp differential)
+SWING_TOLERANCE = 0.15         # |swing / (I_tail * R_load) - 1| allowed
+# Why 15 %: I_tail*R_load ignores the finite pair switching (the off side
+# still carries a little current) and the rppd voltage coefficient.
+TAIL_UNIT_UA = 100.0           # tail current per "unit" of tail width
+# Minimum voltage across the two-device tail stack (node T to VSS) at slow (the
+# headroom table states it; below ~0.1 V the tail leaves saturation and the
+# current collapses (~0.1 V a device), see ../shared/TOOLCHAIN.md).
+MIN_TAIL_STACK_V = 0.20
+
+# --------------------------------------------------------------------------
+# Device sizing (per 100 uA tail unit). Widths in um, lengths in um.
+L_MIN = 0.13
+W_FINGER = 1.0                 # every MOS finger is 1 um wide
+PAIR_W_PER_UNIT = 2.0          # each switching device of a level-1 pair
+TAIL_W_PER_UNIT = 4.0          # each of the two stacked tail devices
+TAIL_L = 0.13
+# Load: rppd, 1 um wide per 100 uA*2; R*I kept at SWING_TARGET.
+RLOAD_L = 5.6                  # body length (um); 1 um x 5.6 um ~ 1.5 kOhm
+RLOAD_W_PER_2UNITS = 1.0
+# Bias reference: diode-connected copy of the two-device tail (one unit,
+# 100 uA at typ) fed from VDD through series rppd segments. The swing is
+# then set by a ratio of rppd values, so the sheet spread cancels.
+BIAS_SEG_W = 0.5
+BIAS_SEG_L = 4.4
+BIAS_SEGMENTS = 3
+# Termination cell: rppd to VDD on each of a pair (50 ohm is out of reach
+# in one cell; this is an on-chip load termination of the CML swing).
+TERM_W = 2.0
+TERM_L = 5.6
+
+# --------------------------------------------------------------------------
+# Cell template. Grids are the routing grids of ../shared/TOOLCHAIN.md.
+DBU = 0.001
+SITE_W = 0.48                  # site width; cell widths are multiples
+CELL_H = 7.56                  # 18 x 0.42; two kit rows
+RAIL_W = 0.44                  # VDD/VSS Metal1 rails, centred on the edges
+VBN_Y = CELL_H / 2             # VBN Metal3 rail centre (row centre: flipped
+VBN_W = 0.42                   # rows keep it in place)
+M2_PITCH = 0.48                # vertical Metal2 pin tracks
+M2_OFFSET = 0.24
+M3_PITCH = 0.42
+PIN_W = 0.20                   # Metal2 pin stripe width (Metal2.width)
+
+
+def nm(x):
+    """um -> integer nm, rounding to the 5 nm manufacturing grid."""
+    return int(round(x / 0.005)) * 5
+
+
+GDS_LAYERS = {
+    # name: (layer, datatype) from the kit's sg13g2.map / c4m p.gds_layers
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "pSD": (14, 0), "Via1": (19, 0), "SalBlock": (28, 0),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25), "EXTBlock": (111, 0), "PolyRes": (128, 0),
+    "prBoundary": (189, 0),
+}
+
+# Design rules we draw to (values from c4m-pdk-ihpsg13g2's rule set, which
+# names each after the kit rule; the kit deck signs off).
+RULE = {
+    "Activ.width": 0.15, "Activ.space": 0.21,
+    "GatPoly.width": 0.13, "GatPoly.space": 0.18, "Gat.ext": 0.18,
+    "Activ.ext_gate": 0.23,
+    "Cont.size": 0.16, "Cont.space": 0.18, "Cont.enc": 0.07,
+    "Cont.gate_space": 0.11, "Cont.m1_enc": 0.05,
+    "Metal1.width": 0.16, "Metal1.space": 0.18, "Metal1.space_wide": 0.22,
+    "Metal2.width": 0.20, "Metal2.space": 0.21,
+    "Via1.size": 0.19, "Via1.space": 0.22, "Via1.enc": 0.05,
+    "Via2.size": 0.19, "Via2.enc": 0.05,
+    "pSD.enc_activ": 0.03, "pSD.gate_space": 0.30,
+    "Rppd.pSD_enc": 0.18, "Rppd.EXT_enc": 0.18, "SalBlock.poly_space": 0.20,
+    "Rppd.head": 0.43,
+}
+
+# --- simulation
+# Limits and settings of the ngspice characterisation (src/ebcml/sim.py,
+# characterize.py, tests/test_sim.py).
+# A DC logic level counts only if the output differential reaches this
+# fraction of SWING_TARGET (a bare sign check would pass a dead output).
+MIN_LOGIC_SWING_FRACTION = 0.5
+# Toggle-rate criterion: the output differential must still reach this
+# fraction of its DC swing in both directions.
+TOGGLE_SWING_FRACTION = 0.5
+# A cell's tail copies the bias cell: I_tail = units x I_bias within this
+# (the tail sees another drain voltage than the diode-connected bias copy).
+TAIL_MIRROR_TOLERANCE = 0.10
+# Bias cell DC limits per corner. Typ: TAIL_UNIT_UA within 10 %. Slow/fast:
+# the process and temperature spread of the bias current (every tail
+# follows it), windows sized to the corner spread of the rppd sheet and the
+# MOS threshold, not fitted to a run.
+BIAS_CURRENT_UA = {"typ": (90.0, 110.0), "slow": (65.0, 110.0),
+                   "fast": (100.0, 160.0)}
+# VBN must stay above the tail threshold and leave the bias rppd string a drop.
+BIAS_VBN_V = (0.55, 0.90)
+# Termination: each side ~760 ohm at typ (rppd TERM_W x TERM_L); +-10 % at
+# typ, +-20 % at slow/fast (rppd sheet corners), P and N matched within 2 %.
+TERM_R_NOM_OHM = 760.0
+TERM_R_TOL = {"typ": 0.10, "slow": 0.20, "fast": 0.20}
+TERM_MATCH_TOL = 0.02
