@@ -14,12 +14,24 @@ def cdl(name):
     return (ch.CDL_DIR / f"{name}.cdl").read_text()
 
 
-def planted(tmp_path, name, old, new):
-    """A copy of a cell's CDL with one line edited (must match once)."""
-    text = cdl(name)
-    assert text.count(old) == 1, old
+def planted(tmp_path, name, *edits):
+    """A copy of a cell's CDL with device lines edited. Each edit is
+    (device, nodes, params): the line's first nodes replaced by `nodes`
+    (None: kept) and the `params` dict set. Lines are found by device name,
+    so the edit survives unrelated changes of the CDL."""
+    lines = cdl(name).splitlines()
+    for device, nodes, params in edits:
+        hits = [i for i, l in enumerate(lines) if l.split()[:1] == [device]]
+        assert len(hits) == 1, device
+        tok = lines[hits[0]].split()
+        if nodes:
+            tok[1:1 + len(nodes)] = nodes
+        for key, value in params.items():
+            k = next(i for i, t in enumerate(tok) if t.startswith(key + "="))
+            tok[k] = f"{key}={value}"
+        lines[hits[0]] = " ".join(tok)
     path = tmp_path / f"{name}_planted.cdl"
-    path.write_text(text.replace(old, new))
+    path.write_text("\n".join(lines) + "\n")
     return path.read_text()
 
 
@@ -114,8 +126,8 @@ def test_toggle_criterion_fails_with_heavy_load(tmp_path):
     loaded one must not."""
     name = "ebcml_buf_1"
     dc_swing = min(min(r["swing"]) for r in ch.dc_logic(name)["rows"])
-    heavy = planted(tmp_path, name, ".ENDS",
-                    "CZP Z_P VSS 200f\nCZN Z_N VSS 200f\n.ENDS")
+    heavy = cdl(name).replace(".ENDS", "CZP Z_P VSS 200f\nCZN Z_N VSS 200f"
+                                       "\n.ENDS")
     assert ch.toggle_passes(name, "typ", 5e9, dc_swing)
     assert not ch.toggle_passes(name, "typ", 5e9, dc_swing, heavy)
 
@@ -126,16 +138,14 @@ def test_toggle_criterion_fails_with_heavy_load(tmp_path):
 def test_swapped_outputs_fail_logic(tmp_path):
     # Pins map by name, so the swap is inside: the pair drives the other
     # load (renaming ports on the .subckt line would change nothing).
-    text = planted(tmp_path, "ebcml_buf_1", "M1P Z_N A_P T", "M1P Z_P A_P T")
-    text = text.replace("M1N Z_P A_N T", "M1N Z_N A_N T")
+    text = planted(tmp_path, "ebcml_buf_1", ("M1P", ["Z_P"], {}),
+                   ("M1N", ["Z_N"], {}))
     r = ch.dc_logic("ebcml_buf_1", "typ", text)
     assert len(r["errors"]) == 2
 
 
 def test_long_load_resistor_fails_swing_vs_IR(tmp_path):
-    text = planted(tmp_path, "ebcml_buf_1",
-                   "RLP Z_P VDD VSS rppd w=1u l=5.6u",
-                   "RLP Z_P VDD VSS rppd w=1u l=16.8u")
+    text = planted(tmp_path, "ebcml_buf_1", ("RLP", None, {"l": "16.8u"}))
     r = ch.swing_vs_IR("ebcml_buf_1", "typ", text)
     assert any("loads Z_P" in e for e in r["errors"])
     assert any("swings differ" in e for e in r["errors"])
@@ -143,11 +153,8 @@ def test_long_load_resistor_fails_swing_vs_IR(tmp_path):
 
 def test_narrow_tail_fails_mirror(tmp_path):
     # 6u instead of 8u: the swing still passes, only the mirror check sees it.
-    text = planted(tmp_path, "ebcml_buf_1",
-                   "MT1 T VBN TS VSS sg13_lv_nmos w=8u l=0.13u ng=8",
-                   "MT1 T VBN TS VSS sg13_lv_nmos w=6u l=0.13u ng=6")
-    text = text.replace("MT2 TS VBN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8",
-                        "MT2 TS VBN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=6")
+    text = planted(tmp_path, "ebcml_buf_1", ("MT1", None, {"w": "6u"}),
+                   ("MT2", None, {"w": "6u"}))
     r = ch.dc_logic("ebcml_buf_1", "typ", text)
     assert r["errors"] and all("bias units" in e for e in r["errors"])
 
@@ -184,8 +191,7 @@ def test_bias_dc(corner):
 
 
 def test_bias_check_fails_on_missing_segment(tmp_path):
-    text = planted(tmp_path, "ebcml_bias", "RB2 B1 B2 VSS rppd w=0.5u l=4.4u",
-                   "RB2 B1 B2 VSS rppd w=0.5u l=0.5u")
+    text = planted(tmp_path, "ebcml_bias", ("RB2", None, {"l": "0.5u"}))
     assert ch.bias_dc("typ", text)["errors"]
 
 
@@ -196,7 +202,7 @@ def test_term_dc(corner):
 
 
 def test_term_check_fails_on_wrong_resistor(tmp_path):
-    text = planted(tmp_path, "ebcml_term", "RTN A_N VDD VSS rppd w=2u l=5.6u",
-                   "RTN A_N VDD VSS rppd w=2u l=6.2u")
+    # 11 % longer: just past the typ window and the P/N match.
+    text = planted(tmp_path, "ebcml_term", ("RTN", None, {"l": "6.2u"}))
     errors = ch.term_dc("typ", text)["errors"]
     assert errors and all("A_N" in e for e in errors)

@@ -382,17 +382,16 @@ def toggle_rate(name, corner="typ", netlist_text=None, steps=6):
 # e. Headroom of stacked levels
 
 # Level scheme (level 1 is the top pair at the loads, level d sits on the
-# tail node T). Each entry: source-follower shifts below the CML levels for
-# the inputs of levels 1, 2, 3.
-#  "triode": level 1 at CML levels, level 2 one follower shift down, level
-#    3 at level 2's levels: the lowest pair works as a triode switch. This
-#    is what held at slow in ../shared/TOOLCHAIN.md.
-#  "textbook": one more follower shift per level (0, 1, 2); it leaves the
-#    tail too little voltage at slow, so it is the planted failing case.
+# tail node T). Each entry: how many tech.LEVEL_SHIFT_V shifts below the CML
+# levels the inputs of levels 1, 2, 3 sit.
+#  "triode": the library's scheme (tech.py): level 1 at CML levels, levels
+#    2 and 3 one shift down; the lowest pair works as a triode switch.
+#  "textbook": one more shift per level (0, 1, 2); it leaves the tail too
+#    little voltage at slow, so it is the planted failing case.
 #  "cml": every level at the CML levels (no shift). It keeps V(T) up but the
 #    lower pairs hardly switch: read the "steered" column, not only V(T).
-# An NMOS follower with its body at VSS shifts by one VGS (~0.75 V for the
-# follower below at slow), so a shifted level-2 pair leaves the tail little.
+# The shifted levels are ideal sources: the shift stage is not a cell yet
+# (a body-grounded NMOS follower shifts ~0.75 V at slow, too much).
 LEVEL_SHIFTS = {"triode": (0, 1, 1), "textbook": (0, 1, 2), "cml": (0, 0, 0)}
 HEADROOM_UNITS = 2             # test stacks: a 200 uA (2 unit) cell
 
@@ -418,9 +417,8 @@ def headroom(corner="slow", depths=(1, 2, 3), scheme="triode",
 
     Devices as in tech: pairs PAIR_W_PER_UNIT x units wide, tail devices
     TAIL_W_PER_UNIT x units, rppd loads RLOAD_W_PER_2UNITS x units/2 by
-    RLOAD_L. Shifted input levels come from real source followers (a
-    PAIR_W_PER_UNIT device on a one-unit two-device tail) chained from the
-    CML levels. Returns a list of rows, one per depth, with the common
+    RLOAD_L. Shifted input levels are CML levels less s x
+    tech.LEVEL_SHIFT_V. Returns a list of rows, one per depth, with the common
     source voltage of each level, V(T), per tail-device V_DS, tail current,
     the share of it in the intended (Z_N) load ("steered": a scheme that
     keeps V(T) up by not switching the lower pairs shows here), margin
@@ -433,12 +431,10 @@ def headroom(corner="slow", depths=(1, 2, 3), scheme="triode",
     v = sim.vdd(corner)
     body = [f"Vvdd vdd 0 {v}", f"Vvdd_bias vdd_bias 0 {v}", bias_line,
             f"Vl0h l0h 0 {hi}", f"Vl0l l0l 0 {lo}"]
-    # Follower chains: l<s>h / l<s>l are the high / low levels s shifts down.
+    # l<s>h / l<s>l: the high / low levels s shifts down.
     for s in range(1, max(shifts) + 1):
-        for side in "hl":
-            body.append(_nmos(f"sf{s}{side}", "vdd", f"l{s - 1}{side}",
-                              f"l{s}{side}", tech.PAIR_W_PER_UNIT))
-            body += _tail(f"sf{s}{side}", f"l{s}{side}", tech.TAIL_W_PER_UNIT)
+        body += [f"Vl{s}h l{s}h 0 {hi - s * tech.LEVEL_SHIFT_V}",
+                 f"Vl{s}l l{s}l 0 {lo - s * tech.LEVEL_SHIFT_V}"]
     w_pair = tech.PAIR_W_PER_UNIT * units
     w_tail = tech.TAIL_W_PER_UNIT * units
     w_load = tech.RLOAD_W_PER_2UNITS * units / 2

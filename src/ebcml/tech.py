@@ -32,6 +32,14 @@ CORNERS = {
     "fast": ("mos_ff", "res_bcs", 1.65, -40.0),
 }
 MAX_SERIES_LEVELS = 3          # switching levels above the two-device tail
+# Input levels of the stacked pairs: level 1 (at the loads) takes CML levels
+# (high = VDD); levels 2 and 3 take levels shifted down by LEVEL_SHIFT_V
+# (level 3 then works as a triode switch, as the XOR-latch that held at slow
+# in ../shared/TOOLCHAIN.md). A body-grounded NMOS follower shifts ~0.75 V at
+# slow, which starves the tail: the shift must come from a smaller-shift
+# stage (a common-mode rppd drop), and the headroom table is computed with
+# exactly this shift.
+LEVEL_SHIFT_V = 0.40
 
 # Electrical design targets.
 SWING_TARGET = 0.30            # V single-ended (0.60 Vpp differential)
@@ -47,8 +55,11 @@ MIN_TAIL_STACK_V = 0.20
 # --------------------------------------------------------------------------
 # Device sizing (per 100 uA tail unit). Widths in um, lengths in um.
 L_MIN = 0.13
-W_FINGER = 1.0                 # every MOS finger is 1 um wide
-PAIR_W_PER_UNIT = 2.0          # each switching device of a level-1 pair
+W_FINGER = 2.0                 # every MOS finger is 2 um wide
+PAIR_W_PER_UNIT = 4.0          # each switching device of a pair
+# Why 4 um: at 2 um (the 200 uA buffer of TOOLCHAIN.md) a three-level stack
+# left the tail 0.17 V at slow; the lower current density of 4 um gives the
+# pairs a smaller V_GS and the tail the headroom (build/reports/headroom.md).
 TAIL_W_PER_UNIT = 4.0          # each of the two stacked tail devices
 TAIL_L = 0.13
 # Load: rppd, 1 um wide per 100 uA*2; R*I kept at SWING_TARGET.

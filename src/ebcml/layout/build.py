@@ -20,8 +20,8 @@ def draw_cell(layout, name):
     """Draw one cell into `layout`; returns its Canvas (cell + pin list)."""
     c = cells.cell(name)
     cv = Canvas(layout, name)
-    width = GENERATORS[c["family"]](cv, c)
-    template.frame(cv, width, taps=c["family"] != "fill")
+    cv.width = GENERATORS[c["family"]](cv, c)
+    template.frame(cv, cv.width, taps=c["family"] != "fill")
     return cv
 
 

@@ -4,8 +4,8 @@ Floor plan, left to right: the two rppd loads hanging from the VDD rail,
 the output pin pair (Metal2 tracks), the device column (two-device tail row
 at the bottom, switching pair row above it), the input pin pair.
 
-The switching pair is interdigitated A B B A (two fingers a group, sharing a
-drain) so both halves share one centroid; the tail is a row of series
+The switching pair is interdigitated A B B A (groups of an even number of
+fingers) so both halves share one centroid; the tail is a row of series
 gate pairs (bottom device to VSS, top device to the tail node T) with all
 gates on one poly strap tied to VBN.
 """
@@ -119,16 +119,19 @@ def buf(cv, units):
 
     # Tail node bus (Metal1) between the tail row and the pair row.
     y_tbus = TAIL_STRAP_TOP + 190
-    # Pair row: A B B A groups, fingers of w_side/2 each side's 2 groups.
-    n_f = 2                    # fingers per group
-    wf = w_side // (2 * n_f)
+    # Pair row: A B B A groups of n_f fingers; in a group the contacts
+    # alternate drain, T, drain ... so each group starts and ends on T.
+    wf = nm(p.W_FINGER)
+    n_f = w_side // (2 * wf)
+    assert n_f % 2 == 0 and 2 * n_f * wf == w_side, "pair: even fingers a group"
     groups = ["A", "B", "B", "A"]
     net = {"A": ("A_P", "Z_N"), "B": ("A_N", "Z_P")}
     pat = ["c:T"]
     for g in groups:
         gate, drain = net[g]
-        pat += [f"g:{gate}", f"c:{drain}", f"g:{gate}", "c:T"]
-    y_pair = y_tbus + BUS_H + 190 - 30   # contact M1 starts 30 above Activ
+        for j in range(n_f):
+            pat += [f"g:{gate}", f"c:{drain}" if j % 2 == 0 else "c:T"]
+    y_pair = y_tbus + BUS_H + 190 - 30   # contact M1 starts ~30 above Activ
     pair = MosRow(cv, x_dev, y_pair, wf, L, pat)
     tail, _, ys_top = tail_row(cv, x_dev, w_tail, "T", x_vbn=pair.x1 + 250)
     assert ys_top == TAIL_STRAP_TOP

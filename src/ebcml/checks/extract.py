@@ -1,0 +1,232 @@
+"""Magic extraction of a cell's GDS to a SPICE netlist, and readers that let a
+test compare the result with the hand CDL (ports, devices, parasitics).
+
+What Magic needs (measured with Magic 8.3):
+- `gds read` then `load <cell>`; a missing cell is silently created empty by
+  `load`, so the script checks the cell list first. No `flatten` needed (one
+  cell a GDS, no hierarchy).
+- Ports come from the texts on the pin datatype (x/2) only; the x/25 text
+  duplicates are ignored for port names.
+- Without `ext2spice subcircuit top on` the top cell is written as bare
+  devices with no .subckt line (even though the .ext has ports).
+- A Tcl error ends the script with exit code 0, so success is decided by a
+  sentinel the script prints last, not by the exit code.
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import cells, tech
+
+GDS_DIR = tech.BUILD / "gds"
+OUT_DIR = tech.BUILD / "extract"
+DONE = "EBCML-EXTRACT-DONE"
+MODELS = ("sg13_lv_nmos", "rppd")
+TIMEOUT_S = 120
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+def _script(cell, gds, netlist, rc):
+    lines = [
+        f"gds read {{{gds}}}",
+        f"if {{[lsearch -exact [cellname list allcells] {cell}] < 0}} "
+        f"{{error \"cell {cell} not in {gds}\"}}",
+        f"load {cell}",
+        # extresist works on the selected cell ("Couldn't find def
+        # corresponding to box" and no .res.ext without this).
+        "select top cell",
+        "extract style ngspice()",
+        "extract all",
+    ]
+    if rc:
+        lines += ["ext2sim labels on", "ext2sim",
+                  "extresist tolerance 10", "extresist all",
+                  "ext2spice extresist on"]
+    # No `ext2spice lvs`: it drops the parasitics we want here.
+    lines += ["ext2spice cthresh 0", "ext2spice format ngspice",
+              "ext2spice subcircuit top on",
+              f"ext2spice -o {{{netlist}}}",
+              f"puts {DONE}", "quit -noprompt"]
+    return "\n".join(lines) + "\n"
+
+
+def extract(cell, gds=None, rc=True):
+    """Extract `cell` from `gds` (default build/gds/<cell>.gds) with Magic.
+
+    rc=True: R and C parasitics (extresist); rc=False: C only. Returns the
+    netlist path, build/extract/<cell>/<run>/<cell>.spice, where <run> is
+    "rc" or "c", prefixed with the GDS name when `gds` is given (so a planted
+    copy never overwrites the real cell's netlist).
+    """
+    cells.cell(cell)  # raises UnknownCell
+    gds = Path(gds) if gds else GDS_DIR / f"{cell}.gds"
+    if not gds.is_file():
+        raise ExtractError(f"{cell}: GDS not found: {gds}")
+    magic = shutil.which("magic")
+    if not magic:
+        raise ExtractError("magic not found on PATH")
+    if not tech.KIT_MAGICRC.is_file():
+        raise ExtractError(f"Magic rc file not found: {tech.KIT_MAGICRC}")
+
+    run = ("rc" if rc else "c") if gds.parent == GDS_DIR and \
+        gds.name == f"{cell}.gds" else f"{gds.stem}-{'rc' if rc else 'c'}"
+    run_dir = OUT_DIR / cell / run
+    run_dir.mkdir(parents=True, exist_ok=True)
+    final = run_dir / f"{cell}.spice"
+    part = run_dir / f"{cell}.spice.part"
+    # A failed run must not leave an older netlist that looks current.
+    for old in [final, part, *run_dir.glob("*.ext"), *run_dir.glob("*.sim"),
+                *run_dir.glob("*.nodes"), *run_dir.glob("*.res.ext")]:
+        old.unlink(missing_ok=True)
+    script = run_dir / "extract.tcl"
+    script.write_text(_script(cell, gds.resolve(), part.name, rc))
+    log = run_dir / "magic.log"
+    try:
+        proc = subprocess.run(
+            [magic, "-dnull", "-noconsole", "-rcfile", str(tech.KIT_MAGICRC),
+             script.name], cwd=run_dir, stdin=subprocess.DEVNULL,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+            timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise ExtractError(f"{cell}: magic timed out after {TIMEOUT_S} s "
+                           f"(run dir {run_dir})") from None
+    log.write_text(proc.stdout)
+    tail = "\n".join(proc.stdout.splitlines()[-15:])
+    if proc.returncode != 0 or DONE not in proc.stdout:
+        part.unlink(missing_ok=True)
+        errors = [l for l in proc.stdout.splitlines() if "Error" in l]
+        raise ExtractError(f"{cell}: magic failed (exit {proc.returncode}): "
+                           f"{'; '.join(errors) or 'no error line'}; "
+                           f"log {log}:\n{tail}")
+    # extresist can fail quietly (message only, script goes on): then the
+    # netlist would be C-only under an RC name.
+    if rc and not (run_dir / f"{cell}.res.ext").is_file():
+        part.unlink(missing_ok=True)
+        raise ExtractError(f"{cell}: extresist wrote no {cell}.res.ext "
+                           f"(log {log}):\n{tail}")
+    text = part.read_text() if part.is_file() else ""
+    try:
+        subckt_ports(text, cell)
+    except LookupError:
+        part.unlink(missing_ok=True)
+        raise ExtractError(f"{cell}: no .subckt {cell} in magic's output "
+                           f"(log {log}):\n{tail}") from None
+    os.replace(part, final)
+    return final
+
+
+# --------------------------------------------------------------------------
+# Netlist readers (work on both Magic output and the hand CDL)
+
+def _lines(text):
+    """Logical lines: '+' continuations joined, comments dropped."""
+    out = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:]
+        elif s and not s.startswith("*"):
+            out.append(s)
+    # Magic appends "$ **FLOATING" comments to some capacitors.
+    return [l.split("$")[0].split() for l in out]
+
+
+def subckt_ports(netlist_text, name):
+    """Port names of `.subckt name` in their order; LookupError if absent."""
+    for tok in _lines(netlist_text):
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == name:
+            return [t for t in tok[2:] if "=" not in t]
+    raise LookupError(f"no .subckt {name}")
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+       "meg": 1e6}
+
+
+def _um(value):
+    """SPICE number with an SI suffix (metres) -> um, rounded so that the
+    same drawn size from two tools compares equal."""
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", value.lower())
+    if not m:
+        raise ValueError(f"not a number: {value!r}")
+    return round(float(m.group(1)) * _SI.get(m.group(2), 1.0) * 1e6, 6)
+
+
+def _net(node):
+    """Magic's RC sub-node 'VSS.t12' / 'VSS.n3' belongs to net 'VSS'."""
+    return re.sub(r"\.[tn]\d+$", "", node)
+
+
+def device_summary(netlist_text):
+    """Counts of sg13_lv_nmos and rppd devices.
+
+    {"nmos": {"count": n, "w_by_l": {l: total W}},
+     "rppd": {"count": n, "by_wl": {(w, l): count}, "body_nets": [...]}}
+    Lengths in um; m= multiplies. The rppd body is its third terminal
+    (Magic may leave it on its own node; sims add `.option rshunt=1e12`).
+    """
+    nmos = {"count": 0, "w_by_l": {}}
+    rppd = {"count": 0, "by_wl": {}, "body_nets": []}
+    for tok in _lines(netlist_text):
+        if tok[0][0].upper() not in "XMR":
+            continue
+        model = next((t for t in tok[1:] if t in MODELS), None)
+        if model is None:
+            continue
+        nodes = tok[1:tok.index(model)]
+        par = dict(t.split("=", 1) for t in tok if "=" in t)
+        mult = int(float(par.get("m", "1")))
+        w, l = _um(par["w"]), _um(par["l"])
+        if model == "sg13_lv_nmos":
+            nmos["count"] += mult
+            nmos["w_by_l"][l] = round(nmos["w_by_l"].get(l, 0.0)
+                                      + w * mult, 6)
+        else:
+            rppd["count"] += mult
+            rppd["by_wl"][(w, l)] = rppd["by_wl"].get((w, l), 0) + mult
+            rppd["body_nets"] += [_net(nodes[2]) if len(nodes) > 2
+                                  else None] * mult
+    return {"nmos": nmos, "rppd": rppd}
+
+
+def port_mismatches(cell, ports):
+    """Differences between extracted port names and cells.pins(cell) (order
+    is not compared: Magic orders ports by its own index). Empty = equal."""
+    want, got = set(cells.pins(cell)), set(ports)
+    out = []
+    if want - got:
+        out.append(f"{cell}: pins missing from extracted ports: "
+                   f"{sorted(want - got)}")
+    if got - want:
+        out.append(f"{cell}: extracted ports that are no pin: "
+                   f"{sorted(got - want)}")
+    return out
+
+
+def device_mismatches(extracted, reference):
+    """Differences between two device summaries that matter for LVS-like
+    equality: same rppd (w, l) multiset, same total nmos W per l. The
+    finger count and body nets are not compared. Empty list = equal."""
+    out = []
+    a, b = extracted["rppd"]["by_wl"], reference["rppd"]["by_wl"]
+    if a != b:
+        out.append(f"rppd (w, l): count extracted {a} != reference {b}")
+    a, b = extracted["nmos"]["w_by_l"], reference["nmos"]["w_by_l"]
+    if a != b:
+        out.append(f"nmos total W by l: extracted {a} != reference {b}")
+    return out
+
+
+def parasitic_counts(netlist_text):
+    """Number of plain C and R elements (no device model on the line)."""
+    counts = {"C": 0, "R": 0}
+    for tok in _lines(netlist_text):
+        kind = tok[0][0].upper()
+        if kind in counts and not any(t in MODELS for t in tok):
+            counts[kind] += 1
+    return counts

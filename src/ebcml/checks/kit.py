@@ -1,0 +1,91 @@
+"""Runs the kit's own KLayout DRC and LVS decks (read-only kit; output under
+build/). Pass/fail is decided from their result databases, never from the
+exit code: run_lvs.py exits 0 on a mismatch."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import tech
+
+DRC_SCRIPT = tech.KIT_KLAYOUT / "tech" / "drc" / "run_drc.py"
+LVS_SCRIPT = tech.KIT_KLAYOUT / "tech" / "lvs" / "run_lvs.py"
+
+
+class ToolMissing(RuntimeError):
+    pass
+
+
+def _python():
+    if not Path(tech.KIT_PYTHON).exists():
+        raise ToolMissing(f"the kit decks need {tech.KIT_PYTHON} (set PYTHON_EXE)")
+    for script in (DRC_SCRIPT, LVS_SCRIPT):
+        if not script.exists():
+            raise ToolMissing(f"kit deck missing: {script} (PDK_ROOT={tech.PDK_ROOT})")
+    return tech.KIT_PYTHON
+
+
+def _fresh(run_dir):
+    run_dir = Path(run_dir)
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    return run_dir
+
+
+def drc(gds, topcell, run_dir):
+    """Kit DRC, extra rules on, no density. Returns [(rule, where)]."""
+    run_dir = _fresh(run_dir)
+    log = run_dir / "run.log"
+    with open(log, "w") as fh:
+        subprocess.run([_python(), str(DRC_SCRIPT), f"--path={gds}",
+                        f"--topcell={topcell}", "--no_density",
+                        f"--run_dir={run_dir}"], stdout=fh, stderr=subprocess.STDOUT)
+    dbs = list(run_dir.glob("*_full.lyrdb"))
+    if not dbs:
+        raise RuntimeError(f"kit DRC wrote no report for {topcell}; see {log}")
+    text = dbs[0].read_text()
+    items = re.findall(r"<item>.*?<category>'?([^<']*)'?</category>.*?"
+                       r"<values>\s*<value>([^<]*)</value>", text, re.S)
+    return items
+
+
+def lvs(gds, cdl, topcell, run_dir, deep=False):
+    """Kit LVS against a CDL. Returns a list of faults (empty = Match);
+    anything but Match, MatchWithWarning included, is a fault."""
+    run_dir = _fresh(run_dir)
+    log = run_dir / "run.log"
+    args = [_python(), str(LVS_SCRIPT), f"--layout={gds}", f"--netlist={cdl}",
+            f"--topcell={topcell}", f"--run_dir={run_dir}"]
+    if deep:
+        args.append("--run_mode=deep")
+    with open(log, "w") as fh:
+        subprocess.run(args, stdout=fh, stderr=subprocess.STDOUT)
+    dbs = list(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        raise RuntimeError(f"kit LVS wrote no database for {topcell}; see {log}")
+    db = kdb.LayoutVsSchematic()
+    db.read(str(dbs[0]))
+    faults = []
+    xref = db.xref()
+    n_circuits = 0
+
+    def name(x):
+        return x.expanded_name() if hasattr(x, "expanded_name") else x.name
+
+    for cp in xref.each_circuit_pair():
+        n_circuits += 1
+        cname = name(cp.first() or cp.second())
+        if str(cp.status()) != "Match":
+            faults.append(f"circuit {cname}: {cp.status()}")
+        for kind, it in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
+                         ("pin", xref.each_pin_pair)):
+            for pair in it(cp):
+                if str(pair.status()) != "Match":
+                    a = pair.first() and name(pair.first())
+                    b = pair.second() and name(pair.second())
+                    faults.append(f"{cname} {kind} layout={a} schematic={b}: {pair.status()}")
+    if n_circuits == 0:
+        faults.append(f"{topcell}: LVS compared no circuit (a cell with no devices?)")
+    return faults
