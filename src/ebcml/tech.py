@@ -148,3 +148,14 @@ BIAS_VBN_V = (0.55, 0.90)
 TERM_R_NOM_OHM = 760.0
 TERM_R_TOL = {"typ": 0.10, "slow": 0.20, "fast": 0.20}
 TERM_MATCH_TOL = 0.02
+
+# --- datasheet
+# Settings of the post-layout datasheet (src/ebcml/datasheet.py,
+# tests/test_postlayout.py).
+# The committed reports/datasheet.json must agree with a fresh simulation of
+# the extracted cells (typ FO1 delay) within this fraction: a stale or
+# hand-edited figure shows as a larger difference (run-to-run spread of the
+# same netlist is nil, extraction is deterministic).
+DATASHEET_RECHECK_TOL = 0.10
+# Upper size of each plot the datasheet writes (docs/img/*.png).
+DATASHEET_PNG_MAX_BYTES = 100_000

@@ -1,0 +1,80 @@
+"""Command line: python -m ebcml build | datasheet | picture | stages."""
+import json
+import sys
+import time
+
+from . import cells, tech
+
+LIB_DIR = tech.REPO / "lib"
+LEF_PATH = LIB_DIR / f"{tech.LIB_NAME}.lef"
+VERILOG_PATH = LIB_DIR / f"{tech.LIB_NAME}.v"
+DATASHEET_JSON = tech.REPO / "reports" / "datasheet.json"
+
+
+def write_text_atomic(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+
+
+def typ_delays():
+    """Verilog specify delays: typ FO1 delay of each logic cell from the
+    committed datasheet (reports/datasheet.json, written by `make datasheet`
+    from our own ngspice runs on the extracted cells)."""
+    if not DATASHEET_JSON.exists():
+        raise SystemExit(f"{DATASHEET_JSON} missing: run `make datasheet` first")
+    data = json.loads(DATASHEET_JSON.read_text())
+    out = {}
+    for n in cells.logic_cells():
+        if n not in data:
+            raise SystemExit(f"{DATASHEET_JSON} has no entry for {n}: run `make datasheet`")
+        d = data[n]["typ"]["fo1_ps"]
+        out[n] = {"rise": d, "fall": d}
+    return out
+
+
+def lef_text(lib):
+    from .views import lef
+    return lef.library(lib, list(cells.CELLS))
+
+
+def verilog_text():
+    from .views import verilog
+    return verilog.library(list(cells.CELLS), typ_delays())
+
+
+def build():
+    from .layout import build as layout_build
+    t = time.time()
+    lib, _ = layout_build.build_all()
+    write_text_atomic(LEF_PATH, lef_text(lib))
+    write_text_atomic(VERILOG_PATH, verilog_text())
+    print(f"built {len(cells.CELLS)} cells, {LEF_PATH.name}, {VERILOG_PATH.name} "
+          f"in {time.time() - t:.1f} s")
+
+
+def picture(cell="ebcml_buf_1", out=None):
+    from .views import picture as pic
+    out = out or tech.REPO / "docs" / "img" / f"{cell}.png"
+    pic.render(cell, out)
+    print(f"wrote {out}")
+
+
+def main(argv):
+    if not argv:
+        raise SystemExit(__doc__)
+    cmd = argv[0]
+    if cmd == "build":
+        build()
+    elif cmd == "datasheet":
+        from . import datasheet
+        datasheet.main()
+    elif cmd == "picture":
+        picture(*argv[1:2])
+    else:
+        raise SystemExit(f"unknown command {cmd!r}: {__doc__}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

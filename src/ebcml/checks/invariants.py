@@ -1,0 +1,405 @@
+"""Structural invariants of the cell CDLs (the LVS reference).
+
+check(name) parses cdl/<name>.cdl and returns a list of faults, each a
+string "<cell>: <what>"; an empty list is a pass. Two kinds of checks:
+- the CDL equals the independent PDKMaster description (circuits.py):
+  same ports, device kinds and sizes, and connectivity up to renaming of
+  internal nets;
+- the CML rules: fully differential loads, a two-device tail on VBN,
+  switching pairs, series levels, only sg13_lv_nmos and rppd.
+Malformed CDL raises netlist.NetlistError; an unknown cell cells.UnknownCell.
+"""
+from collections import Counter
+from itertools import permutations, product
+
+from .. import cells, circuits, netlist, tech
+
+NMOS_MODEL = "sg13_lv_nmos"
+RPPD_MODEL = "rppd"
+_KIND = {NMOS_MODEL: "nmos", RPPD_MODEL: "rppd"}
+RAILS = ("VDD", "VSS", "VBN")
+
+
+def _um(x):
+    return round(x * 1e6, 6) if isinstance(x, float) else x
+
+
+def cdl_devices(sub):
+    """CDL devices in the form of circuits.devices(): (kind, terms, size).
+
+    The rppd bulk is left out (PDKMaster's Rppd has none); _check_types
+    checks it on the CDL.
+    """
+    out = []
+    for d in sub.devices:
+        kind = _KIND.get(d.model, d.model)
+        size = {"w": _um(d.params.get("w")), "l": _um(d.params.get("l"))}
+        if d.name[0].upper() == "M":
+            terms = dict(zip("dgsb", d.nodes))
+        else:
+            terms = {"p1": d.nodes[0], "p2": d.nodes[1]}
+        out.append((kind, terms, size))
+    return out
+
+
+# --------------------------------------------------------------------------
+# CDL vs PDKMaster circuit
+
+def _key(dev, rename=lambda n: n):
+    """A device with source/drain and resistor ends unordered."""
+    kind, t, s = dev
+    if "g" in t:
+        return (kind, s["w"], s["l"], rename(t["g"]),
+                frozenset((rename(t["d"]), rename(t["s"]))), rename(t["b"]))
+    return (kind, s["w"], s["l"], frozenset((rename(t["p1"]), rename(t["p2"]))))
+
+
+def _nets(devs):
+    return {n for _, t, _ in devs for n in t.values()}
+
+
+def _signature(devs, net):
+    """How a net is used (device kind, size, terminal role): renaming-proof."""
+    sig = []
+    for kind, t, s in devs:
+        for role, n in t.items():
+            if n == net:
+                role = {"d": "sd", "s": "sd", "p1": "r", "p2": "r"}.get(role, role)
+                sig.append((kind, s["w"], s["l"], role))
+    return tuple(sorted(sig))
+
+
+def same_connectivity(a, b, ports):
+    """True if device lists a and b are equal up to renaming internal nets.
+
+    Port nets are fixed; internal nets are matched only to nets of equal
+    signature, then every remaining permutation is tried (cells are small).
+    """
+    target = Counter(_key(d) for d in b)
+    a_int = sorted(_nets(a) - set(ports))
+    b_int = sorted(_nets(b) - set(ports))
+    if len(a_int) != len(b_int):
+        return False
+    classes = {}
+    for n in a_int:
+        classes.setdefault(_signature(a, n), ([], []))[0].append(n)
+    for n in b_int:
+        sig = _signature(b, n)
+        if sig not in classes:
+            return False
+        classes[sig][1].append(n)
+    if any(len(x) != len(y) for x, y in classes.values()):
+        return False
+    groups = list(classes.values())
+    for choice in product(*(permutations(y) for _, y in groups)):
+        mapping = {n: m for (x, _), ys in zip(groups, choice)
+                   for n, m in zip(x, ys)}
+        if Counter(_key(d, lambda n: mapping.get(n, n)) for d in a) == target:
+            return True
+    return False
+
+
+def _size_text(kind, w, l):
+    return f"{kind} w={w} l={l}"
+
+
+def _check_against_circuit(name, sub):
+    faults = []
+    want_ports = circuits.ports(name)
+    if sub.ports != want_ports:
+        faults.append(f"{name}: CDL ports {' '.join(sub.ports)} differ from "
+                      f"the circuit's {' '.join(want_ports)}")
+    got, want = cdl_devices(sub), circuits.devices(name)
+    sizes = lambda devs: Counter((k, s["w"], s["l"]) for k, _, s in devs)
+    extra = sizes(got) - sizes(want)
+    missing = sizes(want) - sizes(got)
+    if extra or missing:
+        text = lambda c: ", ".join(f"{n} x {_size_text(*k)}" for k, n in c.items()) or "none"
+        faults.append(f"{name}: device kinds/sizes differ from the PDKMaster "
+                      f"circuit: CDL extra {text(extra)}; CDL missing {text(missing)}")
+    elif not same_connectivity(got, want, want_ports):
+        faults.append(f"{name}: connectivity differs from the PDKMaster "
+                      f"circuit (same devices, nets not equal up to renaming)")
+    return faults
+
+
+# --------------------------------------------------------------------------
+# CML rules
+
+def _sd(d):
+    return (d.nodes[0], d.nodes[2])
+
+
+def _other(pair, net):
+    a, b = pair
+    return b if a == net else a
+
+
+def _rppd_between(rs, a, b):
+    return [r for r in rs if {r.nodes[0], r.nodes[1]} == {a, b}]
+
+
+def _size(d):
+    return (_um(d.params["w"]), _um(d.params["l"]))
+
+
+def _check_types(name, sub):
+    """Only sg13_lv_nmos and rppd; rppd bulk on VSS; fingers of W_FINGER."""
+    faults = []
+    for d in sub.devices:
+        if d.model not in _KIND:
+            what = "a PMOS" if "pmos" in d.model.lower() else "not allowed"
+            faults.append(f"{name}: device {d.name} is {d.model} ({what}): "
+                          f"only {NMOS_MODEL} and {RPPD_MODEL} are allowed")
+        elif d.model == RPPD_MODEL:
+            bulk = d.nodes[2] if len(d.nodes) == 3 else None
+            if bulk != "VSS":
+                faults.append(f"{name}: rppd {d.name} third terminal is "
+                              f"{bulk or 'missing'}, not VSS")
+        else:
+            # Every finger is W_FINGER wide (the layout generators draw so).
+            ng = d.params.get("ng")
+            if not isinstance(ng, float) or abs(ng * tech.W_FINGER
+                                                - _um(d.params["w"])) > 1e-6:
+                faults.append(f"{name}: {d.name} w={_um(d.params['w']):g}u "
+                              f"with ng={ng} is not ng x W_FINGER "
+                              f"({tech.W_FINGER:g}u)")
+    return faults
+
+
+def _partner(gate, pin_pairs):
+    """The N gate of a P gate and back: a pin pair, or internal X_P/X_N."""
+    for p_, n_ in pin_pairs:
+        if gate == p_:
+            return n_
+        if gate == n_:
+            return p_
+    for a, b in (("_P", "_N"), ("_N", "_P")):
+        if gate.endswith(a):
+            return gate[:-2] + b
+    return None
+
+
+def _check_tail(name, nmos):
+    """The tail: VSS -> bottom -> mid -> top -> T, both gates on VBN.
+
+    Returns (faults, tail devices, T or None).
+    """
+    bottoms = [d for d in nmos if "VSS" in _sd(d)]
+    if len(bottoms) != 1:
+        return ([f"{name}: tail: expected one device from VSS, found "
+                 f"{len(bottoms)} ({', '.join(d.name for d in bottoms)})"], [], None)
+    bottom = bottoms[0]
+    mid = _other(_sd(bottom), "VSS")
+    uppers = [d for d in nmos if d is not bottom and mid in _sd(d)]
+    if mid in RAILS or len(uppers) != 1:
+        return ([f"{name}: tail of one device: {bottom.name} from VSS feeds "
+                 f"{len(uppers)} devices at {mid}, expected two stacked tail "
+                 f"devices VSS->TS->T"], [bottom], None)
+    top = uppers[0]
+    faults = [f"{name}: tail device {d.name} gate on {d.nodes[1]}, not VBN"
+              for d in (bottom, top) if d.nodes[1] != "VBN"]
+    return faults, [bottom, top], _other(_sd(top), mid)
+
+
+def _longest_to_output(t_net, switching, outputs):
+    """Most switching devices on a simple path from T to an output.
+
+    A path ends at the first output (current leaves through its load there)
+    and never runs through a rail. Not the BFS depth: a short path to an
+    output must not hide a longer stack next to it.
+    """
+    best = 0
+
+    def walk(net, used, seen):
+        nonlocal best
+        for d in switching:
+            if d.name in used or net not in _sd(d):
+                continue
+            far = _other(_sd(d), net)
+            if far in seen or far in ("VDD", "VSS"):
+                continue
+            if far in outputs:
+                best = max(best, len(used) + 1)
+            else:
+                walk(far, used | {d.name}, seen | {far})
+
+    walk(t_net, frozenset(), {t_net})
+    return best
+
+
+def _check_logic(name, sub, c):
+    faults = []
+    nmos = [d for d in sub.devices if d.model == NMOS_MODEL]
+    rs = [d for d in sub.devices if d.model == RPPD_MODEL]
+    outputs = [p_ for pair in c["outputs"] for p_ in pair]
+
+    # Fully differential: both outputs, one equal rppd load each.
+    loads = {}
+    for pin in outputs:
+        if pin not in sub.ports:
+            faults.append(f"{name}: output pin {pin} missing: not fully "
+                          f"differential")
+        found = _rppd_between(rs, pin, "VDD")
+        if len(found) != 1:
+            faults.append(f"{name}: output {pin} has {len(found)} rppd loads "
+                          f"to VDD, expected exactly one (single-ended or "
+                          f"not fully differential)")
+        else:
+            loads[pin] = found[0]
+    for p_, n_ in c["outputs"]:
+        if p_ in loads and n_ in loads and _size(loads[p_]) != _size(loads[n_]):
+            faults.append(f"{name}: unequal loads {loads[p_].name} w/l="
+                          f"{_size(loads[p_])} and {loads[n_].name} w/l="
+                          f"{_size(loads[n_])}")
+
+    tail_faults, tail, t_net = _check_tail(name, nmos)
+    faults += tail_faults
+    if t_net is None:
+        return faults
+    switching = [d for d in nmos if d not in tail]
+    for d in switching:
+        if d.nodes[1] in RAILS or d.nodes[1] == t_net:
+            faults.append(f"{name}: switching device {d.name} gate on "
+                          f"{d.nodes[1]}: must be an input pin or internal node")
+
+    # Depth of every net from T through switching devices; a device's source
+    # is its end nearer T, so a level is one step of depth.
+    depth, frontier = {t_net: 0}, [t_net]
+    while frontier:
+        nxt = []
+        for net in frontier:
+            for d in switching:
+                if net in _sd(d):
+                    far = _other(_sd(d), net)
+                    # A rail is never a source: it ends a path, no depth.
+                    if far not in depth and far not in ("VDD", "VSS"):
+                        depth[far] = depth[net] + 1
+                        nxt.append(far)
+        frontier = nxt
+    source = {}
+    for d in switching:
+        a, b = _sd(d)
+        if a not in depth and b not in depth:
+            faults.append(f"{name}: switching device {d.name} is not "
+                          f"connected to the tail node {t_net}")
+        elif depth.get(a) == depth.get(b):
+            faults.append(f"{name}: switching device {d.name} has both ends "
+                          f"at the same depth from {t_net}: no defined source")
+        else:
+            source[d.name] = a if depth.get(a, 1e9) < depth.get(b, 1e9) else b
+
+    for pin in outputs:
+        if pin not in depth:
+            faults.append(f"{name}: output {pin} is not driven by any "
+                          f"switching device from {t_net}")
+    levels = _longest_to_output(t_net, switching, set(outputs))
+    if levels > tech.MAX_SERIES_LEVELS:
+        faults.append(f"{name}: {levels} series switching levels from "
+                      f"{t_net} to the loads, more than tech.MAX_SERIES_LEVELS"
+                      f"={tech.MAX_SERIES_LEVELS}")
+    if levels != c["levels"]:
+        faults.append(f"{name}: {levels} series switching levels, but "
+                      f"cells.CELLS says {c['levels']}")
+
+    # Pairs: on each source node, devices pair up by P/N gates, equal W/L.
+    pin_pairs = c["inputs"] + c["outputs"]
+    unpaired = [d for d in switching if d.name in source]
+    while unpaired:
+        d = unpaired.pop(0)
+        want = _partner(d.nodes[1], pin_pairs)
+        mates = [m for m in unpaired if source[m.name] == source[d.name]
+                 and m.nodes[1] == want]
+        if not mates:
+            faults.append(f"{name}: switching device {d.name} (gate "
+                          f"{d.nodes[1]}, source {source[d.name]}) has no pair "
+                          f"partner with gate {want} on the same source")
+            continue
+        mate = mates[0]
+        unpaired.remove(mate)
+        if _size(d) != _size(mate):
+            faults.append(f"{name}: pair {d.name}/{mate.name} unequal: w/l "
+                          f"{_size(d)} vs {_size(mate)}")
+    return faults
+
+
+def _check_bias(name, sub):
+    faults = []
+    nmos = [d for d in sub.devices if d.model == NMOS_MODEL]
+    rs = [d for d in sub.devices if d.model == RPPD_MODEL]
+    bottoms = [d for d in nmos if "VSS" in _sd(d)]
+    if len(nmos) != 2 or len(bottoms) != 1:
+        faults.append(f"{name}: bias: expected two stacked nmos (one from "
+                      f"VSS), found {len(nmos)} ({len(bottoms)} from VSS)")
+    else:
+        bottom = bottoms[0]
+        top = next(d for d in nmos if d is not bottom)
+        mid = _other(_sd(bottom), "VSS")
+        if mid in RAILS or mid not in _sd(top):
+            faults.append(f"{name}: bias: {top.name} is not stacked on "
+                          f"{bottom.name} (node {mid})")
+        elif _other(_sd(top), mid) != "VBN":
+            faults.append(f"{name}: bias: top device {top.name} drain on "
+                          f"{_other(_sd(top), mid)}, not VBN (not diode-connected)")
+        for d in (bottom, top):
+            if d.nodes[1] != "VBN":
+                faults.append(f"{name}: bias device {d.name} gate on "
+                              f"{d.nodes[1]}, not VBN")
+    # VBN fed from VDD through rppd only.
+    reached, frontier = {"VDD"}, ["VDD"]
+    while frontier:
+        net = frontier.pop()
+        for r in rs:
+            if net in r.nodes[:2]:
+                far = _other(r.nodes[:2], net)
+                if far not in reached and far != "VSS":
+                    reached.add(far)
+                    if far != "VBN":
+                        frontier.append(far)
+    if "VBN" not in reached:
+        faults.append(f"{name}: bias: no rppd path from VDD to VBN")
+    return faults
+
+
+def _check_term(name, sub, c):
+    faults = []
+    rs = [d for d in sub.devices if d.model == RPPD_MODEL]
+    found = {}
+    for pin in [p_ for pair in c["inputs"] for p_ in pair]:
+        rr = _rppd_between(rs, pin, "VDD")
+        if len(rr) != 1:
+            faults.append(f"{name}: term: pin {pin} has {len(rr)} rppd to "
+                          f"VDD, expected exactly one")
+        else:
+            found[pin] = rr[0]
+    for p_, n_ in c["inputs"]:
+        if p_ in found and n_ in found and _size(found[p_]) != _size(found[n_]):
+            faults.append(f"{name}: term: unequal rppd {found[p_].name} "
+                          f"{_size(found[p_])} and {found[n_].name} "
+                          f"{_size(found[n_])}")
+    return faults
+
+
+# --------------------------------------------------------------------------
+
+def cdl_text(name):
+    cells.cell(name)                   # UnknownCell before a file error
+    return (tech.REPO / "cdl" / f"{name}.cdl").read_text()
+
+
+def check(name, text=None):
+    """Faults of cell `name`; `text` replaces cdl/<name>.cdl (planted tests)."""
+    c = cells.cell(name)
+    sub = netlist.subckt(cdl_text(name) if text is None else text, name)
+    faults = _check_types(name, sub) + _check_against_circuit(name, sub)
+    if c["outputs"]:
+        faults += _check_logic(name, sub, c)
+    elif c["family"] == "bias":
+        faults += _check_bias(name, sub)
+    elif c["family"] == "term":
+        faults += _check_term(name, sub, c)
+    return faults
+
+
+def check_all():
+    return {name: check(name) for name in cells.CELLS}

@@ -1,0 +1,139 @@
+"""Each cell as a PDKMaster circuit built from cells.py/tech.py parameters.
+
+This is a second, independent description of every cell (it never reads the
+CDL), so that checks.invariants can compare the hand-written CDL with it.
+
+PDKMaster facts this relies on (c4m-pdk-ihpsg13g2 0.1.3, pdkmaster 0.12.1):
+- sg13g2_lv_nmos ports: sourcedrain1, sourcedrain2, gate, bulk; params w
+  (total width, no finger count), l.
+- Rppd ports: port1, port2 only (the kit's rppd has a third, bulk, terminal:
+  PDKMaster cannot express it, so it is checked on the CDL alone); params
+  width, length.
+- instantiate() does not check sizes against the rules and new_net() accepts
+  a duplicate name: _Builder guards against the latter.
+"""
+from c4m.pdk import ihpsg13g2 as p
+
+from . import cells, tech
+
+NMOS = "sg13g2_lv_nmos"
+RPPD = "Rppd"
+
+
+class _Builder:
+    """Collects instance ports per net, then makes each net once."""
+
+    def __init__(self, name):
+        self.circuit = p.cktfab.new_circuit(name=name)
+        self.ports = list(cells.pins(name))
+        self.conn = {net: [] for net in self.ports}
+
+    def nmos(self, name, d, g, s, w, l):
+        inst = self.circuit.instantiate(p.tech.primitives[NMOS], name=name,
+                                        w=w, l=l)
+        for port, net in (("sourcedrain1", d), ("gate", g),
+                          ("sourcedrain2", s), ("bulk", "VSS")):
+            self.conn.setdefault(net, []).append(inst.ports[port])
+
+    def rppd(self, name, n1, n2, width, length):
+        inst = self.circuit.instantiate(p.tech.primitives[RPPD], name=name,
+                                        width=width, length=length)
+        for port, net in (("port1", n1), ("port2", n2)):
+            self.conn.setdefault(net, []).append(inst.ports[port])
+
+    def done(self):
+        for net, childports in self.conn.items():
+            self.circuit.new_net(name=net, external=net in self.ports,
+                                 childports=childports)
+        return self.circuit
+
+
+def _buf(b, c):
+    """One pair steering the two-device tail into two rppd loads."""
+    u = c["units"]
+    (a_p, a_n), = c["inputs"]
+    (z_p, z_n), = c["outputs"]
+    load_w = tech.RLOAD_W_PER_2UNITS * u / 2
+    b.rppd("RLP", z_p, "VDD", load_w, tech.RLOAD_L)
+    b.rppd("RLN", z_n, "VDD", load_w, tech.RLOAD_L)
+    # A_P high pulls Z_N low: Z follows A.
+    b.nmos("M1P", z_n, a_p, "T", tech.PAIR_W_PER_UNIT * u, tech.L_MIN)
+    b.nmos("M1N", z_p, a_n, "T", tech.PAIR_W_PER_UNIT * u, tech.L_MIN)
+    _tail(b, "T", "TS", "MT", u)
+
+
+def _tail(b, top, mid, prefix, units):
+    w = tech.TAIL_W_PER_UNIT * units
+    b.nmos(prefix + "1", top, "VBN", mid, w, tech.TAIL_L)
+    b.nmos(prefix + "2", mid, "VBN", "VSS", w, tech.TAIL_L)
+
+
+def _bias(b, c):
+    """Diode-connected tail copy fed from VDD by a string of rppd segments."""
+    nodes = (["VDD"] + [f"B{i}" for i in range(1, tech.BIAS_SEGMENTS)]
+             + ["VBN"])
+    for i in range(tech.BIAS_SEGMENTS):
+        b.rppd(f"RB{i + 1}", nodes[i], nodes[i + 1],
+               tech.BIAS_SEG_W, tech.BIAS_SEG_L)
+    _tail(b, "VBN", "BS", "MB", c["units"])
+
+
+def _term(b, c):
+    (a_p, a_n), = c["inputs"]
+    b.rppd("RTP", a_p, "VDD", tech.TERM_W, tech.TERM_L)
+    b.rppd("RTN", a_n, "VDD", tech.TERM_W, tech.TERM_L)
+
+
+_FAMILIES = {"buf": _buf, "bias": _bias, "term": _term,
+             "tap": None, "fill": None}      # tap, fill: ports only
+
+
+def circuit(name):
+    """The PDKMaster circuit of cell `name` (cells.UnknownCell if unknown)."""
+    c = cells.cell(name)
+    if c["family"] not in _FAMILIES:
+        raise ValueError(f"{name}: no circuit for family {c['family']!r}")
+    b = _Builder(name)
+    if _FAMILIES[c["family"]]:
+        _FAMILIES[c["family"]](b, c)
+    return b.done()
+
+
+def ports(name):
+    """External net names of the circuit."""
+    return [n.name for n in circuit(name).nets if n.external]
+
+
+def _size(x):
+    return round(float(x), 6)
+
+
+def devices_of(ckt):
+    """[(kind, {terminal: net}, {"w", "l"})] read back from a circuit.
+
+    nmos terminals d, g, s, b; rppd terminals p1, p2 (no bulk, see above).
+    """
+    net_of = {}
+    for net in ckt.nets:
+        for cp in net.childports:
+            net_of[(cp.inst.name, cp.name)] = net.name
+    out = []
+    for inst in ckt.instances:
+        pins = {port: net_of.get((inst.name, port)) for port in inst.ports.keys()}
+        if inst.prim.name == NMOS:
+            out.append(("nmos", {"d": pins["sourcedrain1"], "g": pins["gate"],
+                                 "s": pins["sourcedrain2"], "b": pins["bulk"]},
+                        {"w": _size(inst.params["w"]),
+                         "l": _size(inst.params["l"])}))
+        elif inst.prim.name == RPPD:
+            out.append(("rppd", {"p1": pins["port1"], "p2": pins["port2"]},
+                        {"w": _size(inst.params["width"]),
+                         "l": _size(inst.params["length"])}))
+        else:
+            raise ValueError(f"{ckt.name}: instance {inst.name} is a "
+                             f"{inst.prim.name}, not {NMOS} or {RPPD}")
+    return out
+
+
+def devices(name):
+    return devices_of(circuit(name))

@@ -1,0 +1,547 @@
+"""Post-layout datasheet: every cell measured on its Magic RC-extracted
+netlist at the corners of tech.CORNERS.
+
+Writes (atomically: every output is rendered first, then written to a temp
+file and renamed, so a failed run leaves the previous files untouched):
+  reports/datasheet.json  machine-readable figures
+  docs/datasheet.md       tables per corner, the reference paper's figures
+  docs/img/buf_waveform.png, docs/img/buf_vs_tail.png
+
+Figures per logic cell and corner: DC swing (smallest |V(Z_P)-V(Z_N)| over
+the input combinations of characterize.dc_logic), tail current (mean over
+the combinations), FO1/FO4 delay (characterize.delay_deck, average of rise
+and fall), highest toggle rate (characterize.toggle_rate). Bias cell: VBN
+and supply current (characterize.bias_dc); termination: resistance of each
+side (characterize.term_dc). Area: the GDS prBoundary.
+
+Entry point main() (wired to `python -m ebcml datasheet`); the simulations
+run in parallel over the cores (sim.run_many for the delay benches, a
+thread pool of the same size for the DC runs and the toggle-rate
+bisections, which are sequential inside).
+"""
+import argparse
+import concurrent.futures
+import io
+import json
+import os
+import re
+import time
+from pathlib import Path
+
+from . import cells, characterize as ch, sim, tech
+
+JSON_PATH = tech.REPO / "reports" / "datasheet.json"
+MD_PATH = tech.REPO / "docs" / "datasheet.md"
+IMG_DIR = tech.REPO / "docs" / "img"
+WAVE_PNG = IMG_DIR / "buf_waveform.png"
+TAIL_PNG = IMG_DIR / "buf_vs_tail.png"
+REF_GLOB = "000_*.txt"
+REF_DIR = tech.REPO / "docs" / "refs"
+WAVE_CELL = "ebcml_buf_1"
+CORNERS = list(tech.CORNERS)
+LOGIC_KEYS = ("swing_v", "tail_ua", "fo1_ps", "fo4_ps", "toggle_ghz")
+
+
+def _family(name):
+    return cells.cell(name)["family"]
+
+
+def logic_cells():
+    return cells.logic_cells()
+
+
+def bias_cells():
+    return [n for n in cells.CELLS if _family(n) == "bias"]
+
+
+def term_cells():
+    return [n for n in cells.CELLS if _family(n) == "term"]
+
+
+def device_cells():
+    return logic_cells() + bias_cells() + term_cells()
+
+
+# --------------------------------------------------------------------------
+# Inputs: GDS, extracted netlists, area
+
+def ensure_gds():
+    """Build the layouts if any cell's GDS is missing."""
+    from .checks import extract as ex
+    if not all((ex.GDS_DIR / f"{n}.gds").is_file() for n in cells.CELLS):
+        from .layout import build
+        build.build_all()
+
+
+def extracted_netlists(names=None):
+    """{cell: Magic RC-extracted netlist text}; Magic runs in parallel."""
+    from .checks import extract as ex
+    names = list(names or device_cells())
+    with concurrent.futures.ThreadPoolExecutor(len(names)) as pool:
+        paths = list(pool.map(ex.extract, names))
+    return {n: p.read_text() for n, p in zip(names, paths)}
+
+
+def area_um2(name, gds=None):
+    """Area of the prBoundary of a cell's GDS (build/gds/<cell>.gds)."""
+    import klayout.db as kdb
+    from .checks import extract as ex
+    gds = Path(gds) if gds else ex.GDS_DIR / f"{name}.gds"
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(name)
+    if top is None:
+        raise ValueError(f"{gds}: no cell {name}")
+    layer = ly.find_layer(*tech.GDS_LAYERS["prBoundary"])
+    region = kdb.Region() if layer is None else \
+        kdb.Region(top.begin_shapes_rec(layer))
+    if region.is_empty():
+        raise ValueError(f"{gds}: {name} has no prBoundary "
+                         f"{tech.GDS_LAYERS['prBoundary']}")
+    return region.merged().area() * ly.dbu ** 2
+
+
+# --------------------------------------------------------------------------
+# Measurements
+
+class _Progress:
+    def __init__(self, total, quiet=False):
+        self.t0, self.total, self.done, self.quiet = time.time(), total, 0, \
+            quiet
+
+    def __call__(self, what):
+        self.done += 1
+        if not self.quiet:
+            print(f"[{time.time() - self.t0:6.1f} s] {self.done:3d}/"
+                  f"{self.total} {what}", flush=True)
+
+
+def _first_error(result):
+    if result.get("errors"):
+        raise RuntimeError("; ".join(result["errors"]))
+    return result
+
+
+def measure(netlists, workers=None, quiet=False):
+    """All figures. Returns (data, extra): data is the JSON content, extra
+    holds what the plots need (the toggle bench run dir of WAVE_CELL at
+    typ, its DC swing and rate). Any failed check raises: a datasheet is
+    only written from cells that pass."""
+    workers = workers or os.cpu_count() or 1
+    logic, bias, term = logic_cells(), bias_cells(), term_cells()
+    keys = [(n, c, f) for n in logic for c in CORNERS for f in (1, 4)]
+    tasks = ([("dc", n, c) for n in logic for c in CORNERS]
+             + [("toggle", n, c) for n in logic for c in CORNERS]
+             + [("bias", n, c) for n in bias for c in CORNERS]
+             + [("term", n, c) for n in term for c in CORNERS])
+    progress = _Progress(len(keys) + len(tasks), quiet)
+    t_start = time.time()
+
+    # 1. Delay benches: one flat job list, sim.run_many over the cores.
+    jobs = [(ch.delay_deck(n, c, f, netlists[n]), f"{n}-delay-{c}-FO{f}")
+            for n, c, f in keys]
+    if not quiet:
+        print(f"delay benches: {len(jobs)} ngspice runs on {workers} "
+              f"workers", flush=True)
+    runs = sim.run_many(jobs, workers)
+    dly = {}
+    for k, r in zip(keys, runs):
+        dly[k] = ch.delay_from_run(r)
+        progress(f"delay {k[0]} {k[1]} FO{k[2]}: {dly[k][2] * 1e12:.1f} ps")
+
+    # 2. DC runs and toggle-rate bisections: a thread pool over the cores.
+    def one(task):
+        kind, n, c = task
+        if kind == "dc":
+            return _first_error(ch.dc_logic(n, c, netlists[n]))
+        if kind == "toggle":
+            return ch.toggle_rate(n, c, netlists[n])
+        if kind == "bias":
+            return _first_error(ch.bias_dc(c, netlists[n]))
+        return _first_error(ch.term_dc(c, netlists[n]))
+
+    res = {}
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futs = {pool.submit(one, t): t for t in tasks}
+        for fut in concurrent.futures.as_completed(futs):
+            t = futs[fut]
+            res[t] = fut.result()
+            progress(f"{t[0]} {t[1]} {t[2]}")
+
+    data = {}
+    for name in cells.CELLS:
+        entry = {"area_um2": round(area_um2(name), 3)}
+        for c in CORNERS:
+            if name in logic:
+                rows = res["dc", name, c]["rows"]
+                entry[c] = {
+                    "swing_v": round(min(min(r["swing"]) for r in rows), 4),
+                    "tail_ua": round(sum(r["tail_current"] for r in rows)
+                                     / len(rows) * 1e6, 1),
+                    "fo1_ps": round(dly[name, c, 1][2] * 1e12, 1),
+                    "fo4_ps": round(dly[name, c, 4][2] * 1e12, 1),
+                    "toggle_ghz": round(res["toggle", name, c] / 1e9, 2)}
+            elif name in bias:
+                r = res["bias", name, c]
+                entry[c] = {"vbn_v": round(r["vbn"], 4),
+                            "current_ua": round(r["current"] * 1e6, 1)}
+            elif name in term:
+                r = res["term", name, c]
+                entry[c] = {"r_p_ohm": round(r["A_P"], 1),
+                            "r_n_ohm": round(r["A_N"], 1)}
+        data[name] = entry
+
+    extra = {}
+    if WAVE_CELL in logic:
+        rate = res["toggle", WAVE_CELL, "typ"]
+        freq = rate if rate > 0 else ch._TOGGLE_F_LO
+        extra = {"freq": freq, "passed": rate > 0,
+                 "dc_swing": min(min(r["swing"])
+                                 for r in res["dc", WAVE_CELL, "typ"]["rows"]),
+                 "run_dir": _toggle_run_dir(WAVE_CELL, "typ", freq,
+                                            netlists[WAVE_CELL], t_start)}
+    return data, extra
+
+
+def _toggle_run_dir(name, corner, freq, netlist_text, since):
+    """The run dir of the toggle bench of `name` at `freq` made by this run
+    (job name as characterize.toggle_passes makes it; the deck must hold
+    this netlist's .subckt line, so a CDL run of the same job name, e.g.
+    from a test running at the same time, is never taken)."""
+    job = f"{name}-toggle-{corner}-{freq / 1e9:.2f}G-"
+    head = next(l.strip() for l in netlist_text.splitlines()
+                if l.lower().startswith(".subckt"))
+    found = [d for d in (tech.BUILD / "sim").glob(job + "*")
+             if d.stat().st_mtime >= since - 1
+             and (d / "wave.txt").is_file()
+             and head in (d / "deck.sp").read_text()]
+    if not found:
+        raise RuntimeError(f"no toggle bench run {job}* of the extracted "
+                           f"netlist in {tech.BUILD / 'sim'}")
+    return max(found, key=lambda d: d.stat().st_mtime)
+
+
+# --------------------------------------------------------------------------
+# Re-check of the committed figures (tests/test_postlayout.py)
+
+def load(path=JSON_PATH):
+    return json.loads(Path(path).read_text())
+
+
+def fresh_fo1_ps(netlists, names=None):
+    """{cell: typ FO1 delay in ps} simulated now on the given netlists."""
+    names = list(names or logic_cells())
+    d = ch.delays(names, corners=("typ",), fanouts=(1,),
+                  netlist_texts=netlists)
+    return {n: d[n, "typ", 1][2] * 1e12 for n in names}
+
+
+def compare_fo1(data, fresh, tol=None):
+    """Errors where the datasheet's typ FO1 delay is off the fresh figure by
+    more than tol (tech.DATASHEET_RECHECK_TOL) or missing."""
+    tol = tech.DATASHEET_RECHECK_TOL if tol is None else tol
+    errors = []
+    for n, ps in fresh.items():
+        try:
+            got = float(data[n]["typ"]["fo1_ps"])
+        except (KeyError, TypeError, ValueError):
+            errors.append(f"{n}: no typ fo1_ps in the datasheet")
+            continue
+        if not abs(got / ps - 1) <= tol:
+            errors.append(f"{n}: datasheet typ FO1 {got:.1f} ps, fresh "
+                          f"simulation {ps:.1f} ps (more than {tol:.0%} "
+                          f"apart)")
+    return errors
+
+
+# --------------------------------------------------------------------------
+# Reference paper figures (quoted from docs/refs/000_*.txt)
+
+# (quantity, regex on the whitespace-normalised text, formatter of the
+# match, nearest figure of this library or None)
+_REF_FIGURES = [
+    ("technology", r"in ([\d.]+) µm bulk CMOS technology",
+     lambda m: f"{m[1]} um bulk CMOS"),
+    ("output bit rate (PRBS7, half-rate mux)",
+     r"(\d+) Gb/s pseudo random bit sequence",
+     lambda m: f"{m[1]} Gb/s"),
+    ("highest clock frequency", r"works up to a clock frequency of (\d+) GHz",
+     lambda m: f"{m[1]} GHz"),
+    ("supply current and voltage (whole chip)",
+     r"draws (\d+) mA at ([\d.]+) V supply",
+     lambda m: f"{m[1]} mA at {m[2]} V "
+               f"({int(m[1]) * float(m[2]):.1f} mW)"),
+    ("internal swing (simulated)",
+     r"internal voltage swing is typically (two times \d+ mVpp)",
+     lambda m: m[1]),
+    ("data-pair width / clock-pair width (latch)",
+     r"Differential pairs in the data path have (\d+/\d+) the width of the "
+     r"clock transistors", lambda m: m[1]),
+    ("output eye at 24 Gb/s / 10 Gb/s (measured)",
+     r"output voltage swing of (\d+) mVpp is achieved for 24 Gb/s data rate "
+     r"and (\d+) mVpp for 10 Gb/s", lambda m: f"{m[1]} / {m[2]} mVpp"),
+    ("chip area", r"total chip area of (\d+) x (\d+) µm2",
+     lambda m: f"{m[1]} x {m[2]} um2"),
+]
+
+
+def reference_path():
+    found = sorted(REF_DIR.glob(REF_GLOB))
+    if len(found) != 1:
+        raise FileNotFoundError(f"expected one {REF_DIR / REF_GLOB}, found "
+                                f"{[p.name for p in found]}")
+    return found[0]
+
+
+def reference_figures(text=None):
+    """[(quantity, value)] quoted from the paper; a figure that is not in
+    the text is an error (no number is typed in by hand)."""
+    text = " ".join((text if text is not None
+                     else reference_path().read_text()).split())
+    out = []
+    for what, rx, fmt in _REF_FIGURES:
+        m = re.search(rx, text)
+        if not m:
+            raise ValueError(f"reference figure {what!r} not found "
+                             f"(/{rx}/)")
+        out.append((what, fmt(m)))
+    return out
+
+
+def _ours(data):
+    """Figures of this library next to the paper's quantities (same order
+    as _REF_FIGURES); typ corner, from `data`."""
+    logic = logic_cells()
+    typ = {n: data[n]["typ"] for n in logic}
+    cv = tech.CORNERS["typ"]
+    sw = ", ".join(f"{n}: 2 x {typ[n]['swing_v'] * 1e3:.0f} mV = "
+                   f"{2 * typ[n]['swing_v'] * 1e3:.0f} mVpp diff."
+                   for n in logic)
+    tg = ", ".join(f"{n}: {typ[n]['toggle_ghz']:.2f} GHz" for n in logic)
+    cur = ", ".join(f"{n}: {typ[n]['tail_ua']:.0f} uA" for n in logic)
+    return [
+        "IHP SG13G2 0.13 um (kit models, sg13_lv_nmos)",
+        "no PRBS block in this library yet",
+        f"highest toggle rate of one buffer (its own bench): {tg}",
+        f"per cell at {cv[2]:.2f} V: {cur}",
+        f"DC swing per side: {sw}",
+        "no clocked cell in this library yet",
+        "no output driver in this library yet",
+        "cell areas: see the tables above",
+    ]
+
+
+# --------------------------------------------------------------------------
+# Markdown
+
+def _f(x, fmt):
+    return "n/a" if x is None else format(x, fmt)
+
+
+def markdown(data, refs, wall_s=None):
+    logic, bias, term = logic_cells(), bias_cells(), term_cells()
+    L = ["# ebcml datasheet (post-layout)", "",
+         "Generated by `python -m ebcml datasheet` (src/ebcml/datasheet.py); "
+         "machine-readable copy: reports/datasheet.json. Every figure below "
+         "is measured with ngspice and the IHP SG13G2 kit models on the "
+         "cell's Magic RC-extracted netlist (build/extract/<cell>/rc/), "
+         "except the areas (GDS prBoundary) and the reference table at the "
+         "end.", "",
+         "## Conditions", "",
+         "| corner | MOS | rppd | VDD (V) | T (C) |", "|---|---|---|---|---|"]
+    for c, (mos, res, v, t) in tech.CORNERS.items():
+        L.append(f"| {c} | {mos} | {res} | {v:.2f} | {t:.0f} |")
+    L += ["",
+          f"- Input levels: high = VDD, low = VDD - {tech.SWING_TARGET:.2f} "
+          "V (ideal sources in DC; in the delay and toggle benches the DUT "
+          "is driven by a copy of itself).",
+          "- VBN of the logic cells comes from the bias cell's schematic "
+          "netlist (cdl/ebcml_bias.cdl) on its own supply; the bias cell's "
+          "own figures are from its extracted netlist.",
+          "- Swing: smallest |V(Z_P) - V(Z_N)| over all input combinations "
+          "(DC; the differential peak-to-peak swing is twice this). "
+          "Tail: the cell's VDD current, mean over the input combinations.",
+          "- Delay: DUT input differential zero crossing to output zero "
+          "crossing, mean of rising and falling output; source -> driver "
+          "copy -> DUT -> 1 (FO1) or 4 (FO4) load copies, all extracted.",
+          "- Toggle rate: highest square-wave frequency for which the "
+          f"output differential still reaches +-{tech.TOGGLE_SWING_FRACTION:.0%}"
+          " of the DC swing over the last two periods (source -> driver -> "
+          "DUT -> one load); log bisection between 1 and 100 GHz, 6 steps "
+          "(result is the highest passing frequency, resolution ~7.5 %).",
+          ""]
+    for c in CORNERS:
+        mos, res, v, t = tech.CORNERS[c]
+        L += [f"## Logic cells, {c} ({v:.2f} V, {t:.0f} C)", "",
+              "| cell | area (um2) | swing (V) | tail (uA) | FO1 (ps) "
+              "| FO4 (ps) | toggle (GHz) |", "|---|---|---|---|---|---|---|"]
+        for n in logic:
+            d = data[n][c]
+            L.append(f"| {n} | {data[n]['area_um2']:.2f} | "
+                     f"{d['swing_v']:.3f} | {d['tail_ua']:.1f} | "
+                     f"{d['fo1_ps']:.1f} | {d['fo4_ps']:.1f} | "
+                     f"{_f(d['toggle_ghz'], '.2f')} |")
+        L.append("")
+    L += ["## Bias cell", "", "| cell | area (um2) | corner | VBN (V) | "
+          "supply current (uA) |", "|---|---|---|---|---|"]
+    for n in bias:
+        for c in CORNERS:
+            d = data[n][c]
+            L.append(f"| {n} | {data[n]['area_um2']:.2f} | {c} | "
+                     f"{d['vbn_v']:.3f} | {d['current_ua']:.1f} |")
+    L += ["", "## Termination", "",
+          f"Each pin held at VDD - {tech.SWING_TARGET:.2f} V; R = "
+          f"{tech.SWING_TARGET:.2f} V / pin current.", "",
+          "| cell | area (um2) | corner | R A_P (ohm) | R A_N (ohm) |",
+          "|---|---|---|---|---|"]
+    for n in term:
+        for c in CORNERS:
+            d = data[n][c]
+            L.append(f"| {n} | {data[n]['area_um2']:.2f} | {c} | "
+                     f"{d['r_p_ohm']:.0f} | {d['r_n_ohm']:.0f} |")
+    others = [n for n in cells.CELLS if n not in logic + bias + term]
+    if others:
+        L += ["", "## Other cells", "", "| cell | function | area (um2) |",
+              "|---|---|---|"]
+        for n in others:
+            L.append(f"| {n} | {cells.cell(n)['function']} | "
+                     f"{data[n]['area_um2']:.2f} |")
+    L += ["", "## Plots", "",
+          f"![{WAVE_CELL} toggle bench, typ](img/{WAVE_PNG.name})", "",
+          f"Output differential of {WAVE_CELL} in its toggle bench at typ, "
+          "at its highest passing toggle rate (dashed: the pass "
+          "threshold; shaded: the two periods the criterion reads).", "",
+          f"![BUF swing and delay vs tail current](img/{TAIL_PNG.name})", "",
+          "Swing and delay of the buffers against their tail current "
+          "(buf_1: 2 tail units, buf_2: 4), per corner.", ""]
+    ours = _ours(data)
+    src = reference_path().name
+    L += ["## Reference: the paper's figures (not a specification)", "",
+          f"Quoted by code from docs/refs/{src} (a 24 Gb/s PRBS7 generator "
+          "in 0.13 um bulk CMOS). REFERENCE ONLY: these are a whole chip's "
+          "figures (measured, with inductive peaking in its output mux), "
+          "not like-for-like with single cells; nothing here is a pass or "
+          "fail mark. The right-hand column is the nearest figure of this "
+          "library, from the tables above.", "",
+          "| quantity | paper (reference) | this library (typ) |",
+          "|---|---|---|"]
+    for (what, val), mine in zip(refs, ours):
+        L.append(f"| {what} | {val} | {mine} |")
+    if wall_s is not None:
+        L += ["", f"Run time of the generating run: {wall_s:.0f} s on "
+                  f"{os.cpu_count()} cores."]
+    return "\n".join(L) + "\n"
+
+
+# --------------------------------------------------------------------------
+# Plots (rendered to bytes; written with the other outputs)
+
+def _png(fig):
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=100)
+    import matplotlib.pyplot as plt
+    plt.close(fig)
+    out = buf.getvalue()
+    if len(out) > tech.DATASHEET_PNG_MAX_BYTES:
+        raise RuntimeError(f"plot is {len(out)} bytes, more than "
+                           f"{tech.DATASHEET_PNG_MAX_BYTES}")
+    return out
+
+
+def waveform_png(extra):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    w = sim.read_wrdata(extra["run_dir"] / "wave.txt")
+    t, y = w["time"] * 1e12, w["dout"] * 1e3
+    period = 1e12 / extra["freq"]
+    need = tech.TOGGLE_SWING_FRACTION * extra["dc_swing"] * 1e3
+    fig, ax = plt.subplots(figsize=(6.4, 3.0))
+    ax.axvspan(t[-1] - 2 * period, t[-1], color="0.9")
+    ax.plot(t, y, lw=1.2, color="C0", label="V(Z_P) - V(Z_N)")
+    for s in (need, -need):
+        ax.axhline(s, ls="--", lw=0.8, color="C3")
+    ax.set_xlabel("time (ps)")
+    ax.set_ylabel("output differential (mV)")
+    ax.set_title(f"{WAVE_CELL}, typ, extracted RC, "
+                 f"{extra['freq'] / 1e9:.2f} GHz toggle", fontsize=10)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    return _png(fig)
+
+
+def tail_png(data):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    bufs = [n for n in logic_cells() if _family(n) == "buf"]
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(7.0, 3.0))
+    for k, c in enumerate(CORNERS):
+        x = [data[n][c]["tail_ua"] for n in bufs]
+        a1.plot(x, [data[n][c]["swing_v"] * 1e3 for n in bufs], "o-",
+                color=f"C{k}", label=c)
+        a2.plot(x, [data[n][c]["fo1_ps"] for n in bufs], "o-",
+                color=f"C{k}", label=f"{c} FO1")
+        a2.plot(x, [data[n][c]["fo4_ps"] for n in bufs], "s--",
+                color=f"C{k}", label=f"{c} FO4")
+    a1.set_ylabel("DC swing (mV)")
+    a2.set_ylabel("delay (ps)")
+    for a in (a1, a2):
+        a.set_xlabel("tail current (uA)")
+        a.grid(alpha=0.3)
+    a1.legend(fontsize=7)
+    a2.legend(fontsize=6, ncol=2)
+    fig.suptitle(" vs ".join(bufs) + " (extracted RC)", fontsize=9)
+    fig.tight_layout()
+    return _png(fig)
+
+
+# --------------------------------------------------------------------------
+# Output
+
+def write_all(outputs):
+    """{path: bytes}: every file to a temp file first, then each renamed;
+    on any error the temp files are removed and no target is touched."""
+    tmps = []
+    try:
+        for path, blob in outputs.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+            tmps.append((tmp, path))
+            tmp.write_bytes(blob)
+        for tmp, path in tmps:
+            os.replace(tmp, path)
+    finally:
+        for tmp, _ in tmps:
+            tmp.unlink(missing_ok=True)
+
+
+def main(argv=()):
+    ap = argparse.ArgumentParser(prog="python -m ebcml datasheet",
+                                 description=__doc__.split("\n\n")[0])
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="parallel ngspice runs (default: all cores)")
+    args = ap.parse_args(list(argv))
+    t0 = time.time()
+    ensure_gds()
+    print("extracting (Magic RC) ...", flush=True)
+    netlists = extracted_netlists()
+    refs = reference_figures()
+    data, extra = measure(netlists, args.jobs)
+    wall = time.time() - t0
+    outputs = {
+        JSON_PATH: (json.dumps(data, indent=2) + "\n").encode(),
+        MD_PATH: markdown(data, refs, wall).encode(),
+        WAVE_PNG: waveform_png(extra),
+        TAIL_PNG: tail_png(data),
+    }
+    write_all(outputs)
+    for p, b in outputs.items():
+        print(f"wrote {p.relative_to(tech.REPO)} ({len(b)} bytes)")
+    print(f"datasheet done in {time.time() - t0:.1f} s")
+    return data
+
+
+if __name__ == "__main__":
+    import sys
+    main(sys.argv[1:])

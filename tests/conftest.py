@@ -1,0 +1,37 @@
+import pytest
+
+from ebcml.layout import build
+
+
+@pytest.fixture(scope="session")
+def library():
+    """Every cell drawn afresh (build/gds) once a test session: the checks
+    never see a stale layout."""
+    lib, canvases = build.build_all()
+    return lib, canvases
+
+
+# Stage times: wall time per test file (setup + call + teardown, fixtures
+# included), printed at the end and written to build/reports/stage_times.md.
+_stage_seconds = {}
+
+
+def pytest_runtest_logreport(report):
+    stage = report.nodeid.split("::")[0]
+    _stage_seconds[stage] = _stage_seconds.get(stage, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    import os
+
+    from ebcml import tech
+    lines = ["| stage (test file) | seconds |", "|---|---|"]
+    lines += [f"| {k} | {v:.1f} |" for k, v in sorted(_stage_seconds.items())]
+    lines.append(f"| total | {sum(_stage_seconds.values()):.1f} |")
+    text = (f"# Stage times ({len(os.sched_getaffinity(0))} cores usable)\n\n" + "\n".join(lines) + "\n")
+    out = tech.BUILD / "reports" / "stage_times.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    terminalreporter.write_line("")
+    for line in text.splitlines():
+        terminalreporter.write_line(line)

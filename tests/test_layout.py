@@ -1,0 +1,131 @@
+"""Sign-off of the layouts with the kit's own decks, the template check, and
+the planted faults each of them must catch."""
+from concurrent.futures import ThreadPoolExecutor
+
+import klayout.db as kdb
+import pytest
+
+from ebcml import cells, tech
+from ebcml.checks import kit, template_check
+from ebcml.layout import array, build
+
+GDS = build.GDS_DIR
+WITH_DEVICES = [n for n in cells.CELLS if cells.cell(n)["family"] not in ("tap", "fill")]
+
+
+def run_drc(gds, top):
+    return kit.drc(gds, top, tech.BUILD / "drc" / top)
+
+
+@pytest.fixture(scope="module")
+def drc_results(library):
+    """Kit DRC of every lone cell and of the abutment array, in parallel."""
+    path, _ = array.build_array()
+    jobs = {n: (GDS / f"{n}.gds", n) for n in cells.CELLS}
+    jobs[array.TOP] = (path, array.TOP)
+    with ThreadPoolExecutor() as pool:
+        futures = {k: pool.submit(run_drc, *v) for k, v in jobs.items()}
+        return {k: f.result() for k, f in futures.items()}
+
+
+@pytest.mark.parametrize("name", list(cells.CELLS) + [array.TOP])
+def test_kit_drc_clean(drc_results, name):
+    assert drc_results[name] == [], f"{name}: {drc_results[name][:10]}"
+
+
+def test_array_has_every_ordered_pair():
+    names = list(cells.CELLS)
+    seq = array.pair_sequence(names)
+    pairs = set(zip(seq, seq[1:]))
+    assert pairs == {(a, b) for a in names for b in names}
+
+
+def planted_copy(tmp_path, name, edit):
+    ly = kdb.Layout()
+    ly.read(str(GDS / f"{name}.gds"))
+    edit(ly, ly.cell(name))
+    out = tmp_path / f"{name}.gds"
+    ly.write(str(out))
+    return out
+
+
+def test_planted_metal1_spacing_fails_drc(library, tmp_path):
+    """A Metal1 block 0.17 um left of the VSS rail (rule M1.b: 0.18 um)."""
+    def edit(ly, cell):
+        cell.shapes(ly.layer(8, 0)).insert(kdb.Box(-500, -220, -170, 220))
+    gds = planted_copy(tmp_path, "ebcml_buf_1", edit)
+    items = kit.drc(gds, "ebcml_buf_1", tmp_path / "drc")
+    assert [r for r, _ in items] == ["M1.b"], items
+
+
+@pytest.fixture(scope="module")
+def lvs_results(library):
+    with ThreadPoolExecutor() as pool:
+        futures = {n: pool.submit(kit.lvs, GDS / f"{n}.gds", tech.REPO / "cdl" / f"{n}.cdl",
+                                  n, tech.BUILD / "lvs" / n) for n in WITH_DEVICES}
+        return {n: f.result() for n, f in futures.items()}
+
+
+@pytest.mark.parametrize("name", WITH_DEVICES)
+def test_kit_lvs_matches_hand_cdl(lvs_results, name):
+    assert lvs_results[name] == []
+
+
+@pytest.mark.parametrize("name", ["ebcml_tap", "ebcml_fill"])
+def test_lvs_of_deviceless_cell_is_not_a_pass(library, name):
+    """The kit deck purges circuits without devices: such a cell cannot pass
+    LVS by itself (its rails are checked in the abutment array's DRC and by
+    the template check instead); our runner must say so, not report a pass."""
+    faults = kit.lvs(GDS / f"{name}.gds", tech.REPO / "cdl" / f"{name}.cdl", name,
+                     tech.BUILD / "lvs" / name)
+    assert faults and "no circuit" in faults[0]
+
+
+def test_planted_missing_tail_contact_fails_lvs(library, tmp_path):
+    """The contacts of the leftmost tail source column (VSS side of the lower
+    tail device) removed: that finger's source floats."""
+    def edit(ly, cell):
+        cont = ly.layer(6, 0)
+        tail_y = (300, 2700)        # the tail row lies in this band
+        activ = kdb.Region(cell.shapes(ly.layer(1, 0)))
+        inside = [s for s in cell.shapes(cont).each()
+                  if tail_y[0] < s.box.center().y < tail_y[1]
+                  and activ.interacting(kdb.Region(s.box)).count()]
+        x_first = min(s.box.center().x for s in inside)
+        for s in inside:
+            if s.box.center().x == x_first:
+                cell.shapes(cont).erase(s)
+    gds = planted_copy(tmp_path, "ebcml_buf_1", edit)
+    faults = kit.lvs(gds, tech.REPO / "cdl" / "ebcml_buf_1.cdl", "ebcml_buf_1",
+                     tmp_path / "lvs")
+    assert any("Mismatch" in f or "NoMatch" in f for f in faults), faults
+
+
+@pytest.mark.parametrize("name", list(cells.CELLS))
+def test_template(library, name):
+    assert template_check.check_gds(GDS / f"{name}.gds", name) == []
+
+
+def test_planted_vbn_rail_off_pitch_fails_template(library, tmp_path):
+    def edit(ly, cell):
+        for layer in ((30, 0), (30, 2), (30, 25)):
+            li = ly.find_layer(*layer)
+            for s in list(cell.shapes(li).each()):
+                s.transform(kdb.Trans(0, 420))
+    gds = planted_copy(tmp_path, "ebcml_buf_2", edit)
+    faults = template_check.check_gds(gds, "ebcml_buf_2")
+    assert any("VBN rail" in f for f in faults), faults
+
+
+def test_planted_pin_pair_apart_fails_template(library, tmp_path):
+    """Z_N's pin stripe moved one track further from Z_P."""
+    def edit(ly, cell):
+        labels = cell.shapes(ly.find_layer(10, 25)).each()
+        pin_x = next(t.text.trans.disp.x for t in labels if t.text.string == "Z_N")
+        for li in (ly.find_layer(10, 0), ly.find_layer(10, 2), ly.find_layer(10, 25)):
+            for s in list(cell.shapes(li).each()):
+                if s.bbox().center().x == pin_x and (s.is_text() or s.bbox().width() == 200):
+                    s.transform(kdb.Trans(-480, 0))
+    gds = planted_copy(tmp_path, "ebcml_buf_1", edit)
+    faults = template_check.check_gds(gds, "ebcml_buf_1")
+    assert any("adjacent tracks" in f for f in faults), faults

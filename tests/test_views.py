@@ -1,0 +1,93 @@
+"""LEF and Verilog: the committed files equal what the writers make now,
+the LEF stands on the layout's pin shapes, and the Verilog models behave
+(Icarus) as the cells' truth tables, going x on a non-complementary pair."""
+import itertools
+import shutil
+import subprocess
+
+import pytest
+
+from ebcml import __main__ as cli, cells
+from ebcml.checks import lef_check
+
+
+def test_committed_lef_is_current(library):
+    lib, _ = library
+    assert cli.LEF_PATH.read_text() == cli.lef_text(lib), \
+        "lib/ebcml.lef is stale: run `make`"
+
+
+def test_committed_verilog_is_current():
+    assert cli.VERILOG_PATH.read_text() == cli.verilog_text(), \
+        "lib/ebcml.v is stale: run `make`"
+
+
+def test_lef_pins_on_layout_shapes(library):
+    lib, _ = library
+    assert lef_check.faults(cli.LEF_PATH.read_text(), lib, list(cells.CELLS)) == []
+
+
+def test_planted_lef_pin_off_its_shape(library):
+    """A_P of ebcml_buf_1 moved one track right in a copy of the LEF text."""
+    lib, _ = library
+    text = cli.LEF_PATH.read_text()
+    macro = text.index("MACRO ebcml_buf_1")
+    pin = text.index("PIN A_P", macro)
+    rect = text.index(" RECT ", pin) + 1
+    end = text.index(";", rect)
+    x0, y0, x1, y1 = map(float, text[rect + 4:end].split())
+    moved = f"RECT {x0 + 0.48:g} {y0:g} {x1 + 0.48:g} {y1:g} "
+    planted = text[:rect] + moved + text[end:]
+    faults = lef_check.faults(planted, lib, ["ebcml_buf_1"])
+    assert any("A_P" in f and "off its layout pin shape" in f for f in faults), faults
+
+
+def _tb(name):
+    """A testbench: every valid input combination checked against the
+    truth table, then each pair made non-complementary (00, 11, x)."""
+    c = cells.cell(name)
+    ins, (zp, zn) = c["inputs"], c["outputs"][0]
+    regs = [p for pair in ins for p in pair]
+    lines = ["`timescale 1ps/1fs", "module tb;", f"  reg {', '.join(regs)};",
+             f"  wire {zp}, {zn}; integer errors = 0;",
+             f"  {name} dut ({', '.join(f'.{p}({p})' for p in regs + [zp, zn])});",
+             "  initial begin"]
+    for values in itertools.product((0, 1), repeat=len(ins)):
+        want = int(bool(c["logic"](*map(bool, values))))
+        for (p, n), v in zip(ins, values):
+            lines.append(f"    {p} = {v}; {n} = {1 - v};")
+        lines.append(f"    #1000; if ({zp} !== {want} || {zn} !== {1 - want}) begin "
+                     f"errors = errors + 1; $display(\"FAIL {values} %b%b\", {zp}, {zn}); end")
+    for (p, n) in ins:
+        for bad in ("0; {n} = 0", "1; {n} = 1", "1'bx; {n} = 0"):
+            lines.append(f"    {p} = {bad.format(n=n)};")
+            lines.append(f"    #1000; if ({zp} !== 1'bx || {zn} !== 1'bx) begin "
+                         f"errors = errors + 1; $display(\"FAIL no x on {p} {bad[:4]}\"); end")
+            lines.append(f"    {p} = 1; {n} = 0;")
+    lines += ["    if (errors == 0) $display(\"PASS\");", "    $finish;", "  end",
+              "endmodule", ""]
+    return "\n".join(lines)
+
+
+def run_icarus(tmp_path, model_text, name):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog not on PATH")
+    (tmp_path / "lib.v").write_text(model_text)
+    (tmp_path / "tb.v").write_text(_tb(name))
+    exe = tmp_path / "sim"
+    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(tmp_path / "lib.v"),
+                    str(tmp_path / "tb.v")], check=True)
+    return subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+
+
+@pytest.mark.parametrize("name", cells.logic_cells())
+def test_verilog_model_truth_table(tmp_path, name):
+    out = run_icarus(tmp_path, cli.VERILOG_PATH.read_text(), name)
+    assert "PASS" in out and "FAIL" not in out, out
+
+
+def test_planted_model_without_x_fails(tmp_path):
+    """A model that ignores the validity of the pair must be caught."""
+    text = cli.VERILOG_PATH.read_text().replace("valid ? f : 1'bx", "f")
+    out = run_icarus(tmp_path, text, "ebcml_buf_1")
+    assert "FAIL" in out
