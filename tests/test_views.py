@@ -91,3 +91,12 @@ def test_planted_model_without_x_fails(tmp_path):
     text = cli.VERILOG_PATH.read_text().replace("valid ? f : 1'bx", "f")
     out = run_icarus(tmp_path, text, "ebcml_buf_1")
     assert "FAIL" in out
+
+
+def test_readme_table_is_current():
+    import json
+
+    from ebcml.views import readme_table as rt
+    data = json.loads(rt.DATASHEET_JSON.read_text())
+    text = rt.README.read_text()
+    assert text == rt.render(text, data), "README table is stale: run `make datasheet`"

@@ -1,4 +1,4 @@
-"""Command line: python -m ebcml build | datasheet | picture | stages."""
+"""Command line: python -m ebcml build | datasheet | picture [CELL]"""
 import json
 import sys
 import time
@@ -68,8 +68,12 @@ def main(argv):
     if cmd == "build":
         build()
     elif cmd == "datasheet":
-        from . import datasheet
+        from . import characterize, datasheet
+        from .views import readme_table
         datasheet.main()
+        readme_table.update()
+        rows = characterize.headroom("slow")
+        characterize.write_headroom_report(rows, tech.REPO / "reports" / "headroom.md")
     elif cmd == "picture":
         picture(*argv[1:2])
     else:

@@ -87,4 +87,4 @@ Quoted by code from docs/refs/000_380db966ecb24ba2.txt (a 24 Gb/s PRBS7 generato
 | output eye at 24 Gb/s / 10 Gb/s (measured) | 280 / 390 mVpp | no output driver in this library yet |
 | chip area | 630 x 470 um2 | cell areas: see the tables above |
 
-Run time of the generating run: 18 s on 8 cores.
+Run time of the generating run: 22 s on 8 cores.
