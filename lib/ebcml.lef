@@ -36,7 +36,7 @@ MACRO ebcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.5 0.925 3.7 3.45 ;
+        RECT 3.5 0.675 3.7 3.45 ;
     END
   END Z_P
   PIN Z_N
@@ -44,7 +44,7 @@ MACRO ebcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.02 0.475 3.22 7.08 ;
+        RECT 3.02 6.4 3.22 7.125 ;
     END
   END Z_N
   PIN VBN
@@ -79,17 +79,16 @@ MACRO ebcml_buf_1
       RECT 4.15 0.22 4.31 2.48 ;
       RECT 6.19 0.22 6.35 2.48 ;
       RECT 8.23 0.22 8.39 2.48 ;
-      RECT 2.975 0.475 3.265 0.765 ;
-      RECT 0.45 0.48 2.975 0.76 ;
       RECT 4.66 0.52 4.82 1.955 ;
       RECT 5.17 0.52 5.33 3.17 ;
       RECT 5.68 0.52 5.84 1.955 ;
       RECT 6.7 0.52 6.86 1.955 ;
       RECT 7.21 0.52 7.37 3.17 ;
       RECT 7.72 0.52 7.88 1.955 ;
-      RECT 0.45 0.76 1.39 1.15 ;
-      RECT 3.455 0.925 3.745 1.215 ;
-      RECT 1.79 0.99 3.455 1.15 ;
+      RECT 3.455 0.675 3.745 0.965 ;
+      RECT 0.06 0.74 1.45 0.9 ;
+      RECT 1.85 0.74 3.455 0.9 ;
+      RECT 0.06 0.9 0.3 7.34 ;
       RECT 4.595 1.955 4.885 2.245 ;
       RECT 5.615 1.955 5.905 2.245 ;
       RECT 6.635 1.955 6.925 2.245 ;
@@ -122,13 +121,13 @@ MACRO ebcml_buf_1
       RECT 7.72 5.81 7.88 6.3 ;
       RECT 9.215 6.295 9.505 6.585 ;
       RECT 4.66 6.3 9.215 6.58 ;
-      RECT 0.42 7.15 1.42 7.34 ;
-      RECT 1.76 7.15 2.76 7.34 ;
+      RECT 0.835 6.835 1.125 7.125 ;
+      RECT 0.51 6.9 0.835 7.06 ;
+      RECT 1.125 6.9 1.45 7.06 ;
+      RECT 1.82 6.9 2.82 7.34 ;
     LAYER Metal2 ;
-      RECT 2.975 0.475 3.02 0.765 ;
-      RECT 3.22 0.475 3.265 0.765 ;
-      RECT 3.455 0.925 3.5 1.215 ;
-      RECT 3.7 0.925 3.745 1.215 ;
+      RECT 3.455 0.675 3.5 0.965 ;
+      RECT 3.7 0.675 3.745 0.965 ;
       RECT 4.595 1.955 4.885 1.96 ;
       RECT 5.615 1.955 5.905 1.96 ;
       RECT 6.635 1.955 6.925 1.96 ;
@@ -155,6 +154,7 @@ MACRO ebcml_buf_1
       RECT 9.215 6.295 9.26 6.585 ;
       RECT 9.46 6.295 9.505 6.585 ;
       RECT 3.22 6.8 7.7 7.08 ;
+      RECT 0.835 6.835 3.02 7.125 ;
     LAYER Metal3 ;
       RECT 6.125 5.795 9.985 6.085 ;
   END
@@ -188,7 +188,7 @@ MACRO ebcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.9 0.925 6.1 3.45 ;
+        RECT 5.9 0.675 6.1 3.45 ;
     END
   END Z_P
   PIN Z_N
@@ -196,7 +196,7 @@ MACRO ebcml_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.42 0.475 5.62 7.08 ;
+        RECT 5.42 6.4 5.62 7.125 ;
     END
   END Z_N
   PIN VBN
@@ -233,8 +233,6 @@ MACRO ebcml_buf_2
       RECT 10.63 0.22 10.79 2.48 ;
       RECT 12.67 0.22 12.83 2.48 ;
       RECT 14.71 0.22 14.87 2.48 ;
-      RECT 5.375 0.475 5.665 0.765 ;
-      RECT 0.44 0.48 5.375 0.76 ;
       RECT 7.06 0.52 7.22 1.955 ;
       RECT 7.57 0.52 7.73 3.17 ;
       RECT 8.08 0.52 8.24 1.955 ;
@@ -247,9 +245,10 @@ MACRO ebcml_buf_2
       RECT 13.18 0.52 13.34 1.955 ;
       RECT 13.69 0.52 13.85 3.17 ;
       RECT 14.2 0.52 14.36 1.955 ;
-      RECT 0.44 0.76 2.4 1.15 ;
-      RECT 5.855 0.925 6.145 1.215 ;
-      RECT 2.78 0.99 5.855 1.15 ;
+      RECT 5.855 0.675 6.145 0.965 ;
+      RECT 0.06 0.74 2.46 0.9 ;
+      RECT 2.84 0.74 5.855 0.9 ;
+      RECT 0.06 0.9 0.3 7.34 ;
       RECT 6.995 1.955 7.285 2.245 ;
       RECT 8.015 1.955 8.305 2.245 ;
       RECT 9.035 1.955 9.325 2.245 ;
@@ -306,13 +305,13 @@ MACRO ebcml_buf_2
       RECT 13.69 5.81 13.85 6.3 ;
       RECT 15.935 6.295 16.225 6.585 ;
       RECT 7.57 6.3 15.935 6.58 ;
-      RECT 0.42 7.15 2.42 7.34 ;
-      RECT 2.76 7.15 4.76 7.34 ;
+      RECT 1.335 6.835 1.625 7.125 ;
+      RECT 0.5 6.9 1.335 7.06 ;
+      RECT 1.625 6.9 2.46 7.06 ;
+      RECT 2.82 6.9 4.82 7.34 ;
     LAYER Metal2 ;
-      RECT 5.375 0.475 5.42 0.765 ;
-      RECT 5.62 0.475 5.665 0.765 ;
-      RECT 5.855 0.925 5.9 1.215 ;
-      RECT 6.1 0.925 6.145 1.215 ;
+      RECT 5.855 0.675 5.9 0.965 ;
+      RECT 6.1 0.675 6.145 0.965 ;
       RECT 6.995 1.955 7.285 1.96 ;
       RECT 8.015 1.955 8.305 1.96 ;
       RECT 9.035 1.955 9.325 1.96 ;
@@ -355,6 +354,7 @@ MACRO ebcml_buf_2
       RECT 15.935 6.295 15.98 6.585 ;
       RECT 16.18 6.295 16.225 6.585 ;
       RECT 5.62 6.8 14.18 7.08 ;
+      RECT 1.335 6.835 5.42 7.125 ;
     LAYER Metal3 ;
       RECT 10.565 5.795 16.705 6.085 ;
   END
@@ -399,21 +399,21 @@ MACRO ebcml_bias
       RECT 3.67 0.22 3.83 2.48 ;
       RECT 5.71 0.22 5.87 2.48 ;
       RECT 4.18 0.52 4.34 1.955 ;
-      RECT 4.69 0.52 4.85 0.925 ;
+      RECT 4.69 0.52 4.85 0.675 ;
       RECT 5.2 0.52 5.36 1.955 ;
-      RECT 2.205 0.9 2.495 1.24 ;
-      RECT 4.625 0.925 4.915 1.215 ;
-      RECT 0.54 0.99 1.64 1.15 ;
-      RECT 4.69 1.215 4.85 3.635 ;
+      RECT 2.265 0.65 2.555 0.99 ;
+      RECT 4.625 0.675 4.915 0.965 ;
+      RECT 0.6 0.74 1.7 0.9 ;
+      RECT 4.69 0.965 4.85 3.635 ;
       RECT 4.115 1.955 4.405 2.245 ;
       RECT 5.135 1.955 5.425 2.245 ;
       RECT 4.18 2.245 4.34 2.48 ;
       RECT 5.2 2.245 5.36 2.48 ;
       RECT 4.625 3.635 4.915 3.925 ;
-      RECT 0.42 5.95 0.92 7.34 ;
-      RECT 1.38 5.95 2.48 6.11 ;
+      RECT 0.48 5.7 0.98 7.34 ;
+      RECT 1.44 5.7 2.54 5.86 ;
     LAYER Metal2 ;
-      RECT 2.205 0.925 4.915 1.215 ;
+      RECT 2.265 0.675 4.915 0.965 ;
       RECT 4.115 1.955 4.405 1.96 ;
       RECT 5.135 1.955 5.425 2.245 ;
       RECT 4.115 1.96 5.135 2.24 ;
@@ -434,7 +434,7 @@ MACRO ebcml_term
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.9 0.925 6.1 3.38 ;
+        RECT 5.9 0.675 6.1 1.875 ;
     END
   END A_P
   PIN A_N
@@ -442,7 +442,7 @@ MACRO ebcml_term
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.42 0.475 5.62 3.38 ;
+        RECT 5.42 5.925 5.62 7.125 ;
     END
   END A_N
   PIN VBN
@@ -474,18 +474,18 @@ MACRO ebcml_term
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 5.375 0.475 5.665 0.765 ;
-      RECT 0.44 0.48 5.375 0.76 ;
-      RECT 0.44 0.76 2.4 1.15 ;
-      RECT 5.855 0.925 6.145 1.215 ;
-      RECT 2.78 0.99 5.855 1.15 ;
-      RECT 0.42 7.15 2.42 7.34 ;
-      RECT 2.76 7.15 4.76 7.34 ;
+      RECT 5.855 0.675 6.145 0.965 ;
+      RECT 0.06 0.74 2.46 0.9 ;
+      RECT 2.84 0.74 5.855 0.9 ;
+      RECT 0.06 0.9 0.3 7.34 ;
+      RECT 1.335 6.835 1.625 7.125 ;
+      RECT 0.5 6.9 1.335 7.06 ;
+      RECT 1.625 6.9 2.46 7.06 ;
+      RECT 2.82 6.9 4.82 7.34 ;
     LAYER Metal2 ;
-      RECT 5.375 0.475 5.42 0.765 ;
-      RECT 5.62 0.475 5.665 0.765 ;
-      RECT 5.855 0.925 5.9 1.215 ;
-      RECT 6.1 0.925 6.145 1.215 ;
+      RECT 5.855 0.675 5.9 0.965 ;
+      RECT 6.1 0.675 6.145 0.965 ;
+      RECT 1.335 6.835 5.42 7.125 ;
   END
 END ebcml_term
 

@@ -8,7 +8,7 @@ module ebcml_buf_1 (A_P, A_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 47.1, t_fall = 47.1;
+    specparam t_rise = 42.5, t_fall = 42.5;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -26,7 +26,7 @@ module ebcml_buf_2 (A_P, A_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 43.1, t_fall = 43.1;
+    specparam t_rise = 41.6, t_fall = 41.6;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);

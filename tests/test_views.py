@@ -100,3 +100,13 @@ def test_readme_table_is_current():
     data = json.loads(rt.DATASHEET_JSON.read_text())
     text = rt.README.read_text()
     assert text == rt.render(text, data), "README table is stale: run `make datasheet`"
+
+
+def test_cli_names_an_unknown_cell():
+    import os
+    import sys
+    env = dict(os.environ)
+    r = subprocess.run([sys.executable, "-m", "ebcml", "picture", "ebcml_nand9"],
+                       capture_output=True, text=True, env=env)
+    assert r.returncode != 0
+    assert "unknown cell 'ebcml_nand9'" in r.stderr and "ebcml_buf_1" in r.stderr

@@ -81,4 +81,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    try:
+        main(sys.argv[1:])
+    except (cells.UnknownCell, ValueError, RuntimeError, FileNotFoundError) as e:
+        raise SystemExit(f"ebcml: {e}")

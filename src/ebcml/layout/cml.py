@@ -17,39 +17,46 @@ from .draw import MosRow, R, poly_contact, rppd, via1, via2
 L = nm(tech.L_MIN)
 TAIL_FINGER = nm(2.0)           # tail finger width (um) -> fewer columns
 BUS_H = 280                     # Metal1/Metal2 bus height (< 0.3: plain space rule)
-RES_X0 = 420                    # first resistor body x
+RES_X0 = 480                    # first resistor body x (clear of the VDD strap)
 RES_GAP = 340                   # poly gap; pSD, SalBlock, EXTBlock merge
-RES_Y0 = 1350                   # resistor body bottom
-OUTER_BAR_Y = 620               # outer load's head route under the inner load
+# Resistor body bottom: low enough that the outer load's top (net) head
+# and its via keep the Metal1 space to the VDD rail; the EXTBlock below then
+# keeps 0.31 um to the tap strip's pSD.
+RES_Y0 = 1100
+VDD_STRAP_X = (60, 300)         # Metal1 VDD strap at the left cell edge
 
 
 def load_pair(cv, w, l, net_inner, net_outer):
-    """Two rppd loads from VDD, and their Metal2 pin stripes on adjacent
-    tracks right of them. Returns (x_outer_track, x_inner_track, x_right).
+    """Two rppd loads and their Metal2 pin stripes on adjacent tracks right
+    of them. Returns (x_outer_track, x_inner_track, y_inner_head,
+    y_outer_head).
 
-    The outer (left) load reaches the far track: its head bar runs below the
-    inner load's head at OUTER_BAR_Y."""
+    The inner load has its VDD head on top (strapped into the rail) and its
+    net head at the bottom; the outer load is turned round: its net head is
+    on top and its VDD head at the bottom, tied to the rail by a Metal1
+    strap at the cell's left edge. So one output is wired at the top of the
+    cell and the other at the bottom, each by a short path (a long output
+    wire cost 5 fF and made the two outputs unequal)."""
     xo = RES_X0
     xi = xo + w + RES_GAP
-    heads = {}
-    for x0, net in ((xo, net_outer), (xi, net_inner)):
-        bot, top = rppd(cv, x0, RES_Y0, w, l)
-        cv.rect("Metal1", x0, top.bottom, x0 + w, tp.H)      # to VDD rail
-        heads[net] = bot
+    bot_i, top_i = rppd(cv, xi, RES_Y0, w, l)
+    cv.rect("Metal1", xi, top_i.bottom, xi + w, tp.H)            # to VDD rail
+    bot_o, top_o = rppd(cv, xo, RES_Y0, w, l)
+    cv.rect("Metal1", VDD_STRAP_X[0], bot_o.bottom, VDD_STRAP_X[1], tp.H)
+    cv.rect("Metal1", VDD_STRAP_X[0], bot_o.bottom, bot_o.left, bot_o.top)
     x_right = xi + w + R["SalBlock.poly_space"]
     t = tp.first_track_at_or_after(x_right + 100)
     x_outer, x_inner = tp.track_x(t), tp.track_x(t + 1)
-    # Inner load: head bar straight right to the inner track.
-    hb = heads[net_inner]
-    cv.rect("Metal1", hb.left, hb.bottom, x_inner, hb.top)
-    via1(cv, x_inner, hb.center().y)
-    # Outer load: down from its head, then right under the inner head.
-    ob = heads[net_outer]
-    yb = OUTER_BAR_Y
-    cv.rect("Metal1", ob.left, yb - BUS_H // 2, ob.right, ob.top)
-    cv.rect("Metal1", ob.left, yb - BUS_H // 2, x_outer, yb + BUS_H // 2)
-    via1(cv, x_outer, yb)
-    return x_outer, x_inner, hb.center().y, yb
+    # Inner load: net head bar straight right to the inner track.
+    y_i = bot_i.center().y
+    cv.rect("Metal1", bot_i.left, bot_i.bottom, x_inner, bot_i.top)
+    via1(cv, x_inner, y_i)
+    # Outer load: a Metal2 bar from its top head over the inner load's VDD
+    # head to the outer track.
+    y_o = top_o.center().y
+    via1(cv, top_o.center().x, y_o)
+    cv.rect("Metal2", top_o.center().x, y_o - 145, x_outer, y_o + 145)
+    return x_outer, x_inner, y_i, y_o
 
 
 STRAP_H = 300                   # poly strap: one contact (0.16 + 2 x 0.07)
@@ -187,7 +194,7 @@ def buf(cv, units):
     cv.rect("Metal2", x_zn - 100, y_zn_bus, max(zn_x) + 100, y_zn_bus + BUS_H)
     cv.rect("Metal2", x_zp - 100, y_zp_bus, max(zp_x) + 100, y_zp_bus + BUS_H)
     # Output pin stripes: from the load heads to the buses.
-    cv.pin("Z_N", "Metal2", x_zn - 100, y_zn_head - 145, x_zn + 100, y_zn_bus + BUS_H)
+    cv.pin("Z_N", "Metal2", x_zn - 100, y_zn_bus - 400, x_zn + 100, y_zn_head + 145)
     cv.pin("Z_P", "Metal2", x_zp - 100, y_zp_head - 145, x_zp + 100, y_zp_bus + BUS_H)
 
     # Input pins right of the devices: A_P (Metal1 gate bus, Via1) and

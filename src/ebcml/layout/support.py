@@ -37,9 +37,10 @@ def bias(cv):
 def term(cv):
     w, l = nm(tech.TERM_W), nm(tech.TERM_L)
     x_n, x_p, y_p, y_n = load_pair(cv, w, l, "A_P", "A_N")
-    top = tp.VBN_Y - 400             # stripes end below the VBN rail region
-    cv.pin("A_N", "Metal2", x_n - 100, y_n - 145, x_n + 100, top)
-    cv.pin("A_P", "Metal2", x_p - 100, y_p - 145, x_p + 100, top)
+    # Pin stripes 1.2 um long around each load's net head (A_N's at the
+    # top of the cell, A_P's at the bottom).
+    cv.pin("A_N", "Metal2", x_n - 100, y_n + 145 - 1200, x_n + 100, y_n + 145)
+    cv.pin("A_P", "Metal2", x_p - 100, y_p - 145, x_p + 100, y_p - 145 + 1200)
     return tp.width_for(x_p + 100 + 300)
 
 

@@ -62,8 +62,8 @@ Measured on the Magic RC-extracted cells (`make datasheet`; details in `docs/dat
 
 | cell | area (um2) | swing typ/slow/fast (V) | tail typ (uA) | FO1 typ/slow (ps) | FO4 typ/slow (ps) | toggle typ/slow (GHz) |
 |---|---|---|---|---|---|---|
-| `ebcml_buf_1` | 79.8 | 0.332 / 0.269 / 0.398 | 222 | 47.1 / 54.0 | 106.8 / 117.1 | 5.23 / 4.53 |
-| `ebcml_buf_2` | 130.6 | 0.336 / 0.272 / 0.402 | 444 | 43.1 / 49.2 | 101.3 / 110.6 | 6.04 / 5.23 |
+| `ebcml_buf_1` | 79.8 | 0.332 / 0.269 / 0.398 | 222 | 42.5 / 48.6 | 103.0 / 112.5 | 6.04 / 5.23 |
+| `ebcml_buf_2` | 130.6 | 0.336 / 0.272 / 0.402 | 444 | 41.6 / 47.5 | 100.2 / 109.3 | 6.49 / 5.62 |
 | `ebcml_bias` | 50.8 | - | - | - | - | - |
 | `ebcml_term` | 50.8 | - | - | - | - | - |
 | `ebcml_tap` | 7.3 | - | - | - | - | - |
