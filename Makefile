@@ -4,10 +4,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
-# Tests run many ngspice/klayout jobs; use every core the machine has.
-JOBS ?= $(shell nproc)
 
-.PHONY: all venv cells views refs test datasheet clean
+.PHONY: all venv views refs test datasheet stage-report clean
 all: venv refs views
 
 $(VENV)/.stamp: requirements.txt
@@ -21,7 +19,7 @@ refs:
 	mkdir -p docs/refs
 	cp ../shared/refs/* docs/refs/
 
-# Layout (build/gds), then LEF and Verilog into views/ (committed).
+# Layout (build/gds), then LEF and Verilog into lib/ (committed).
 views: venv
 	$(PY) -m ebcml build
 
@@ -30,6 +28,12 @@ datasheet: views
 
 test: all
 	$(PY) -m pytest -v --durations=0 tests
+
+# Stage times of the whole test suite on two cores (the product's promise:
+# under 60 minutes on a 2-core machine), kept in reports/stage_times.md.
+stage-report: all
+	taskset -c 0,1 $(PY) -m pytest -q tests
+	cp build/reports/stage_times.md reports/stage_times.md
 
 clean:
 	rm -rf build
