@@ -100,7 +100,7 @@ PLANTED = {
     "device_off_the_tail": (BUF, {}, ["MX N8 A_P N9 VSS " + N],
                             r"MX is not connected to the tail node T"),
     "no_defined_source": (BUF, {}, ["MX Z_P A_P Z_N VSS " + N],
-                          r"MX has both ends at the same depth"),
+                          r"MX joins the two outputs: no defined source"),
     "output_not_driven": (BUF, {"M1N": "M1N Z_N A_N T VSS " + N}, [],
                           r"output Z_P is not driven"),
     "unpaired_device": (BUF, {"M1N": "M1N Z_P A_P T VSS " + N}, [],

@@ -12,19 +12,73 @@ class UnknownCell(KeyError):
         return f"unknown cell {self.args[0]!r}; known cells: {', '.join(CELLS)}"
 
 
-def _buf(units):
+def block_levels(blocks):
+    """Series level of every block: 1 for a block whose drains reach only
+    the outputs, k + 1 for one that feeds a block of level k."""
+    level = {}
+
+    def of(i):
+        if i not in level:
+            _pin, _src, d_p, d_n = blocks[i]
+            fed = [j for j, b in enumerate(blocks) if b[1] in (d_p, d_n)]
+            level[i] = 1 + max((of(j) for j in fed), default=0)
+        return level[i]
+    return [of(i) for i in range(len(blocks))]
+
+
+def _gate(function, pins, blocks, logic, units=2):
+    """A series-gated CML gate. blocks: (input pair stem, source net, drain
+    of the P-gate device, drain of the N-gate device), bottom level first;
+    the first block sits on the tail node T."""
+    levels = block_levels(blocks)
+    pin_level = {}
+    for (pin, *_), lv in zip(blocks, levels):
+        assert pin_level.setdefault(pin, lv) == lv, f"{pin} used at two levels"
     return {
-        "family": "buf", "units": units,
-        "function": "Z = A (CML buffer)",
-        "inputs": [("A_P", "A_N")], "outputs": [("Z_P", "Z_N")],
-        "logic": lambda a: a,
-        "levels": 1,
+        "family": "cml", "units": units, "function": function,
+        "inputs": [(f"{p}_P", f"{p}_N") for p in pins],
+        "outputs": [("Z_P", "Z_N")],
+        "blocks": blocks, "logic": logic, "levels": max(levels),
+        "input_level": {f"{p}_{s}": pin_level[p] for p in pins for s in "PN"},
     }
+
+
+def _buf(units):
+    return _gate("Z = A (CML buffer)", ["A"], [("A", "T", "Z_N", "Z_P")],
+                 lambda a: a, units)
 
 
 CELLS = {
     "ebcml_buf_1": _buf(2),
     "ebcml_buf_2": _buf(4),
+    # Two-output gates: Z_P is the named function, Z_N its complement
+    # (AND2 and NAND2 are one cell).
+    "ebcml_and2_1": _gate("Z = A & B (Z_N: NAND2)", ["A", "B"],
+                          [("B", "T", "n1", "Z_P"), ("A", "n1", "Z_N", "Z_P")],
+                          lambda a, b: a and b),
+    "ebcml_or2_1": _gate("Z = A | B (Z_N: NOR2)", ["A", "B"],
+                         [("B", "T", "Z_N", "n1"), ("A", "n1", "Z_N", "Z_P")],
+                         lambda a, b: a or b),
+    "ebcml_and3_1": _gate("Z = A & B & C (Z_N: NAND3)", ["A", "B", "C"],
+                          [("C", "T", "n2", "Z_P"), ("B", "n2", "n1", "Z_P"),
+                           ("A", "n1", "Z_N", "Z_P")],
+                          lambda a, b, c: a and b and c),
+    "ebcml_ao21_1": _gate("Z = A1 & A2 | B (Z_N: AOI21)", ["A1", "A2", "B"],
+                          [("B", "T", "Z_N", "n1"), ("A2", "n1", "n2", "Z_P"),
+                           ("A1", "n2", "Z_N", "Z_P")],
+                          lambda a1, a2, b: (a1 and a2) or b),
+    "ebcml_oa21_1": _gate("Z = (A1 | A2) & B (Z_N: OAI21)", ["A1", "A2", "B"],
+                          [("B", "T", "n1", "Z_P"), ("A2", "n1", "Z_N", "n2"),
+                           ("A1", "n2", "Z_N", "Z_P")],
+                          lambda a1, a2, b: (a1 or a2) and b),
+    "ebcml_xor2_1": _gate("Z = A ^ B (Z_N: XNOR2)", ["A", "B"],
+                          [("B", "T", "n1", "n2"), ("A", "n1", "Z_P", "Z_N"),
+                           ("A", "n2", "Z_N", "Z_P")],
+                          lambda a, b: a != b),
+    "ebcml_mux2_1": _gate("Z = S ? A1 : A0", ["A0", "A1", "S"],
+                          [("S", "T", "n1", "n0"), ("A1", "n1", "Z_N", "Z_P"),
+                           ("A0", "n0", "Z_N", "Z_P")],
+                          lambda a0, a1, s: a1 if s else a0),
     "ebcml_bias": {
         "family": "bias", "units": 1,
         "function": "bias reference: makes VBN for tail units of %.0f uA"

@@ -48,17 +48,18 @@ class _Builder:
         return self.circuit
 
 
-def _buf(b, c):
-    """One pair steering the two-device tail into two rppd loads."""
+def _cml(b, c):
+    """The gate's blocks (cells.py), each a pair steering its source current
+    into its two drains, on the two-device tail, into two rppd loads."""
     u = c["units"]
-    (a_p, a_n), = c["inputs"]
     (z_p, z_n), = c["outputs"]
     load_w = tech.RLOAD_W_PER_2UNITS * u / 2
     b.rppd("RLP", z_p, "VDD", load_w, tech.RLOAD_L)
     b.rppd("RLN", z_n, "VDD", load_w, tech.RLOAD_L)
-    # A_P high pulls Z_N low: Z follows A.
-    b.nmos("M1P", z_n, a_p, "T", tech.PAIR_W_PER_UNIT * u, tech.L_MIN)
-    b.nmos("M1N", z_p, a_n, "T", tech.PAIR_W_PER_UNIT * u, tech.L_MIN)
+    for i, (pin, source, d_p, d_n) in enumerate(c["blocks"]):
+        w = tech.PAIR_W_PER_UNIT * u
+        b.nmos(f"M{i}{pin}P", d_p, f"{pin}_P", source, w, tech.L_MIN)
+        b.nmos(f"M{i}{pin}N", d_n, f"{pin}_N", source, w, tech.L_MIN)
     _tail(b, "T", "TS", "MT", u)
 
 
@@ -84,7 +85,7 @@ def _term(b, c):
     b.rppd("RTN", a_n, "VDD", tech.TERM_W, tech.TERM_L)
 
 
-_FAMILIES = {"buf": _buf, "bias": _bias, "term": _term,
+_FAMILIES = {"cml": _cml, "bias": _bias, "term": _term,
              "tap": None, "fill": None}      # tap, fill: ports only
 
 

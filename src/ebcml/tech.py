@@ -80,7 +80,8 @@ TERM_L = 5.6
 # Cell template. Grids are the routing grids of ../shared/TOOLCHAIN.md.
 DBU = 0.001
 SITE_W = 0.48                  # site width; cell widths are multiples
-CELL_H = 7.56                  # 18 x 0.42; two kit rows
+CELL_H = 10.08                 # 24 x 0.42: a row of pairs plus a six-track Metal3
+                               # channel for three-level gates (7.56 left none)
 RAIL_W = 0.44                  # VDD/VSS Metal1 rails, centred on the edges
 VBN_Y = CELL_H / 2             # VBN Metal3 rail centre (row centre: flipped
 VBN_W = 0.42                   # rows keep it in place)
@@ -159,3 +160,83 @@ TERM_MATCH_TOL = 0.02
 DATASHEET_RECHECK_TOL = 0.10
 # Upper size of each plot the datasheet writes (docs/img/*.png).
 DATASHEET_PNG_MAX_BYTES = 100_000
+
+# --- comparison
+# Settings of the comparison with the kit's CMOS cells (src/ebcml/compare_kit.py,
+# tests/test_compare_kit.py).
+KIT_LIB_DIR = KIT / "libs.ref" / "sg13g2_stdcell" / "lib"
+# The kit's 1.5 V-family Liberty file per corner of CORNERS (the file's own
+# nom_voltage / nom_temperature must equal CORNERS' VDD and T: checked).
+KIT_LIBERTY = {"typ": "sg13g2_stdcell_typ_1p50V_25C.lib",
+               "slow": "sg13g2_stdcell_slow_1p35V_125C.lib",
+               "fast": "sg13g2_stdcell_fast_1p65V_m40C.lib"}
+# Function -> the kit cells it is compared with. The function of one of our
+# cells is its name without PREFIX and drive suffix (ebcml_and2_1 -> and2).
+# A logic cell whose function is missing here is an error, not a skip. Our
+# gates give both polarities (Z_N is the complement); oa21 is compared with
+# the kit's inverting o21ai (the kit has no non-inverting one).
+KIT_CELLS_FOR = {
+    "buf": ("sg13g2_buf_1", "sg13g2_buf_2"),
+    "and2": ("sg13g2_and2_1",),
+    "or2": ("sg13g2_or2_1",),
+    "and3": ("sg13g2_and3_1",),
+    "ao21": ("sg13g2_a21o_1",),
+    "oa21": ("sg13g2_o21ai_1",),
+    "xor2": ("sg13g2_xor2_1",),
+    "mux2": ("sg13g2_mux2_1",),
+}
+# Matched load: FO-n, n copies of the kit cell's own input pin (the same
+# fanout definition as our datasheet's FO1/FO4: copies of the cell itself).
+# The input transition is the chain's own: the output transition of an
+# identical driver at the same load (fixed point of the transition tables).
+COMPARE_FANOUTS = (1, 4)
+COMPARE_FANOUT_POWER = 1        # fanout of the power and crossover figures
+COMPARE_TOGGLE_GHZ = 1.0        # stated toggle rate of the power table
+COMPARE_PLOT_GHZ = (0.01, 100.0)  # x range of docs/img/crossover_*.png
+# Full-rate CMOS PRBS7 from the kit's cells (x^7 + x^6 + 1: the XOR of the
+# 6th and 7th register outputs feeds the first), ideal clock, no wires.
+PRBS7_FLOP = "sg13g2_dfrbpq_1"
+PRBS7_XOR = "sg13g2_xor2_1"
+PRBS7_TAPS = (6, 7)
+PRBS7_LENGTH = 7
+# OpenSTA's report_clock_min_period and our period from report_checks'
+# slack must agree within this (the former prints 2 decimals of MHz).
+PRBS7_PERIOD_AGREE = 0.002
+
+# --- matching
+# Monte Carlo offset (src/ebcml/montecarlo.py, tests/test_mc.py) and the
+# centroid check of matched pairs (src/ebcml/checks/centroid.py).
+# The kit's mismatch sections: every instance draws its own delvto/factuo
+# (MOS, agauss in sg13g2_moslv_mod_mismatch.lib) and rsh/w/l (rppd, gauss in
+# resistors_mod_mismatch.lib); the corner's VDD and temperature come from
+# CORNERS[MC_CORNER].
+MC_CORNER = "typ"
+MC_SECTIONS = ("mos_tt_mismatch", "res_typ_mismatch")
+# Sample k (0-based) runs `setseed MC_SEED0 + k` then `reset`: the seeds are
+# fixed, and a sample does not depend on which ngspice process ran it.
+MC_SEED0 = 1
+MC_SAMPLES = 200               # `make mc`
+MC_TEST_SAMPLES = 30           # `make test`
+MC_TEST_CELLS = ("ebcml_buf_1", "ebcml_buf_2")
+# Differential input sweep: +-MC_SWEEP_V around the CML common mode, i.e.
+# exactly the CML input range (an offset beyond it is a dead cell); the
+# zero crossing of the output differential is interpolated linearly.
+MC_SWEEP_V = SWING_TARGET
+MC_SWEEP_STEP_V = 0.002
+# The invariant: DC swing > MC_SWING_SIGMAS x sigma(offset).
+MC_SWING_SIGMAS = 3.0
+# Systematic offset: the nominal (no-mismatch) offset of the extracted cell
+# must stay within MC_SYSTEMATIC_MAX_MV, and the MC mean within that plus
+# MC_MEAN_Z x sigma / sqrt(N) (the sampling spread of a mean). Why 2 mV: by
+# symmetry the only systematic source is the wiring R of the extracted
+# layout; a few ohm of unequal source/drain wiring at the 100-200 uA tail
+# gives well under 1 mV, so 2 mV is twice that, while a sizing or wiring
+# fault of a pair gives tens of mV.
+MC_SYSTEMATIC_MAX_MV = 2.0
+MC_MEAN_Z = 4.0
+# Centroids: the two halves of a matched pair (area-weighted centroid of
+# their gate areas, Activ AND GatPoly, or of their rppd bodies, PolyRes)
+# must coincide within one step of the 5 nm manufacturing grid: a
+# common-centroid layout has equal centroids by construction, the one grid
+# step absorbs a centre that falls between grid points.
+CENTROID_TOL_NM = 5

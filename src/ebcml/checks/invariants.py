@@ -263,8 +263,10 @@ def _check_logic(name, sub, c):
             faults.append(f"{name}: switching device {d.name} gate on "
                           f"{d.nodes[1]}: must be an input pin or internal node")
 
-    # Depth of every net from T through switching devices; a device's source
-    # is its end nearer T, so a level is one step of depth.
+    # Depth of every net from T through switching devices; the outputs end
+    # a path (the current leaves through the loads), so a path never runs
+    # on through an output. A device's source is its end that is not an
+    # output, and of two internal ends the one nearer T.
     depth, frontier = {t_net: 0}, [t_net]
     while frontier:
         nxt = []
@@ -275,7 +277,8 @@ def _check_logic(name, sub, c):
                     # A rail is never a source: it ends a path, no depth.
                     if far not in depth and far not in ("VDD", "VSS"):
                         depth[far] = depth[net] + 1
-                        nxt.append(far)
+                        if far not in outputs:
+                            nxt.append(far)
         frontier = nxt
     source = {}
     for d in switching:
@@ -283,6 +286,11 @@ def _check_logic(name, sub, c):
         if a not in depth and b not in depth:
             faults.append(f"{name}: switching device {d.name} is not "
                           f"connected to the tail node {t_net}")
+        elif a in outputs and b in outputs:
+            faults.append(f"{name}: switching device {d.name} joins the two "
+                          f"outputs: no defined source")
+        elif a in outputs or b in outputs:
+            source[d.name] = b if a in outputs else a
         elif depth.get(a) == depth.get(b):
             faults.append(f"{name}: switching device {d.name} has both ends "
                           f"at the same depth from {t_net}: no defined source")

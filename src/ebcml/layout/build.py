@@ -8,7 +8,7 @@ from .draw import Canvas
 
 GDS_DIR = tech.BUILD / "gds"
 GENERATORS = {
-    "buf": lambda cv, c: cml.buf(cv, c["units"]),
+    "cml": lambda cv, c: cml.gate(cv, cv.cell.name),
     "bias": lambda cv, c: support.bias(cv),
     "term": lambda cv, c: support.term(cv),
     "tap": lambda cv, c: support.tap(cv),

@@ -1,81 +1,93 @@
-"""Generator of the CML gate family (for now the one-level buffer).
+"""Generator of the CML gate family: every series-gated gate of cells.py.
 
-Floor plan, left to right: the two rppd loads hanging from the VDD rail,
-the output pin pair (Metal2 tracks), the device column (two-device tail row
-at the bottom, switching pair row above it), the input pin pair.
+A gate is a list of blocks (cells.py): a block is one switching pair, gates
+on an input pin pair, its source on T or an internal node, its two drains on
+the outputs or on the source of another block.
 
-The switching pair is interdigitated A B B A (groups of an even number of
-fingers) so both halves share one centroid; the tail is a row of series
-gate pairs (bottom device to VSS, top device to the tail node T) with all
-gates on one poly strap tied to VBN.
+Floor plan, left to right: the two rppd loads (net heads on top, VDD heads
+at the bottom tied to a Metal1 strap at the cell's left edge), the output
+pin pair, then the blocks in one row, bottom level first; the two-device
+tail row lies under the first block. After the last block that uses an
+input pair come that pair's two pin tracks.
+
+Routing is two-layer, horizontal/vertical, in a channel above the row:
+every connection point (a drain, a gate contact, the source riser of a
+block on an internal node, a pin) rises on Metal2 to its net's Metal3 track;
+tracks are packed left edge first. Sources drop on Metal1 to a bus segment
+under their own block (the first block's segment is the tail node T).
+
+In a block the fingers are interdigitated A B B A (A: the P-gate device, B:
+the N-gate device; groups of an even number of fingers), so both halves share
+a centroid. Gate contacts sit over source columns (the row's two ends for A,
+the middle for B), drains rise from drain columns, so no two risers share an x.
 """
-from .. import tech
+from .. import cells, tech
 from ..tech import nm
 from . import template as tp
 from .draw import MosRow, R, poly_contact, rppd, via1, via2
 
 L = nm(tech.L_MIN)
-TAIL_FINGER = nm(2.0)           # tail finger width (um) -> fewer columns
+TAIL_FINGER = nm(2.0)           # tail finger width
 BUS_H = 280                     # Metal1/Metal2 bus height (< 0.3: plain space rule)
+STRAP_H = 300                   # poly strap: one contact (0.16 + 2 x 0.07)
 RES_X0 = 480                    # first resistor body x (clear of the VDD strap)
 RES_GAP = 340                   # poly gap; pSD, SalBlock, EXTBlock merge
-# Resistor body bottom: low enough that the outer load's top (net) head
-# and its via keep the Metal1 space to the VDD rail; the EXTBlock below then
-# keeps 0.31 um to the tap strip's pSD.
-RES_Y0 = 1100
+RES_Y0 = 1100                   # resistor body bottom (EXTBlock 0.31 from the tap pSD)
 VDD_STRAP_X = (60, 300)         # Metal1 VDD strap at the left cell edge
+TAIL_STRAP_TOP = tp.NMOS_Y0 + TAIL_FINGER + R["Gat.ext"] + STRAP_H
+Y_SOURCE_BUS = TAIL_STRAP_TOP + 190             # T and internal source buses
+Y_ROW = Y_SOURCE_BUS + BUS_H + 160              # switching row Activ bottom
+# Metal3 tracks of the channel: pitch 0.48 (a Via2 pad beside a track keeps
+# 0.235 um), first track high enough that every Metal2 riser is longer than
+# its minimum area needs, last track clear of the cell's top edge.
+TRACK_PITCH = 480
+TRACK_W = 200
+TRACK_Y0 = 6900
+TRACK_TOP = tp.H - 350
+PIN_GAP = 400                   # block edge to pin stripe centre
+
+
+class RoutingError(RuntimeError):
+    pass
 
 
 def load_pair(cv, w, l, net_inner, net_outer):
-    """Two rppd loads and their Metal2 pin stripes on adjacent tracks right
-    of them. Returns (x_outer_track, x_inner_track, y_inner_head,
-    y_outer_head).
+    """Two rppd loads, net heads on top, and the Metal2 pin stripes' x.
 
-    The inner load has its VDD head on top (strapped into the rail) and its
-    net head at the bottom; the outer load is turned round: its net head is
-    on top and its VDD head at the bottom, tied to the rail by a Metal1
-    strap at the cell's left edge. So one output is wired at the top of the
-    cell and the other at the bottom, each by a short path (a long output
-    wire cost 5 fF and made the two outputs unequal)."""
+    Both VDD heads are at the bottom, joined to the VDD strap at the left
+    edge, so both outputs are wired at the top by equally short paths.
+    Returns {net: (x_track, y_head)}; the inner load's head reaches its
+    track on Metal1 (then Via1), the outer load's on a Metal2 bar over the
+    inner head."""
     xo = RES_X0
     xi = xo + w + RES_GAP
-    bot_i, top_i = rppd(cv, xi, RES_Y0, w, l)
-    cv.rect("Metal1", xi, top_i.bottom, xi + w, tp.H)            # to VDD rail
     bot_o, top_o = rppd(cv, xo, RES_Y0, w, l)
+    bot_i, top_i = rppd(cv, xi, RES_Y0, w, l)
     cv.rect("Metal1", VDD_STRAP_X[0], bot_o.bottom, VDD_STRAP_X[1], tp.H)
-    cv.rect("Metal1", VDD_STRAP_X[0], bot_o.bottom, bot_o.left, bot_o.top)
+    cv.rect("Metal1", VDD_STRAP_X[0], bot_o.bottom, bot_i.right, bot_o.top)
     x_right = xi + w + R["SalBlock.poly_space"]
     t = tp.first_track_at_or_after(x_right + 100)
     x_outer, x_inner = tp.track_x(t), tp.track_x(t + 1)
-    # Inner load: net head bar straight right to the inner track.
-    y_i = bot_i.center().y
-    cv.rect("Metal1", bot_i.left, bot_i.bottom, x_inner, bot_i.top)
-    via1(cv, x_inner, y_i)
-    # Outer load: a Metal2 bar from its top head over the inner load's VDD
-    # head to the outer track.
-    y_o = top_o.center().y
-    via1(cv, top_o.center().x, y_o)
-    cv.rect("Metal2", top_o.center().x, y_o - 145, x_outer, y_o + 145)
-    return x_outer, x_inner, y_i, y_o
-
-
-STRAP_H = 300                   # poly strap: one contact (0.16 + 2 x 0.07)
-TAIL_STRAP_TOP = tp.NMOS_Y0 + TAIL_FINGER + R["Gat.ext"] + STRAP_H
+    y = top_i.center().y
+    cv.rect("Metal1", top_i.left, top_i.bottom, x_inner, top_i.top)
+    via1(cv, x_inner, y)
+    via1(cv, top_o.center().x, y)
+    cv.rect("Metal2", top_o.center().x, y - 145, x_outer, y + 145)
+    return {net_outer: (x_outer, y), net_inner: (x_inner, y)}
 
 
 def tail_row(cv, x0, w_tail, top_net, x_vbn=None):
     """The two-device tail: one finger row VSS g TS g TOP g TS g VSS ...,
-    the lower device (VSS-TS) and upper device (TS-TOP) alternating, fingers
-    TAIL_FINGER wide, all gates on one poly strap. The TS columns are
-    contacted and joined on Metal2, so the two devices are two devices
-    (uncontacted series gates would give parallel stacks with mid nodes
-    the LVS can only match ambiguously).
+    the lower device (VSS-TS) and upper device (TS-TOP) alternating, all
+    gates on one poly strap. The TS columns are contacted and joined on
+    Metal2, so the two devices are two devices (uncontacted series gates
+    would give parallel stacks whose mid nodes LVS matches only ambiguously).
 
-    top_net "T": the strap runs on right to x_vbn, clear of the rows above,
+    top_net "T": the strap runs on right to x_vbn, clear of the row above,
     and a poly contact there is stacked up to the Metal3 VBN rail. top_net
     "VBN" (the bias cell's diode-connected copy): the strap contact sits on
     the top column and the stack goes up from there.
-    Returns (row, strap centre y, strap top).
+    Returns the MosRow.
     """
     n_series = w_tail // TAIL_FINGER
     assert n_series % 2 == 0, "tail rows end on VSS columns"
@@ -103,110 +115,167 @@ def tail_row(cv, x0, w_tail, top_net, x_vbn=None):
         m1 = row.m1[[x for x, _ in row.contacts].index(x_v)]
         poly_contact(cv, x_v, y_strap)
         cv.rect("Metal1", m1.left, m1.top - 1, m1.right, tp.VBN_Y)
-        via1(cv, x_v, tp.VBN_Y, m2_h=500)
+        via1(cv, x_v, tp.VBN_Y, m2_h=750)   # alone: Metal2 area 0.15 um2
     else:
         x_v = x_vbn
         poly_contact(cv, x_v, y_strap)
         via1(cv, x_v, y_strap, m1_h=340)
         cv.rect("Metal2", x_v - 100, y_strap, x_v + 100, tp.VBN_Y)
     via2(cv, x_v, tp.VBN_Y)
-    return row, y_strap, ys0 + STRAP_H
+    if top_net == "T":
+        for (x, n), m1 in zip(row.contacts, row.m1):
+            if n == "T":        # up to the T bus
+                cv.rect("Metal1", m1.left, m1.top, m1.right, Y_SOURCE_BUS + 1)
+    return row
 
 
-def buf(cv, units):
-    p = tech
-    w_side = nm(p.PAIR_W_PER_UNIT * units)
-    w_tail = nm(p.TAIL_W_PER_UNIT * units)
-    r_w = nm(p.RLOAD_W_PER_2UNITS * units / 2)
-    r_l = nm(p.RLOAD_L)
+def pair_block(cv, x0, wf, n_f, pin, source, drain_p, drain_n):
+    """One switching pair at x0: groups A B B A of n_f fingers each.
 
-    # Loads: Z_N on the outer (far) track, Z_P on the inner one.
-    x_zn, x_zp, y_zp_head, y_zn_head = load_pair(cv, r_w, r_l, "Z_P", "Z_N")
-    x_dev = x_zp + 480
-
-    # Tail node bus (Metal1) between the tail row and the pair row.
-    y_tbus = TAIL_STRAP_TOP + 190
-    # Pair row: A B B A groups of n_f fingers; in a group the contacts
-    # alternate drain, T, drain ... so each group starts and ends on T.
-    wf = nm(p.W_FINGER)
-    n_f = w_side // (2 * wf)
-    assert n_f % 2 == 0 and 2 * n_f * wf == w_side, "pair: even fingers a group"
-    groups = ["A", "B", "B", "A"]
-    net = {"A": ("A_P", "Z_N"), "B": ("A_N", "Z_P")}
-    pat = ["c:T"]
-    for g in groups:
+    Returns (row, points) with points = [(net, x, y)] where a Metal2 riser
+    must start: drains (a Via1 on the drain column), gates (a Via1 on the
+    poly contact), and for an internal source net a riser from a source
+    column between an A and a B group."""
+    p, n = pin
+    net = {"A": (p, drain_p), "B": (n, drain_n)}
+    pat = ["c:S"]
+    for g in "ABBA":
         gate, drain = net[g]
         for j in range(n_f):
-            pat += [f"g:{gate}", f"c:{drain}" if j % 2 == 0 else "c:T"]
-    y_pair = y_tbus + BUS_H + 190 - 30   # contact M1 starts ~30 above Activ
-    pair = MosRow(cv, x_dev, y_pair, wf, L, pat)
-    tail, _, ys_top = tail_row(cv, x_dev, w_tail, "T", x_vbn=pair.x1 + 250)
-    assert ys_top == TAIL_STRAP_TOP
-
-    t_xs = tail.contacts_of("T") + pair.contacts_of("T")
-    cv.rect("Metal1", min(t_xs) - 80, y_tbus, max(t_xs) + 80, y_tbus + BUS_H)
-    for (x, n), m1 in zip(tail.contacts, tail.m1):
-        if n == "T":
-            cv.rect("Metal1", m1.left, m1.top, m1.right, y_tbus + 1)
-    for (x, n), m1 in zip(pair.contacts, pair.m1):
-        if n == "T":
-            cv.rect("Metal1", m1.left, y_tbus + BUS_H - 1, m1.right, m1.bottom)
-
-    # Pair gate straps: one per run of same-net adjacent gates.
-    ext = R["Gat.ext"]
-    strap_h = STRAP_H
-    yg0 = pair.y1 + ext
-    y_gate = yg0 + strap_h // 2
-    runs = []
-    for g0, g1, gnet in pair.gates:
-        if runs and runs[-1][2] == gnet and g0 - runs[-1][1] < 700:
-            runs[-1][1] = g1
-        else:
-            runs.append([g0, g1, gnet])
-    y_abus = y_gate + 150 + 210            # A_P gate bus (Metal1)
-    a_xs = []
-    for g0, g1, gnet in runs:
-        cv.rect("GatPoly", g0, yg0, g1, yg0 + strap_h)
-        xc = (g0 + g1) // 2
-        xc -= xc % 5
-        poly_contact(cv, xc, y_gate)
-        if gnet == "A_P":
-            cv.rect("Metal1", xc - 80, y_gate, xc + 80, y_abus + BUS_H)
-            a_xs.append(xc)
-        else:                   # A_N: up to Metal3, over the A_P bus
-            via1(cv, xc, y_gate, m1_h=320, m2_h=500)
-            via2(cv, xc, y_gate)
-            xb = xc
-
-    # Drains: Z_N (A groups) up to a Metal2 bus, Z_P (B groups) down to one.
-    y_zn_bus = tp.H - 760
-    y_zp_bus = y_tbus
-    for (x, n), m1 in zip(pair.contacts, pair.m1):
-        yc = m1.center().y
-        if n in ("Z_N", "Z_P"):
+            pat += [f"g:{g}", f"c:{drain}" if j % 2 == 0 else "c:S"]
+    row = MosRow(cv, x0, Y_ROW, wf, L, pat)
+    points = []
+    # Sources: Metal1 down to this block's source bus segment.
+    s_cols = [(x, m1) for (x, nn), m1 in zip(row.contacts, row.m1) if nn == "S"]
+    for x, m1 in s_cols:
+        cv.rect("Metal1", m1.left, Y_SOURCE_BUS + BUS_H - 1, m1.right, m1.bottom)
+    cv.rect("Metal1", s_cols[0][0] - 80, Y_SOURCE_BUS, s_cols[-1][0] + 80,
+            Y_SOURCE_BUS + BUS_H)
+    # Drains rise from their columns.
+    for (x, nn), m1 in zip(row.contacts, row.m1):
+        if nn in (drain_p, drain_n) and nn != "S":
+            yc = m1.center().y
             via1(cv, x, yc)
-            if n == "Z_N":
-                cv.rect("Metal2", x - 100, yc, x + 100, y_zn_bus + BUS_H)
-            else:
-                cv.rect("Metal2", x - 100, y_zp_bus, x + 100, yc)
-    zn_x = pair.contacts_of("Z_N")
-    zp_x = pair.contacts_of("Z_P")
-    cv.rect("Metal2", x_zn - 100, y_zn_bus, max(zn_x) + 100, y_zn_bus + BUS_H)
-    cv.rect("Metal2", x_zp - 100, y_zp_bus, max(zp_x) + 100, y_zp_bus + BUS_H)
-    # Output pin stripes: from the load heads to the buses.
-    cv.pin("Z_N", "Metal2", x_zn - 100, y_zn_bus - 400, x_zn + 100, y_zn_head + 145)
-    cv.pin("Z_P", "Metal2", x_zp - 100, y_zp_head - 145, x_zp + 100, y_zp_bus + BUS_H)
+            points.append((nn, x, yc))
+    # Gate straps: A at each end (over the end source column), B over the
+    # middle (the source column between the two B groups).
+    ext = R["Gat.ext"]
+    ys0 = row.y1 + ext
+    y_gate = ys0 + STRAP_H // 2
+    gates = row.gates
+    k = 2 * n_f                       # gates of one side
+    a1, b, a2 = gates[:n_f], gates[n_f:n_f + k], gates[n_f + k:]
+    x_first_s, x_mid_s, x_last_s = s_cols[0][0], s_cols[len(s_cols) // 2][0], s_cols[-1][0]
+    for run, x_c, gate_net in ((a1, x_first_s, p), (b, x_mid_s, n), (a2, x_last_s, p)):
+        lo = min(run[0][0], x_c - 150)
+        hi = max(run[-1][1], x_c + 150)
+        cv.rect("GatPoly", lo, ys0, hi, ys0 + STRAP_H)
+        poly_contact(cv, x_c, y_gate)
+        via1(cv, x_c, y_gate, m1_h=320)
+        points.append((gate_net, x_c, y_gate))
+    # An internal source net rises from the source column between the first
+    # A and B groups (no strap above it).
+    if source != "T":
+        x_r = next(x for x, _ in s_cols if a1[-1][1] < x < b[0][0])
+        m1 = dict(s_cols)[x_r]
+        y_r = m1.center().y
+        via1(cv, x_r, y_r)
+        points.append((source, x_r, y_r))
+    return row, points
 
-    # Input pins right of the devices: A_P (Metal1 gate bus, Via1) and
-    # A_N (Metal3 route, Via2), on adjacent tracks.
-    x_end = max(pair.x1, tail.x1) + 400
-    t = tp.first_track_at_or_after(x_end + 400)
-    x_ap, x_an = tp.track_x(t), tp.track_x(t + 1)
-    cv.rect("Metal1", min(a_xs) - 80, y_abus, x_ap + 145, y_abus + BUS_H)
-    via1(cv, x_ap, y_abus + BUS_H // 2)
-    cv.rect("Metal3", xb - 145, y_gate - 145, x_an + 145, y_gate + 145)
-    via2(cv, x_an, y_gate)
-    y_lo, y_hi = y_gate - 500, y_abus + BUS_H + 500
-    cv.pin("A_P", "Metal2", x_ap - 100, y_lo, x_ap + 100, y_hi)
-    cv.pin("A_N", "Metal2", x_an - 100, y_lo, x_an + 100, y_hi)
-    return tp.width_for(x_an + 100 + 300)
+
+def assign_tracks(spans):
+    """Left-edge packing: spans {net: (x0, x1)} -> {net: track index}."""
+    ends = []                         # right end of each track's last span
+    out = {}
+    for net, (x0, x1) in sorted(spans.items(), key=lambda kv: kv[1]):
+        for i, end in enumerate(ends):
+            if x0 > end + 600:        # Metal3 space with pads to spare
+                ends[i] = x1
+                out[net] = i
+                break
+        else:
+            out[net] = len(ends)
+            ends.append(x1)
+    return out
+
+
+def track_y(i):
+    return TRACK_Y0 + i * TRACK_PITCH
+
+
+def route(cv, points):
+    """Metal2 risers from every point (net, x, y) to its net's Metal3 track;
+    a point with y None is a pin stripe, which meets its track directly.
+    Returns {net: track y}."""
+    spans = {}
+    for net, x, _ in points:
+        lo, hi = spans.get(net, (x, x))
+        spans[net] = (min(lo, x), max(hi, x))
+    tracks = assign_tracks(spans)
+    needed = max(tracks.values()) + 1
+    if track_y(needed - 1) > TRACK_TOP:
+        raise RoutingError(f"{cv.cell.name}: {needed} Metal3 tracks needed, the "
+                           f"channel holds {(TRACK_TOP - TRACK_Y0) // TRACK_PITCH + 1}")
+    for net, (x0, x1) in spans.items():
+        y = track_y(tracks[net])
+        if x1 - x0 < 800:             # Metal3 minimum area, with the pads
+            x0, x1 = (x0 + x1) // 2 - 400, (x0 + x1) // 2 + 400
+        cv.rect("Metal3", x0 - 145, y - TRACK_W // 2, x1 + 145, y + TRACK_W // 2)
+    for net, x, y0 in points:
+        y = track_y(tracks[net])
+        if y0 is not None:
+            cv.rect("Metal2", x - 100, min(y0, y), x + 100, max(y0, y))
+        via2(cv, x, y)
+    return {net: track_y(i) for net, i in tracks.items()}
+
+
+def pin_stripe(cv, net, x, y0, y1):
+    """A Metal2 pin stripe on track x over [y0, y1], at least 0.8 um long."""
+    if y1 - y0 < 800:
+        y0, y1 = (y0 + y1) // 2 - 400, (y0 + y1) // 2 + 400
+    cv.pin(net, "Metal2", x - 100, y0, x + 100, y1)
+
+
+def gate(cv, name):
+    c = cells.cell(name)
+    units = c["units"]
+    w_side = nm(tech.PAIR_W_PER_UNIT * units)
+    w_tail = nm(tech.TAIL_W_PER_UNIT * units)
+    wf = nm(tech.W_FINGER)
+    n_f = w_side // (2 * wf)
+    assert n_f % 2 == 0 and 2 * n_f * wf == w_side, "pair: even fingers a group"
+    r_w = nm(tech.RLOAD_W_PER_2UNITS * units / 2)
+    (zp, zn), = c["outputs"]
+    out_pins = load_pair(cv, r_w, nm(tech.RLOAD_L), zp, zn)
+    points = [(net, x, y) for net, (x, y) in out_pins.items()]
+    x = max(x for x, _ in out_pins.values()) + 480
+    blocks = c["blocks"]
+    last_use = {pin: i for i, (pin, *_rest) in enumerate(blocks)}
+    pairs = {pair[0][:-2]: pair for pair in c["inputs"]}
+    tail = None
+    for i, (pin, source, d_p, d_n) in enumerate(blocks):
+        nets = {"Z_P": zp, "Z_N": zn}
+        row, pts = pair_block(cv, x, wf, n_f, pairs[pin], source,
+                              nets.get(d_p, d_p), nets.get(d_n, d_n))
+        points += pts
+        if i == 0:
+            assert source == "T", "the first block sits on the tail"
+            tail = tail_row(cv, x, w_tail, "T", x_vbn=row.x1 + 250)
+            t_cols = tail.contacts_of("T") + [x for x, n in row.contacts if n == "S"]
+            cv.rect("Metal1", min(t_cols) - 80, Y_SOURCE_BUS, max(t_cols) + 80,
+                    Y_SOURCE_BUS + BUS_H)
+        x = max(row.x1, tail.x1 + 400) + PIN_GAP
+        if last_use[pin] == i:         # this pair's pins follow its last block
+            t = tp.first_track_at_or_after(x)
+            for k, p in enumerate(pairs[pin]):
+                points.append((p, tp.track_x(t + k), None))
+            x = tp.track_x(t + 1) + PIN_GAP
+    track = route(cv, points)
+    for net, (px, py) in out_pins.items():
+        pin_stripe(cv, net, px, min(py, track[net]) - 145, max(py, track[net]) + 145)
+    for pair in c["inputs"]:
+        for net in pair:
+            px = next(x for n, x, y in points if n == net and y is None)
+            pin_stripe(cv, net, px, track[net] - 145, track[net] + 145)
+    return tp.width_for(x - PIN_GAP + 100 + 300)

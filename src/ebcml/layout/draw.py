@@ -14,6 +14,7 @@ CONT = R["Cont.size"]
 CONT_PITCH = CONT + R["Cont.space"]
 VIA = R["Via1.size"]
 VIA_PITCH = VIA + R["Via1.space"]
+M2_W = nm(tech.PIN_W)          # Metal2 (and Metal3) wire width
 
 
 class Canvas:
@@ -86,15 +87,20 @@ def via1(cv, x, y, m1_h=0, m2_h=0):
     m1 = max(m1_h, VIA + 2 * e) // 2
     m2 = max(m2_h, VIA + 2 * e) // 2
     cv.rect("Metal1", x - h - e, y - m1, x + h + e, y + m1)
-    cv.rect("Metal2", x - h - e, y - m2, x + h + e, y + m2)
+    # Metal2 is routed vertically: its pad is only as wide as a wire
+    # (Via1.enclosed_by(Metal2) is (0.005, 0.05)), so pads on adjacent
+    # tracks keep their space.
+    cv.rect("Metal2", x - M2_W // 2, y - m2, x + M2_W // 2, y + m2)
 
 
 def via2(cv, x, y):
+    """Via2 joining a vertical Metal2 wire to a horizontal Metal3 one: each
+    pad is a wire's width across and 0.05 beyond the via along the wire."""
     h = VIA // 2
     e = R["Via2.enc"]
     cv.rect("Via2", x - h, y - h, x + h, y + h)
-    cv.rect("Metal2", x - h - e, y - h - e, x + h + e, y + h + e)
-    cv.rect("Metal3", x - h - e, y - h - e, x + h + e, y + h + e)
+    cv.rect("Metal2", x - M2_W // 2, y - h - e, x + M2_W // 2, y + h + e)
+    cv.rect("Metal3", x - h - e, y - M2_W // 2, x + h + e, y + M2_W // 2)
 
 
 def poly_contact(cv, x, y):

@@ -25,7 +25,7 @@ def bias(cv):
     last = heads[-1]
     end = last[1] if tech.BIAS_SEGMENTS % 2 == 1 else last[2]
     x_dev = tp.track_x(tp.first_track_at_or_after(last[0] + w + 800))
-    row, _, _ = tail_row(cv, x_dev, nm(tech.TAIL_W_PER_UNIT), "VBN")
+    row = tail_row(cv, x_dev, nm(tech.TAIL_W_PER_UNIT), "VBN")
     x_d = row.contacts_of("VBN")[0]
     yc = end.center().y
     via1(cv, end.center().x, yc, m1_h=340)
@@ -36,12 +36,10 @@ def bias(cv):
 
 def term(cv):
     w, l = nm(tech.TERM_W), nm(tech.TERM_L)
-    x_n, x_p, y_p, y_n = load_pair(cv, w, l, "A_P", "A_N")
-    # Pin stripes 1.2 um long around each load's net head (A_N's at the
-    # top of the cell, A_P's at the bottom).
-    cv.pin("A_N", "Metal2", x_n - 100, y_n + 145 - 1200, x_n + 100, y_n + 145)
-    cv.pin("A_P", "Metal2", x_p - 100, y_p - 145, x_p + 100, y_p - 145 + 1200)
-    return tp.width_for(x_p + 100 + 300)
+    heads = load_pair(cv, w, l, "A_P", "A_N")
+    for net, (x, y) in heads.items():      # 1.2 um stripes from the heads down
+        cv.pin(net, "Metal2", x - 100, y + 145 - 1200, x + 100, y + 145)
+    return tp.width_for(max(x for x, _ in heads.values()) + 100 + 300)
 
 
 def tap(cv):

@@ -1,0 +1,14 @@
+* ebcml_and3_1: AND3 on Z_P, NAND3 on Z_N; 200 uA tail (2 units).
+* Three levels (the stack limit): C on the tail, B on n2, A on n1.
+.SUBCKT ebcml_and3_1 A_P A_N B_P B_N C_P C_N Z_P Z_N VBN VDD VSS
+RLP Z_P VDD VSS rppd w=1u l=5.6u m=1 b=0
+RLN Z_N VDD VSS rppd w=1u l=5.6u m=1 b=0
+MAP Z_N A_P n1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+MAN Z_P A_N n1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+MBP n1 B_P n2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+MBN Z_P B_N n2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+MCP n2 C_P T VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+MCN Z_P C_N T VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+MT1 T VBN TS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+MT2 TS VBN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+.ENDS

@@ -1,0 +1,231 @@
+"""Comparison with the kit's CMOS cells (src/ebcml/compare_kit.py): the
+Liberty reader, the arithmetic, the OpenSTA PRBS7 and the committed
+reports/comparison.json."""
+import json
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from ebcml import cells, compare_kit as ck, tech
+
+CASES = tech.REPO / "tests" / "cases"
+MINI = CASES / "compare_kit_mini.lib"
+
+
+def mini(text=None):
+    return ck.Liberty(MINI, text=text)
+
+
+# --------------------------------------------------------------------------
+# Liberty reader on a small file whose answers are worked out by hand
+
+def test_reader_structure():
+    lib = mini()
+    assert lib.vdd == 1.5 and lib.temp == 25
+    assert lib.t_unit == 1e-9 and lib.c_unit == 1e-12 and lib.p_unit == 1e-9
+    assert lib.area("mini_buf") == 7.5
+    assert lib.leakage("mini_buf") == pytest.approx(2e-9)
+    assert lib.pin_cap("mini_buf", "A") == pytest.approx(2e-15)
+    arcs = lib.arcs("mini_buf")
+    assert list(arcs) == [("Y", "A")]
+    a = arcs["Y", "A"]
+    assert len(a["delay"]) == 2 and len(a["power"]) == 2
+    rise = [t for k, _, t in a["delay"] if k == "cell_rise"][0]
+    assert rise.x == [0.01, 0.11] and rise.y == [0.001, 0.011]
+    assert rise(0.01, 0.001) == pytest.approx(0.02)       # grid points
+    assert rise(0.11, 0.011) == pytest.approx(0.14)
+    assert rise(0.06, 0.006) == pytest.approx(0.08)       # centre
+
+
+def test_kit_figures_by_hand():
+    k = ck.kit_figures(mini(), "mini_buf", fanouts=(1,))
+    f = k["fo"]["1"]
+    # load 2 fF; transition 0.01 + 0.1 * 0.1 = 0.02 ns at any input slew
+    assert f["load_ff"] == pytest.approx(2.0)
+    assert f["transition_ps"] == pytest.approx(20.0)
+    # rise 0.032 ns, fall 0.042 ns (bilinear at 0.02 ns, 2 fF)
+    assert f["delay_ps"] == pytest.approx(37.0)
+    # internal 4.2 + 2.2 fJ, plus 2 fF x 1.5^2 V^2 = 4.5 fJ
+    assert f["energy_fj"] == pytest.approx(10.9)
+    assert k["leakage_nw"] == pytest.approx(2.0)
+    # CMOS power and crossover with a 100 uW CML cell
+    assert ck.cmos_power_uw(k, 1.0, 1) == pytest.approx(0.002 + 10.9)
+    assert ck.crossover_ghz(100.0, k, 1) == pytest.approx(
+        (100 - 0.002) / 10.9, abs=1e-3)
+    assert ck.crossover_ghz(0.001, k, 1) is None     # below leakage
+
+
+def test_worst_arc_and_default_power():
+    """mini_x2: the A arc's worse `when` variant (rise 60, fall 40 ps) is
+    the cell's worst arc (B: 30 ps); its energy comes from the default
+    internal_power group (1 + 2 fJ), plus 4 fF x 1.5^2 V^2 = 9 fJ."""
+    k = ck.kit_figures(mini(), "mini_x2", fanouts=(1,))
+    assert k["arc"] == "A->Y"
+    assert k["input_cap_ff"] == pytest.approx(4.0)
+    assert k["fo"]["1"]["delay_ps"] == pytest.approx(50.0)
+    assert k["fo"]["1"]["energy_fj"] == pytest.approx(12.0)
+
+
+def test_planted_doubled_delay_table_changes_result():
+    text = MINI.read_text()
+    bad = text.replace('"0.02, 0.12", \\\n            "0.04, 0.14"',
+                       '"0.04, 0.24", \\\n            "0.08, 0.28"')
+    assert bad != text
+    good = ck.kit_figures(mini(), "mini_buf", fanouts=(1,))
+    worse = ck.kit_figures(mini(bad), "mini_buf", fanouts=(1,))
+    assert worse["fo"]["1"]["delay_ps"] == pytest.approx(
+        (2 * 32.0 + 42.0) / 2)
+    assert worse != good
+
+
+def test_missing_cell_names_it():
+    with pytest.raises(ck.KitCellMissing, match="sg13g2_nope_1"):
+        ck.kit_figures(mini(), "sg13g2_nope_1")
+
+
+@pytest.mark.parametrize("edit", [
+    ("area : 7.5;", "area : 7.5"),                  # missing ';'
+    ("  }\n}\n", "  }\n"),                          # unclosed library
+    ('"0.03, 0.13", "0.05, 0.15"', '"0.03, 0.13"'),  # table too short
+    ("/* Small", "/ * Small"),                      # broken comment
+    ("capacitance : 0.002;", "capacitance 0.002;"),  # no ':'
+    ('time_unit : "1ns";', 'time_unit : "1parsec";'),  # unknown unit
+])
+def test_malformed_liberty_raises(edit):
+    text = MINI.read_text()
+    assert edit[0] in text
+    with pytest.raises(ck.LibertyError):
+        lib = mini(text.replace(edit[0], edit[1], 1))
+        ck.kit_figures(lib, "mini_buf")
+
+
+def test_unmapped_function_raises(monkeypatch):
+    monkeypatch.setitem(cells.CELLS, "ebcml_zz_1",
+                        dict(cells.CELLS["ebcml_buf_1"]))
+    with pytest.raises(KeyError, match="ebcml_zz_1.*'zz'"):
+        ck.kit_cells_for()
+
+
+def test_every_mapped_kit_cell_reads():
+    """Every kit cell of the mapping exists and yields figures at typ."""
+    lib = ck.load_liberty("typ")
+    assert ck.function_of("ebcml_and2_1") == "and2"
+    for fn, kits in tech.KIT_CELLS_FOR.items():
+        for k in kits:
+            f = ck.kit_figures(lib, k)
+            assert f["fo"]["1"]["delay_ps"] > 0 and f["area_um2"] > 0, k
+
+
+def test_pending_cells_listed():
+    """A logic cell without datasheet figures is listed as pending (and
+    named in the Markdown), never dropped silently."""
+    data = json.loads(ck.DATASHEET_JSON.read_text())
+    data.pop("ebcml_buf_2")
+    libs = {c: ck.load_liberty(c) for c in ck.CORNERS}
+    r = ck.compare(data, libs)
+    assert "ebcml_buf_2" in r["pending"] and "ebcml_buf_2" not in r["ours"]
+
+
+def test_corner_mismatch_raises():
+    with pytest.raises(ck.LibertyError, match="corner slow"):
+        ck.load_liberty("slow", ck.liberty_path("typ"))
+
+
+# --------------------------------------------------------------------------
+# The reader against OpenSTA on the kit Liberty
+
+def test_interpolation_agrees_with_opensta(tmp_path):
+    """One sg13g2_buf_1 with a stated input transition and load: our
+    bilinear table look-up equals OpenSTA's arrival time."""
+    lib_path = ck.liberty_path("typ")
+    lib = ck.Liberty(lib_path)
+    arc = lib.arcs("sg13g2_buf_1")["X", "A"]
+    slew, load = 0.05, 0.004                    # ns, pF (between grid)
+    want = {k: ck._worst(arc["delay"], k, slew, load)
+            for k in ("cell_rise", "cell_fall")}
+    (tmp_path / "b.v").write_text(
+        "module top (a, x); input a; output x;\n"
+        "sg13g2_buf_1 u (.A(a), .X(x));\nendmodule\n")
+    (tmp_path / "b.tcl").write_text(
+        f"read_liberty {lib_path}\nread_verilog b.v\nlink_design top\n"
+        f"set_input_transition {slew} [get_ports a]\n"
+        f"set_load {load} [get_ports x]\n"
+        "report_checks -rise_to [get_ports x] -digits 6 -unconstrained\n"
+        "report_checks -fall_to [get_ports x] -digits 6 -unconstrained\n"
+        "exit\n")
+    out = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash",
+                          "-exit", "b.tcl"], cwd=tmp_path,
+                         capture_output=True, text=True).stdout
+    got = [float(v) for v in re.findall(r"^\s*([\d.]+)\s+data arrival time",
+                                        out, re.M)]
+    assert got == pytest.approx([want["cell_rise"], want["cell_fall"]],
+                                rel=1e-4), out
+
+
+# --------------------------------------------------------------------------
+# PRBS7
+
+def test_prbs7_netlist_is_maximal_length():
+    assert ck.lfsr_period(ck.prbs7_verilog()) == 127
+
+
+def test_planted_wrong_taps_caught(monkeypatch):
+    v = ck.prbs7_verilog(taps=(7, 7))
+    assert ck.lfsr_period(v) != 127
+    monkeypatch.setattr(tech, "PRBS7_TAPS", (7, 7))
+    with pytest.raises(RuntimeError, match="period"):
+        ck.prbs7_all()
+
+
+# --------------------------------------------------------------------------
+# The committed report
+
+@pytest.fixture(scope="module")
+def fresh():
+    return ck.compute()
+
+
+def test_committed_json_equals_fresh(fresh):
+    committed = json.loads(ck.JSON_PATH.read_text())
+    assert committed == json.loads(json.dumps(fresh))
+
+
+def test_planted_doubled_kit_table_changes_report(fresh):
+    """The kit's own typ Liberty with sg13g2_buf_1's cell_rise values
+    doubled: the comparison must differ from the committed one."""
+    text = ck.liberty_path("typ").read_text()
+    start = text.index("cell (sg13g2_buf_1)")
+    i = text.index("cell_rise", start)
+    j = text.index(");", text.index("values", i))
+    block = re.sub(r"\d+\.\d+(?:e-?\d+)?",
+                   lambda m: repr(2 * float(m[0])),
+                   text[text.index("values", i):j])
+    bad = text[:text.index("values", i)] + block + text[j:]
+    libs = {c: ck.load_liberty(c) for c in ck.CORNERS if c != "typ"}
+    libs["typ"] = ck.Liberty(ck.liberty_path("typ"), text=bad)
+    data = json.loads(ck.DATASHEET_JSON.read_text())
+    planted = ck.compare(data, libs)
+    good = {k: v for k, v in fresh.items() if k != "prbs7_cmos"}
+    assert planted != good
+    assert (planted["kit"]["typ"]["sg13g2_buf_1"]["fo"]["1"]["delay_ps"]
+            > good["kit"]["typ"]["sg13g2_buf_1"]["fo"]["1"]["delay_ps"])
+
+
+def test_prbs7_figures_sane(fresh):
+    p = fresh["prbs7_cmos"]["corners"]
+    assert p["slow"]["fmax_ghz"] < p["typ"]["fmax_ghz"] < p["fast"]["fmax_ghz"]
+    for c in ck.CORNERS:
+        assert p[c]["fmax_ghz"] == pytest.approx(1e3 / p[c]["period_ps"],
+                                                 rel=1e-3)
+
+
+def test_outputs_render(fresh):
+    outs = ck.outputs(fresh)
+    png = ck.IMG_DIR / "crossover_buf.png"
+    assert 0 < len(outs[png]) <= tech.DATASHEET_PNG_MAX_BYTES
+    md = outs[ck.MD_PATH].decode()
+    for n in fresh["ours"]:
+        assert n in md
+    assert "crossover (GHz)" in md and "PRBS7" in md
