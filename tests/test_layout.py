@@ -129,3 +129,54 @@ def test_planted_pin_pair_apart_fails_template(library, tmp_path):
     gds = planted_copy(tmp_path, "ebcml_buf_1", edit)
     faults = template_check.check_gds(gds, "ebcml_buf_1")
     assert any("adjacent tracks" in f for f in faults), faults
+
+
+def relabel(ly, cell, swap):
+    """Swap pin label texts (both the pin and the text layers)."""
+    for li in ly.layer_indexes():
+        for s in list(cell.shapes(li).each()):
+            if s.is_text() and s.text.string in swap:
+                t = s.text
+                t.string = swap[t.string]
+                s.text = t
+
+
+def test_planted_aoi21_a1_b_swapped_in_layout_fails_lvs(library, tmp_path):
+    """A1 and B of ebcml_ao21_1 (AO21/AOI21) swapped in the layout: LVS
+    must fail and name the devices (the A1 and B pairs)."""
+    swap = {"A1_P": "B_P", "B_P": "A1_P", "A1_N": "B_N", "B_N": "A1_N"}
+    gds = planted_copy(tmp_path, "ebcml_ao21_1", lambda ly, c: relabel(ly, c, swap))
+    faults = kit.lvs(gds, tech.REPO / "cdl" / "ebcml_ao21_1.cdl", "ebcml_ao21_1",
+                     tmp_path / "lvs")
+    assert any("schematic=A1P" in f for f in faults) and any("schematic=BP" in f for f in faults), faults
+
+
+def test_planted_inner_node_cut_fails_lvs(library, tmp_path):
+    """ebcml_and2_1 with the Metal1 source bus of its level-1 pair (the
+    inner node n1) removed."""
+    from ebcml.layout import cml
+
+    def edit(ly, cell):
+        m1 = ly.find_layer(8, 0)
+        buses = [s for s in cell.shapes(m1).each()
+                 if s.is_box() and s.box.bottom == cml.Y_SOURCE_BUS]
+        cell.shapes(m1).erase(max(buses, key=lambda s: s.box.left))
+    gds = planted_copy(tmp_path, "ebcml_and2_1", edit)
+    faults = kit.lvs(gds, tech.REPO / "cdl" / "ebcml_and2_1.cdl", "ebcml_and2_1",
+                     tmp_path / "lvs")
+    assert faults, "LVS passed with the inner node cut"
+
+
+def test_planted_inputs_swapped_in_cdl_fails_lvs(library, tmp_path):
+    """ebcml_and3_1's CDL with inputs A and C swapped (levels 1 and 3)."""
+    text = (tech.REPO / "cdl" / "ebcml_and3_1.cdl").read_text()
+    swapped = (text.replace(" A_P ", " @P ").replace(" C_P ", " A_P ").replace(" @P ", " C_P ")
+               .replace(" A_N ", " @N ").replace(" C_N ", " A_N ").replace(" @N ", " C_N "))
+    body = swapped.split(".SUBCKT", 1)[1].split("\n", 1)[1]
+    assert body != text.split(".SUBCKT", 1)[1].split("\n", 1)[1]
+    cdl = tmp_path / "ebcml_and3_1.cdl"
+    # The port line keeps its order; only the devices' gates move.
+    cdl.write_text(text.split(".SUBCKT", 1)[0] + ".SUBCKT" +
+                   text.split(".SUBCKT", 1)[1].split("\n", 1)[0] + "\n" + body)
+    faults = kit.lvs(GDS / "ebcml_and3_1.gds", cdl, "ebcml_and3_1", tmp_path / "lvs")
+    assert faults, "LVS passed with inputs swapped in the CDL"

@@ -1,14 +1,12 @@
 """LEF and Verilog: the committed files equal what the writers make now,
 the LEF stands on the layout's pin shapes, and the Verilog models behave
 (Icarus) as the cells' truth tables, going x on a non-complementary pair."""
-import itertools
-import shutil
 import subprocess
 
 import pytest
 
 from ebcml import __main__ as cli, cells
-from ebcml.checks import lef_check
+from ebcml.checks import lef_check, verilog_tb
 
 
 def test_committed_lef_is_current(library):
@@ -42,42 +40,8 @@ def test_planted_lef_pin_off_its_shape(library):
     assert any("A_P" in f and "off its layout pin shape" in f for f in faults), faults
 
 
-def _tb(name):
-    """A testbench: every valid input combination checked against the
-    truth table, then each pair made non-complementary (00, 11, x)."""
-    c = cells.cell(name)
-    ins, (zp, zn) = c["inputs"], c["outputs"][0]
-    regs = [p for pair in ins for p in pair]
-    lines = ["`timescale 1ps/1fs", "module tb;", f"  reg {', '.join(regs)};",
-             f"  wire {zp}, {zn}; integer errors = 0;",
-             f"  {name} dut ({', '.join(f'.{p}({p})' for p in regs + [zp, zn])});",
-             "  initial begin"]
-    for values in itertools.product((0, 1), repeat=len(ins)):
-        want = int(bool(c["logic"](*map(bool, values))))
-        for (p, n), v in zip(ins, values):
-            lines.append(f"    {p} = {v}; {n} = {1 - v};")
-        lines.append(f"    #1000; if ({zp} !== {want} || {zn} !== {1 - want}) begin "
-                     f"errors = errors + 1; $display(\"FAIL {values} %b%b\", {zp}, {zn}); end")
-    for (p, n) in ins:
-        for bad in ("0; {n} = 0", "1; {n} = 1", "1'bx; {n} = 0"):
-            lines.append(f"    {p} = {bad.format(n=n)};")
-            lines.append(f"    #1000; if ({zp} !== 1'bx || {zn} !== 1'bx) begin "
-                         f"errors = errors + 1; $display(\"FAIL no x on {p} {bad[:4]}\"); end")
-            lines.append(f"    {p} = 1; {n} = 0;")
-    lines += ["    if (errors == 0) $display(\"PASS\");", "    $finish;", "  end",
-              "endmodule", ""]
-    return "\n".join(lines)
-
-
 def run_icarus(tmp_path, model_text, name):
-    if not shutil.which("iverilog"):
-        pytest.fail("iverilog not on PATH")
-    (tmp_path / "lib.v").write_text(model_text)
-    (tmp_path / "tb.v").write_text(_tb(name))
-    exe = tmp_path / "sim"
-    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(tmp_path / "lib.v"),
-                    str(tmp_path / "tb.v")], check=True)
-    return subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+    return verilog_tb.run(tmp_path, model_text, name)
 
 
 @pytest.mark.parametrize("name", cells.logic_cells())

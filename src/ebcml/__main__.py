@@ -40,8 +40,10 @@ def lef_text(lib):
 
 
 def verilog_text():
+    from .compositions import COMPOSITIONS
     from .views import verilog
-    return verilog.library(list(cells.CELLS), typ_delays())
+    return (verilog.library(list(cells.CELLS), typ_delays()) + "\n" +
+            "\n".join(verilog.composition(n, c) for n, c in COMPOSITIONS.items()))
 
 
 def build():

@@ -26,7 +26,7 @@ def block_levels(blocks):
     return [of(i) for i in range(len(blocks))]
 
 
-def _gate(function, pins, blocks, logic, units=2):
+def _gate(function, pins, blocks, logic, units=2, cm_shift=False):
     """A series-gated CML gate. blocks: (input pair stem, source net, drain
     of the P-gate device, drain of the N-gate device), bottom level first;
     the first block sits on the tail node T."""
@@ -40,6 +40,9 @@ def _gate(function, pins, blocks, logic, units=2):
         "outputs": [("Z_P", "Z_N")],
         "blocks": blocks, "logic": logic, "levels": max(levels),
         "input_level": {f"{p}_{s}": pin_level[p] for p in pins for s in "PN"},
+        # Loads hang from VL, one rppd (CM_SHIFT_*) below VDD: the outputs
+        # sit LEVEL_SHIFT_V lower, ready for a level-2 or level-3 input.
+        "cm_shift": cm_shift,
     }
 
 
@@ -51,6 +54,9 @@ def _buf(units):
 CELLS = {
     "ebcml_buf_1": _buf(2),
     "ebcml_buf_2": _buf(4),
+    "ebcml_lsbuf_1": _gate("Z = A, outputs shifted down by LEVEL_SHIFT_V "
+                           "(drives level-2/3 inputs; the clock buffer)", ["A"],
+                           [("A", "T", "Z_N", "Z_P")], lambda a: a, cm_shift=True),
     # Two-output gates: Z_P is the named function, Z_N its complement
     # (AND2 and NAND2 are one cell).
     "ebcml_and2_1": _gate("Z = A & B (Z_N: NAND2)", ["A", "B"],

@@ -3,9 +3,11 @@ delay, toggle rate, headroom of stacked levels, bias and termination DC.
 
 Every logic cell is biased by the bias cell's netlist (cdl/ebcml_bias.cdl),
 never by an ideal VBN source. CML input levels: high = VDD, low = VDD -
-tech.SWING_TARGET. Every function takes `netlist_text`: another netlist of
-the cell (e.g. Magic-extracted) with the same pin names; its port order is
-read from its .subckt line.
+tech.SWING_TARGET for a level-1 input pair (at the loads); a level-2 or -3
+pair takes the same levels shifted down by tech.LEVEL_SHIFT_V (one shift:
+LEVEL_SHIFTS["triode"], the library's scheme; see tech.py). Every function
+takes `netlist_text`: another netlist of the cell (e.g. Magic-extracted)
+with the same pin names; its port order is read from its .subckt line.
 """
 import itertools
 import math
@@ -41,9 +43,43 @@ def _levels(corner):
     return v, v - tech.SWING_TARGET
 
 
-def _drive(src, nets, value, corner):
-    """Ideal sources putting a pair (p, n) at the CML levels of `value`."""
-    hi, lo = _levels(corner)
+# Level scheme (level 1 is the top pair at the loads, level d sits on the
+# tail node T). Each entry: how many tech.LEVEL_SHIFT_V shifts below the CML
+# levels the inputs of levels 1, 2, 3 sit.
+#  "triode": the library's scheme (tech.py): level 1 at CML levels, levels
+#    2 and 3 one shift down; the lowest pair works as a triode switch.
+#  "textbook": one more shift per level (0, 1, 2); it leaves the tail too
+#    little voltage at slow, so it is the planted failing case.
+#  "cml": every level at the CML levels (no shift). It keeps V(T) up but the
+#    lower pairs hardly switch: read the "steered" column, not only V(T).
+# The shifted levels are ideal sources in DC and in headroom() (the shift
+# stage is not a cell yet: a body-grounded NMOS follower shifts ~0.75 V at
+# slow, too much); in the delay and toggle benches a shifted input is
+# driven by a common-mode-shifted CML driver (see _chain).
+LEVEL_SHIFTS = {"triode": (0, 1, 1), "textbook": (0, 1, 2), "cml": (0, 0, 0)}
+
+
+def pair_level(name, pair_idx):
+    """Series level (1..3) of input pair pair_idx of a cell."""
+    c = cells.cell(name)
+    p, n = c["inputs"][pair_idx]
+    lv = c["input_level"]
+    if lv[p] != lv[n]:
+        raise ValueError(f"{name}: {p} and {n} at different levels")
+    return lv[p]
+
+
+def pair_shift(name, pair_idx, scheme="triode"):
+    """How far (V) below the CML levels input pair pair_idx is driven:
+    LEVEL_SHIFTS[scheme][level - 1] x tech.LEVEL_SHIFT_V."""
+    return LEVEL_SHIFTS[scheme][pair_level(name, pair_idx) - 1] \
+        * tech.LEVEL_SHIFT_V
+
+
+def _drive(src, nets, value, corner, shift=0.0):
+    """Ideal sources putting a pair (p, n) at the CML levels of `value`,
+    shifted down by `shift` volts (pair_shift: 0 for a level-1 input)."""
+    hi, lo = (x - shift for x in _levels(corner))
     p, n = nets
     return (f"V{src}p {p} 0 {hi if value else lo}\n"
             f"V{src}n {n} 0 {lo if value else hi}\n")
@@ -71,8 +107,10 @@ def _combos(name):
 # --------------------------------------------------------------------------
 # a. DC logic and swing
 
-def dc_logic(name, corner="typ", netlist_text=None):
-    """Every input combination in one operating point.
+def dc_logic(name, corner="typ", netlist_text=None, scheme="triode"):
+    """Every input combination in one operating point, each input pair at
+    its level's CML levels (pair_shift with `scheme`; other schemes than
+    the library's "triode" are for planted faults).
 
     One DUT copy per combination, each on its own VDD source: that source's
     current is the cell's tail current (only the loads draw from VDD).
@@ -93,7 +131,8 @@ def dc_logic(name, corner="typ", netlist_text=None):
         ins = [(f"i{k}_{j}p", f"i{k}_{j}n") for j in range(len(combo))]
         outs = [(f"o{k}_{j}p", f"o{k}_{j}n") for j in range(len(c["outputs"]))]
         body.append(f"Vvdd{k} vdd{k} 0 {v}")
-        body += [_drive(f"in{k}_{j}", ins[j], val, corner)
+        body += [_drive(f"in{k}_{j}", ins[j], val, corner,
+                        pair_shift(name, j, scheme))
                  for j, val in enumerate(combo)]
         body.append(sim.instance(f"dut{k}", name, ports,
                                  _conn(name, ins, outs, vdd=f"vdd{k}")))
@@ -128,35 +167,63 @@ def dc_logic(name, corner="typ", netlist_text=None):
 # --------------------------------------------------------------------------
 # b. swing = I_tail x R_load
 
-def load_resistance(name, corner="typ", netlist_text=None):
+def load_resistance(name, corner="typ", netlist_text=None, scheme="triode",
+                    common=False):
     """Load resistance of each output pin, measured through the pins.
 
-    The tail is switched off (VBN at VSS: no current in the pair) and each
-    output is held at VDD - SWING_TARGET, i.e. the rppd at its working
-    voltage; R = SWING_TARGET / current. Returns {pin: ohm}.
+    The tail is switched off (VBN at VSS: no current in the pair) and the
+    outputs are held at V_f = VDD - SWING_TARGET, i.e. the rppd at its
+    working voltage. Three copies per output pair: P alone held (N open),
+    N alone held, both held. A cell whose loads hang from a common-mode
+    rppd R_cm (cells' "cm_shift": the loads meet at an inner node, not at
+    VDD) then gives R_P, R_N and R_cm from
+        V_f = I_P1 (R_P + R_cm) = I_N1 (R_N + R_cm)
+        V_f = I_P2 R_P + (I_P2 + I_N2) R_cm;
+    for a plain cell R_cm comes out ~0 (the wiring R the loads share).
+    A pin that carries no current (a cut load, < 1 nA) gets R = V_f / I
+    and R_cm is taken as 0 (not solvable). Returns {pin: ohm}, and with
+    common=True ({pin: ohm}, {output pair index: R_cm}).
     """
     c = cells.cell(name)
     text, ports = cell_netlist(name, netlist_text)
     v = sim.vdd(corner)
-    outs = [(f"o{j}p", f"o{j}n") for j in range(len(c["outputs"]))]
+    vf = tech.SWING_TARGET
     ins = [(f"i{j}p", f"i{j}n") for j in range(len(c["inputs"]))]
     body = [f"Vvdd vdd 0 {v}"]
-    body += [_drive(f"in{j}", p, True, corner) for j, p in enumerate(ins)]
-    body.append(sim.instance("dut", name, ports,
-                             _conn(name, ins, outs, vbn="0")))
+    body += [_drive(f"in{j}", p, True, corner, pair_shift(name, j, scheme))
+             for j, p in enumerate(ins)]
     ctl = ["op"]
-    for pins, nets in zip(c["outputs"], outs):
-        for pin, net in zip(pins, nets):
-            body.append(f"Vf{net} {net} 0 {v - tech.SWING_TARGET}")
-            # The source sinks the load current: it flows into its + node.
-            ctl.append(sim.echo(pin, f"{tech.SWING_TARGET}/i(vf{net})"))
+    for mode in ("p", "n", "b"):
+        outs = [(f"o{mode}{j}p", f"o{mode}{j}n")
+                for j in range(len(c["outputs"]))]
+        body.append(sim.instance(f"dut{mode}", name, ports,
+                                 _conn(name, ins, outs, vbn="0")))
+        for net_p, net_n in outs:
+            for side, net in (("p", net_p), ("n", net_n)):
+                if mode in (side, "b"):
+                    body.append(f"Vf{net} {net} 0 {v - vf}")
+                    # The source sinks the load current (into its + node).
+                    ctl.append(sim.echo(net, f"i(vf{net})"))
     res, _ = sim.run(sim.deck(corner, "\n".join(body), "\n".join(ctl),
                               [text], f"{name} load R"),
                      f"{name}-rload-{corner}")
-    return {pin: res[pin] for pins in c["outputs"] for pin in pins}
+    r, r_cm = {}, {}
+    for j, (pin_p, pin_n) in enumerate(c["outputs"]):
+        ip1, in1 = res[f"op{j}p"], res[f"on{j}n"]
+        ip2, in2 = res[f"ob{j}p"], res[f"ob{j}n"]
+        if min(ip1, in1, ip2, in2) < 1e-9:
+            cm = 0.0
+        else:
+            a, b = vf / ip1, vf / in1
+            # Both solutions of the pair; their mean (equal in theory).
+            cm = ((vf - ip2 * a) / in2 + (vf - in2 * b) / ip2) / 2
+        r[pin_p] = vf / ip1 - cm if ip1 >= 1e-9 else vf / max(ip1, 1e-30)
+        r[pin_n] = vf / in1 - cm if in1 >= 1e-9 else vf / max(in1, 1e-30)
+        r_cm[j] = cm
+    return (r, r_cm) if common else r
 
 
-def swing_vs_IR(name, corner="typ", netlist_text=None):
+def swing_vs_IR(name, corner="typ", netlist_text=None, scheme="triode"):
     """Check swing = I_tail x R_load within tech.SWING_TOLERANCE.
 
     For every input combination and output pair the low side's load carries
@@ -166,8 +233,8 @@ def swing_vs_IR(name, corner="typ", netlist_text=None):
     same tolerance: a wrong load shows as an asymmetric swing.
     """
     c = cells.cell(name)
-    dc = dc_logic(name, corner, netlist_text)
-    r = load_resistance(name, corner, netlist_text)
+    dc = dc_logic(name, corner, netlist_text, scheme)
+    r, r_cm = load_resistance(name, corner, netlist_text, scheme, True)
     tol = tech.SWING_TOLERANCE
     errors, rows = list(dc["errors"]), []
     for row in dc["rows"]:
@@ -191,15 +258,42 @@ def swing_vs_IR(name, corner="typ", netlist_text=None):
         if max(sw) / min(sw) - 1 > tol:
             errors.append(f"{name} {corner}: {p}/{n} swings differ between "
                           f"states: {min(sw):.3f}..{max(sw):.3f} V")
-    return {"rows": rows, "r_load": r, "errors": errors}
+    return {"rows": rows, "r_load": r, "r_common": r_cm, "errors": errors}
 
 
 # --------------------------------------------------------------------------
 # Chains for delay and toggle rate
 
+# The driver of every delay and toggle bench is one ebcml_buf_1 from the
+# same netlist source as the DUT (extracted when the DUT is extracted). For
+# a shifted input (level 2 or 3) the driver's VDD pin is tied to a supply at
+# VDD - pair_shift and the source feeding it sits at the same shifted CML
+# levels: a common-mode-shifted CML driver, whose output sits at exactly the
+# DUT pin's shifted levels (high = VDD - LEVEL_SHIFT_V). Its tail still
+# takes VBN from the bias cell on the full VDD. The shift stage of a real
+# chip is not a cell yet; this driver stands for it.
+DRIVER = "ebcml_buf_1"
+
+
+def arcs(name):
+    """Arcs of a logic cell: its input pair stems (A_P/A_N -> "A"), in pin
+    order. Every arc ends at the (single) output pair Z_P/Z_N."""
+    return [p[:-2] for p, _ in cells.cell(name)["inputs"]]
+
+
+def _arc_index(name, arc):
+    a = arcs(name)
+    if arc is None:
+        return 0
+    if arc not in a:
+        raise ValueError(f"{name}: no input pair {arc!r}; pairs: "
+                         f"{', '.join(a)}")
+    return a.index(arc)
+
+
 def _sensitizing(name, in_idx=0, out_idx=0):
     """Values of the other inputs for which input in_idx toggles output
-    out_idx (the first such combination)."""
+    out_idx (the first such combination of the truth table)."""
     n = len(cells.cell(name)["inputs"])
     for combo in itertools.product((False, True), repeat=n):
         lo = list(combo)
@@ -210,46 +304,83 @@ def _sensitizing(name, in_idx=0, out_idx=0):
     raise ValueError(f"{name}: input {in_idx} never toggles output {out_idx}")
 
 
-def _chain(name, corner, netlist_text, fanout, source, in_idx=0, out_idx=0):
-    """Bench lines: differential source -> driver -> DUT -> fanout loads.
+def sensitizing(name, arc=None):
+    """{pin stem: value} of the other inputs while `arc` switches."""
+    i = _arc_index(name, arc)
+    return {a: v for k, (a, v) in enumerate(zip(arcs(name),
+                                                 _sensitizing(name, i)))
+            if k != i}
 
-    All are copies of the cell (the given netlist). The driver's input 0 ->
-    output 0 and the DUT's in_idx -> out_idx are sensitised by static CML
-    levels on their other inputs; each load takes the DUT output on its
-    input 0. Nets: src_p/n (source), din_p/n (DUT input), dout_p/n.
-    `source(p, n)` returns the source lines for the pair.
+
+def _driver_text(name, netlist_text, driver_text):
+    """The driver's netlist text (None: its CDL). The DUT's own text when
+    the DUT is the driver cell; a DUT netlist without a driver netlist is
+    an error (the driver must come from the same source)."""
+    if name == DRIVER:
+        if driver_text is not None and driver_text != netlist_text:
+            raise ValueError(f"{name} is the driver cell: one netlist only")
+        return netlist_text
+    if netlist_text is not None and driver_text is None:
+        raise ValueError(f"{name}: a DUT netlist was given but no driver "
+                         f"netlist: give driver_text, the {DRIVER} netlist "
+                         f"of the same source (extracted for an extracted "
+                         f"DUT)")
+    return driver_text
+
+
+def _chain(name, corner, netlist_text, fanout, source, arc=None,
+           driver_text=None, statics=None, scheme="triode"):
+    """Bench lines: differential source -> driver (DRIVER) -> DUT -> fanout
+    loads.
+
+    The DUT's input pair `arc` (default: the first) takes the driver's
+    output; its other inputs sit at static levels `statics` (default: the
+    sensitising combination, _sensitizing), each at its own level's shift.
+    The loads are `fanout` copies of the DUT taking its output on the same
+    input pair, their other inputs at the same statics. Nets: src_p/n
+    (source), din_p/n (DUT input), dout_p/n (DUT output). `source(p, n, hi,
+    lo)` returns the source lines for the pair at levels hi/lo.
     """
     c = cells.cell(name)
+    in_idx = _arc_index(name, arc)
+    if statics is None:
+        statics = _sensitizing(name, in_idx)
     text, ports = cell_netlist(name, netlist_text)
+    drv_text, drv_ports = cell_netlist(
+        DRIVER, _driver_text(name, netlist_text, driver_text))
     bias_text, bias_line = _bias()
     v = sim.vdd(corner)
+    shift = pair_shift(name, in_idx, scheme)
+    hi, lo = _levels(corner)
     body = [f"Vvdd vdd 0 {v}", f"Vvdd_bias vdd_bias 0 {v}", bias_line,
-            source("src_p", "src_n")]
+            # The driver's supply: the common-mode shift of its output.
+            f"Vvdd_drv vdd_drv 0 {v - shift}",
+            source("src_p", "src_n", hi - shift, lo - shift),
+            sim.instance("drv", DRIVER, drv_ports,
+                         {"A_P": "src_p", "A_N": "src_n", "Z_P": "din_p",
+                          "Z_N": "din_n", "VBN": "vbn", "VDD": "vdd_drv",
+                          "VSS": "0"})]
     n_in, n_out = len(c["inputs"]), len(c["outputs"])
 
-    def inst(tag, toggled_in, toggled_nets, statics, out_nets):
+    def inst(tag, in_nets, out_nets):
         ins, lines = [], []
         for j in range(n_in):
-            if j == toggled_in:
-                ins.append(toggled_nets)
+            if j == in_idx:
+                ins.append(in_nets)
             else:
                 ins.append((f"{tag}_s{j}p", f"{tag}_s{j}n"))
                 lines.append(_drive(f"{tag}_s{j}", ins[-1], statics[j],
-                                    corner))
+                                    corner, pair_shift(name, j, scheme)))
         outs = [out_nets.get(j, (f"{tag}_o{j}p", f"{tag}_o{j}n"))
                 for j in range(n_out)]
         lines.append(sim.instance(tag, name, ports, _conn(name, ins, outs)))
         return lines
 
-    body += inst("drv", 0, ("src_p", "src_n"), _sensitizing(name),
-                 {0: ("din_p", "din_n")})
-    body += inst("dut", in_idx, ("din_p", "din_n"),
-                 _sensitizing(name, in_idx, out_idx),
-                 {out_idx: ("dout_p", "dout_n")})
+    body += inst("dut", ("din_p", "din_n"), {0: ("dout_p", "dout_n")})
     for k in range(fanout):
-        body += inst(f"ld{k}", 0, ("dout_p", "dout_n"), _sensitizing(name),
-                     {})
-    return "\n".join(body), [bias_text, text]
+        body += inst(f"ld{k}", ("dout_p", "dout_n"), {})
+    nets = [bias_text, drv_text] + ([text] if name != DRIVER else [])
+    return "\n".join(body), nets
 
 
 def _crossings(t, y, t_min=0.0):
@@ -268,29 +399,31 @@ _DELAY_EDGE = 20e-12
 _DELAY_T1, _DELAY_T2, _DELAY_STOP = 100e-12, 600e-12, 1100e-12
 
 
-def delay_deck(name, corner="typ", fanout=1, netlist_text=None, in_idx=0,
-               out_idx=0):
-    hi, lo = _levels(corner)
-
-    def source(p, n):
+def delay_deck(name, corner="typ", fanout=1, netlist_text=None, arc=None,
+               driver_text=None, statics=None, scheme="triode"):
+    """Delay bench of one arc (see _chain; arc None: the first input)."""
+    def source(p, n, hi, lo):
         e, t1, t2 = _DELAY_EDGE, _DELAY_T1, _DELAY_T2
         return (f"Vsp {p} 0 pwl(0 {lo} {t1} {lo} {t1 + e} {hi} {t2} {hi} "
                 f"{t2 + e} {lo})\n"
                 f"Vsn {n} 0 pwl(0 {hi} {t1} {hi} {t1 + e} {lo} {t2} {lo} "
                 f"{t2 + e} {hi})")
-    body, nets = _chain(name, corner, netlist_text, fanout, source, in_idx,
-                        out_idx)
+    body, nets = _chain(name, corner, netlist_text, fanout, source, arc,
+                        driver_text, statics, scheme)
     ctl = (sim.WRDATA_SETUP +
            f"tran 0.5p {_DELAY_STOP}\n"
            "let din = v(din_p)-v(din_n)\nlet dout = v(dout_p)-v(dout_n)\n"
            "wrdata wave.txt din dout\n" + sim.echo("done", "1"))
-    return sim.deck(corner, body, ctl, nets, f"{name} delay FO{fanout}")
+    return sim.deck(corner, body, ctl, nets,
+                    f"{name} arc {arc or arcs(name)[0]} delay FO{fanout}")
 
 
 def delay_from_run(result):
     """(rise, fall, average) delay in s from a delay_deck run: DUT input
     differential zero crossing to output zero crossing; 'rise' is the output
-    rising edge."""
+    rising edge (an inverting arc pairs the input's rising edge with the
+    output's falling one). An output that does not follow the input (two
+    crossings each) is an error."""
     _, work = result
     w = sim.read_wrdata(work / "wave.txt")
     t = w["time"]
@@ -301,26 +434,45 @@ def delay_from_run(result):
                            f"output crossings, got {len(ins)} and "
                            f"{len(outs)}")
     d = {od: to - ti for (ti, _), (to, od) in zip(ins, outs)}
+    if set(d) != {1, -1} or min(d.values()) <= 0:
+        raise sim.SimError(f"delay bench in {work}: output edges do not "
+                           f"follow the input edges: {d}")
     rise, fall = d[1], d[-1]
     return rise, fall, (rise + fall) / 2
 
 
 def delays(names, corners=("typ", "slow", "fast"), fanouts=(1, 4),
-           netlist_texts=None):
-    """{(cell, corner, fanout): (rise, fall, avg)}, all runs in parallel.
-    netlist_texts: optional {cell: netlist text}."""
+           netlist_texts=None, only_arcs=None):
+    """{(cell, arc, corner, fanout): (rise, fall, avg)} for every arc of
+    every cell (only_arcs: optional {cell: [arcs]}), all runs in parallel.
+    netlist_texts: optional {cell: netlist text}; a cell given there is
+    driven by netlist_texts[DRIVER]."""
     netlist_texts = netlist_texts or {}
-    keys = [(n, c, f) for n in names for c in corners for f in fanouts]
-    jobs = [(delay_deck(n, c, f, netlist_texts.get(n)), f"{n}-delay-{c}-FO{f}")
-            for n, c, f in keys]
+    only_arcs = only_arcs or {}
+    keys = [(n, a, c, f) for n in names for a in only_arcs.get(n, arcs(n))
+            for c in corners for f in fanouts]
+    jobs = [(delay_deck(n, c, f, netlist_texts.get(n), a,
+                        netlist_texts.get(DRIVER)
+                        if n in netlist_texts else None),
+             f"{n}-delay-{a}-{c}-FO{f}") for n, a, c, f in keys]
     return {k: delay_from_run(r) for k, r in zip(keys, sim.run_many(jobs))}
 
 
-def delay(name, corner="typ", fanout=1, netlist_text=None):
-    """(rise, fall, average) delay of one cell, one corner, one fanout."""
-    return delay_from_run(sim.run(delay_deck(name, corner, fanout,
-                                             netlist_text),
-                                  f"{name}-delay-{corner}-FO{fanout}"))
+def worst_arc(delay_table, name, corner, fanout=1):
+    """(arc, avg delay) of the slowest arc of `name` in a delays() table."""
+    got = [(k[1], v[2]) for k, v in delay_table.items()
+           if k[0] == name and k[2] == corner and k[3] == fanout]
+    if not got:
+        raise KeyError(f"no delays of {name} {corner} FO{fanout}")
+    return max(got, key=lambda x: x[1])
+
+
+def delay(name, corner="typ", fanout=1, netlist_text=None, arc=None,
+          driver_text=None):
+    """(rise, fall, average) delay of one cell arc, corner and fanout."""
+    return delay_from_run(sim.run(
+        delay_deck(name, corner, fanout, netlist_text, arc, driver_text),
+        f"{name}-delay-{arc or arcs(name)[0]}-{corner}-FO{fanout}"))
 
 
 # --------------------------------------------------------------------------
@@ -330,48 +482,64 @@ def delay(name, corner="typ", fanout=1, netlist_text=None):
 # period) passes if, over the last two periods, the DUT's output differential
 # reaches at least +TOGGLE_SWING_FRACTION x DC swing and at most minus that.
 # The DC swing is the smallest |V(Z_P)-V(Z_N)| of dc_logic at the corner.
-# Bench: ideal square wave -> driver copy -> DUT -> one load copy (FO1).
+# Bench: ideal square wave -> driver (DRIVER) -> DUT arc -> one load (FO1),
+# the bench of _chain.
 _TOGGLE_PERIODS = 6
 _TOGGLE_F_LO, _TOGGLE_F_HI = 1e9, 100e9
 
 
-def toggle_passes(name, corner, freq, dc_swing, netlist_text=None):
-    hi, lo = _levels(corner)
+def toggle_job(name, arc, corner, freq):
+    return f"{name}-toggle-{arc}-{corner}-{freq / 1e9:.2f}G"
+
+
+def toggle_passes(name, corner, freq, dc_swing, netlist_text=None, arc=None,
+                  driver_text=None, statics=None):
     period = 1 / freq
     edge = min(_DELAY_EDGE, period / 10)
 
-    def source(p, n):
+    def source(p, n, hi, lo):
         pw = period / 2 - edge
         return (f"Vsp {p} 0 pulse({lo} {hi} 0 {edge} {edge} {pw} {period})\n"
                 f"Vsn {n} 0 pulse({hi} {lo} 0 {edge} {edge} {pw} {period})")
-    body, nets = _chain(name, corner, netlist_text, 1, source)
+    arc = arc or arcs(name)[0]
+    body, nets = _chain(name, corner, netlist_text, 1, source, arc,
+                        driver_text, statics)
     stop = _TOGGLE_PERIODS * period
     ctl = (sim.WRDATA_SETUP +
            f"tran {period / 200} {stop} 0 {period / 100}\n"
            "let dout = v(dout_p)-v(dout_n)\n"
            "wrdata wave.txt dout\n" + sim.echo("done", "1"))
-    _, work = sim.run(sim.deck(corner, body, ctl, nets, f"{name} toggle"),
-                      f"{name}-toggle-{corner}-{freq / 1e9:.2f}G")
+    _, work = sim.run(sim.deck(corner, body, ctl, nets,
+                               f"{name} arc {arc} toggle"),
+                      toggle_job(name, arc, corner, freq))
     w = sim.read_wrdata(work / "wave.txt")
     last = w["time"] >= stop - 2 * period
     need = tech.TOGGLE_SWING_FRACTION * dc_swing
     return w["dout"][last].max() >= need and w["dout"][last].min() <= -need
 
 
-def toggle_rate(name, corner="typ", netlist_text=None, steps=6):
-    """Highest passing clock frequency (Hz) found by bisection (in log f)
-    between 1 and 100 GHz; `steps` runs give a 100^(1/2^steps) resolution.
+def toggle_rate(name, corner="typ", netlist_text=None, steps=6, arc=None,
+                driver_text=None, dc_swing=None):
+    """Highest passing clock frequency (Hz) of one arc found by bisection
+    (in log f) between 1 and 100 GHz; `steps` runs give a 100^(1/2^steps)
+    resolution. dc_swing: the DC swing of the criterion (None: measured
+    here with dc_logic, which must pass).
     """
-    dc = dc_logic(name, corner, netlist_text)
-    if dc["errors"]:
-        raise ValueError("; ".join(dc["errors"]))
-    dc_swing = min(min(r["swing"]) for r in dc["rows"])
+    if dc_swing is None:
+        dc = dc_logic(name, corner, netlist_text)
+        if dc["errors"]:
+            raise ValueError("; ".join(dc["errors"]))
+        dc_swing = min(min(r["swing"]) for r in dc["rows"])
+
+    def ok(f):
+        return toggle_passes(name, corner, f, dc_swing, netlist_text, arc,
+                             driver_text)
     lo, hi = _TOGGLE_F_LO, _TOGGLE_F_HI
-    if not toggle_passes(name, corner, lo, dc_swing, netlist_text):
+    if not ok(lo):
         return 0.0
     for _ in range(steps):
         mid = math.sqrt(lo * hi)
-        if toggle_passes(name, corner, mid, dc_swing, netlist_text):
+        if ok(mid):
             lo = mid
         else:
             hi = mid
@@ -381,18 +549,6 @@ def toggle_rate(name, corner="typ", netlist_text=None, steps=6):
 # --------------------------------------------------------------------------
 # e. Headroom of stacked levels
 
-# Level scheme (level 1 is the top pair at the loads, level d sits on the
-# tail node T). Each entry: how many tech.LEVEL_SHIFT_V shifts below the CML
-# levels the inputs of levels 1, 2, 3 sit.
-#  "triode": the library's scheme (tech.py): level 1 at CML levels, levels
-#    2 and 3 one shift down; the lowest pair works as a triode switch.
-#  "textbook": one more shift per level (0, 1, 2); it leaves the tail too
-#    little voltage at slow, so it is the planted failing case.
-#  "cml": every level at the CML levels (no shift). It keeps V(T) up but the
-#    lower pairs hardly switch: read the "steered" column, not only V(T).
-# The shifted levels are ideal sources: the shift stage is not a cell yet
-# (a body-grounded NMOS follower shifts ~0.75 V at slow, too much).
-LEVEL_SHIFTS = {"triode": (0, 1, 1), "textbook": (0, 1, 2), "cml": (0, 0, 0)}
 HEADROOM_UNITS = 2             # test stacks: a 200 uA (2 unit) cell
 
 

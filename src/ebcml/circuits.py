@@ -54,8 +54,11 @@ def _cml(b, c):
     u = c["units"]
     (z_p, z_n), = c["outputs"]
     load_w = tech.RLOAD_W_PER_2UNITS * u / 2
-    b.rppd("RLP", z_p, "VDD", load_w, tech.RLOAD_L)
-    b.rppd("RLN", z_n, "VDD", load_w, tech.RLOAD_L)
+    top = "VL" if c["cm_shift"] else "VDD"
+    if c["cm_shift"]:
+        b.rppd("RCM", "VDD", "VL", tech.CM_SHIFT_W, tech.CM_SHIFT_L)
+    b.rppd("RLP", z_p, top, load_w, tech.RLOAD_L)
+    b.rppd("RLN", z_n, top, load_w, tech.RLOAD_L)
     for i, (pin, source, d_p, d_n) in enumerate(c["blocks"]):
         w = tech.PAIR_W_PER_UNIT * u
         b.nmos(f"M{i}{pin}P", d_p, f"{pin}_P", source, w, tech.L_MIN)

@@ -71,6 +71,11 @@ RLOAD_W_PER_2UNITS = 1.0
 BIAS_SEG_W = 0.5
 BIAS_SEG_L = 4.4
 BIAS_SEGMENTS = 3
+# Level-shifting buffer: one rppd from VDD to both loads carries the whole
+# tail current and shifts the output levels down by LEVEL_SHIFT_V:
+# 0.40 V / 200 uA = 2 kOhm, 1 um x 7.5 um (rppd ~258 ohm/um + heads).
+CM_SHIFT_W = 1.0
+CM_SHIFT_L = 7.5
 # Termination cell: rppd to VDD on each of a pair (50 ohm is out of reach
 # in one cell; this is an on-chip load termination of the CML swing).
 TERM_W = 2.0

@@ -234,13 +234,22 @@ def _check_logic(name, sub, c):
     rs = [d for d in sub.devices if d.model == RPPD_MODEL]
     outputs = [p_ for pair in c["outputs"] for p_ in pair]
 
-    # Fully differential: both outputs, one equal rppd load each.
+    # Fully differential: both outputs, one equal rppd load each, from VDD
+    # or (a level-shifting cell) from VL, which one rppd ties to VDD.
+    load_top = "VL" if c.get("cm_shift") else "VDD"
+    if load_top == "VL":
+        cm = _rppd_between(rs, "VL", "VDD")
+        others = [d for d in sub.devices if "VL" in d.nodes[:3] and d not in cm]
+        if len(cm) != 1 or len(others) != 2:
+            faults.append(f"{name}: VL must hang from VDD by exactly one rppd "
+                          f"and feed only the two loads (found {len(cm)} rppd "
+                          f"to VDD, {len(others)} other devices)")
     loads = {}
     for pin in outputs:
         if pin not in sub.ports:
             faults.append(f"{name}: output pin {pin} missing: not fully "
                           f"differential")
-        found = _rppd_between(rs, pin, "VDD")
+        found = _rppd_between(rs, pin, load_top)
         if len(found) != 1:
             faults.append(f"{name}: output {pin} has {len(found)} rppd loads "
                           f"to VDD, expected exactly one (single-ended or "

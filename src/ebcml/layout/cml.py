@@ -32,6 +32,10 @@ BUS_H = 280                     # Metal1/Metal2 bus height (< 0.3: plain space r
 STRAP_H = 300                   # poly strap: one contact (0.16 + 2 x 0.07)
 RES_X0 = 480                    # first resistor body x (clear of the VDD strap)
 RES_GAP = 340                   # poly gap; pSD, SalBlock, EXTBlock merge
+# Gap after a common-mode rppd, which is longer than the loads: its SalBlock
+# must keep 0.2 um from the loads' heads, so the implants cannot merge and
+# each keeps its own space (SalBlock 0.42, pSD 0.31).
+CM_GAP = 840
 RES_Y0 = 1100                   # resistor body bottom (EXTBlock 0.31 from the tap pSD)
 VDD_STRAP_X = (60, 300)         # Metal1 VDD strap at the left cell edge
 TAIL_STRAP_TOP = tp.NMOS_Y0 + TAIL_FINGER + R["Gat.ext"] + STRAP_H
@@ -51,20 +55,32 @@ class RoutingError(RuntimeError):
     pass
 
 
-def load_pair(cv, w, l, net_inner, net_outer):
+def load_pair(cv, w, l, net_inner, net_outer, cm=None):
     """Two rppd loads, net heads on top, and the Metal2 pin stripes' x.
 
     Both VDD heads are at the bottom, joined to the VDD strap at the left
     edge, so both outputs are wired at the top by equally short paths.
     Returns {net: (x_track, y_head)}; the inner load's head reaches its
     track on Metal1 (then Via1), the outer load's on a Metal2 bar over the
-    inner head."""
+    inner head.
+
+    cm = (w, l) of a common-mode rppd: it stands left of the loads, its top
+    head on the VDD rail, its bottom head joined to the loads' VDD heads
+    (node VL) instead of the VDD strap."""
     xo = RES_X0
+    if cm:
+        cm_w, cm_l = cm
+        bot_c, top_c = rppd(cv, xo, RES_Y0, cm_w, cm_l)
+        cv.rect("Metal1", xo, top_c.bottom, xo + cm_w, tp.H)     # to VDD rail
+        xo += cm_w + CM_GAP
     xi = xo + w + RES_GAP
     bot_o, top_o = rppd(cv, xo, RES_Y0, w, l)
     bot_i, top_i = rppd(cv, xi, RES_Y0, w, l)
-    cv.rect("Metal1", VDD_STRAP_X[0], bot_o.bottom, VDD_STRAP_X[1], tp.H)
-    cv.rect("Metal1", VDD_STRAP_X[0], bot_o.bottom, bot_i.right, bot_o.top)
+    if cm:
+        cv.rect("Metal1", bot_c.left, bot_o.bottom, bot_i.right, bot_o.top)
+    else:
+        cv.rect("Metal1", VDD_STRAP_X[0], bot_o.bottom, VDD_STRAP_X[1], tp.H)
+        cv.rect("Metal1", VDD_STRAP_X[0], bot_o.bottom, bot_i.right, bot_o.top)
     x_right = xi + w + R["SalBlock.poly_space"]
     t = tp.first_track_at_or_after(x_right + 100)
     x_outer, x_inner = tp.track_x(t), tp.track_x(t + 1)
@@ -247,7 +263,8 @@ def gate(cv, name):
     assert n_f % 2 == 0 and 2 * n_f * wf == w_side, "pair: even fingers a group"
     r_w = nm(tech.RLOAD_W_PER_2UNITS * units / 2)
     (zp, zn), = c["outputs"]
-    out_pins = load_pair(cv, r_w, nm(tech.RLOAD_L), zp, zn)
+    cm = (nm(tech.CM_SHIFT_W), nm(tech.CM_SHIFT_L)) if c["cm_shift"] else None
+    out_pins = load_pair(cv, r_w, nm(tech.RLOAD_L), zp, zn, cm)
     points = [(net, x, y) for net, (x, y) in out_pins.items()]
     x = max(x for x, _ in out_pins.values()) + 480
     blocks = c["blocks"]

@@ -51,3 +51,21 @@ def module(name, delays_ps):
 
 def library(names, delays):
     return "\n".join(module(n, delays.get(n, {})) for n in names)
+
+
+def composition(name, comp):
+    """A structural module of our cells (compositions.py)."""
+    stems = comp["inputs"]
+    pins = [f"{s}_{pn}" for s in stems for pn in "PN"] + ["Z_P", "Z_N"]
+    lines = [f"// {name}: {comp['function']} (composition of our cells)",
+             f"module {name} ({', '.join(pins)});",
+             f"  input {', '.join(pins[:-2])};", "  output Z_P, Z_N;"]
+    internal = sorted({n for _, _, conn in comp["instances"] for n in conn.values()}
+                      - set(stems) - {"Z"})
+    if internal:
+        lines.append("  wire " + ", ".join(f"{n}_P, {n}_N" for n in internal) + ";")
+    for inst, cell, conn in comp["instances"]:
+        ports = ", ".join(f".{k}_{pn}({v}_{pn})" for k, v in conn.items() for pn in "PN")
+        lines.append(f"  {cell} {inst} ({ports});")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
