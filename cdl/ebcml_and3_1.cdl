@@ -1,8 +1,10 @@
 * ebcml_and3_1: AND3 on Z_P, NAND3 on Z_N; 200 uA tail (2 units).
 * Three levels (the stack limit): C on the tail, B on n2, A on n1.
 .SUBCKT ebcml_and3_1 A_P A_N B_P B_N C_P C_N Z_P Z_N VBN VDD VSS
-RLP Z_P VDD VSS rppd w=1u l=5.6u m=1 b=0
-RLN Z_N VDD VSS rppd w=1u l=5.6u m=1 b=0
+RLP1 Z_P VDD VSS rppd w=0.5u l=5.6u m=1 b=0
+RLP2 Z_P VDD VSS rppd w=0.5u l=5.6u m=1 b=0
+RLN1 Z_N VDD VSS rppd w=0.5u l=5.6u m=1 b=0
+RLN2 Z_N VDD VSS rppd w=0.5u l=5.6u m=1 b=0
 MAP Z_N A_P n1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 MAN Z_P A_N n1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 MBP n1 B_P n2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1

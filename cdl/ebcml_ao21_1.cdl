@@ -2,8 +2,10 @@
 * B on the tail: B=1 pulls Z_N low; B=0 hands the current (n1) to the
 * A1&A2 tree: A2 on n1, A1 on n2.
 .SUBCKT ebcml_ao21_1 A1_P A1_N A2_P A2_N B_P B_N Z_P Z_N VBN VDD VSS
-RLP Z_P VDD VSS rppd w=1u l=5.6u m=1 b=0
-RLN Z_N VDD VSS rppd w=1u l=5.6u m=1 b=0
+RLP1 Z_P VDD VSS rppd w=0.5u l=5.6u m=1 b=0
+RLP2 Z_P VDD VSS rppd w=0.5u l=5.6u m=1 b=0
+RLN1 Z_N VDD VSS rppd w=0.5u l=5.6u m=1 b=0
+RLN2 Z_N VDD VSS rppd w=0.5u l=5.6u m=1 b=0
 MA1P Z_N A1_P n2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 MA1N Z_P A1_N n2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 MA2P n2 A2_P n1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1

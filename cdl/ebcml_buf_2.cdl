@@ -1,8 +1,10 @@
 * ebcml_buf_2: CML buffer, 400 uA tail (4 units). Hand-written for the kit LVS.
 * A_P high steers the tail through M1P and pulls Z_N low: Z_P follows A_P.
 .SUBCKT ebcml_buf_2 A_P A_N Z_P Z_N VBN VDD VSS
-RLP Z_P VDD VSS rppd w=2u l=5.6u m=1 b=0
-RLN Z_N VDD VSS rppd w=2u l=5.6u m=1 b=0
+RLP1 Z_P VDD VSS rppd w=1u l=5.6u m=1 b=0
+RLP2 Z_P VDD VSS rppd w=1u l=5.6u m=1 b=0
+RLN1 Z_N VDD VSS rppd w=1u l=5.6u m=1 b=0
+RLN2 Z_N VDD VSS rppd w=1u l=5.6u m=1 b=0
 M1P Z_N A_P T VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
 M1N Z_P A_N T VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
 MT1 T VBN TS VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1

@@ -2,8 +2,10 @@
 * The select pair on the tail hands the current to the A1 pair (n1, S=1)
 * or the A0 pair (n0, S=0); both data pairs drive the same loads.
 .SUBCKT ebcml_mux2_1 A0_P A0_N A1_P A1_N S_P S_N Z_P Z_N VBN VDD VSS
-RLP Z_P VDD VSS rppd w=1u l=5.6u m=1 b=0
-RLN Z_N VDD VSS rppd w=1u l=5.6u m=1 b=0
+RLP1 Z_P VDD VSS rppd w=0.5u l=5.6u m=1 b=0
+RLP2 Z_P VDD VSS rppd w=0.5u l=5.6u m=1 b=0
+RLN1 Z_N VDD VSS rppd w=0.5u l=5.6u m=1 b=0
+RLN2 Z_N VDD VSS rppd w=0.5u l=5.6u m=1 b=0
 MA1P Z_N A1_P n1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 MA1N Z_P A1_N n1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 MA0P Z_N A0_P n0 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1

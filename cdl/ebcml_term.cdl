@@ -1,6 +1,9 @@
-* ebcml_term: on-chip load termination of a CML pair, one rppd from each
+* ebcml_term: on-chip load termination of a CML pair, two parallel rppd
+* halves (laid out P N N P, common centroid) from each
 * pin to VDD (about 760 ohm each at typ).
 .SUBCKT ebcml_term A_P A_N VBN VDD VSS
-RTP A_P VDD VSS rppd w=2u l=5.6u m=1 b=0
-RTN A_N VDD VSS rppd w=2u l=5.6u m=1 b=0
+RTP1 A_P VDD VSS rppd w=1u l=5.6u m=1 b=0
+RTP2 A_P VDD VSS rppd w=1u l=5.6u m=1 b=0
+RTN1 A_N VDD VSS rppd w=1u l=5.6u m=1 b=0
+RTN2 A_N VDD VSS rppd w=1u l=5.6u m=1 b=0
 .ENDS

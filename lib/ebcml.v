@@ -8,7 +8,7 @@ module ebcml_buf_1 (A_P, A_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 42.5, t_fall = 42.5;
+    specparam t_rise = 48.9, t_fall = 48.9;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -26,11 +26,210 @@ module ebcml_buf_2 (A_P, A_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 41.6, t_fall = 41.6;
+    specparam t_rise = 51.1, t_fall = 51.1;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
     (A_N *> Z_N) = (t_rise, t_fall);
+  endspecify
+endmodule
+
+// ebcml_lsbuf_1: Z = A, outputs shifted down by LEVEL_SHIFT_V (drives level-2/3 inputs; the clock buffer)
+`timescale 1ps/1fs
+module ebcml_lsbuf_1 (A_P, A_N, Z_P, Z_N);
+  input A_P, A_N;
+  output Z_P, Z_N;
+  wire valid = ((A_P ^ A_N) === 1'b1);
+  wire f = (A_P);
+  assign Z_P = valid ? f : 1'bx;
+  assign Z_N = valid ? ~f : 1'bx;
+  specify
+    specparam t_rise = 45.9, t_fall = 45.9;
+    (A_P *> Z_P) = (t_rise, t_fall);
+    (A_P *> Z_N) = (t_rise, t_fall);
+    (A_N *> Z_P) = (t_rise, t_fall);
+    (A_N *> Z_N) = (t_rise, t_fall);
+  endspecify
+endmodule
+
+// ebcml_and2_1: Z = A & B (Z_N: NAND2)
+`timescale 1ps/1fs
+module ebcml_and2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
+  input A_P, A_N;
+  input B_P, B_N;
+  output Z_P, Z_N;
+  wire valid = ((A_P ^ A_N) === 1'b1) & ((B_P ^ B_N) === 1'b1);
+  wire f = (A_P & B_P);
+  assign Z_P = valid ? f : 1'bx;
+  assign Z_N = valid ? ~f : 1'bx;
+  specify
+    specparam t_rise = 76.0, t_fall = 76.0;
+    (A_P *> Z_P) = (t_rise, t_fall);
+    (A_P *> Z_N) = (t_rise, t_fall);
+    (A_N *> Z_P) = (t_rise, t_fall);
+    (A_N *> Z_N) = (t_rise, t_fall);
+    (B_P *> Z_P) = (t_rise, t_fall);
+    (B_P *> Z_N) = (t_rise, t_fall);
+    (B_N *> Z_P) = (t_rise, t_fall);
+    (B_N *> Z_N) = (t_rise, t_fall);
+  endspecify
+endmodule
+
+// ebcml_or2_1: Z = A | B (Z_N: NOR2)
+`timescale 1ps/1fs
+module ebcml_or2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
+  input A_P, A_N;
+  input B_P, B_N;
+  output Z_P, Z_N;
+  wire valid = ((A_P ^ A_N) === 1'b1) & ((B_P ^ B_N) === 1'b1);
+  wire f = (~A_P & B_P) | (A_P & ~B_P) | (A_P & B_P);
+  assign Z_P = valid ? f : 1'bx;
+  assign Z_N = valid ? ~f : 1'bx;
+  specify
+    specparam t_rise = 74.0, t_fall = 74.0;
+    (A_P *> Z_P) = (t_rise, t_fall);
+    (A_P *> Z_N) = (t_rise, t_fall);
+    (A_N *> Z_P) = (t_rise, t_fall);
+    (A_N *> Z_N) = (t_rise, t_fall);
+    (B_P *> Z_P) = (t_rise, t_fall);
+    (B_P *> Z_N) = (t_rise, t_fall);
+    (B_N *> Z_P) = (t_rise, t_fall);
+    (B_N *> Z_N) = (t_rise, t_fall);
+  endspecify
+endmodule
+
+// ebcml_and3_1: Z = A & B & C (Z_N: NAND3)
+`timescale 1ps/1fs
+module ebcml_and3_1 (A_P, A_N, B_P, B_N, C_P, C_N, Z_P, Z_N);
+  input A_P, A_N;
+  input B_P, B_N;
+  input C_P, C_N;
+  output Z_P, Z_N;
+  wire valid = ((A_P ^ A_N) === 1'b1) & ((B_P ^ B_N) === 1'b1) & ((C_P ^ C_N) === 1'b1);
+  wire f = (A_P & B_P & C_P);
+  assign Z_P = valid ? f : 1'bx;
+  assign Z_N = valid ? ~f : 1'bx;
+  specify
+    specparam t_rise = 108.0, t_fall = 108.0;
+    (A_P *> Z_P) = (t_rise, t_fall);
+    (A_P *> Z_N) = (t_rise, t_fall);
+    (A_N *> Z_P) = (t_rise, t_fall);
+    (A_N *> Z_N) = (t_rise, t_fall);
+    (B_P *> Z_P) = (t_rise, t_fall);
+    (B_P *> Z_N) = (t_rise, t_fall);
+    (B_N *> Z_P) = (t_rise, t_fall);
+    (B_N *> Z_N) = (t_rise, t_fall);
+    (C_P *> Z_P) = (t_rise, t_fall);
+    (C_P *> Z_N) = (t_rise, t_fall);
+    (C_N *> Z_P) = (t_rise, t_fall);
+    (C_N *> Z_N) = (t_rise, t_fall);
+  endspecify
+endmodule
+
+// ebcml_ao21_1: Z = A1 & A2 | B (Z_N: AOI21)
+`timescale 1ps/1fs
+module ebcml_ao21_1 (A1_P, A1_N, A2_P, A2_N, B_P, B_N, Z_P, Z_N);
+  input A1_P, A1_N;
+  input A2_P, A2_N;
+  input B_P, B_N;
+  output Z_P, Z_N;
+  wire valid = ((A1_P ^ A1_N) === 1'b1) & ((A2_P ^ A2_N) === 1'b1) & ((B_P ^ B_N) === 1'b1);
+  wire f = (~A1_P & ~A2_P & B_P) | (~A1_P & A2_P & B_P) | (A1_P & ~A2_P & B_P) | (A1_P & A2_P & ~B_P) | (A1_P & A2_P & B_P);
+  assign Z_P = valid ? f : 1'bx;
+  assign Z_N = valid ? ~f : 1'bx;
+  specify
+    specparam t_rise = 88.3, t_fall = 88.3;
+    (A1_P *> Z_P) = (t_rise, t_fall);
+    (A1_P *> Z_N) = (t_rise, t_fall);
+    (A1_N *> Z_P) = (t_rise, t_fall);
+    (A1_N *> Z_N) = (t_rise, t_fall);
+    (A2_P *> Z_P) = (t_rise, t_fall);
+    (A2_P *> Z_N) = (t_rise, t_fall);
+    (A2_N *> Z_P) = (t_rise, t_fall);
+    (A2_N *> Z_N) = (t_rise, t_fall);
+    (B_P *> Z_P) = (t_rise, t_fall);
+    (B_P *> Z_N) = (t_rise, t_fall);
+    (B_N *> Z_P) = (t_rise, t_fall);
+    (B_N *> Z_N) = (t_rise, t_fall);
+  endspecify
+endmodule
+
+// ebcml_oa21_1: Z = (A1 | A2) & B (Z_N: OAI21)
+`timescale 1ps/1fs
+module ebcml_oa21_1 (A1_P, A1_N, A2_P, A2_N, B_P, B_N, Z_P, Z_N);
+  input A1_P, A1_N;
+  input A2_P, A2_N;
+  input B_P, B_N;
+  output Z_P, Z_N;
+  wire valid = ((A1_P ^ A1_N) === 1'b1) & ((A2_P ^ A2_N) === 1'b1) & ((B_P ^ B_N) === 1'b1);
+  wire f = (~A1_P & A2_P & B_P) | (A1_P & ~A2_P & B_P) | (A1_P & A2_P & B_P);
+  assign Z_P = valid ? f : 1'bx;
+  assign Z_N = valid ? ~f : 1'bx;
+  specify
+    specparam t_rise = 86.7, t_fall = 86.7;
+    (A1_P *> Z_P) = (t_rise, t_fall);
+    (A1_P *> Z_N) = (t_rise, t_fall);
+    (A1_N *> Z_P) = (t_rise, t_fall);
+    (A1_N *> Z_N) = (t_rise, t_fall);
+    (A2_P *> Z_P) = (t_rise, t_fall);
+    (A2_P *> Z_N) = (t_rise, t_fall);
+    (A2_N *> Z_P) = (t_rise, t_fall);
+    (A2_N *> Z_N) = (t_rise, t_fall);
+    (B_P *> Z_P) = (t_rise, t_fall);
+    (B_P *> Z_N) = (t_rise, t_fall);
+    (B_N *> Z_P) = (t_rise, t_fall);
+    (B_N *> Z_N) = (t_rise, t_fall);
+  endspecify
+endmodule
+
+// ebcml_xor2_1: Z = A ^ B (Z_N: XNOR2)
+`timescale 1ps/1fs
+module ebcml_xor2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
+  input A_P, A_N;
+  input B_P, B_N;
+  output Z_P, Z_N;
+  wire valid = ((A_P ^ A_N) === 1'b1) & ((B_P ^ B_N) === 1'b1);
+  wire f = (~A_P & B_P) | (A_P & ~B_P);
+  assign Z_P = valid ? f : 1'bx;
+  assign Z_N = valid ? ~f : 1'bx;
+  specify
+    specparam t_rise = 100.7, t_fall = 100.7;
+    (A_P *> Z_P) = (t_rise, t_fall);
+    (A_P *> Z_N) = (t_rise, t_fall);
+    (A_N *> Z_P) = (t_rise, t_fall);
+    (A_N *> Z_N) = (t_rise, t_fall);
+    (B_P *> Z_P) = (t_rise, t_fall);
+    (B_P *> Z_N) = (t_rise, t_fall);
+    (B_N *> Z_P) = (t_rise, t_fall);
+    (B_N *> Z_N) = (t_rise, t_fall);
+  endspecify
+endmodule
+
+// ebcml_mux2_1: Z = S ? A1 : A0
+`timescale 1ps/1fs
+module ebcml_mux2_1 (A0_P, A0_N, A1_P, A1_N, S_P, S_N, Z_P, Z_N);
+  input A0_P, A0_N;
+  input A1_P, A1_N;
+  input S_P, S_N;
+  output Z_P, Z_N;
+  wire valid = ((A0_P ^ A0_N) === 1'b1) & ((A1_P ^ A1_N) === 1'b1) & ((S_P ^ S_N) === 1'b1);
+  wire f = (~A0_P & A1_P & S_P) | (A0_P & ~A1_P & ~S_P) | (A0_P & A1_P & ~S_P) | (A0_P & A1_P & S_P);
+  assign Z_P = valid ? f : 1'bx;
+  assign Z_N = valid ? ~f : 1'bx;
+  specify
+    specparam t_rise = 101.1, t_fall = 101.1;
+    (A0_P *> Z_P) = (t_rise, t_fall);
+    (A0_P *> Z_N) = (t_rise, t_fall);
+    (A0_N *> Z_P) = (t_rise, t_fall);
+    (A0_N *> Z_N) = (t_rise, t_fall);
+    (A1_P *> Z_P) = (t_rise, t_fall);
+    (A1_P *> Z_N) = (t_rise, t_fall);
+    (A1_N *> Z_P) = (t_rise, t_fall);
+    (A1_N *> Z_N) = (t_rise, t_fall);
+    (S_P *> Z_P) = (t_rise, t_fall);
+    (S_P *> Z_N) = (t_rise, t_fall);
+    (S_N *> Z_P) = (t_rise, t_fall);
+    (S_N *> Z_N) = (t_rise, t_fall);
   endspecify
 endmodule
 
@@ -53,4 +252,37 @@ endmodule
 // ebcml_fill: fill: carries VDD, VSS and VBN rails, no taps
 `timescale 1ps/1fs
 module ebcml_fill ();
+endmodule
+
+// ebcml_and4_c: Z = A & B & C & D (Z_N: NAND4) (composition of our cells)
+module ebcml_and4_c (A_P, A_N, B_P, B_N, C_P, C_N, D_P, D_N, Z_P, Z_N);
+  input A_P, A_N, B_P, B_N, C_P, C_N, D_P, D_N;
+  output Z_P, Z_N;
+  wire n1_P, n1_N, n2_P, n2_N, n2s_P, n2s_N;
+  ebcml_and2_1 u1 (.A_P(A_P), .A_N(A_N), .B_P(B_P), .B_N(B_N), .Z_P(n1_P), .Z_N(n1_N));
+  ebcml_and2_1 u2 (.A_P(C_P), .A_N(C_N), .B_P(D_P), .B_N(D_N), .Z_P(n2_P), .Z_N(n2_N));
+  ebcml_lsbuf_1 u3 (.A_P(n2_P), .A_N(n2_N), .Z_P(n2s_P), .Z_N(n2s_N));
+  ebcml_and2_1 u4 (.A_P(n1_P), .A_N(n1_N), .B_P(n2s_P), .B_N(n2s_N), .Z_P(Z_P), .Z_N(Z_N));
+endmodule
+
+// ebcml_or4_c: Z = A | B | C | D (Z_N: NOR4, the all-zero detector) (composition of our cells)
+module ebcml_or4_c (A_P, A_N, B_P, B_N, C_P, C_N, D_P, D_N, Z_P, Z_N);
+  input A_P, A_N, B_P, B_N, C_P, C_N, D_P, D_N;
+  output Z_P, Z_N;
+  wire n1_P, n1_N, n2_P, n2_N, n2s_P, n2s_N;
+  ebcml_or2_1 u1 (.A_P(A_P), .A_N(A_N), .B_P(B_P), .B_N(B_N), .Z_P(n1_P), .Z_N(n1_N));
+  ebcml_or2_1 u2 (.A_P(C_P), .A_N(C_N), .B_P(D_P), .B_N(D_N), .Z_P(n2_P), .Z_N(n2_N));
+  ebcml_lsbuf_1 u3 (.A_P(n2_P), .A_N(n2_N), .Z_P(n2s_P), .Z_N(n2s_N));
+  ebcml_or2_1 u4 (.A_P(n1_P), .A_N(n1_N), .B_P(n2s_P), .B_N(n2s_N), .Z_P(Z_P), .Z_N(Z_N));
+endmodule
+
+// ebcml_ao22_c: Z = A1 & A2 | B1 & B2 (Z_N: AOI22) (composition of our cells)
+module ebcml_ao22_c (A1_P, A1_N, A2_P, A2_N, B1_P, B1_N, B2_P, B2_N, Z_P, Z_N);
+  input A1_P, A1_N, A2_P, A2_N, B1_P, B1_N, B2_P, B2_N;
+  output Z_P, Z_N;
+  wire n1_P, n1_N, n2_P, n2_N, n2s_P, n2s_N;
+  ebcml_and2_1 u1 (.A_P(A1_P), .A_N(A1_N), .B_P(A2_P), .B_N(A2_N), .Z_P(n1_P), .Z_N(n1_N));
+  ebcml_and2_1 u2 (.A_P(B1_P), .A_N(B1_N), .B_P(B2_P), .B_N(B2_N), .Z_P(n2_P), .Z_N(n2_N));
+  ebcml_lsbuf_1 u3 (.A_P(n2_P), .A_N(n2_N), .Z_P(n2s_P), .Z_N(n2s_N));
+  ebcml_or2_1 u4 (.A_P(n1_P), .A_N(n1_N), .B_P(n2s_P), .B_N(n2s_N), .Z_P(Z_P), .Z_N(Z_N));
 endmodule

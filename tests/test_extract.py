@@ -42,8 +42,9 @@ def extracted(gds_built):
 
 
 def test_cells_with_devices():
-    assert DEVICE_CELLS == ["ebcml_buf_1", "ebcml_buf_2", "ebcml_bias",
-                            "ebcml_term"]
+    """Every cell but the tap and the fill has devices to extract."""
+    assert DEVICE_CELLS == [n for n in cells.CELLS
+                            if cells.cell(n)["family"] not in ("tap", "fill")]
 
 
 @pytest.mark.parametrize("name", ALL)

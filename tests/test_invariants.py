@@ -56,7 +56,7 @@ def test_every_cell_passes(name):
 
 def test_circuit_devices_are_read_back():
     devs = circuits.devices(BUF)
-    assert sorted(k for k, _, _ in devs) == ["nmos"] * 4 + ["rppd"] * 2
+    assert sorted(k for k, _, _ in devs) == ["nmos"] * 4 + ["rppd"] * 4   # loads in halves
     assert ("nmos", {"d": "Z_N", "g": "A_P", "s": "T", "b": "VSS"},
             {"w": 8.0, "l": 0.13}) in devs
     assert circuits.devices("ebcml_tap") == []
@@ -69,12 +69,12 @@ PLANTED = {
                   r"MP1 is sg13_lv_pmos \(a PMOS\)"),
     "other_device_type": (BUF, {"MT2": "MT2 TS VBN VSS VSS sg13_hv_nmos w=8u l=0.13u ng=4"},
                           [], r"MT2 is sg13_hv_nmos \(not allowed\)"),
-    "single_ended": (BUF, {"RLN": None}, [],
-                     r"output Z_N has 0 rppd loads to VDD.*single-ended"),
+    "single_ended": (BUF, {"RLN1": None, "RLN2": None}, [],
+                     r"output Z_N has no rppd load to VDD.*single-ended"),
     "output_pin_missing": (BUF, {".SUBCKT": ".SUBCKT ebcml_buf_1 A_P A_N Z_P VBN VDD VSS"},
                            [], r"output pin Z_N missing"),
-    "unequal_loads": (BUF, {"RLN": "RLN Z_N VDD VSS rppd w=2u l=5.6u"}, [],
-                      r"unequal loads RLP .* and RLN"),
+    "unequal_loads": (BUF, {"RLN1": "RLN1 Z_N VDD VSS rppd w=1u l=5.6u"}, [],
+                      r"unequal loads on Z_P .* and Z_N"),
     "tail_of_one_device": (BUF, {"MT1": "MT1 T VBN VSS VSS " + N, "MT2": None}, [],
                            r"tail of one device: MT1"),
     "tail_gate_not_vbn": (BUF, {"MT2": "MT2 TS VDD VSS VSS " + N}, [],
@@ -89,10 +89,10 @@ PLANTED = {
                              r"connectivity differs from the PDKMaster circuit"),
     "port_order": (BUF, {".SUBCKT": ".SUBCKT ebcml_buf_1 A_P A_N Z_N Z_P VBN VDD VSS"},
                    [], r"CDL ports A_P A_N Z_N Z_P .* differ"),
-    "rppd_bulk_not_vss": (BUF, {"RLP": "RLP Z_P VDD VDD rppd w=1u l=5.6u"}, [],
-                          r"rppd RLP third terminal is VDD, not VSS"),
-    "rppd_bulk_missing": (BUF, {"RLP": "RLP Z_P VDD rppd w=1u l=5.6u"}, [],
-                          r"rppd RLP third terminal is missing"),
+    "rppd_bulk_not_vss": (BUF, {"RLP1": "RLP1 Z_P VDD VDD rppd w=0.5u l=5.6u"}, [],
+                          r"rppd RLP1 third terminal is VDD, not VSS"),
+    "rppd_bulk_missing": (BUF, {"RLP1": "RLP1 Z_P VDD rppd w=0.5u l=5.6u"}, [],
+                          r"rppd RLP1 third terminal is missing"),
     "fingers_not_w_finger": (BUF, {"MT1": "MT1 T VBN TS VSS sg13_lv_nmos w=8u l=0.13u ng=3"},
                              [], r"MT1 w=8u with ng=3.0 is not ng x W_FINGER"),
     "switching_gate_on_rail": (BUF, {"M1N": "M1N Z_P VBN T VSS " + N}, [],
@@ -117,10 +117,12 @@ PLANTED = {
                          [], r"MB1 is not stacked on MB2"),
     "bias_no_rppd_feed": ("ebcml_bias", {"RB2": None}, [],
                           r"bias: no rppd path from VDD to VBN"),
-    "term_missing": ("ebcml_term", {"RTN": None}, [],
-                     r"term: pin A_N has 0 rppd to VDD"),
-    "term_unequal": ("ebcml_term", {"RTN": "RTN A_N VDD VSS rppd w=1u l=5.6u"}, [],
-                     r"term: unequal rppd RTP"),
+    "term_missing": ("ebcml_term", {"RTN1": None, "RTN2": None}, [],
+                     r"term: pin A_N has no rppd to VDD"),
+    "term_unequal": ("ebcml_term", {"RTN1": "RTN1 A_N VDD VSS rppd w=2u l=5.6u"}, [],
+                     r"term: unequal rppd on A_P"),
+    "lsbuf_vl_stray": ("ebcml_lsbuf_1", {}, ["MX VL A_P T VSS " + N],
+                       r"VL must hang from VDD by exactly one rppd"),
     "device_in_tap": ("ebcml_tap", {}, ["R1 VDD VSS VSS rppd w=1u l=1u"],
                       r"CDL extra 1 x rppd w=1.0 l=1.0"),
 }

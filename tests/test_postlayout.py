@@ -123,23 +123,53 @@ def _is(model):
     return lambda tok: model in tok
 
 
-@pytest.mark.parametrize("name", LOGIC)
-def test_planted_tail_cut_fails_dc_logic(netlists, tmp_path, name):
-    """The pair's common source (Magic names it a_*) cut from the tail."""
-    text = _cut(netlists[name],
-                lambda t: "sg13_lv_nmos" in t and _net(t[2]) in ("A_P", "A_N"),
+def _bottom_pair_cut(name, text):
+    """The bottom pair (the block on the tail node T, its pin at the
+    highest level) cut from T: every a_* terminal (Magic's name of an
+    inner net) of its devices renamed. No path is left for the tail in
+    any input combination."""
+    pin = cells.cell(name)["blocks"][0][0]
+    return _cut(text,
+                lambda t: "sg13_lv_nmos" in t
+                and _net(t[2]) in (f"{pin}_P", f"{pin}_N"),
                 lambda t: [k for k in (1, 3) if _net(t[k]).startswith("a_")])
-    r = ch.dc_logic(name, "typ", _plant(tmp_path, name, text))
-    assert len(r["errors"]) >= 2 ** len(cells.cell(name)["inputs"])
+
+
+def _output_short(text):
+    return re.sub(r"^\.ends", "Rplanted Z_P Z_N 1\n.ends", text, count=1,
+                  flags=re.M | re.I)
+
+
+@pytest.fixture(scope="module")
+def planted_dc(netlists, tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("planted")
+    calls = {}
+    for n in LOGIC:
+        for kind, text in (("cut", _bottom_pair_cut(n, netlists[n])),
+                           ("short", _output_short(netlists[n]))):
+            path = tmp / f"{n}_{kind}.spice"
+            path.write_text(text)
+            calls[kind, n] = lambda n=n, t=path.read_text(): \
+                ch.dc_logic(n, "typ", t)
+    return _parallel(calls)
 
 
 @pytest.mark.parametrize("name", LOGIC)
-def test_planted_output_short_fails_dc_logic(netlists, tmp_path, name):
-    text = re.sub(r"^\.ends", "Rplanted Z_P Z_N 1\n.ends", netlists[name],
-                  count=1, flags=re.M | re.I)
-    r = ch.dc_logic(name, "typ", _plant(tmp_path, name, text))
-    assert len(r["errors"]) == 2 ** len(cells.cell(name)["inputs"])
-    assert all("differential" in e for e in r["errors"])
+def test_planted_tail_cut_fails_dc_logic(planted_dc, name):
+    r = planted_dc["cut", name]
+    assert len(r["errors"]) >= 2 ** len(cells.cell(name)["inputs"])
+    assert sum("differential" in e for e in r["errors"]) == \
+        2 ** len(cells.cell(name)["inputs"]), r["errors"]
+
+
+@pytest.mark.parametrize("name", LOGIC)
+def test_planted_output_short_fails_dc_logic(planted_dc, name):
+    # Every combination's output flagged (other errors of the real cell,
+    # e.g. its tail mirror, may come on top).
+    r = planted_dc["short", name]
+    flagged = {e.split(": output")[0] for e in r["errors"]
+               if "differential" in e}
+    assert len(flagged) == 2 ** len(cells.cell(name)["inputs"]), r["errors"]
 
 
 def test_planted_long_load_fails_swing_vs_IR(netlists, tmp_path):
@@ -193,23 +223,48 @@ def test_planted_term_side_cut(netlists, tmp_path, name):
 # The committed datasheet
 
 @pytest.fixture(scope="module")
-def fresh_fo1(netlists):
-    return datasheet.fresh_fo1_ps(netlists)
+def fresh_arcs(netlists):
+    """{cell: {arc: typ FO1 ps}} of every arc, simulated now."""
+    return datasheet.fresh_arc_fo1_ps(netlists)
+
+
+@pytest.fixture(scope="module")
+def fresh_fo1(netlists, fresh_arcs):
+    return datasheet.fresh_fo1_ps(netlists, arc_table=fresh_arcs)
 
 
 def test_datasheet_shape():
     data = datasheet.load()
     assert set(data) == set(cells.CELLS)
     for n in LOGIC:
-        assert set(data[n]) == {"area_um2", *tech.CORNERS}
+        assert set(data[n]) == {"area_um2", *tech.CORNERS, "arcs",
+                                "toggle_arc", "checks"}
         for c in tech.CORNERS:
             assert set(data[n][c]) == set(datasheet.LOGIC_KEYS)
+        assert set(data[n]["arcs"]) == set(ch.arcs(n))
+        for a, fig in data[n]["arcs"].items():
+            assert set(fig) == set(tech.CORNERS)
+            for c in tech.CORNERS:
+                assert set(fig[c]) == {"fo1_ps", "fo4_ps"}
+        for c in tech.CORNERS:
+            # The cell's figures are its worst arc's.
+            for k in ("fo1_ps", "fo4_ps"):
+                assert data[n][c][k] == max(f[c][k] for f in
+                                            data[n]["arcs"].values())
+            assert data[n]["toggle_arc"][c] in ch.arcs(n)
     for n in cells.CELLS:
         assert data[n]["area_um2"] == pytest.approx(datasheet.area_um2(n),
                                                     abs=1e-3)
 
 
+def test_datasheet_checks_clean():
+    """The committed datasheet records no failed DC check (a run with
+    failures still writes its figures, marked as not signed off)."""
+    assert datasheet.check_failures(datasheet.load()) == []
+
+
 def test_datasheet_matches_fresh_fo1(fresh_fo1):
+    assert set(fresh_fo1) == set(LOGIC)
     assert datasheet.compare_fo1(datasheet.load(), fresh_fo1) == []
 
 
@@ -221,6 +276,26 @@ def test_planted_halved_fo1_fails(fresh_fo1, tmp_path):
     path.write_text(json.dumps(data))
     errors = datasheet.compare_fo1(datasheet.load(path), fresh_fo1)
     assert len(errors) == len(LOGIC), errors
+
+
+def test_planted_best_arc_fo1_fails(fresh_arcs, fresh_fo1, tmp_path):
+    """Planted: each cell's typ FO1 replaced by its fastest arc's (fresh)
+    figure: every cell whose arcs are more than the tolerance apart must
+    be caught."""
+    tol = tech.DATASHEET_RECHECK_TOL
+    data = datasheet.load()
+    spread = []
+    for n in LOGIC:
+        best = min(fresh_arcs[n].values())
+        data[n]["typ"]["fo1_ps"] = best
+        if best < fresh_fo1[n] * (1 - tol):
+            spread.append(n)
+    # The multi-level cells' arcs do differ (a precondition of the test).
+    assert "ebcml_mux2_1" in spread and "ebcml_and3_1" in spread, fresh_arcs
+    path = tmp_path / "datasheet.json"
+    path.write_text(json.dumps(data))
+    errors = datasheet.compare_fo1(datasheet.load(path), fresh_fo1)
+    assert sorted(e.split(":")[0] for e in errors) == sorted(spread), errors
 
 
 def test_datasheet_md_reference_has_no_marks():

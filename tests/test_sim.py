@@ -2,6 +2,7 @@
 must catch. Planted netlists are edited copies of the CDL, written to
 tmp_path (the CDLs themselves are never touched)."""
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -86,19 +87,37 @@ def test_unmapped_port_is_an_error():
 
 
 # --------------------------------------------------------------------------
-# Logic cells
+# Logic cells (the runs of one kind in parallel, in module fixtures)
+
+def _parallel(calls):
+    """{key: fn()} for {key: fn}, run on a thread pool (each call is an
+    ngspice run or a few)."""
+    with ThreadPoolExecutor() as pool:
+        futs = {k: pool.submit(f) for k, f in calls.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+@pytest.fixture(scope="module")
+def dc():
+    calls = {}
+    for n in LOGIC:
+        for c in ("typ", "slow"):
+            calls["dc", n, c] = lambda n=n, c=c: ch.dc_logic(n, c)
+        calls["ir", n] = lambda n=n: ch.swing_vs_IR(n, "typ")
+    return _parallel(calls)
+
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 @pytest.mark.parametrize("name", LOGIC)
-def test_dc_logic_and_swing(name, corner):
-    r = ch.dc_logic(name, corner)
+def test_dc_logic_and_swing(dc, name, corner):
+    r = dc["dc", name, corner]
     assert not r["errors"], r["errors"]
     assert len(r["rows"]) == 2 ** len(cells.CELLS[name]["inputs"])
 
 
 @pytest.mark.parametrize("name", LOGIC)
-def test_swing_vs_IR_typ(name):
-    r = ch.swing_vs_IR(name, "typ")
+def test_swing_vs_IR_typ(dc, name):
+    r = dc["ir", name]
     assert not r["errors"], r["errors"]
 
 
@@ -109,16 +128,33 @@ def delays():
 
 @pytest.mark.parametrize("name", LOGIC)
 def test_delay_sane(delays, name):
-    # Not a limit: the bench must find two edges and load must cost time.
-    for corner in ("typ", "slow", "fast"):
-        fo1, fo4 = delays[name, corner, 1][2], delays[name, corner, 4][2]
-        assert 0 < fo1 < fo4 < 1e-9
+    # Not a limit: every arc's bench must find two edges that follow the
+    # input and load must cost time.
+    for arc in ch.arcs(name):
+        for corner in ("typ", "slow", "fast"):
+            fo1 = delays[name, arc, corner, 1][2]
+            fo4 = delays[name, arc, corner, 4][2]
+            assert 0 < fo1 < fo4 < 1e-9, (arc, corner, fo1, fo4)
+
+
+@pytest.fixture(scope="module")
+def toggle(dc, delays):
+    """Toggle rate on each cell's worst typ FO1 arc, at typ and slow."""
+    calls = {}
+    for n in LOGIC:
+        arc = ch.worst_arc(delays, n, "typ")[0]
+        for c in ("typ", "slow"):
+            rows = dc["dc", n, c]["rows"]
+            sw = min(min(r["swing"]) for r in rows)
+            calls[n, c] = lambda n=n, c=c, arc=arc, sw=sw: ch.toggle_rate(
+                n, c, arc=arc, dc_swing=sw)
+    return _parallel(calls)
 
 
 @pytest.mark.parametrize("name", LOGIC)
-def test_toggle_rate_typ_slow(name):
+def test_toggle_rate_typ_slow(toggle, name):
     for corner in ("typ", "slow"):
-        assert ch.toggle_rate(name, corner) > 1e9
+        assert toggle[name, corner] > 1e9, corner
 
 
 def test_toggle_criterion_fails_with_heavy_load(tmp_path):
@@ -130,6 +166,91 @@ def test_toggle_criterion_fails_with_heavy_load(tmp_path):
                                        "\n.ENDS")
     assert ch.toggle_passes(name, "typ", 5e9, dc_swing)
     assert not ch.toggle_passes(name, "typ", 5e9, dc_swing, heavy)
+
+
+# --------------------------------------------------------------------------
+# Input levels, arcs and the bench of multi-input cells
+
+def _sources(deck):
+    """{net: [volts]} of the DC sources `V... net 0 value` of a deck."""
+    out = {}
+    for line in deck.splitlines():
+        tok = line.split()
+        if len(tok) == 4 and tok[0][0] in "Vv" and tok[2] == "0":
+            try:
+                out.setdefault(tok[1], []).append(float(tok[3]))
+            except ValueError:
+                pass
+    return out
+
+
+def test_pair_levels_and_shifts():
+    assert [ch.pair_level("ebcml_and3_1", k) for k in range(3)] == [1, 2, 3]
+    assert ch.pair_shift("ebcml_and3_1", 0) == 0
+    for k in (1, 2):    # one shift for level 2 and level 3 ("triode")
+        assert ch.pair_shift("ebcml_and3_1", k) == tech.LEVEL_SHIFT_V
+    assert ch.pair_shift("ebcml_and3_1", 2, "textbook") == \
+        pytest.approx(2 * tech.LEVEL_SHIFT_V)
+
+
+def test_bench_levels_and_driver_supply():
+    """and2, arc B (level 2): the driver's supply and source sit one shift
+    down, the static A (level 1) at CML levels; arc A: the other way."""
+    v, sw, sh = sim.vdd("typ"), tech.SWING_TARGET, tech.LEVEL_SHIFT_V
+    deck_b = _sources(ch.delay_deck("ebcml_and2_1", "typ", 1, arc="B"))
+    assert deck_b["vdd_drv"] == [pytest.approx(v - sh)]
+    assert deck_b["vdd"] == [pytest.approx(v)]
+    # A held at 1 (sensitising for B): A_P high, A_N low, CML levels.
+    assert deck_b["dut_s0p"] == [pytest.approx(v)]
+    assert deck_b["dut_s0n"] == [pytest.approx(v - sw)]
+    deck_a = _sources(ch.delay_deck("ebcml_and2_1", "typ", 1, arc="A"))
+    assert deck_a["vdd_drv"] == [pytest.approx(v)]
+    assert deck_a["dut_s1p"] == [pytest.approx(v - sh)]
+    assert deck_a["dut_s1n"] == [pytest.approx(v - sw - sh)]
+
+
+def test_sensitizing_combinations():
+    assert ch.sensitizing("ebcml_and2_1", "A") == {"B": True}
+    assert ch.sensitizing("ebcml_or2_1", "A") == {"B": False}
+    assert ch.sensitizing("ebcml_mux2_1", "S") == {"A0": False, "A1": True}
+    assert ch.sensitizing("ebcml_ao21_1", "A2") == {"A1": True, "B": False}
+
+
+def test_dut_netlist_needs_driver_netlist():
+    with pytest.raises(ValueError, match="driver"):
+        ch.delay_deck("ebcml_and2_1", "typ", 1, cdl("ebcml_and2_1"))
+
+
+def test_planted_non_sensitising_statics_fail_delay():
+    """and2 arc A with B held at 0: the output cannot follow; the bench
+    must raise, not report a delay."""
+    deck = ch.delay_deck("ebcml_and2_1", "typ", 1, arc="A",
+                         statics=[False, False])
+    with pytest.raises(sim.SimError, match="crossings"):
+        ch.delay_from_run(sim.run(deck, "planted-statics"))
+
+
+def test_planted_and2_B_drains_swapped_fail_logic(tmp_path):
+    """The level-2 (B) pair's drains swapped: B=1 now pulls Z_P low, B=0
+    steers the tail to the A pair, so Z = A & !B. The two rows with A=1
+    are wrong and must be flagged (A=0 rows are right by accident)."""
+    text = planted(tmp_path, "ebcml_and2_1", ("MBP", ["Z_P"], {}),
+                   ("MBN", ["n1"], {}))
+    r = ch.dc_logic("ebcml_and2_1", "typ", text)
+    wrong = {row["inputs"] for row in r["rows"]
+             if (row["diff"][0] > 0) != bool(row["expect"][0])}
+    assert wrong == {(True, False), (True, True)}
+    flagged = [e for e in r["errors"] if "differential" in e]
+    assert len(flagged) == 2 and all("(True, " in e for e in flagged), \
+        r["errors"]
+
+
+def test_planted_textbook_levels_fail_and3():
+    """Level 3 driven two shifts down (the textbook scheme): the tail of
+    the three-level AND3 is starved and the check must say so at typ."""
+    r = ch.dc_logic("ebcml_and3_1", "typ", scheme="textbook")
+    assert len(r["errors"]) == 8 and all("bias units" in e
+                                         for e in r["errors"]), r["errors"]
 
 
 # --------------------------------------------------------------------------

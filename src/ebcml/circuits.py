@@ -57,8 +57,10 @@ def _cml(b, c):
     top = "VL" if c["cm_shift"] else "VDD"
     if c["cm_shift"]:
         b.rppd("RCM", "VDD", "VL", tech.CM_SHIFT_W, tech.CM_SHIFT_L)
-    b.rppd("RLP", z_p, top, load_w, tech.RLOAD_L)
-    b.rppd("RLN", z_n, top, load_w, tech.RLOAD_L)
+    # Each load is two parallel rppd of half width (laid out P N N P).
+    for k in (1, 2):
+        b.rppd(f"RLP{k}", z_p, top, load_w / 2, tech.RLOAD_L)
+        b.rppd(f"RLN{k}", z_n, top, load_w / 2, tech.RLOAD_L)
     for i, (pin, source, d_p, d_n) in enumerate(c["blocks"]):
         w = tech.PAIR_W_PER_UNIT * u
         b.nmos(f"M{i}{pin}P", d_p, f"{pin}_P", source, w, tech.L_MIN)
@@ -84,8 +86,9 @@ def _bias(b, c):
 
 def _term(b, c):
     (a_p, a_n), = c["inputs"]
-    b.rppd("RTP", a_p, "VDD", tech.TERM_W, tech.TERM_L)
-    b.rppd("RTN", a_n, "VDD", tech.TERM_W, tech.TERM_L)
+    for k in (1, 2):
+        b.rppd(f"RTP{k}", a_p, "VDD", tech.TERM_W / 2, tech.TERM_L)
+        b.rppd(f"RTN{k}", a_n, "VDD", tech.TERM_W / 2, tech.TERM_L)
 
 
 _FAMILIES = {"cml": _cml, "bias": _bias, "term": _term,

@@ -8,11 +8,14 @@ file and renamed, so a failed run leaves the previous files untouched):
   docs/img/buf_waveform.png, docs/img/buf_vs_tail.png
 
 Figures per logic cell and corner: DC swing (smallest |V(Z_P)-V(Z_N)| over
-the input combinations of characterize.dc_logic), tail current (mean over
-the combinations), FO1/FO4 delay (characterize.delay_deck, average of rise
-and fall), highest toggle rate (characterize.toggle_rate). Bias cell: VBN
-and supply current (characterize.bias_dc); termination: resistance of each
-side (characterize.term_dc). Area: the GDS prBoundary.
+the input combinations of characterize.dc_logic, every input pair at its
+level's CML levels), tail current (mean over the combinations), FO1/FO4
+delay of every arc (input pair; characterize.delay_deck, average of rise
+and fall) with the worst arc's figure as the cell's, highest toggle rate
+(characterize.toggle_rate) on the arc with the largest FO1 delay. Bias
+cell: VBN and supply current (characterize.bias_dc); termination:
+resistance of each side (characterize.term_dc). Area: the GDS prBoundary.
+Failed DC checks are recorded ("checks") and listed, not hidden.
 
 Entry point main() (wired to `python -m ebcml datasheet`); the simulations
 run in parallel over the cores (sim.run_many for the delay benches, a
@@ -48,6 +51,11 @@ def _family(name):
 
 def logic_cells():
     return cells.logic_cells()
+
+
+def _function_stem(name):
+    """ebcml_buf_2 -> "buf": the name without PREFIX and drive suffix."""
+    return name[len(tech.PREFIX):].rsplit("_", 1)[0]
 
 
 def bias_cells():
@@ -125,40 +133,52 @@ def _first_error(result):
 def measure(netlists, workers=None, quiet=False):
     """All figures. Returns (data, extra): data is the JSON content, extra
     holds what the plots need (the toggle bench run dir of WAVE_CELL at
-    typ, its DC swing and rate). Any failed check raises: a datasheet is
-    only written from cells that pass."""
+    typ, its DC swing and rate).
+
+    Per logic cell: every arc (input pair) at every corner, FO1 and FO4
+    (characterize.delays: driver ebcml_buf_1 of the same extracted source,
+    common-mode-shifted for a level-2/3 input); the corner's figures are
+    the worst arc's (largest FO1 / largest FO4); the toggle rate is
+    measured on the arc with the largest FO1 delay at that corner.
+    DC checks (dc_logic per corner, bias_dc, term_dc) that report errors
+    do not stop the run: their messages go into the cell's "checks" entry
+    and the datasheet's "Check failures" section (the tests fail on them);
+    a delay bench whose output does not follow its input raises."""
     workers = workers or os.cpu_count() or 1
     logic, bias, term = logic_cells(), bias_cells(), term_cells()
-    keys = [(n, c, f) for n in logic for c in CORNERS for f in (1, 4)]
+    n_arcs = sum(len(ch.arcs(n)) for n in logic)
     tasks = ([("dc", n, c) for n in logic for c in CORNERS]
-             + [("toggle", n, c) for n in logic for c in CORNERS]
              + [("bias", n, c) for n in bias for c in CORNERS]
              + [("term", n, c) for n in term for c in CORNERS])
-    progress = _Progress(len(keys) + len(tasks), quiet)
+    toggles = [(n, c) for n in logic for c in CORNERS]
+    progress = _Progress(n_arcs * len(CORNERS) * 2 + len(tasks)
+                         + len(toggles), quiet)
     t_start = time.time()
 
-    # 1. Delay benches: one flat job list, sim.run_many over the cores.
-    jobs = [(ch.delay_deck(n, c, f, netlists[n]), f"{n}-delay-{c}-FO{f}")
-            for n, c, f in keys]
+    # 1. Delay benches of every arc: one flat job list over the cores.
     if not quiet:
-        print(f"delay benches: {len(jobs)} ngspice runs on {workers} "
-              f"workers", flush=True)
-    runs = sim.run_many(jobs, workers)
+        print(f"delay benches: {n_arcs * len(CORNERS) * 2} ngspice runs "
+              f"({n_arcs} arcs) on {workers} workers", flush=True)
+    keys = [(n, a, c, f) for n in logic for a in ch.arcs(n)
+            for c in CORNERS for f in (1, 4)]
+    jobs = [(ch.delay_deck(n, c, f, netlists[n], a, netlists[ch.DRIVER]
+                           if n != ch.DRIVER else None),
+             f"{n}-delay-{a}-{c}-FO{f}") for n, a, c, f in keys]
     dly = {}
-    for k, r in zip(keys, runs):
+    for k, r in zip(keys, sim.run_many(jobs, workers)):
         dly[k] = ch.delay_from_run(r)
-        progress(f"delay {k[0]} {k[1]} FO{k[2]}: {dly[k][2] * 1e12:.1f} ps")
+        progress(f"delay {k[0]} {k[1]} {k[2]} FO{k[3]}: "
+                 f"{dly[k][2] * 1e12:.1f} ps")
 
-    # 2. DC runs and toggle-rate bisections: a thread pool over the cores.
+    # 2. DC runs, then the toggle-rate bisections (sequential inside) on
+    #    each cell's worst arc: a thread pool over the cores.
     def one(task):
         kind, n, c = task
         if kind == "dc":
-            return _first_error(ch.dc_logic(n, c, netlists[n]))
-        if kind == "toggle":
-            return ch.toggle_rate(n, c, netlists[n])
+            return ch.dc_logic(n, c, netlists[n])
         if kind == "bias":
-            return _first_error(ch.bias_dc(c, netlists[n]))
-        return _first_error(ch.term_dc(c, netlists[n]))
+            return ch.bias_dc(c, netlists[n])
+        return ch.term_dc(c, netlists[n])
 
     res = {}
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
@@ -166,7 +186,28 @@ def measure(netlists, workers=None, quiet=False):
         for fut in concurrent.futures.as_completed(futs):
             t = futs[fut]
             res[t] = fut.result()
-            progress(f"{t[0]} {t[1]} {t[2]}")
+            progress(f"{t[0]} {t[1]} {t[2]}"
+                     + (f": {len(res[t]['errors'])} check errors"
+                        if res[t]["errors"] else ""))
+
+    def swing(n, c):
+        return min(min(r["swing"]) for r in res["dc", n, c]["rows"])
+
+    toggle_arc = {(n, c): ch.worst_arc(dly, n, c, 1)[0] for n, c in toggles}
+
+    def rate(key):
+        n, c = key
+        return ch.toggle_rate(n, c, netlists[n], arc=toggle_arc[key],
+                              driver_text=netlists[ch.DRIVER]
+                              if n != ch.DRIVER else None,
+                              dc_swing=swing(n, c))
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futs = {pool.submit(rate, k): k for k in toggles}
+        for fut in concurrent.futures.as_completed(futs):
+            k = futs[fut]
+            res["toggle", *k] = fut.result()
+            progress(f"toggle {k[0]} arc {toggle_arc[k]} {k[1]}: "
+                     f"{res['toggle', *k] / 1e9:.2f} GHz")
 
     data = {}
     for name in cells.CELLS:
@@ -175,11 +216,13 @@ def measure(netlists, workers=None, quiet=False):
             if name in logic:
                 rows = res["dc", name, c]["rows"]
                 entry[c] = {
-                    "swing_v": round(min(min(r["swing"]) for r in rows), 4),
+                    "swing_v": round(swing(name, c), 4),
                     "tail_ua": round(sum(r["tail_current"] for r in rows)
                                      / len(rows) * 1e6, 1),
-                    "fo1_ps": round(dly[name, c, 1][2] * 1e12, 1),
-                    "fo4_ps": round(dly[name, c, 4][2] * 1e12, 1),
+                    "fo1_ps": round(ch.worst_arc(dly, name, c, 1)[1]
+                                    * 1e12, 1),
+                    "fo4_ps": round(ch.worst_arc(dly, name, c, 4)[1]
+                                    * 1e12, 1),
                     "toggle_ghz": round(res["toggle", name, c] / 1e9, 2)}
             elif name in bias:
                 r = res["bias", name, c]
@@ -189,26 +232,37 @@ def measure(netlists, workers=None, quiet=False):
                 r = res["term", name, c]
                 entry[c] = {"r_p_ohm": round(r["A_P"], 1),
                             "r_n_ohm": round(r["A_N"], 1)}
+        if name in logic:
+            entry["arcs"] = {a: {c: {f"fo{f}_ps": round(dly[name, a, c, f][2]
+                                                        * 1e12, 1)
+                                     for f in (1, 4)} for c in CORNERS}
+                             for a in ch.arcs(name)}
+            entry["toggle_arc"] = {c: toggle_arc[name, c] for c in CORNERS}
+        kind = ("dc" if name in logic else "bias" if name in bias
+                else "term" if name in term else None)
+        if kind:
+            entry["checks"] = {c: list(res[kind, name, c]["errors"])
+                               for c in CORNERS}
         data[name] = entry
 
     extra = {}
     if WAVE_CELL in logic:
-        rate = res["toggle", WAVE_CELL, "typ"]
-        freq = rate if rate > 0 else ch._TOGGLE_F_LO
-        extra = {"freq": freq, "passed": rate > 0,
-                 "dc_swing": min(min(r["swing"])
-                                 for r in res["dc", WAVE_CELL, "typ"]["rows"]),
-                 "run_dir": _toggle_run_dir(WAVE_CELL, "typ", freq,
+        rate_w = res["toggle", WAVE_CELL, "typ"]
+        freq = rate_w if rate_w > 0 else ch._TOGGLE_F_LO
+        arc = toggle_arc[WAVE_CELL, "typ"]
+        extra = {"freq": freq, "passed": rate_w > 0,
+                 "dc_swing": swing(WAVE_CELL, "typ"),
+                 "run_dir": _toggle_run_dir(WAVE_CELL, arc, "typ", freq,
                                             netlists[WAVE_CELL], t_start)}
     return data, extra
 
 
-def _toggle_run_dir(name, corner, freq, netlist_text, since):
+def _toggle_run_dir(name, arc, corner, freq, netlist_text, since):
     """The run dir of the toggle bench of `name` at `freq` made by this run
-    (job name as characterize.toggle_passes makes it; the deck must hold
+    (job name as characterize.toggle_job makes it; the deck must hold
     this netlist's .subckt line, so a CDL run of the same job name, e.g.
     from a test running at the same time, is never taken)."""
-    job = f"{name}-toggle-{corner}-{freq / 1e9:.2f}G-"
+    job = ch.toggle_job(name, arc, corner, freq) + "-"
     head = next(l.strip() for l in netlist_text.splitlines()
                 if l.lower().startswith(".subckt"))
     found = [d for d in (tech.BUILD / "sim").glob(job + "*")
@@ -221,6 +275,12 @@ def _toggle_run_dir(name, corner, freq, netlist_text, since):
     return max(found, key=lambda d: d.stat().st_mtime)
 
 
+def check_failures(data):
+    """[(cell, corner, message)] of the checks recorded in `data`."""
+    return [(n, c, e) for n, d in data.items()
+            for c, errs in d.get("checks", {}).items() for e in errs]
+
+
 # --------------------------------------------------------------------------
 # Re-check of the committed figures (tests/test_postlayout.py)
 
@@ -228,17 +288,27 @@ def load(path=JSON_PATH):
     return json.loads(Path(path).read_text())
 
 
-def fresh_fo1_ps(netlists, names=None):
-    """{cell: typ FO1 delay in ps} simulated now on the given netlists."""
+def fresh_arc_fo1_ps(netlists, names=None):
+    """{cell: {arc: typ FO1 delay in ps}} simulated now on the given
+    netlists (every arc; the driver is netlists[characterize.DRIVER])."""
     names = list(names or logic_cells())
     d = ch.delays(names, corners=("typ",), fanouts=(1,),
                   netlist_texts=netlists)
-    return {n: d[n, "typ", 1][2] * 1e12 for n in names}
+    return {n: {a: d[n, a, "typ", 1][2] * 1e12 for a in ch.arcs(n)}
+            for n in names}
+
+
+def fresh_fo1_ps(netlists, names=None, arc_table=None):
+    """{cell: worst-arc typ FO1 delay in ps} (from arc_table, a
+    fresh_arc_fo1_ps result, or simulated now)."""
+    arc_table = arc_table or fresh_arc_fo1_ps(netlists, names)
+    return {n: max(a.values()) for n, a in arc_table.items()}
 
 
 def compare_fo1(data, fresh, tol=None):
-    """Errors where the datasheet's typ FO1 delay is off the fresh figure by
-    more than tol (tech.DATASHEET_RECHECK_TOL) or missing."""
+    """Errors where the datasheet's typ FO1 delay (its worst arc's) is off
+    the fresh figure (fresh_fo1_ps) by more than tol
+    (tech.DATASHEET_RECHECK_TOL) or missing."""
     tol = tech.DATASHEET_RECHECK_TOL if tol is None else tol
     errors = []
     for n, ps in fresh.items():
@@ -322,7 +392,7 @@ def _ours(data):
     return [
         "IHP SG13G2 0.13 um (kit models, sg13_lv_nmos)",
         "no PRBS block in this library yet",
-        f"highest toggle rate of one buffer (its own bench): {tg}",
+        f"highest toggle rate per cell (worst arc, FO1 bench): {tg}",
         f"per cell at {cv[2]:.2f} V: {cur}",
         f"DC swing per side: {sw}",
         "no clocked cell in this library yet",
@@ -351,10 +421,24 @@ def markdown(data, refs, wall_s=None):
          "| corner | MOS | rppd | VDD (V) | T (C) |", "|---|---|---|---|---|"]
     for c, (mos, res, v, t) in tech.CORNERS.items():
         L.append(f"| {c} | {mos} | {res} | {v:.2f} | {t:.0f} |")
+    shift = tech.LEVEL_SHIFT_V
     L += ["",
-          f"- Input levels: high = VDD, low = VDD - {tech.SWING_TARGET:.2f} "
-          "V (ideal sources in DC; in the delay and toggle benches the DUT "
-          "is driven by a copy of itself).",
+          f"- Input levels: a level-1 input pair (at the loads) is driven at "
+          f"CML levels, high = VDD, low = VDD - {tech.SWING_TARGET:.2f} V; a "
+          f"level-2 or level-3 pair at the same levels shifted down by "
+          f"{shift:.2f} V (tech.LEVEL_SHIFT_V, one shift; the level-3 pair "
+          "works as a triode switch: the library's level scheme). DC: "
+          "ideal sources.",
+          "- Delay and toggle benches: source -> driver -> DUT -> load(s). "
+          f"The driver is an extracted {ch.DRIVER}; for a shifted (level "
+          f"2/3) input its VDD pin is tied to a supply at VDD - {shift:.2f} "
+          "V and its source sits at the shifted levels: a common-mode-"
+          "shifted CML driver (it stands for the shift stage, which is not "
+          "a cell yet). The loads are 1 (FO1) or 4 (FO4) copies of the DUT "
+          "taking its output on the same input pair (unshifted: the DUT "
+          "output's own levels). The DUT's and loads' other inputs are held "
+          "at a sensitising combination, the first of the truth table for "
+          "which the output follows the switching input (table 'Arcs').",
           "- VBN of the logic cells comes from the bias cell's schematic "
           "netlist (cdl/ebcml_bias.cdl) on its own supply; the bias cell's "
           "own figures are from its extracted netlist.",
@@ -362,26 +446,56 @@ def markdown(data, refs, wall_s=None):
           "(DC; the differential peak-to-peak swing is twice this). "
           "Tail: the cell's VDD current, mean over the input combinations.",
           "- Delay: DUT input differential zero crossing to output zero "
-          "crossing, mean of rising and falling output; source -> driver "
-          "copy -> DUT -> 1 (FO1) or 4 (FO4) load copies, all extracted.",
-          "- Toggle rate: highest square-wave frequency for which the "
-          f"output differential still reaches +-{tech.TOGGLE_SWING_FRACTION:.0%}"
-          " of the DC swing over the last two periods (source -> driver -> "
-          "DUT -> one load); log bisection between 1 and 100 GHz, 6 steps "
+          "crossing, mean of rising and falling output, per arc; a cell's "
+          "FO1 (FO4) figure is the largest FO1 (FO4) over its arcs, "
+          "'worst arc' names the arc of the largest FO1.",
+          "- Toggle rate: on the worst arc (FO1 bench), highest square-wave "
+          "frequency for which the output differential still reaches "
+          f"+-{tech.TOGGLE_SWING_FRACTION:.0%} of the DC swing over the "
+          "last two periods; log bisection between 1 and 100 GHz, 6 steps "
           "(result is the highest passing frequency, resolution ~7.5 %).",
           ""]
+    fails = check_failures(data)
+    if fails:
+        L += [f"**{len(fails)} DC check errors in "
+              f"{len({(n, c) for n, c, _ in fails})} cell/corner pairs** "
+              "(see 'Check failures' at the end): the figures of those "
+              "cells are measured all the same, and are not signed off.", ""]
     for c in CORNERS:
         mos, res, v, t = tech.CORNERS[c]
         L += [f"## Logic cells, {c} ({v:.2f} V, {t:.0f} C)", "",
               "| cell | area (um2) | swing (V) | tail (uA) | FO1 (ps) "
-              "| FO4 (ps) | toggle (GHz) |", "|---|---|---|---|---|---|---|"]
+              "| FO4 (ps) | worst arc | toggle (GHz) | DC checks |",
+              "|---|---|---|---|---|---|---|---|---|"]
         for n in logic:
             d = data[n][c]
+            errs = data[n].get("checks", {}).get(c, [])
             L.append(f"| {n} | {data[n]['area_um2']:.2f} | "
                      f"{d['swing_v']:.3f} | {d['tail_ua']:.1f} | "
                      f"{d['fo1_ps']:.1f} | {d['fo4_ps']:.1f} | "
-                     f"{_f(d['toggle_ghz'], '.2f')} |")
+                     f"{data[n].get('toggle_arc', {}).get(c, '-')} | "
+                     f"{_f(d['toggle_ghz'], '.2f')} | "
+                     f"{f'{len(errs)} errors' if errs else 'none failed'} |")
         L.append("")
+    L += ["## Arcs", "",
+          "Delay of every arc (average of rise and fall, ps); level: the "
+          "input pair's series level (1 = at the loads); held: the other "
+          "inputs while the arc switches.", "",
+          "| cell | arc | level | held | "
+          + " | ".join(f"FO1 {c}" for c in CORNERS) + " | "
+          + " | ".join(f"FO4 {c}" for c in CORNERS) + " |",
+          "|---|---|---|---|" + "---|" * (2 * len(CORNERS))]
+    for n in logic:
+        for k, a in enumerate(ch.arcs(n)):
+            held = ", ".join(f"{p}={int(v)}"
+                             for p, v in ch.sensitizing(n, a).items()) or "-"
+            fig = data[n]["arcs"][a]
+            L.append(f"| {n} | {a} | {ch.pair_level(n, k)} | {held} | "
+                     + " | ".join(f"{fig[c]['fo1_ps']:.1f}" for c in CORNERS)
+                     + " | "
+                     + " | ".join(f"{fig[c]['fo4_ps']:.1f}" for c in CORNERS)
+                     + " |")
+    L.append("")
     L += ["## Bias cell", "", "| cell | area (um2) | corner | VBN (V) | "
           "supply current (uA) |", "|---|---|---|---|---|"]
     for n in bias:
@@ -406,6 +520,12 @@ def markdown(data, refs, wall_s=None):
         for n in others:
             L.append(f"| {n} | {cells.cell(n)['function']} | "
                      f"{data[n]['area_um2']:.2f} |")
+    if fails:
+        L += ["", "## Check failures", "",
+              "DC checks of characterize.dc_logic / bias_dc / term_dc that "
+              "failed on the extracted netlists (limits of tech.py, not "
+              "loosened):", ""]
+        L += [f"- {e}" for _n, _c, e in fails]
     L += ["", "## Plots", "",
           f"![{WAVE_CELL} toggle bench, typ](img/{WAVE_PNG.name})", "",
           f"Output differential of {WAVE_CELL} in its toggle bench at typ, "
@@ -474,7 +594,7 @@ def tail_png(data):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    bufs = [n for n in logic_cells() if _family(n) == "buf"]
+    bufs = [n for n in logic_cells() if _function_stem(n) == "buf"]
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(7.0, 3.0))
     for k, c in enumerate(CORNERS):
         x = [data[n][c]["tail_ua"] for n in bufs]

@@ -4,8 +4,9 @@ model sections (tech.MC_SECTIONS) at tech.MC_CORNER.
 
 Bench (one deck a cell): the bias cell (its CDL, as in characterize) makes
 VBN; for each input pair j of the cell one copy of the cell, dut<j>, whose
-pair j takes a differential voltage vd around the CML common mode (VDD -
-SWING_TARGET / 2) and whose other pairs sit at static CML levels that let
+pair j takes a differential voltage vd around its CML common mode (VDD -
+SWING_TARGET / 2, shifted down by characterize.pair_shift for a level-2/3
+pair) and whose other pairs sit at static (shifted) CML levels that let
 pair j steer an output pair (the first such combination of the cell's
 logic, the output pair it toggles is the one measured). A DC sweep of vd
 over +-tech.MC_SWEEP_V gives each copy's output differential; the offset is
@@ -117,20 +118,23 @@ def deck(name, netlist_text, seeds=None, nominal=False):
         mos, res = tech.MC_SECTIONS
     hi, lo = ch._levels(tech.MC_CORNER)
     body = [f"Vvdd vdd 0 {v}", f"Vvdd_bias vdd_bias 0 {v}", bias_line,
-            "Vd vd 0 0", f"Vcm cm 0 {(hi + lo) / 2}"]
+            "Vd vd 0 0"]
     outs = []
     for j, (pin_p, pin_n) in enumerate(c["inputs"]):
         statics, k = steering(name, j)
+        # Each pair at its level's CML levels (characterize.pair_shift).
+        body.append(f"Vcm{j} cm{j} 0 {(hi + lo) / 2 - ch.pair_shift(name, j)}")
         ins = []
         for i in range(len(c["inputs"])):
             nets = (f"i{j}_{i}p", f"i{j}_{i}n")
             ins.append(nets)
             if i == j:
-                body += [f"E{j}p {nets[0]} cm vd 0 0.5",
-                         f"E{j}n {nets[1]} cm vd 0 -0.5"]
+                body += [f"E{j}p {nets[0]} cm{j} vd 0 0.5",
+                         f"E{j}n {nets[1]} cm{j} vd 0 -0.5"]
             else:
                 body.append(ch._drive(f"s{j}_{i}", nets, statics[i],
-                                      tech.MC_CORNER).strip())
+                                      tech.MC_CORNER,
+                                      ch.pair_shift(name, i)).strip())
         o = [(f"o{j}_{i}p", f"o{j}_{i}n") for i in range(len(c["outputs"]))]
         outs.append(o[k])
         body.append(sim.instance(f"dut{j}", name, ports, ch._conn(name, ins, o)))
@@ -265,7 +269,12 @@ def stats(offsets_v, nominal_v, swing_v, seed0):
             "max_mv": float(good.max()) * 1e3 if len(good) else float("nan"),
             "failed_samples": int(len(a) - len(good)),
             "nominal_mv": nominal_v * 1e3, "swing_v": swing_v,
-            "margin": margin}
+            "margin": margin,
+            # Information, not checked: the margin with the mean offset
+            # spent first, swing / (|mean| + MC_SWING_SIGMAS x sigma).
+            "margin_with_mean": swing_v / (abs(mean) + tech.MC_SWING_SIGMAS
+                                           * sigma) if sigma > 0 else
+            float("nan")}
 
 
 def check(s):
@@ -296,9 +305,14 @@ def check(s):
 # --------------------------------------------------------------------------
 # Runs
 
-def _chunks(seeds, n):
-    n = max(1, min(n, len(seeds)))
-    size = math.ceil(len(seeds) / n)
+# Chunks: about CHUNKS_PER_WORKER chunks a worker over all cells (so that
+# the pool stays busy to the end and progress shows), never below
+# MIN_CHUNK samples (an ngspice start costs a few samples' time).
+CHUNKS_PER_WORKER = 4
+MIN_CHUNK = 10
+
+
+def _chunks(seeds, size):
     return [seeds[i:i + size] for i in range(0, len(seeds), size)]
 
 
@@ -313,12 +327,13 @@ def run_cells(netlists, samples=tech.MC_SAMPLES, seed0=tech.MC_SEED0,
     """
     workers = workers or len(os.sched_getaffinity(0))
     seeds = list(range(seed0, seed0 + samples))
-    n_chunks = max(1, math.ceil(workers / max(1, len(netlists))))
+    size = max(MIN_CHUNK, math.ceil(samples * len(netlists)
+                                    / (CHUNKS_PER_WORKER * workers)))
     jobs = []
     for name, text in netlists.items():
         jobs.append((name, "nominal", lambda n=name, t=text: nominal_offsets(n, t)))
         jobs.append((name, "swing", lambda n=name, t=text: dc_swing(n, t)))
-        for chunk in _chunks(seeds, n_chunks):
+        for chunk in _chunks(seeds, size):
             jobs.append((name, tuple(chunk),
                          lambda n=name, t=text, c=chunk: run_chunk(n, t, c)))
     done, lock, t0 = [0], threading.Lock(), time.time()
@@ -357,7 +372,8 @@ def run_cells(netlists, samples=tech.MC_SAMPLES, seed0=tech.MC_SEED0,
         for j, pair in enumerate(pair_names(name)):
             s = stats([o[j] for o in cell["offsets_v"]], cell["nominal_v"][j],
                       cell["swing_v"], seed0)
-            s["errors"] = check(s)
+            s["errors"] = check(s) + [f"dc_logic: {e}"
+                                      for e in cell["dc_errors"]]
             cell["pairs"][pair] = s
     return out
 
@@ -404,7 +420,7 @@ def kit_delvto_sigma(w_um, l_um, m=1):
 
 def to_json(results):
     keys = ("samples", "seed", "sigma_mv", "mean_mv", "swing_v", "margin",
-            "nominal_mv", "min_mv", "max_mv", "failed_samples", "errors")
+            "margin_with_mean", "nominal_mv", "min_mv", "max_mv", "failed_samples", "errors")
     return {name: {pair: {k: s[k] for k in keys}
                    for pair, s in r["pairs"].items()}
             for name, r in results.items()}
@@ -426,17 +442,18 @@ def markdown(results, wall_s, samples, workers):
         f"(x 2 for peak-to-peak). Margin = swing / "
         f"({tech.MC_SWING_SIGMAS:g} sigma), must be > 1. Nominal: offset "
         f"with no mismatch (systematic), limit +-{tech.MC_SYSTEMATIC_MAX_MV} "
-        f"mV.", "",
+        f"mV. Margin with mean = swing / (|mean| + "
+        f"{tech.MC_SWING_SIGMAS:g} sigma), for information.", "",
         "| cell | pair | samples | sigma (mV) | mean (mV) | min..max (mV) "
-        "| nominal (mV) | swing (mV) | margin | ok |",
-        "|---|---|---|---|---|---|---|---|---|---|"]
+        "| nominal (mV) | swing (mV) | margin | margin with mean | ok |",
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, r in results.items():
         for pair, s in r["pairs"].items():
             lines.append(
                 f"| {name} | {pair} | {s['samples']} | {s['sigma_mv']:.2f} | "
                 f"{s['mean_mv']:+.2f} | {s['min_mv']:+.1f}..{s['max_mv']:+.1f}"
                 f" | {s['nominal_mv']:+.2f} | {s['swing_v'] * 1e3:.0f} | "
-                f"{s['margin']:.2f} | "
+                f"{s['margin']:.2f} | {s['margin_with_mean']:.2f} | "
                 f"{'yes' if not s['errors'] else 'NO: ' + '; '.join(s['errors'])} |")
     lines += ["", "Independent draws (copy 0 of each cell: delvto of every "
               "MOS instance, nsmm_rsh of every rppd instance, per sample):", "",

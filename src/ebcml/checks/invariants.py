@@ -240,27 +240,32 @@ def _check_logic(name, sub, c):
     if load_top == "VL":
         cm = _rppd_between(rs, "VL", "VDD")
         others = [d for d in sub.devices if "VL" in d.nodes[:3] and d not in cm]
-        if len(cm) != 1 or len(others) != 2:
+        stray = [d.name for d in others
+                 if d.model != RPPD_MODEL or not set(d.nodes[:2]) & set(outputs)]
+        if len(cm) != 1 or stray or not others:
             faults.append(f"{name}: VL must hang from VDD by exactly one rppd "
-                          f"and feed only the two loads (found {len(cm)} rppd "
-                          f"to VDD, {len(others)} other devices)")
+                          f"and feed only the output loads (found {len(cm)} rppd "
+                          f"to VDD; other devices on VL: {stray or 'none'})")
     loads = {}
     for pin in outputs:
         if pin not in sub.ports:
             faults.append(f"{name}: output pin {pin} missing: not fully "
                           f"differential")
         found = _rppd_between(rs, pin, load_top)
-        if len(found) != 1:
-            faults.append(f"{name}: output {pin} has {len(found)} rppd loads "
-                          f"to VDD, expected exactly one (single-ended or "
-                          f"not fully differential)")
+        if not found:
+            faults.append(f"{name}: output {pin} has no rppd load to "
+                          f"{load_top} (single-ended or not fully differential)")
         else:
-            loads[pin] = found[0]
+            loads[pin] = found
+    # A load may be drawn as parallel rppd halves (common centroid): both
+    # sides must have the same set of sizes.
     for p_, n_ in c["outputs"]:
-        if p_ in loads and n_ in loads and _size(loads[p_]) != _size(loads[n_]):
-            faults.append(f"{name}: unequal loads {loads[p_].name} w/l="
-                          f"{_size(loads[p_])} and {loads[n_].name} w/l="
-                          f"{_size(loads[n_])}")
+        if p_ in loads and n_ in loads:
+            sp = sorted(_size(d) for d in loads[p_])
+            sn = sorted(_size(d) for d in loads[n_])
+            if sp != sn:
+                faults.append(f"{name}: unequal loads on {p_} (w/l {sp}) and "
+                              f"{n_} (w/l {sn})")
 
     tail_faults, tail, t_net = _check_tail(name, nmos)
     faults += tail_faults
@@ -384,16 +389,14 @@ def _check_term(name, sub, c):
     found = {}
     for pin in [p_ for pair in c["inputs"] for p_ in pair]:
         rr = _rppd_between(rs, pin, "VDD")
-        if len(rr) != 1:
-            faults.append(f"{name}: term: pin {pin} has {len(rr)} rppd to "
-                          f"VDD, expected exactly one")
+        if not rr:
+            faults.append(f"{name}: term: pin {pin} has no rppd to VDD")
         else:
-            found[pin] = rr[0]
+            found[pin] = sorted(_size(d) for d in rr)
     for p_, n_ in c["inputs"]:
-        if p_ in found and n_ in found and _size(found[p_]) != _size(found[n_]):
-            faults.append(f"{name}: term: unequal rppd {found[p_].name} "
-                          f"{_size(found[p_])} and {found[n_].name} "
-                          f"{_size(found[n_])}")
+        if p_ in found and n_ in found and found[p_] != found[n_]:
+            faults.append(f"{name}: term: unequal rppd on {p_} {found[p_]} "
+                          f"and {n_} {found[n_]}")
     return faults
 
 

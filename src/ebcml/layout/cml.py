@@ -55,41 +55,51 @@ class RoutingError(RuntimeError):
     pass
 
 
-def load_pair(cv, w, l, net_inner, net_outer, cm=None):
-    """Two rppd loads, net heads on top, and the Metal2 pin stripes' x.
+def load_pair(cv, w, l, net_p, net_n, cm=None):
+    """The two loads, each as two parallel rppd of half width, in the
+    common-centroid order P N N P, net heads on top, supply heads at the
+    bottom joined by one Metal1 bar (to the VDD strap at the cell's left
+    edge, or to a common-mode rppd).
 
-    Both VDD heads are at the bottom, joined to the VDD strap at the left
-    edge, so both outputs are wired at the top by equally short paths.
-    Returns {net: (x_track, y_head)}; the inner load's head reaches its
-    track on Metal1 (then Via1), the outer load's on a Metal2 bar over the
-    inner head.
+    The N halves join at their heads on Metal1; the P halves join on a
+    Metal1 bar above the heads. Returns (points, x_right): router points
+    [(net, x, y)] where each output rises on Metal2, and the right edge.
 
     cm = (w, l) of a common-mode rppd: it stands left of the loads, its top
-    head on the VDD rail, its bottom head joined to the loads' VDD heads
-    (node VL) instead of the VDD strap."""
-    xo = RES_X0
+    head on the VDD rail, its bottom head on the supply bar (node VL)."""
+    x = RES_X0
     if cm:
         cm_w, cm_l = cm
-        bot_c, top_c = rppd(cv, xo, RES_Y0, cm_w, cm_l)
-        cv.rect("Metal1", xo, top_c.bottom, xo + cm_w, tp.H)     # to VDD rail
-        xo += cm_w + CM_GAP
-    xi = xo + w + RES_GAP
-    bot_o, top_o = rppd(cv, xo, RES_Y0, w, l)
-    bot_i, top_i = rppd(cv, xi, RES_Y0, w, l)
-    if cm:
-        cv.rect("Metal1", bot_c.left, bot_o.bottom, bot_i.right, bot_o.top)
-    else:
-        cv.rect("Metal1", VDD_STRAP_X[0], bot_o.bottom, VDD_STRAP_X[1], tp.H)
-        cv.rect("Metal1", VDD_STRAP_X[0], bot_o.bottom, bot_i.right, bot_o.top)
-    x_right = xi + w + R["SalBlock.poly_space"]
-    t = tp.first_track_at_or_after(x_right + 100)
-    x_outer, x_inner = tp.track_x(t), tp.track_x(t + 1)
-    y = top_i.center().y
-    cv.rect("Metal1", top_i.left, top_i.bottom, x_inner, top_i.top)
-    via1(cv, x_inner, y)
-    via1(cv, top_o.center().x, y)
-    cv.rect("Metal2", top_o.center().x, y - 145, x_outer, y + 145)
-    return {net_outer: (x_outer, y), net_inner: (x_inner, y)}
+        bot_c, top_c = rppd(cv, x, RES_Y0, cm_w, cm_l)
+        cv.rect("Metal1", x, top_c.bottom, x + cm_w, tp.H)      # to VDD rail
+        x += cm_w + CM_GAP
+    half = w // 2
+    heads = []
+    for net in (net_p, net_n, net_n, net_p):
+        bot, top = rppd(cv, x, RES_Y0, half, l)
+        heads.append((net, bot, top))
+        x += half + RES_GAP
+    bots = [b for _, b, _ in heads]
+    left = bot_c.left if cm else VDD_STRAP_X[0]
+    cv.rect("Metal1", left, bots[0].bottom, bots[-1].right, bots[0].top)
+    if not cm:
+        cv.rect("Metal1", VDD_STRAP_X[0], bots[0].bottom, VDD_STRAP_X[1], tp.H)
+    (_, _, p1), (_, _, n1), (_, _, n2), (_, _, p2) = heads
+    y = p1.center().y
+    cv.rect("Metal1", n1.left, n1.bottom, n2.right, n1.top)
+    # P halves: up from each head, across above the N heads' via pads.
+    y_bar = p1.top + 290
+    for h in (p1, p2):
+        xc = h.center().x
+        cv.rect("Metal1", xc - 80, h.bottom, xc + 80, y_bar + 160)
+    cv.rect("Metal1", p1.center().x - 80, y_bar, p2.center().x + 80, y_bar + 160)
+    points = []
+    for net, h in ((net_n, n2), (net_p, p2)):
+        # The riser to a low track can be short: a tall pad keeps the
+        # Metal2 area (0.144 um2).
+        via1(cv, h.center().x, y, m2_h=750)
+        points.append((net, h.center().x, y))
+    return points, x - RES_GAP + R["SalBlock.poly_space"]
 
 
 def tail_row(cv, x0, w_tail, top_net, x_vbn=None):
@@ -264,9 +274,10 @@ def gate(cv, name):
     r_w = nm(tech.RLOAD_W_PER_2UNITS * units / 2)
     (zp, zn), = c["outputs"]
     cm = (nm(tech.CM_SHIFT_W), nm(tech.CM_SHIFT_L)) if c["cm_shift"] else None
-    out_pins = load_pair(cv, r_w, nm(tech.RLOAD_L), zp, zn, cm)
-    points = [(net, x, y) for net, (x, y) in out_pins.items()]
-    x = max(x for x, _ in out_pins.values()) + 480
+    points, x_right = load_pair(cv, r_w, nm(tech.RLOAD_L), zp, zn, cm)
+    t = tp.first_track_at_or_after(x_right + 100)
+    points += [(zn, tp.track_x(t), None), (zp, tp.track_x(t + 1), None)]
+    x = tp.track_x(t + 1) + 480
     blocks = c["blocks"]
     last_use = {pin: i for i, (pin, *_rest) in enumerate(blocks)}
     pairs = {pair[0][:-2]: pair for pair in c["inputs"]}
@@ -289,10 +300,7 @@ def gate(cv, name):
                 points.append((p, tp.track_x(t + k), None))
             x = tp.track_x(t + 1) + PIN_GAP
     track = route(cv, points)
-    for net, (px, py) in out_pins.items():
-        pin_stripe(cv, net, px, min(py, track[net]) - 145, max(py, track[net]) + 145)
-    for pair in c["inputs"]:
-        for net in pair:
-            px = next(x for n, x, y in points if n == net and y is None)
+    for net, px, py in points:
+        if py is None:
             pin_stripe(cv, net, px, track[net] - 145, track[net] + 145)
     return tp.width_for(x - PIN_GAP + 100 + 300)

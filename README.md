@@ -31,7 +31,7 @@ slow to `build/reports/headroom.md` (copy in `reports/headroom.md`).
 
 ## Template
 
-Cell height 7.56 um, site 0.48 um. VDD and VSS on Metal1 rails (0.44 um,
+Cell height 10.08 um (a row of pairs plus a six-track Metal3 channel; 7.56 um left no room to route a three-level gate), site 0.48 um. VDD and VSS on Metal1 rails (0.44 um,
 centred on the top and bottom edges); VBN on a Metal3 rail (0.42 um) at the
 row centre, identical in every cell; every differential pin pair on two
 adjacent Metal2 tracks (pitch 0.48 um, offset 0.24 um); a substrate tap
@@ -40,34 +40,64 @@ verifies each generated cell.
 
 ## Cells
 
-| cell | function |
-|---|---|
-| `ebcml_buf_1` | buffer, 200 uA tail |
-| `ebcml_buf_2` | buffer, 400 uA tail |
-| `ebcml_bias` | bias reference: makes VBN (100 uA per tail unit) |
-| `ebcml_term` | load termination, rppd from A_P and A_N to VDD |
-| `ebcml_tap` | substrate tap |
-| `ebcml_fill` | fill, carries the three rails |
+Every logic cell has both outputs: Z_P is the named function, Z_N its
+complement (AND2 and NAND2 are one cell). Inputs of level 2 and 3 (the
+lower pairs of a stack) take levels 0.40 V below CML levels; `ebcml_lsbuf_1`
+makes them.
+
+| cell | function | series levels |
+|---|---|---|
+| `ebcml_buf_1` | buffer, 200 uA tail | 1 |
+| `ebcml_buf_2` | buffer, 400 uA tail | 1 |
+| `ebcml_lsbuf_1` | buffer with outputs shifted down 0.40 V (common-mode rppd) | 1 |
+| `ebcml_and2_1` | AND2 / NAND2 | 2 |
+| `ebcml_or2_1` | OR2 / NOR2 | 2 |
+| `ebcml_and3_1` | AND3 / NAND3 | 3 |
+| `ebcml_ao21_1` | AO21 / AOI21 | 3 |
+| `ebcml_oa21_1` | OA21 / OAI21 | 3 |
+| `ebcml_xor2_1` | XOR2 / XNOR2 | 2 |
+| `ebcml_mux2_1` | MUX2 (S ? A1 : A0) | 2 |
+| `ebcml_bias` | bias reference: makes VBN (100 uA per tail unit) | - |
+| `ebcml_term` | load termination, rppd from A_P and A_N to VDD | - |
+| `ebcml_tap` | substrate tap | - |
+| `ebcml_fill` | fill, carries the three rails | - |
+
+Documented compositions (structural Verilog in `lib/ebcml.v`, from
+`src/ebcml/compositions.py`): `ebcml_and4_c` (AND4/NAND4), `ebcml_or4_c`
+(OR4/NOR4, the PRBS start detector) and `ebcml_ao22_c` (AO22/AOI22), each a
+two-level tree of the cells above with an `ebcml_lsbuf_1` in front of the
+level-2 input. A four-input function cannot be one cell within three series
+levels (AO22 needs four on some path).
 
 Per cell: a PDKMaster circuit (`src/ebcml/circuits.py`), a hand-written CDL
 (`cdl/`), a generated layout (`src/ebcml/layout/`), a LEF macro and a Verilog
 model with `specify` (`lib/`), and a datasheet row (`docs/datasheet.md`).
 
-![ebcml_buf_1 layout](docs/img/ebcml_buf_1.png)
+![ebcml_xor2_1 layout](docs/img/ebcml_xor2_1.png)
 
-(`python -m ebcml picture ebcml_buf_1` renders it from the built GDS.)
+`ebcml_xor2_1`: loads at the left, the select pair B on the tail, the two A
+pairs to its right, the Metal3 routing channel on top. (`python -m ebcml
+picture ebcml_xor2_1` renders it from the built GDS.)
 
 <!-- datasheet-table -->
 Measured on the Magic RC-extracted cells (`make datasheet`; details in `docs/datasheet.md`). Swing is single-ended; toggle rate is the highest input square-wave frequency with >= 50 % of the DC swing.
 
 | cell | area (um2) | swing typ/slow/fast (V) | tail typ (uA) | FO1 typ/slow (ps) | FO4 typ/slow (ps) | toggle typ/slow (GHz) |
 |---|---|---|---|---|---|---|
-| `ebcml_buf_1` | 79.8 | 0.332 / 0.269 / 0.398 | 222 | 42.5 / 48.6 | 103.0 / 112.5 | 6.04 / 5.23 |
-| `ebcml_buf_2` | 130.6 | 0.336 / 0.272 / 0.402 | 444 | 41.6 / 47.5 | 100.2 / 109.3 | 6.49 / 5.62 |
-| `ebcml_bias` | 50.8 | - | - | - | - | - |
-| `ebcml_term` | 50.8 | - | - | - | - | - |
-| `ebcml_tap` | 7.3 | - | - | - | - | - |
-| `ebcml_fill` | 3.6 | - | - | - | - | - |
+| `ebcml_buf_1` | 116.1 | 0.332 / 0.269 / 0.397 | 222 | 48.9 / 56.1 | 113.9 / 124.5 | 5.23 / 4.22 |
+| `ebcml_buf_2` | 179.0 | 0.335 / 0.272 / 0.402 | 444 | 51.1 / 57.5 | 115.2 / 126.2 | 4.22 / 3.40 |
+| `ebcml_lsbuf_1` | 135.5 | 0.287 / 0.258 / 0.239 | 218 | 45.9 / 53.9 | 106.8 / 119.2 | 5.62 / 4.53 |
+| `ebcml_and2_1` | 174.2 | 0.296 / 0.231 / 0.363 | 203 | 76.0 / 89.0 | 135.7 / 151.7 | 3.65 / 2.94 |
+| `ebcml_or2_1` | 174.2 | 0.296 / 0.231 / 0.363 | 203 | 74.0 / 87.7 | 134.3 / 151.6 | 3.65 / 2.74 |
+| `ebcml_and3_1` | 232.2 | 0.242 / 0.186 / 0.287 | 201 | 108.0 / 128.3 | 161.0 / 184.6 | 2.55 / 1.65 |
+| `ebcml_ao21_1` | 232.2 | 0.248 / 0.192 / 0.293 | 201 | 88.3 / 102.2 | 147.1 / 163.7 | 3.40 / 2.94 |
+| `ebcml_oa21_1` | 232.2 | 0.248 / 0.192 / 0.293 | 201 | 86.7 / 101.3 | 145.4 / 163.3 | 2.94 / 2.05 |
+| `ebcml_xor2_1` | 222.6 | 0.299 / 0.233 / 0.367 | 202 | 100.7 / 118.6 | 159.7 / 180.7 | 3.16 / 2.55 |
+| `ebcml_mux2_1` | 232.2 | 0.299 / 0.233 / 0.367 | 202 | 101.1 / 119.0 | 160.0 / 181.0 | 3.16 / 2.55 |
+| `ebcml_bias` | 67.7 | - | - | - | - | - |
+| `ebcml_term` | 72.6 | - | - | - | - | - |
+| `ebcml_tap` | 9.7 | - | - | - | - | - |
+| `ebcml_fill` | 4.8 | - | - | - | - | - |
 <!-- /datasheet-table -->
 
 ## Layout of the repository
