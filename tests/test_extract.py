@@ -100,8 +100,8 @@ def _planted_cdl(name, device, key, value):
 
 
 @pytest.mark.parametrize("device, key, value", [
-    ("RLP", "l", "5.8u"),      # the brief's fault: rppd of another length
-    ("RLN", "w", "1.5u"),
+    ("RLP1", "l", "5.8u"),     # the brief's fault: rppd of another length
+    ("RLN1", "w", "0.75u"),
     ("MT1", "w", "7u"),
     ("M1P", "l", "0.15u"),
 ])
