@@ -8,7 +8,7 @@ module ebcml_buf_1 (A_P, A_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 48.9, t_fall = 48.9;
+    specparam t_rise = 50.7, t_fall = 50.7;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -26,7 +26,7 @@ module ebcml_buf_2 (A_P, A_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 51.1, t_fall = 51.1;
+    specparam t_rise = 52.7, t_fall = 52.7;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -44,7 +44,7 @@ module ebcml_lsbuf_1 (A_P, A_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 45.9, t_fall = 45.9;
+    specparam t_rise = 47.7, t_fall = 47.7;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -63,7 +63,7 @@ module ebcml_and2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 76.0, t_fall = 76.0;
+    specparam t_rise = 77.9, t_fall = 77.9;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -86,7 +86,7 @@ module ebcml_or2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 74.0, t_fall = 74.0;
+    specparam t_rise = 76.0, t_fall = 76.0;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -110,7 +110,7 @@ module ebcml_and3_1 (A_P, A_N, B_P, B_N, C_P, C_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 108.0, t_fall = 108.0;
+    specparam t_rise = 109.8, t_fall = 109.8;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -138,7 +138,7 @@ module ebcml_ao21_1 (A1_P, A1_N, A2_P, A2_N, B_P, B_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 88.3, t_fall = 88.3;
+    specparam t_rise = 90.1, t_fall = 90.1;
     (A1_P *> Z_P) = (t_rise, t_fall);
     (A1_P *> Z_N) = (t_rise, t_fall);
     (A1_N *> Z_P) = (t_rise, t_fall);
@@ -166,7 +166,7 @@ module ebcml_oa21_1 (A1_P, A1_N, A2_P, A2_N, B_P, B_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 86.7, t_fall = 86.7;
+    specparam t_rise = 88.7, t_fall = 88.7;
     (A1_P *> Z_P) = (t_rise, t_fall);
     (A1_P *> Z_N) = (t_rise, t_fall);
     (A1_N *> Z_P) = (t_rise, t_fall);
@@ -193,7 +193,7 @@ module ebcml_xor2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 100.7, t_fall = 100.7;
+    specparam t_rise = 102.6, t_fall = 102.6;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -217,7 +217,7 @@ module ebcml_mux2_1 (A0_P, A0_N, A1_P, A1_N, S_P, S_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 101.1, t_fall = 101.1;
+    specparam t_rise = 103.0, t_fall = 103.0;
     (A0_P *> Z_P) = (t_rise, t_fall);
     (A0_P *> Z_N) = (t_rise, t_fall);
     (A0_N *> Z_P) = (t_rise, t_fall);

@@ -173,15 +173,16 @@ def test_planted_output_short_fails_dc_logic(planted_dc, name):
 
 
 def test_planted_long_load_fails_swing_vs_IR(netlists, tmp_path):
-    """Z_P's load rppd 20 % longer: the DC logic still passes, only the
+    """Z_P's load rppd(s) 20 % longer: the DC logic still passes, only the
     swing = I x R check (symmetry of loads and states) sees it."""
     name = "ebcml_buf_1"
     lines = netlists[name].splitlines()
     hits = [i for i, l in enumerate(lines) if "rppd" in l.split()
             and any(_net(t) == "Z_P" for t in l.split()[1:3])]
-    assert len(hits) == 1
-    lines[hits[0]] = re.sub(r"\bl=5\.6u", "l=6.72u", lines[hits[0]])
-    assert "l=6.72u" in lines[hits[0]]
+    assert hits     # one rppd or parallel halves: all 20 % longer
+    for i in hits:
+        lines[i] = re.sub(r"\bl=5\.6u", "l=6.72u", lines[i])
+        assert "l=6.72u" in lines[i]
     text = _plant(tmp_path, name, "\n".join(lines) + "\n")
     assert not ch.dc_logic(name, "typ", text)["errors"]
     errors = ch.swing_vs_IR(name, "typ", text)["errors"]

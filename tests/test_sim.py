@@ -15,6 +15,18 @@ def cdl(name):
     return (ch.CDL_DIR / f"{name}.cdl").read_text()
 
 
+def rppd_on(name, net):
+    """Names of the rppd devices of a cell's CDL with a terminal on `net`
+    (a load may be drawn as parallel halves)."""
+    out = []
+    for line in cdl(name).splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "Rr" and "rppd" in tok and net in tok[1:3]:
+            out.append(tok[0])
+    assert out, (name, net)
+    return out
+
+
 def planted(tmp_path, name, *edits):
     """A copy of a cell's CDL with device lines edited. Each edit is
     (device, nodes, params): the line's first nodes replaced by `nodes`
@@ -209,6 +221,37 @@ def test_bench_levels_and_driver_supply():
     assert deck_a["dut_s1n"] == [pytest.approx(v - sw - sh)]
 
 
+class _Captured(Exception):
+    pass
+
+
+def _captured_deck(monkeypatch, fn, *args, **kw):
+    """The deck text `fn` hands to sim.run (the run itself is skipped)."""
+    def fake_run(deck_text, job, **_):
+        raise _Captured(deck_text)
+    monkeypatch.setattr(sim, "run", fake_run)
+    with pytest.raises(_Captured) as exc:
+        fn(*args, **kw)
+    return exc.value.args[0]
+
+
+@pytest.mark.parametrize("fn", [ch.dc_logic, ch.load_resistance])
+def test_dc_benches_drive_shifted_levels(monkeypatch, fn):
+    """and3: A (level 1) at CML levels, B and C (levels 2, 3) one shift
+    down, in every copy of the DC benches."""
+    v, sw, sh = sim.vdd("typ"), tech.SWING_TARGET, tech.LEVEL_SHIFT_V
+    src = _sources(_captured_deck(monkeypatch, fn, "ebcml_and3_1", "typ"))
+    levels = {0: set(), 1: set(), 2: set()}
+    for net, vals in src.items():
+        m = re.fullmatch(r"i(?:\d+_)?(\d)[pn]", net)
+        if m:
+            levels[int(m.group(1))].update(round(x, 6) for x in vals)
+    assert levels[0] <= {round(v, 6), round(v - sw, 6)} and levels[0]
+    for j in (1, 2):
+        assert levels[j] <= {round(v - sh, 6), round(v - sw - sh, 6)}
+        assert levels[j]
+
+
 def test_sensitizing_combinations():
     assert ch.sensitizing("ebcml_and2_1", "A") == {"B": True}
     assert ch.sensitizing("ebcml_or2_1", "A") == {"B": False}
@@ -266,7 +309,10 @@ def test_swapped_outputs_fail_logic(tmp_path):
 
 
 def test_long_load_resistor_fails_swing_vs_IR(tmp_path):
-    text = planted(tmp_path, "ebcml_buf_1", ("RLP", None, {"l": "16.8u"}))
+    # Every rppd of the Z_P load three times as long.
+    text = planted(tmp_path, "ebcml_buf_1",
+                   *[(d, None, {"l": "16.8u"})
+                     for d in rppd_on("ebcml_buf_1", "Z_P")])
     r = ch.swing_vs_IR("ebcml_buf_1", "typ", text)
     assert any("loads Z_P" in e for e in r["errors"])
     assert any("swings differ" in e for e in r["errors"])
@@ -324,6 +370,8 @@ def test_term_dc(corner):
 
 def test_term_check_fails_on_wrong_resistor(tmp_path):
     # 11 % longer: just past the typ window and the P/N match.
-    text = planted(tmp_path, "ebcml_term", ("RTN", None, {"l": "6.2u"}))
+    text = planted(tmp_path, "ebcml_term",
+                   *[(d, None, {"l": "6.2u"})
+                     for d in rppd_on("ebcml_term", "A_N")])
     errors = ch.term_dc("typ", text)["errors"]
     assert errors and all("A_N" in e for e in errors)

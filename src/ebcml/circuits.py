@@ -68,6 +68,15 @@ def _cml(b, c):
     _tail(b, "T", "TS", "MT", u)
 
 
+def _follower(b, c):
+    """Two NMOS followers from VDD, each on its own two-device tail."""
+    (a_p, a_n), = c["inputs"]
+    (z_p, z_n), = c["outputs"]
+    for a, z, side in ((a_p, z_p, "P"), (a_n, z_n, "N")):
+        b.nmos(f"MF{side}", "VDD", a, z, tech.FOLLOWER_W, tech.L_MIN)
+        _tail(b, z, f"TS{side}", f"MT{side}", c["units"])
+
+
 def _tail(b, top, mid, prefix, units):
     w = tech.TAIL_W_PER_UNIT * units
     b.nmos(prefix + "1", top, "VBN", mid, w, tech.TAIL_L)
@@ -91,7 +100,7 @@ def _term(b, c):
         b.rppd(f"RTN{k}", a_n, "VDD", tech.TERM_W / 2, tech.TERM_L)
 
 
-_FAMILIES = {"cml": _cml, "bias": _bias, "term": _term,
+_FAMILIES = {"cml": _cml, "follower": _follower, "bias": _bias, "term": _term,
              "tap": None, "fill": None}      # tap, fill: ports only
 
 

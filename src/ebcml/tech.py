@@ -76,6 +76,9 @@ BIAS_SEGMENTS = 3
 # 0.40 V / 200 uA = 2 kOhm, 1 um x 7.5 um (rppd ~258 ohm/um + heads).
 CM_SHIFT_W = 1.0
 CM_SHIFT_L = 7.5
+# Clock source follower (the paper's): each side a follower of this width
+# on its own one-unit tail; the shift it gives is measured (datasheet).
+FOLLOWER_W = 8.0
 # Termination cell: rppd to VDD on each of a pair (50 ohm is out of reach
 # in one cell; this is an on-chip load termination of the CML swing).
 TERM_W = 2.0

@@ -400,6 +400,47 @@ def _check_term(name, sub, c):
     return faults
 
 
+def _check_follower(name, sub, c):
+    """Two equal NMOS followers (drain VDD, gate an input pin, source an
+    output pin), each output on its own two-device tail at VBN; no rppd."""
+    faults = []
+    nmos = [d for d in sub.devices if d.model == NMOS_MODEL]
+    if any(d.model == RPPD_MODEL for d in sub.devices):
+        faults.append(f"{name}: follower: an rppd has no place in a follower")
+    (a_p, a_n), = c["inputs"]
+    (z_p, z_n), = c["outputs"]
+    sizes = []
+    for a, z in ((a_p, z_p), (a_n, z_n)):
+        fol = [d for d in nmos if d.nodes[1] == a]
+        if len(fol) != 1 or {d for d in _sd(fol[0])} != {"VDD", z}:
+            faults.append(f"{name}: follower: expected one device VDD -> {z} "
+                          f"with gate {a}, found {[d.name for d in fol]}")
+            continue
+        sizes.append(_size(fol[0]))
+        # Its tail: top device z -> mid, bottom device mid -> VSS, gates VBN.
+        tops = [d for d in nmos if d is not fol[0] and z in _sd(d)]
+        if len(tops) != 1:
+            faults.append(f"{name}: follower: {z} needs one tail device, "
+                          f"found {[d.name for d in tops]}")
+            continue
+        mid = _other(_sd(tops[0]), z)
+        bots = [d for d in nmos if d is not tops[0] and mid in _sd(d)
+                and "VSS" in _sd(d)]
+        if mid in RAILS or len(bots) != 1:
+            faults.append(f"{name}: follower: the tail under {z} is not two "
+                          f"stacked devices to VSS")
+            continue
+        faults += [f"{name}: follower: tail device {d.name} gate on "
+                   f"{d.nodes[1]}, not VBN" for d in (tops[0], bots[0])
+                   if d.nodes[1] != "VBN"]
+    if len(sizes) == 2 and sizes[0] != sizes[1]:
+        faults.append(f"{name}: follower: unequal followers {sizes}")
+    if len(nmos) != 6:
+        faults.append(f"{name}: follower: expected 6 devices (2 followers, "
+                      f"2 two-device tails), found {len(nmos)}")
+    return faults
+
+
 # --------------------------------------------------------------------------
 
 def cdl_text(name):
@@ -412,7 +453,9 @@ def check(name, text=None):
     c = cells.cell(name)
     sub = netlist.subckt(cdl_text(name) if text is None else text, name)
     faults = _check_types(name, sub) + _check_against_circuit(name, sub)
-    if c["outputs"]:
+    if c["family"] == "follower":
+        faults += _check_follower(name, sub, c)
+    elif c["outputs"]:
         faults += _check_logic(name, sub, c)
     elif c["family"] == "bias":
         faults += _check_bias(name, sub)
