@@ -6,12 +6,12 @@ RLP1 Z_P VDD VSS rppd w=0.5u l=5.6u m=1 b=0
 RLP2 Z_P VDD VSS rppd w=0.5u l=5.6u m=1 b=0
 RLN1 Z_N VDD VSS rppd w=0.5u l=5.6u m=1 b=0
 RLN2 Z_N VDD VSS rppd w=0.5u l=5.6u m=1 b=0
-MA1P Z_N A1_P n2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MA1N Z_P A1_N n2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MA2P n2 A2_P n1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MA2N Z_P A2_N n1 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MBP Z_N B_P T VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MBN n1 B_N T VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MT1 T VBN TS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MT2 TS VBN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+MA1P Z_N A1_P n2 VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+MA1N Z_P A1_N n2 VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+MA2P n2 A2_P n1 VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+MA2N Z_P A2_N n1 VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+MBP Z_N B_P T VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+MBN n1 B_N T VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+MT1 T VBN TS VSS sg13_lv_nmos w=16u l=0.3u ng=4 m=1
+MT2 TS VBN VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4 m=1
 .ENDS

@@ -7,6 +7,6 @@ RLN1 Z_N VDD VSS rppd w=1u l=5.6u m=1 b=0
 RLN2 Z_N VDD VSS rppd w=1u l=5.6u m=1 b=0
 M1P Z_N A_P T VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
 M1N Z_P A_N T VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
-MT1 T VBN TS VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
-MT2 TS VBN VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+MT1 T VBN TS VSS sg13_lv_nmos w=32u l=0.3u ng=8 m=1
+MT2 TS VBN VSS VSS sg13_lv_nmos w=32u l=0.3u ng=8 m=1
 .ENDS

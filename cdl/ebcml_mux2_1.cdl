@@ -12,6 +12,6 @@ MA0P Z_N A0_P n0 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 MA0N Z_P A0_N n0 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 MSP n1 S_P T VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 MSN n0 S_N T VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MT1 T VBN TS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MT2 TS VBN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+MT1 T VBN TS VSS sg13_lv_nmos w=16u l=0.3u ng=4 m=1
+MT2 TS VBN VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4 m=1
 .ENDS

@@ -12,6 +12,6 @@ MA0P Z_N A_P n2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 MA0N Z_P A_N n2 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 MBP n1 B_P T VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 MBN n2 B_N T VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MT1 T VBN TS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MT2 TS VBN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+MT1 T VBN TS VSS sg13_lv_nmos w=16u l=0.3u ng=4 m=1
+MT2 TS VBN VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4 m=1
 .ENDS

@@ -25,7 +25,7 @@ def test_planted_missing_level_shift_fails(monkeypatch):
     comp["instances"] = [i for i in comp["instances"] if i[0] != "u3"]
     comp["instances"][-1] = ("u4", "ebcml_and2_1", {"A": "n1", "B": "n2", "Z": "Z"})
     monkeypatch.setitem(COMPOSITIONS, "ebcml_and4_c", comp)
-    assert any("not level-shifted" in f for f in compositions.check("ebcml_and4_c"))
+    assert any("shifted 0 steps, not 1" in f for f in compositions.check("ebcml_and4_c"))
 
 
 def test_planted_wrong_tree_fails_truth_table(tmp_path):

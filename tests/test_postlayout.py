@@ -16,6 +16,7 @@ from ebcml import cells, characterize as ch, datasheet, tech
 from ebcml.checks import extract as ex
 
 LOGIC = cells.logic_cells()
+LOADED = cells.load_cells()       # swing = I x R applies to these
 BIAS = datasheet.bias_cells()
 TERM = datasheet.term_cells()
 CHECK_CORNERS = ("typ", "slow")
@@ -47,8 +48,9 @@ def dc(netlists):
     for n in LOGIC:
         for c in CHECK_CORNERS:
             calls["dc", n, c] = lambda n=n, c=c: ch.dc_logic(n, c, netlists[n])
-        calls["ir", n, "typ"] = lambda n=n: ch.swing_vs_IR(n, "typ",
-                                                           netlists[n])
+        if n in LOADED:
+            calls["ir", n, "typ"] = lambda n=n: ch.swing_vs_IR(n, "typ",
+                                                               netlists[n])
     for c in CHECK_CORNERS:
         for n in BIAS:
             calls["bias", n, c] = lambda n=n, c=c: ch.bias_dc(c, netlists[n])
@@ -68,7 +70,7 @@ def test_dc_logic_extracted(dc, name, corner):
     assert len(r["rows"]) == 2 ** len(cells.cell(name)["inputs"])
 
 
-@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("name", LOADED)
 def test_swing_vs_IR_extracted_typ(dc, name):
     r = dc["ir", name, "typ"]
     assert not r["errors"], r["errors"]
@@ -328,3 +330,20 @@ def test_plot_size_limit(monkeypatch):
     monkeypatch.setattr(tech, "DATASHEET_PNG_MAX_BYTES", 1000)
     with pytest.raises(RuntimeError, match="more than 1000"):
         datasheet.tail_png(data)
+
+
+FOLLOWERS = [n for n in LOGIC if cells.cell(n)["family"] == "follower"]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("name", FOLLOWERS)
+def test_follower_shift_extracted(netlists, name, corner):
+    r = ch.follower_shift(name, corner, netlists[name])
+    assert not r["errors"], r["errors"]
+
+
+def test_planted_follower_without_shift_fails(netlists, tmp_path):
+    """The follower's output shorted to its input: no shift."""
+    name = FOLLOWERS[0]
+    text = netlists[name].replace(".ends", "Rshort A_P Z_P 1\n.ends", 1)
+    assert ch.follower_shift(name, "typ", _plant(tmp_path, name, text))["errors"]

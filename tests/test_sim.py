@@ -9,6 +9,7 @@ import pytest
 from ebcml import cells, characterize as ch, sim, tech
 
 LOGIC = cells.logic_cells()
+LOADED = cells.load_cells()       # swing = I x R applies to these
 
 
 def cdl(name):
@@ -115,7 +116,8 @@ def dc():
     for n in LOGIC:
         for c in ("typ", "slow"):
             calls["dc", n, c] = lambda n=n, c=c: ch.dc_logic(n, c)
-        calls["ir", n] = lambda n=n: ch.swing_vs_IR(n, "typ")
+        if n in LOADED:
+            calls["ir", n] = lambda n=n: ch.swing_vs_IR(n, "typ")
     return _parallel(calls)
 
 
@@ -127,7 +129,7 @@ def test_dc_logic_and_swing(dc, name, corner):
     assert len(r["rows"]) == 2 ** len(cells.CELLS[name]["inputs"])
 
 
-@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("name", LOADED)
 def test_swing_vs_IR_typ(dc, name):
     r = dc["ir", name]
     assert not r["errors"], r["errors"]
@@ -199,10 +201,9 @@ def _sources(deck):
 def test_pair_levels_and_shifts():
     assert [ch.pair_level("ebcml_and3_1", k) for k in range(3)] == [1, 2, 3]
     assert ch.pair_shift("ebcml_and3_1", 0) == 0
-    for k in (1, 2):    # one shift for level 2 and level 3 ("triode")
-        assert ch.pair_shift("ebcml_and3_1", k) == tech.LEVEL_SHIFT_V
-    assert ch.pair_shift("ebcml_and3_1", 2, "textbook") == \
-        pytest.approx(2 * tech.LEVEL_SHIFT_V)
+    for k in (1, 2):    # one step a level (the library's scheme)
+        assert ch.pair_shift("ebcml_and3_1", k) == pytest.approx(k * tech.LEVEL_SHIFT_V)
+    assert ch.pair_shift("ebcml_and3_1", 2, "triode") == pytest.approx(0.40)
 
 
 def test_bench_levels_and_driver_supply():
@@ -288,12 +289,19 @@ def test_planted_and2_B_drains_swapped_fail_logic(tmp_path):
         r["errors"]
 
 
-def test_planted_textbook_levels_fail_and3():
-    """Level 3 driven two shifts down (the textbook scheme): the tail of
-    the three-level AND3 is starved and the check must say so at typ."""
-    r = ch.dc_logic("ebcml_and3_1", "typ", scheme="textbook")
+def test_planted_wide_steps_fail_and3():
+    """Level 3 driven two 0.40 V steps down: the tail of the three-level
+    AND3 is starved and the check must say so at typ."""
+    r = ch.dc_logic("ebcml_and3_1", "typ", scheme="wide_steps")
     assert len(r["errors"]) == 8 and all("bias units" in e
                                          for e in r["errors"]), r["errors"]
+
+
+def test_planted_triode_levels_fail_at_slow():
+    """The first scheme (levels 2 and 3 on one 0.40 V shift): the AND2 tail
+    falls below the bias copy at slow."""
+    r = ch.dc_logic("ebcml_and2_1", "slow", scheme="triode")
+    assert r["errors"] and all("bias units" in e for e in r["errors"]), r["errors"]
 
 
 # --------------------------------------------------------------------------
@@ -342,9 +350,9 @@ def test_headroom_table(headroom_rows, depth):
                        f"{tech.MIN_TAIL_STACK_V} V at slow")
 
 
-def test_headroom_check_fails_on_textbook_levels():
-    """Planted: two follower shifts at level 3 starve the tail."""
-    rows = ch.headroom("slow", depths=(3,), scheme="textbook", report=False)
+def test_headroom_check_fails_on_wide_steps():
+    """Planted: 0.40 V steps (two at level 3) starve the tail."""
+    rows = ch.headroom("slow", depths=(3,), scheme="wide_steps", report=False)
     assert not rows[0]["ok"] and rows[0]["margin"] < 0
 
 

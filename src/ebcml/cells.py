@@ -26,7 +26,7 @@ def block_levels(blocks):
     return [of(i) for i in range(len(blocks))]
 
 
-def _gate(function, pins, blocks, logic, units=2, cm_shift=False):
+def _gate(function, pins, blocks, logic, units=2, cm_shift=0):
     """A series-gated CML gate. blocks: (input pair stem, source net, drain
     of the P-gate device, drain of the N-gate device), bottom level first;
     the first block sits on the tail node T."""
@@ -36,12 +36,16 @@ def _gate(function, pins, blocks, logic, units=2, cm_shift=False):
         assert pin_level.setdefault(pin, lv) == lv, f"{pin} used at two levels"
     return {
         "family": "cml", "units": units, "function": function,
+        # each switching device's width (um); see tech.PAIR_W_3LEVEL_FACTOR
+        "pair_w": tech.PAIR_W_PER_UNIT * units *
+                  (tech.PAIR_W_3LEVEL_FACTOR if max(levels) == 3 else 1),
         "inputs": [(f"{p}_P", f"{p}_N") for p in pins],
         "outputs": [("Z_P", "Z_N")],
         "blocks": blocks, "logic": logic, "levels": max(levels),
         "input_level": {f"{p}_{s}": pin_level[p] for p in pins for s in "PN"},
         # Loads hang from VL, one rppd (CM_SHIFT_*) below VDD: the outputs
-        # sit LEVEL_SHIFT_V lower, ready for a level-2 or level-3 input.
+        # sit cm_shift x LEVEL_SHIFT_V lower, ready for an input of level
+        # cm_shift + 1.
         "cm_shift": cm_shift,
     }
 
@@ -54,9 +58,12 @@ def _buf(units):
 CELLS = {
     "ebcml_buf_1": _buf(2),
     "ebcml_buf_2": _buf(4),
-    "ebcml_lsbuf_1": _gate("Z = A, outputs shifted down by LEVEL_SHIFT_V "
-                           "(drives level-2/3 inputs; the clock buffer)", ["A"],
-                           [("A", "T", "Z_N", "Z_P")], lambda a: a, cm_shift=True),
+    "ebcml_lsbuf_1": _gate("Z = A, outputs one level step (0.20 V) down: "
+                           "drives level-2 inputs", ["A"],
+                           [("A", "T", "Z_N", "Z_P")], lambda a: a, cm_shift=1),
+    "ebcml_ls2buf_1": _gate("Z = A, outputs two level steps (0.40 V) down: "
+                            "drives level-3 inputs", ["A"],
+                            [("A", "T", "Z_N", "Z_P")], lambda a: a, cm_shift=2),
     # Two-output gates: Z_P is the named function, Z_N its complement
     # (AND2 and NAND2 are one cell).
     "ebcml_and2_1": _gate("Z = A & B (Z_N: NAND2)", ["A", "B"],
@@ -85,6 +92,13 @@ CELLS = {
                           [("S", "T", "n1", "n0"), ("A1", "n1", "Z_N", "Z_P"),
                            ("A0", "n0", "Z_N", "Z_P")],
                           lambda a0, a1, s: a1 if s else a0),
+    "ebcml_csf_1": {
+        "family": "follower", "units": 2,      # one 100 uA tail a side
+        "function": "clock source follower (the paper's): Z = A one V_GS lower",
+        "inputs": [("A_P", "A_N")], "outputs": [("Z_P", "Z_N")],
+        "logic": lambda a: a, "levels": 1,
+        "input_level": {"A_P": 1, "A_N": 1}, "cm_shift": 0,
+    },
     "ebcml_bias": {
         "family": "bias", "units": 1,
         "function": "bias reference: makes VBN for tail units of %.0f uA"
@@ -129,3 +143,8 @@ def pins(name):
 
 def logic_cells():
     return [n for n, c in CELLS.items() if c["outputs"]]
+
+
+def load_cells():
+    """Logic cells with rppd loads (swing = I_tail x R_load applies)."""
+    return [n for n, c in CELLS.items() if c["family"] == "cml"]

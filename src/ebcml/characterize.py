@@ -4,8 +4,8 @@ delay, toggle rate, headroom of stacked levels, bias and termination DC.
 Every logic cell is biased by the bias cell's netlist (cdl/ebcml_bias.cdl),
 never by an ideal VBN source. CML input levels: high = VDD, low = VDD -
 tech.SWING_TARGET for a level-1 input pair (at the loads); a level-2 or -3
-pair takes the same levels shifted down by tech.LEVEL_SHIFT_V (one shift:
-LEVEL_SHIFTS["triode"], the library's scheme; see tech.py). Every function
+pair at level k takes the same levels shifted down by (k - 1) x
+tech.LEVEL_SHIFT_V (LEVEL_SCHEMES["library"]; see tech.py). Every function
 takes `netlist_text`: another netlist of the cell (e.g. Magic-extracted)
 with the same pin names; its port order is read from its .subckt line.
 """
@@ -43,20 +43,24 @@ def _levels(corner):
     return v, v - tech.SWING_TARGET
 
 
-# Level scheme (level 1 is the top pair at the loads, level d sits on the
-# tail node T). Each entry: how many tech.LEVEL_SHIFT_V shifts below the CML
-# levels the inputs of levels 1, 2, 3 sit.
-#  "triode": the library's scheme (tech.py): level 1 at CML levels, levels
-#    2 and 3 one shift down; the lowest pair works as a triode switch.
-#  "textbook": one more shift per level (0, 1, 2); it leaves the tail too
-#    little voltage at slow, so it is the planted failing case.
+# Level schemes (level 1 is the top pair at the loads, level d sits on the
+# tail node T). Each: (steps below the CML levels of the inputs of levels
+# 1, 2, 3; volts a step).
+#  "library": the library's scheme (tech.py), one LEVEL_SHIFT_V step a level.
+#  "wide_steps": the same with 0.40 V steps: it leaves the tail too little
+#    voltage at slow (a planted failing case).
+#  "triode": levels 2 and 3 one 0.40 V step down, the lowest pair a triode
+#    switch (the scheme the library had first): the off devices leak and the
+#    tail falls below the bias copy at slow (a planted failing case).
 #  "cml": every level at the CML levels (no shift). It keeps V(T) up but the
 #    lower pairs hardly switch: read the "steered" column, not only V(T).
-# The shifted levels are ideal sources in DC and in headroom() (the shift
-# stage is not a cell yet: a body-grounded NMOS follower shifts ~0.75 V at
-# slow, too much); in the delay and toggle benches a shifted input is
-# driven by a common-mode-shifted CML driver (see _chain).
-LEVEL_SHIFTS = {"triode": (0, 1, 1), "textbook": (0, 1, 2), "cml": (0, 0, 0)}
+# The shifted levels are ideal sources in DC and in headroom(); in the delay
+# and toggle benches a shifted input is driven by a common-mode-shifted CML
+# driver (see _chain), as ebcml_lsbuf_1 / ebcml_ls2buf_1 drive it in use.
+LEVEL_SCHEMES = {"library": ((0, 1, 2), tech.LEVEL_SHIFT_V),
+                 "wide_steps": ((0, 1, 2), 0.40),
+                 "triode": ((0, 1, 1), 0.40),
+                 "cml": ((0, 0, 0), 0.0)}
 
 
 def pair_level(name, pair_idx):
@@ -69,11 +73,10 @@ def pair_level(name, pair_idx):
     return lv[p]
 
 
-def pair_shift(name, pair_idx, scheme="triode"):
-    """How far (V) below the CML levels input pair pair_idx is driven:
-    LEVEL_SHIFTS[scheme][level - 1] x tech.LEVEL_SHIFT_V."""
-    return LEVEL_SHIFTS[scheme][pair_level(name, pair_idx) - 1] \
-        * tech.LEVEL_SHIFT_V
+def pair_shift(name, pair_idx, scheme="library"):
+    """How far (V) below the CML levels input pair pair_idx is driven."""
+    steps, volts = LEVEL_SCHEMES[scheme]
+    return steps[pair_level(name, pair_idx) - 1] * volts
 
 
 def _drive(src, nets, value, corner, shift=0.0):
@@ -107,10 +110,10 @@ def _combos(name):
 # --------------------------------------------------------------------------
 # a. DC logic and swing
 
-def dc_logic(name, corner="typ", netlist_text=None, scheme="triode"):
+def dc_logic(name, corner="typ", netlist_text=None, scheme="library"):
     """Every input combination in one operating point, each input pair at
     its level's CML levels (pair_shift with `scheme`; other schemes than
-    the library's "triode" are for planted faults).
+    the library's are for planted faults).
 
     One DUT copy per combination, each on its own VDD source: that source's
     current is the cell's tail current (only the loads draw from VDD).
@@ -167,7 +170,7 @@ def dc_logic(name, corner="typ", netlist_text=None, scheme="triode"):
 # --------------------------------------------------------------------------
 # b. swing = I_tail x R_load
 
-def load_resistance(name, corner="typ", netlist_text=None, scheme="triode",
+def load_resistance(name, corner="typ", netlist_text=None, scheme="library",
                     common=False):
     """Load resistance of each output pin, measured through the pins.
 
@@ -223,7 +226,7 @@ def load_resistance(name, corner="typ", netlist_text=None, scheme="triode",
     return (r, r_cm) if common else r
 
 
-def swing_vs_IR(name, corner="typ", netlist_text=None, scheme="triode"):
+def swing_vs_IR(name, corner="typ", netlist_text=None, scheme="library"):
     """Check swing = I_tail x R_load within tech.SWING_TOLERANCE.
 
     For every input combination and output pair the low side's load carries
@@ -329,7 +332,7 @@ def _driver_text(name, netlist_text, driver_text):
 
 
 def _chain(name, corner, netlist_text, fanout, source, arc=None,
-           driver_text=None, statics=None, scheme="triode"):
+           driver_text=None, statics=None, scheme="library"):
     """Bench lines: differential source -> driver (DRIVER) -> DUT -> fanout
     loads.
 
@@ -400,7 +403,7 @@ _DELAY_T1, _DELAY_T2, _DELAY_STOP = 100e-12, 600e-12, 1100e-12
 
 
 def delay_deck(name, corner="typ", fanout=1, netlist_text=None, arc=None,
-               driver_text=None, statics=None, scheme="triode"):
+               driver_text=None, statics=None, scheme="library"):
     """Delay bench of one arc (see _chain; arc None: the first input)."""
     def source(p, n, hi, lo):
         e, t1, t2 = _DELAY_EDGE, _DELAY_T1, _DELAY_T2
@@ -566,22 +569,22 @@ def _tail(tag, top, w):
             f"l={tech.TAIL_L}u ng={max(1, round(w / tech.W_FINGER))}"]
 
 
-def headroom(corner="slow", depths=(1, 2, 3), scheme="triode",
+def headroom(corner="slow", depths=(1, 2, 3), scheme="library",
              units=HEADROOM_UNITS, report=True):
     """Operating point of generic stacks of 1..3 switching levels over the
     two-device tail, every input steering the current down one path.
 
     Devices as in tech: pairs PAIR_W_PER_UNIT x units wide, tail devices
     TAIL_W_PER_UNIT x units, rppd loads RLOAD_W_PER_2UNITS x units/2 by
-    RLOAD_L. Shifted input levels are CML levels less s x
-    tech.LEVEL_SHIFT_V. Returns a list of rows, one per depth, with the common
+    RLOAD_L; three-level stacks with the wider pairs of three-level cells.
+    Shifted input levels are CML levels less s steps of the scheme. Returns a list of rows, one per depth, with the common
     source voltage of each level, V(T), per tail-device V_DS, tail current,
     the share of it in the intended (Z_N) load ("steered": a scheme that
     keeps V(T) up by not switching the lower pairs shows here), margin
     V(T) - MIN_TAIL_STACK_V and ok (V(T) >= MIN_TAIL_STACK_V). Writes
     build/reports/headroom.md when report is true.
     """
-    shifts = LEVEL_SHIFTS[scheme]
+    shifts, step = LEVEL_SCHEMES[scheme]
     bias_text, bias_line = _bias()
     hi, lo = _levels(corner)
     v = sim.vdd(corner)
@@ -589,13 +592,14 @@ def headroom(corner="slow", depths=(1, 2, 3), scheme="triode",
             f"Vl0h l0h 0 {hi}", f"Vl0l l0l 0 {lo}"]
     # l<s>h / l<s>l: the high / low levels s shifts down.
     for s in range(1, max(shifts) + 1):
-        body += [f"Vl{s}h l{s}h 0 {hi - s * tech.LEVEL_SHIFT_V}",
-                 f"Vl{s}l l{s}l 0 {lo - s * tech.LEVEL_SHIFT_V}"]
-    w_pair = tech.PAIR_W_PER_UNIT * units
+        body += [f"Vl{s}h l{s}h 0 {hi - s * step}",
+                 f"Vl{s}l l{s}l 0 {lo - s * step}"]
     w_tail = tech.TAIL_W_PER_UNIT * units
     w_load = tech.RLOAD_W_PER_2UNITS * units / 2
     ctl = ["op"]
     for d in depths:
+        w_pair = tech.PAIR_W_PER_UNIT * units * (
+            tech.PAIR_W_3LEVEL_FACTOR if d == 3 else 1)
         # Each load on its own supply: the on-path (Z_N) share of the tail
         # current shows whether the inputs really steer it.
         body += [f"Vvdd{d}p vdd{d}p 0 {v}", f"Vvdd{d}n vdd{d}n 0 {v}",
@@ -640,7 +644,7 @@ def write_headroom_report(rows, path=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     r0 = rows[0]
     lines = [f"# Headroom of stacked levels ({r0['corner']}, scheme "
-             f"{r0['scheme']}, shifts {LEVEL_SHIFTS[r0['scheme']]})", "",
+             f"{r0['scheme']}, steps {LEVEL_SCHEMES[r0['scheme']]})", "",
              f"V(T) must be >= {tech.MIN_TAIL_STACK_V:.2f} V. Levels "
              "numbered from the top (1 = at the loads); CS = common source.",
              "",
@@ -658,6 +662,30 @@ def write_headroom_report(rows, path=None):
             f"{'yes' if r['ok'] else 'NO'} |")
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+# --------------------------------------------------------------------------
+# e2. Level of a follower's output
+
+def follower_shift(name, corner="typ", netlist_text=None):
+    """DC shift of a source-follower cell: its input pair at CML levels
+    (A_P high = VDD), the high output's distance below VDD. Returns
+    {"shift_v", "errors"}; an error when the shift is outside
+    tech.FOLLOWER_SHIFT_V (one V_GS: the stated DC test of the cell)."""
+    text, ports = cell_netlist(name, netlist_text)
+    bias_text, bias_line = _bias()
+    v = sim.vdd(corner)
+    body = [f"Vvdd vdd 0 {v}", f"Vvdd_bias vdd_bias 0 {v}", bias_line,
+            _drive("in", ("ip", "in"), True, corner),
+            sim.instance("dut", name, ports, _conn(name, [("ip", "in")], [("op", "on")]))]
+    ctl = "op\n" + sim.echo("zp", "v(op)")
+    res, _ = sim.run(sim.deck(corner, "\n".join(body), ctl, [bias_text, text],
+                              f"{name} follower shift"), f"{name}-shift-{corner}")
+    shift = v - res["zp"]
+    lo, hi = tech.FOLLOWER_SHIFT_V
+    errors = [] if lo <= shift <= hi else [
+        f"{name} {corner}: follower shift {shift:.3f} V outside {lo}-{hi} V"]
+    return {"shift_v": shift, "errors": errors}
 
 
 # --------------------------------------------------------------------------

@@ -56,13 +56,13 @@ def _cml(b, c):
     load_w = tech.RLOAD_W_PER_2UNITS * u / 2
     top = "VL" if c["cm_shift"] else "VDD"
     if c["cm_shift"]:
-        b.rppd("RCM", "VDD", "VL", tech.CM_SHIFT_W, tech.CM_SHIFT_L)
+        b.rppd("RCM", "VDD", "VL", tech.CM_SHIFT_W, tech.CM_SHIFT_L[c["cm_shift"]])
     # Each load is two parallel rppd of half width (laid out P N N P).
     for k in (1, 2):
         b.rppd(f"RLP{k}", z_p, top, load_w / 2, tech.RLOAD_L)
         b.rppd(f"RLN{k}", z_n, top, load_w / 2, tech.RLOAD_L)
     for i, (pin, source, d_p, d_n) in enumerate(c["blocks"]):
-        w = tech.PAIR_W_PER_UNIT * u
+        w = c["pair_w"]
         b.nmos(f"M{i}{pin}P", d_p, f"{pin}_P", source, w, tech.L_MIN)
         b.nmos(f"M{i}{pin}N", d_n, f"{pin}_N", source, w, tech.L_MIN)
     _tail(b, "T", "TS", "MT", u)
@@ -74,7 +74,7 @@ def _follower(b, c):
     (z_p, z_n), = c["outputs"]
     for a, z, side in ((a_p, z_p, "P"), (a_n, z_n, "N")):
         b.nmos(f"MF{side}", "VDD", a, z, tech.FOLLOWER_W, tech.L_MIN)
-        _tail(b, z, f"TS{side}", f"MT{side}", c["units"])
+        _tail(b, z, f"TS{side}", f"MT{side}", c["units"] // 2)
 
 
 def _tail(b, top, mid, prefix, units):

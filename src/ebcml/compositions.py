@@ -2,7 +2,7 @@
 cells (no new layout; a user places the cells). Each is a list of instances
 (cell, {cell pin stem: net stem}); every net is a differential pair
 <stem>_P/<stem>_N. A level-2 input of a cell is fed through ebcml_lsbuf_1
-(outputs shifted down by tech.LEVEL_SHIFT_V) when it comes from another
+(outputs one level step, tech.LEVEL_SHIFT_V, down) when it comes from another
 cell's output, so every pair sees the levels it is built for.
 """
 from . import cells
@@ -49,9 +49,9 @@ def check(name):
     or level-3 cell input fed by an unshifted internal net."""
     comp = COMPOSITIONS[name]
     faults = []
-    shifted = {z for _, cell, conn in comp["instances"]
-               if cells.CELLS.get(cell, {}).get("cm_shift") for k, z in conn.items()
-               if k == "Z"}
+    # Level steps of every internal net: its driver's common-mode shift.
+    steps = {conn["Z"]: cells.CELLS.get(cell, {}).get("cm_shift", 0)
+             for _, cell, conn in comp["instances"] if "Z" in conn}
     for inst, cell, conn in comp["instances"]:
         if cell not in cells.CELLS:
             faults.append(f"{name}.{inst}: unknown cell {cell}")
@@ -68,7 +68,7 @@ def check(name):
                 if comp["input_level"][net] != level:
                     faults.append(f"{name}.{inst}.{stem}: composition input {net} "
                                   f"is level {comp['input_level'][net]}, pin is level {level}")
-            elif (level > 1) != (net in shifted):
+            elif steps.get(net, 0) != level - 1:
                 faults.append(f"{name}.{inst}.{stem}: level-{level} pin on net {net}, "
-                              f"which is {'' if net in shifted else 'not '}level-shifted")
+                              f"which is shifted {steps.get(net, 0)} steps, not {level - 1}")
     return faults

@@ -147,7 +147,9 @@ def measure(netlists, workers=None, quiet=False):
     workers = workers or os.cpu_count() or 1
     logic, bias, term = logic_cells(), bias_cells(), term_cells()
     n_arcs = sum(len(ch.arcs(n)) for n in logic)
+    followers = [n for n in logic if cells.cell(n)["family"] == "follower"]
     tasks = ([("dc", n, c) for n in logic for c in CORNERS]
+             + [("shift", n, c) for n in followers for c in CORNERS]
              + [("bias", n, c) for n in bias for c in CORNERS]
              + [("term", n, c) for n in term for c in CORNERS])
     toggles = [(n, c) for n in logic for c in CORNERS]
@@ -178,6 +180,8 @@ def measure(netlists, workers=None, quiet=False):
             return ch.dc_logic(n, c, netlists[n])
         if kind == "bias":
             return ch.bias_dc(c, netlists[n])
+        if kind == "shift":
+            return ch.follower_shift(n, c, netlists[n])
         return ch.term_dc(c, netlists[n])
 
     res = {}
@@ -238,10 +242,15 @@ def measure(netlists, workers=None, quiet=False):
                                      for f in (1, 4)} for c in CORNERS}
                              for a in ch.arcs(name)}
             entry["toggle_arc"] = {c: toggle_arc[name, c] for c in CORNERS}
+        if name in followers:
+            entry["shift_v"] = {c: round(res["shift", name, c]["shift_v"], 4)
+                                for c in CORNERS}
         kind = ("dc" if name in logic else "bias" if name in bias
                 else "term" if name in term else None)
         if kind:
-            entry["checks"] = {c: list(res[kind, name, c]["errors"])
+            entry["checks"] = {c: list(res[kind, name, c]["errors"]) +
+                               (res["shift", name, c]["errors"]
+                                if name in followers else [])
                                for c in CORNERS}
         data[name] = entry
 
@@ -425,16 +434,15 @@ def markdown(data, refs, wall_s=None):
     L += ["",
           f"- Input levels: a level-1 input pair (at the loads) is driven at "
           f"CML levels, high = VDD, low = VDD - {tech.SWING_TARGET:.2f} V; a "
-          f"level-2 or level-3 pair at the same levels shifted down by "
-          f"{shift:.2f} V (tech.LEVEL_SHIFT_V, one shift; the level-3 pair "
-          "works as a triode switch: the library's level scheme). DC: "
-          "ideal sources.",
+          f"level-k pair at the same levels shifted down by (k - 1) x "
+          f"{shift:.2f} V (tech.LEVEL_SHIFT_V: the library's level scheme). "
+          "DC: ideal sources.",
           "- Delay and toggle benches: source -> driver -> DUT -> load(s). "
           f"The driver is an extracted {ch.DRIVER}; for a shifted (level "
-          f"2/3) input its VDD pin is tied to a supply at VDD - {shift:.2f} "
-          "V and its source sits at the shifted levels: a common-mode-"
-          "shifted CML driver (it stands for the shift stage, which is not "
-          "a cell yet). The loads are 1 (FO1) or 4 (FO4) copies of the DUT "
+          f"2/3) input its VDD pin is tied to a supply at VDD - (k - 1) x "
+          f"{shift:.2f} V and its source sits at the shifted levels: a common-mode-"
+          "shifted CML driver, as ebcml_lsbuf_1 / ebcml_ls2buf_1 drive such "
+          "an input in use. The loads are 1 (FO1) or 4 (FO4) copies of the DUT "
           "taking its output on the same input pair (unshifted: the DUT "
           "output's own levels). The DUT's and loads' other inputs are held "
           "at a sensitising combination, the first of the truth table for "
@@ -496,6 +504,16 @@ def markdown(data, refs, wall_s=None):
                      + " | ".join(f"{fig[c]['fo4_ps']:.1f}" for c in CORNERS)
                      + " |")
     L.append("")
+    fol = [n for n in data if "shift_v" in data[n]]
+    if fol:
+        L += ["## Source follower: DC shift", "",
+              "The high output's distance below VDD with the input pair at CML "
+              "levels (input high = VDD).", "",
+              "| cell | " + " | ".join(f"shift {c} (V)" for c in CORNERS) + " |",
+              "|---|" + "---|" * len(CORNERS)]
+        L += [f"| {n} | " + " | ".join(f"{data[n]['shift_v'][c]:.3f}" for c in CORNERS)
+              + " |" for n in fol]
+        L.append("")
     L += ["## Bias cell", "", "| cell | area (um2) | corner | VBN (V) | "
           "supply current (uA) |", "|---|---|---|---|---|"]
     for n in bias:

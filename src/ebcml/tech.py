@@ -32,14 +32,16 @@ CORNERS = {
     "fast": ("mos_ff", "res_bcs", 1.65, -40.0),
 }
 MAX_SERIES_LEVELS = 3          # switching levels above the two-device tail
-# Input levels of the stacked pairs: level 1 (at the loads) takes CML levels
-# (high = VDD); levels 2 and 3 take levels shifted down by LEVEL_SHIFT_V
-# (level 3 then works as a triode switch, as the XOR-latch that held at slow
-# in ../shared/TOOLCHAIN.md). A body-grounded NMOS follower shifts ~0.75 V at
-# slow, which starves the tail: the shift must come from a smaller-shift
-# stage (a common-mode rppd drop), and the headroom table is computed with
-# exactly this shift.
-LEVEL_SHIFT_V = 0.40
+# Input levels of the stacked pairs: a pair at series level k (1 = at the
+# loads) takes CML levels shifted down by (k - 1) x LEVEL_SHIFT_V. Measured
+# (build/reports/headroom.md, tests/test_sim.py): 0.20 V steps leave the
+# three-level tail 0.3 V at slow and switch every pair fully; 0.40 V steps
+# starve the tail at slow; levels 2 and 3 on one 0.40 V shift (the lowest
+# pair as a triode switch) lose 10-20 % of the current in the off devices
+# and the tail falls below the bias copy at slow. A body-grounded NMOS
+# follower shifts ~0.75 V at slow: the shifts come from a common-mode rppd
+# (ebcml_lsbuf_1: one step, ebcml_ls2buf_1: two).
+LEVEL_SHIFT_V = 0.20
 
 # Electrical design targets.
 SWING_TARGET = 0.30            # V single-ended (0.60 Vpp differential)
@@ -57,11 +59,21 @@ MIN_TAIL_STACK_V = 0.20
 L_MIN = 0.13
 W_FINGER = 2.0                 # every MOS finger is 2 um wide
 PAIR_W_PER_UNIT = 4.0          # each switching device of a pair
+# Three-level cells: pairs twice as wide. With 4 um the three off devices on
+# one output of AND3 leaked 20 % of the current at typ (swing 0.24 V for
+# I x R 0.31 V); 8 um lowers the on devices' overdrive, so the 0.30 V swing
+# turns the off devices off.
+PAIR_W_3LEVEL_FACTOR = 2
 # Why 4 um: at 2 um (the 200 uA buffer of TOOLCHAIN.md) a three-level stack
 # left the tail 0.17 V at slow; the lower current density of 4 um gives the
 # pairs a smaller V_GS and the tail the headroom (build/reports/headroom.md).
-TAIL_W_PER_UNIT = 4.0          # each of the two stacked tail devices
-TAIL_L = 0.13
+TAIL_W_PER_UNIT = 8.0          # each of the two stacked tail devices
+TAIL_L = 0.30
+TAIL_FINGER_W = 4.0            # tail fingers are 4 um wide
+# Why 8 um x 0.30 um: with 4 um x 0.13 um the three-level cells' tail, left
+# ~0.3 V at slow, carried 0.889 x the bias copy's current (channel-length
+# modulation against the diode-connected copy at V_GS); L = 0.30 um brings
+# it to 0.93 (the check allows 10 %), at a wider tail for the same W/L.
 # Load: rppd, 1 um wide per 100 uA*2; R*I kept at SWING_TARGET.
 RLOAD_L = 5.6                  # body length (um); 1 um x 5.6 um ~ 1.5 kOhm
 RLOAD_W_PER_2UNITS = 1.0
@@ -69,16 +81,20 @@ RLOAD_W_PER_2UNITS = 1.0
 # 100 uA at typ) fed from VDD through series rppd segments. The swing is
 # then set by a ratio of rppd values, so the sheet spread cancels.
 BIAS_SEG_W = 0.5
-BIAS_SEG_L = 4.4
+BIAS_SEG_L = 5.6
 BIAS_SEGMENTS = 3
-# Level-shifting buffer: one rppd from VDD to both loads carries the whole
-# tail current and shifts the output levels down by LEVEL_SHIFT_V:
-# 0.40 V / 200 uA = 2 kOhm, 1 um x 7.5 um (rppd ~258 ohm/um + heads).
+# Level-shifting buffers: one rppd from VDD to both loads carries the whole
+# tail current and shifts the output levels down by steps x LEVEL_SHIFT_V.
 CM_SHIFT_W = 1.0
-CM_SHIFT_L = 7.5
+# body length (um) per number of LEVEL_SHIFT_V steps: 0.20 V / 200 uA =
+# 1 kOhm (3.6 um), 0.40 V / 200 uA = 2 kOhm (7.5 um); rppd ~258 ohm/um + heads
+CM_SHIFT_L = {1: 3.6, 2: 7.5}
 # Clock source follower (the paper's): each side a follower of this width
 # on its own one-unit tail; the shift it gives is measured (datasheet).
 FOLLOWER_W = 8.0
+# Its stated DC test: the high output sits one V_GS (with body effect)
+# below the input, between these (V), at every corner.
+FOLLOWER_SHIFT_V = (0.45, 1.0)
 # Termination cell: rppd to VDD on each of a pair (50 ohm is out of reach
 # in one cell; this is an on-chip load termination of the CML swing).
 TERM_W = 2.0
@@ -88,8 +104,9 @@ TERM_L = 5.6
 # Cell template. Grids are the routing grids of ../shared/TOOLCHAIN.md.
 DBU = 0.001
 SITE_W = 0.48                  # site width; cell widths are multiples
-CELL_H = 10.08                 # 24 x 0.42: a row of pairs plus a six-track Metal3
-                               # channel for three-level gates (7.56 left none)
+CELL_H = 11.76                 # 28 x 0.42: the tail row (4 um fingers), a row of
+                               # pairs, a six-track Metal3 channel for three-level
+                               # gates (7.56 left no channel)
 RAIL_W = 0.44                  # VDD/VSS Metal1 rails, centred on the edges
 VBN_Y = CELL_H / 2             # VBN Metal3 rail centre (row centre: flipped
 VBN_W = 0.42                   # rows keep it in place)
@@ -151,7 +168,11 @@ TAIL_MIRROR_TOLERANCE = 0.10
 BIAS_CURRENT_UA = {"typ": (90.0, 110.0), "slow": (65.0, 110.0),
                    "fast": (100.0, 160.0)}
 # VBN must stay above the tail threshold and leave the bias rppd string a drop.
-BIAS_VBN_V = (0.55, 0.90)
+# The lower bound was 0.55 V for the 4 um x 0.13 um tail (VBN 0.70-0.72 V);
+# the 8 um x 0.30 um tail runs at lower overdrive by design (VBN 0.54-0.55
+# V), so the bound is now the lv_nmos threshold region itself, 0.45 V; the
+# bias current (BIAS_CURRENT_UA) is the figure that carries the spec.
+BIAS_VBN_V = (0.45, 0.90)
 # Termination: each side ~760 ohm at typ (rppd TERM_W x TERM_L); +-10 % at
 # typ, +-20 % at slow/fast (rppd sheet corners), P and N matched within 2 %.
 TERM_R_NOM_OHM = 760.0
@@ -185,6 +206,9 @@ KIT_LIBERTY = {"typ": "sg13g2_stdcell_typ_1p50V_25C.lib",
 # the kit's inverting o21ai (the kit has no non-inverting one).
 KIT_CELLS_FOR = {
     "buf": ("sg13g2_buf_1", "sg13g2_buf_2"),
+    # Level shifters and the clock follower are buffers to a CMOS user.
+    "lsbuf": ("sg13g2_buf_1",), "ls2buf": ("sg13g2_buf_1",),
+    "csf": ("sg13g2_buf_1",),
     "and2": ("sg13g2_and2_1",),
     "or2": ("sg13g2_or2_1",),
     "and3": ("sg13g2_and3_1",),

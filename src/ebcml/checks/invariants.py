@@ -157,13 +157,13 @@ def _check_types(name, sub):
                 faults.append(f"{name}: rppd {d.name} third terminal is "
                               f"{bulk or 'missing'}, not VSS")
         else:
-            # Every finger is W_FINGER wide (the layout generators draw so).
+            # Every finger is W_FINGER wide, a tail finger (gate on VBN)
+            # TAIL_FINGER_W (the layout generators draw so).
             ng = d.params.get("ng")
-            if not isinstance(ng, float) or abs(ng * tech.W_FINGER
-                                                - _um(d.params["w"])) > 1e-6:
+            wf = tech.TAIL_FINGER_W if d.nodes[1] == "VBN" else tech.W_FINGER
+            if not isinstance(ng, float) or abs(ng * wf - _um(d.params["w"])) > 1e-6:
                 faults.append(f"{name}: {d.name} w={_um(d.params['w']):g}u "
-                              f"with ng={ng} is not ng x W_FINGER "
-                              f"({tech.W_FINGER:g}u)")
+                              f"with ng={ng} is not ng x {wf:g}u (finger width)")
     return faults
 
 

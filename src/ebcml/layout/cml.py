@@ -27,7 +27,7 @@ from . import template as tp
 from .draw import MosRow, R, poly_contact, rppd, via1, via2
 
 L = nm(tech.L_MIN)
-TAIL_FINGER = nm(2.0)           # tail finger width
+TAIL_FINGER = nm(tech.TAIL_FINGER_W)
 BUS_H = 280                     # Metal1/Metal2 bus height (< 0.3: plain space rule)
 STRAP_H = 300                   # poly strap: one contact (0.16 + 2 x 0.07)
 RES_X0 = 480                    # first resistor body x (clear of the VDD strap)
@@ -46,7 +46,7 @@ Y_ROW = Y_SOURCE_BUS + BUS_H + 160              # switching row Activ bottom
 # its minimum area needs, last track clear of the cell's top edge.
 TRACK_PITCH = 480
 TRACK_W = 200
-TRACK_Y0 = 6900
+TRACK_Y0 = Y_ROW + nm(tech.W_FINGER) + R["Gat.ext"] + STRAP_H + 800
 TRACK_TOP = tp.H - 350
 PIN_GAP = 400                   # block edge to pin stripe centre
 
@@ -266,14 +266,14 @@ def pin_stripe(cv, net, x, y0, y1):
 def gate(cv, name):
     c = cells.cell(name)
     units = c["units"]
-    w_side = nm(tech.PAIR_W_PER_UNIT * units)
+    w_side = nm(c["pair_w"])
     w_tail = nm(tech.TAIL_W_PER_UNIT * units)
     wf = nm(tech.W_FINGER)
     n_f = w_side // (2 * wf)
     assert n_f % 2 == 0 and 2 * n_f * wf == w_side, "pair: even fingers a group"
     r_w = nm(tech.RLOAD_W_PER_2UNITS * units / 2)
     (zp, zn), = c["outputs"]
-    cm = (nm(tech.CM_SHIFT_W), nm(tech.CM_SHIFT_L)) if c["cm_shift"] else None
+    cm = (nm(tech.CM_SHIFT_W), nm(tech.CM_SHIFT_L[c["cm_shift"]])) if c["cm_shift"] else None
     points, x_right = load_pair(cv, r_w, nm(tech.RLOAD_L), zp, zn, cm)
     t = tp.first_track_at_or_after(x_right + 100)
     points += [(zn, tp.track_x(t), None), (zp, tp.track_x(t + 1), None)]

@@ -47,7 +47,7 @@ def follower(cv, name):
     (z_p, z_n), = c["outputs"]
     wf = nm(tech.W_FINGER)
     n_f = nm(tech.FOLLOWER_W) // wf
-    w_tail = nm(tech.TAIL_W_PER_UNIT * c["units"])
+    w_tail = nm(tech.TAIL_W_PER_UNIT * c["units"] // 2)      # each side
     x = 600
     points = []
     for g, o in ((a_p, z_p), (a_n, z_n)):
