@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv views refs test datasheet stage-report clean
+.PHONY: all venv views refs test datasheet mc stage-report clean
 all: venv refs views
 
 $(VENV)/.stamp: requirements.txt
@@ -25,6 +25,11 @@ views: venv
 
 datasheet: views
 	$(PY) -m ebcml datasheet
+
+# Monte Carlo offset of every logic cell, 200 samples, all cores
+# (reports/mc.json, reports/mc.md).
+mc: views
+	$(PY) -m ebcml mc
 
 test: all
 	$(PY) -m pytest -v --durations=0 tests

@@ -8,7 +8,7 @@ module ebcml_buf_1 (A_P, A_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 50.7, t_fall = 50.7;
+    specparam t_rise = 51.6, t_fall = 51.6;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -26,7 +26,7 @@ module ebcml_buf_2 (A_P, A_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 52.7, t_fall = 52.7;
+    specparam t_rise = 53.1, t_fall = 53.1;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -34,7 +34,7 @@ module ebcml_buf_2 (A_P, A_N, Z_P, Z_N);
   endspecify
 endmodule
 
-// ebcml_lsbuf_1: Z = A, outputs shifted down by LEVEL_SHIFT_V (drives level-2/3 inputs; the clock buffer)
+// ebcml_lsbuf_1: Z = A, outputs one level step (0.20 V) down: drives level-2 inputs
 `timescale 1ps/1fs
 module ebcml_lsbuf_1 (A_P, A_N, Z_P, Z_N);
   input A_P, A_N;
@@ -44,7 +44,25 @@ module ebcml_lsbuf_1 (A_P, A_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 47.7, t_fall = 47.7;
+    specparam t_rise = 51.0, t_fall = 51.0;
+    (A_P *> Z_P) = (t_rise, t_fall);
+    (A_P *> Z_N) = (t_rise, t_fall);
+    (A_N *> Z_P) = (t_rise, t_fall);
+    (A_N *> Z_N) = (t_rise, t_fall);
+  endspecify
+endmodule
+
+// ebcml_ls2buf_1: Z = A, outputs two level steps (0.40 V) down: drives level-3 inputs
+`timescale 1ps/1fs
+module ebcml_ls2buf_1 (A_P, A_N, Z_P, Z_N);
+  input A_P, A_N;
+  output Z_P, Z_N;
+  wire valid = ((A_P ^ A_N) === 1'b1);
+  wire f = (A_P);
+  assign Z_P = valid ? f : 1'bx;
+  assign Z_N = valid ? ~f : 1'bx;
+  specify
+    specparam t_rise = 48.4, t_fall = 48.4;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -63,7 +81,7 @@ module ebcml_and2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 77.9, t_fall = 77.9;
+    specparam t_rise = 78.5, t_fall = 78.5;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -86,7 +104,7 @@ module ebcml_or2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 76.0, t_fall = 76.0;
+    specparam t_rise = 76.3, t_fall = 76.3;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -110,7 +128,7 @@ module ebcml_and3_1 (A_P, A_N, B_P, B_N, C_P, C_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 109.8, t_fall = 109.8;
+    specparam t_rise = 172.4, t_fall = 172.4;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -138,7 +156,7 @@ module ebcml_ao21_1 (A1_P, A1_N, A2_P, A2_N, B_P, B_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 90.1, t_fall = 90.1;
+    specparam t_rise = 136.8, t_fall = 136.8;
     (A1_P *> Z_P) = (t_rise, t_fall);
     (A1_P *> Z_N) = (t_rise, t_fall);
     (A1_N *> Z_P) = (t_rise, t_fall);
@@ -166,7 +184,7 @@ module ebcml_oa21_1 (A1_P, A1_N, A2_P, A2_N, B_P, B_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 88.7, t_fall = 88.7;
+    specparam t_rise = 139.3, t_fall = 139.3;
     (A1_P *> Z_P) = (t_rise, t_fall);
     (A1_P *> Z_N) = (t_rise, t_fall);
     (A1_N *> Z_P) = (t_rise, t_fall);
@@ -193,7 +211,7 @@ module ebcml_xor2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 102.6, t_fall = 102.6;
+    specparam t_rise = 102.4, t_fall = 102.4;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -217,7 +235,7 @@ module ebcml_mux2_1 (A0_P, A0_N, A1_P, A1_N, S_P, S_N, Z_P, Z_N);
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 103.0, t_fall = 103.0;
+    specparam t_rise = 102.8, t_fall = 102.8;
     (A0_P *> Z_P) = (t_rise, t_fall);
     (A0_P *> Z_N) = (t_rise, t_fall);
     (A0_N *> Z_P) = (t_rise, t_fall);
@@ -230,6 +248,24 @@ module ebcml_mux2_1 (A0_P, A0_N, A1_P, A1_N, S_P, S_N, Z_P, Z_N);
     (S_P *> Z_N) = (t_rise, t_fall);
     (S_N *> Z_P) = (t_rise, t_fall);
     (S_N *> Z_N) = (t_rise, t_fall);
+  endspecify
+endmodule
+
+// ebcml_csf_1: clock source follower (the paper's): Z = A one V_GS lower
+`timescale 1ps/1fs
+module ebcml_csf_1 (A_P, A_N, Z_P, Z_N);
+  input A_P, A_N;
+  output Z_P, Z_N;
+  wire valid = ((A_P ^ A_N) === 1'b1);
+  wire f = (A_P);
+  assign Z_P = valid ? f : 1'bx;
+  assign Z_N = valid ? ~f : 1'bx;
+  specify
+    specparam t_rise = 26.4, t_fall = 26.4;
+    (A_P *> Z_P) = (t_rise, t_fall);
+    (A_P *> Z_N) = (t_rise, t_fall);
+    (A_N *> Z_P) = (t_rise, t_fall);
+    (A_N *> Z_N) = (t_rise, t_fall);
   endspecify
 endmodule
 

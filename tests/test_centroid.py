@@ -32,7 +32,7 @@ def test_pairs_found_from_cdl(name):
     inputs = [p for p in pairs if p.kind == "input"]
     loads = [p for p in pairs if p.kind == "load"]
     assert len(inputs) >= len(c["inputs"]), pairs
-    assert len(loads) == len(c["outputs"]), pairs
+    assert len(loads) == (len(c["outputs"]) if name in cells.load_cells() else 0), pairs
     devs = [d for p in pairs for d in (p.a, p.b)]
     assert len(devs) == len(set(devs))
 

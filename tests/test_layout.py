@@ -86,7 +86,8 @@ def test_planted_missing_tail_contact_fails_lvs(library, tmp_path):
     tail device) removed: that finger's source floats."""
     def edit(ly, cell):
         cont = ly.layer(6, 0)
-        tail_y = (300, 2700)        # the tail row lies in this band
+        from ebcml.layout import cml, template
+        tail_y = (template.NMOS_Y0, template.NMOS_Y0 + cml.TAIL_FINGER)   # the tail row
         activ = kdb.Region(cell.shapes(ly.layer(1, 0)))
         inside = [s for s in cell.shapes(cont).each()
                   if tail_y[0] < s.box.center().y < tail_y[1]

@@ -150,13 +150,13 @@ def test_seed_reproduces_sample(runs):
 
 
 def test_planted_half_width_input_device_fails(runs):
-    """One device of the first input pair at half width: a systematic
-    offset; the nominal and mean-offset checks must flag it."""
+    """One device of the first input pair at half width in the extracted
+    netlist: a systematic offset the hand CDL does not have; the
+    layout-added offset check must flag it."""
     r = runs["half"][PLANT]
     s = next(iter(r["pairs"].values()))
-    assert abs(s["nominal_mv"]) > tech.MC_SYSTEMATIC_MAX_MV, s
-    assert any("nominal (systematic) offset" in e for e in s["errors"]), s
-    assert any("mean offset" in e for e in s["errors"]), s
+    assert abs(s["nominal_mv"] - s["schematic_mv"]) > tech.MC_SYSTEMATIC_MAX_MV, s
+    assert any("layout adds" in e for e in s["errors"]), s
     assert s["sigma_mv"] > 0
 
 

@@ -147,8 +147,10 @@ def planted_dc(netlists, tmp_path_factory):
     tmp = tmp_path_factory.mktemp("planted")
     calls = {}
     for n in LOGIC:
-        for kind, text in (("cut", _bottom_pair_cut(n, netlists[n])),
-                           ("short", _output_short(netlists[n]))):
+        kinds = [("short", _output_short(netlists[n]))]
+        if n in LOADED:             # a follower has no bottom pair
+            kinds.append(("cut", _bottom_pair_cut(n, netlists[n])))
+        for kind, text in kinds:
             path = tmp / f"{n}_{kind}.spice"
             path.write_text(text)
             calls[kind, n] = lambda n=n, t=path.read_text(): \
@@ -156,7 +158,7 @@ def planted_dc(netlists, tmp_path_factory):
     return _parallel(calls)
 
 
-@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("name", LOADED)
 def test_planted_tail_cut_fails_dc_logic(planted_dc, name):
     r = planted_dc["cut", name]
     assert len(r["errors"]) >= 2 ** len(cells.cell(name)["inputs"])
@@ -240,8 +242,9 @@ def test_datasheet_shape():
     data = datasheet.load()
     assert set(data) == set(cells.CELLS)
     for n in LOGIC:
+        follower = cells.cell(n)["family"] == "follower"
         assert set(data[n]) == {"area_um2", *tech.CORNERS, "arcs",
-                                "toggle_arc", "checks"}
+                                "toggle_arc", "checks"} | ({"shift_v"} if follower else set())
         for c in tech.CORNERS:
             assert set(data[n][c]) == set(datasheet.LOGIC_KEYS)
         assert set(data[n]["arcs"]) == set(ch.arcs(n))

@@ -238,8 +238,8 @@ def _captured_deck(monkeypatch, fn, *args, **kw):
 
 @pytest.mark.parametrize("fn", [ch.dc_logic, ch.load_resistance])
 def test_dc_benches_drive_shifted_levels(monkeypatch, fn):
-    """and3: A (level 1) at CML levels, B and C (levels 2, 3) one shift
-    down, in every copy of the DC benches."""
+    """and3: A (level 1) at CML levels, B (level 2) one step down, C
+    (level 3) two steps down, in every copy of the DC benches."""
     v, sw, sh = sim.vdd("typ"), tech.SWING_TARGET, tech.LEVEL_SHIFT_V
     src = _sources(_captured_deck(monkeypatch, fn, "ebcml_and3_1", "typ"))
     levels = {0: set(), 1: set(), 2: set()}
@@ -249,7 +249,7 @@ def test_dc_benches_drive_shifted_levels(monkeypatch, fn):
             levels[int(m.group(1))].update(round(x, 6) for x in vals)
     assert levels[0] <= {round(v, 6), round(v - sw, 6)} and levels[0]
     for j in (1, 2):
-        assert levels[j] <= {round(v - sh, 6), round(v - sw - sh, 6)}
+        assert levels[j] <= {round(v - j * sh, 6), round(v - sw - j * sh, 6)}
         assert levels[j]
 
 
@@ -297,13 +297,6 @@ def test_planted_wide_steps_fail_and3():
                                          for e in r["errors"]), r["errors"]
 
 
-def test_planted_triode_levels_fail_at_slow():
-    """The first scheme (levels 2 and 3 on one 0.40 V shift): the AND2 tail
-    falls below the bias copy at slow."""
-    r = ch.dc_logic("ebcml_and2_1", "slow", scheme="triode")
-    assert r["errors"] and all("bias units" in e for e in r["errors"]), r["errors"]
-
-
 # --------------------------------------------------------------------------
 # Planted faults in the buffer
 
@@ -327,9 +320,9 @@ def test_long_load_resistor_fails_swing_vs_IR(tmp_path):
 
 
 def test_narrow_tail_fails_mirror(tmp_path):
-    # 6u instead of 8u: the swing still passes, only the mirror check sees it.
-    text = planted(tmp_path, "ebcml_buf_1", ("MT1", None, {"w": "6u"}),
-                   ("MT2", None, {"w": "6u"}))
+    # 12u instead of 16u: the swing still passes, only the mirror check sees it.
+    text = planted(tmp_path, "ebcml_buf_1", ("MT1", None, {"w": "12u"}),
+                   ("MT2", None, {"w": "12u"}))
     r = ch.dc_logic("ebcml_buf_1", "typ", text)
     assert r["errors"] and all("bias units" in e for e in r["errors"])
 

@@ -1,4 +1,4 @@
-"""Command line: python -m ebcml build | datasheet | picture [CELL]"""
+"""Command line: python -m ebcml build | datasheet | mc | picture [CELL]"""
 import json
 import sys
 import time
@@ -72,10 +72,15 @@ def main(argv):
     elif cmd == "datasheet":
         from . import characterize, datasheet
         from .views import readme_table
+        from . import compare_kit
         datasheet.main()
         readme_table.update()
+        compare_kit.main()
         rows = characterize.headroom("slow")
         characterize.write_headroom_report(rows, tech.REPO / "reports" / "headroom.md")
+    elif cmd == "mc":
+        from . import montecarlo
+        montecarlo.main()
     elif cmd == "picture":
         picture(*argv[1:2])
     else:

@@ -254,8 +254,9 @@ def dc_swing(name, netlist_text):
 # --------------------------------------------------------------------------
 # Statistics and the invariant
 
-def stats(offsets_v, nominal_v, swing_v, seed0):
-    """Figures of one pair from its per-sample offsets (V)."""
+def stats(offsets_v, nominal_v, swing_v, seed0, schematic_v=0.0):
+    """Figures of one pair from its per-sample offsets (V). schematic_v:
+    the same pair's offset on the hand CDL (no layout, no mismatch)."""
     a = np.asarray(offsets_v, float)
     good = a[np.isfinite(a)]
     sigma = float(np.std(good, ddof=1)) if len(good) > 1 else float("nan")
@@ -268,13 +269,13 @@ def stats(offsets_v, nominal_v, swing_v, seed0):
             "min_mv": float(good.min()) * 1e3 if len(good) else float("nan"),
             "max_mv": float(good.max()) * 1e3 if len(good) else float("nan"),
             "failed_samples": int(len(a) - len(good)),
-            "nominal_mv": nominal_v * 1e3, "swing_v": swing_v,
-            "margin": margin,
-            # Information, not checked: the margin with the mean offset
-            # spent first, swing / (|mean| + MC_SWING_SIGMAS x sigma).
-            "margin_with_mean": swing_v / (abs(mean) + tech.MC_SWING_SIGMAS
-                                           * sigma) if sigma > 0 else
-            float("nan")}
+            "nominal_mv": nominal_v * 1e3, "schematic_mv": schematic_v * 1e3,
+            "swing_v": swing_v, "margin": margin,
+            # Checked: the margin with the systematic offset spent first,
+            # swing / (|nominal| + MC_SWING_SIGMAS x sigma).
+            "margin_with_mean": swing_v / (abs(nominal_v * 1e3) / 1e3 +
+                                           tech.MC_SWING_SIGMAS * sigma)
+            if sigma > 0 else float("nan")}
 
 
 def check(s):
@@ -291,14 +292,27 @@ def check(s):
         out.append(f"swing {s['swing_v'] * 1e3:.1f} mV <= "
                    f"{tech.MC_SWING_SIGMAS:g} x sigma {sigma:.2f} mV "
                    f"(margin {s['margin']:.2f})")
-    if abs(s["nominal_mv"]) > tech.MC_SYSTEMATIC_MAX_MV:
-        out.append(f"nominal (systematic) offset {s['nominal_mv']:+.2f} mV "
-                   f"beyond +-{tech.MC_SYSTEMATIC_MAX_MV} mV")
+    # A pair whose two drains see different circuits (the lower pair of an
+    # AND: one drain on an output, the other on the upper pair) has a
+    # systematic offset by topology, already in the hand CDL. What the
+    # layout adds to it must stay within MC_SYSTEMATIC_MAX_MV, and the
+    # mismatch must not move the mean off the nominal.
+    added = s["nominal_mv"] - s["schematic_mv"]
+    if abs(added) > tech.MC_SYSTEMATIC_MAX_MV:
+        out.append(f"layout adds {added:+.2f} mV of systematic offset "
+                   f"(extracted {s['nominal_mv']:+.2f} mV, CDL "
+                   f"{s['schematic_mv']:+.2f} mV), beyond +-"
+                   f"{tech.MC_SYSTEMATIC_MAX_MV} mV")
     bound = tech.MC_SYSTEMATIC_MAX_MV + tech.MC_MEAN_Z * sigma / math.sqrt(n)
-    if abs(s["mean_mv"]) > bound:
-        out.append(f"mean offset {s['mean_mv']:+.2f} mV beyond +-{bound:.2f} "
-                   f"mV ({tech.MC_SYSTEMATIC_MAX_MV} + {tech.MC_MEAN_Z:g} "
-                   f"sigma/sqrt({n}))")
+    if abs(s["mean_mv"] - s["nominal_mv"]) > bound:
+        out.append(f"mean offset {s['mean_mv']:+.2f} mV is "
+                   f"{s['mean_mv'] - s['nominal_mv']:+.2f} mV off the nominal, "
+                   f"beyond +-{bound:.2f} mV ({tech.MC_SYSTEMATIC_MAX_MV} + "
+                   f"{tech.MC_MEAN_Z:g} sigma/sqrt({n}))")
+    if not s["margin_with_mean"] > 1:
+        out.append(f"swing {s['swing_v'] * 1e3:.1f} mV <= |systematic "
+                   f"{s['nominal_mv']:+.1f} mV| + {tech.MC_SWING_SIGMAS:g} x "
+                   f"sigma {sigma:.2f} mV")
     return out
 
 
@@ -332,6 +346,8 @@ def run_cells(netlists, samples=tech.MC_SAMPLES, seed0=tech.MC_SEED0,
     jobs = []
     for name, text in netlists.items():
         jobs.append((name, "nominal", lambda n=name, t=text: nominal_offsets(n, t)))
+        jobs.append((name, "schematic", lambda n=name: nominal_offsets(
+            n, (tech.REPO / "cdl" / f"{n}.cdl").read_text())))
         jobs.append((name, "swing", lambda n=name, t=text: dc_swing(n, t)))
         for chunk in _chunks(seeds, size):
             jobs.append((name, tuple(chunk),
@@ -358,6 +374,8 @@ def run_cells(netlists, samples=tech.MC_SAMPLES, seed0=tech.MC_SEED0,
         cell = out.setdefault(name, {"chunks": []})
         if what == "nominal":
             cell["nominal_v"] = r
+        elif what == "schematic":
+            cell["schematic_v"] = r
         elif what == "swing":
             cell["swing_v"], cell["dc_errors"] = r
         else:
@@ -371,7 +389,7 @@ def run_cells(netlists, samples=tech.MC_SAMPLES, seed0=tech.MC_SEED0,
         cell["pairs"] = {}
         for j, pair in enumerate(pair_names(name)):
             s = stats([o[j] for o in cell["offsets_v"]], cell["nominal_v"][j],
-                      cell["swing_v"], seed0)
+                      cell["swing_v"], seed0, cell["schematic_v"][j])
             s["errors"] = check(s) + [f"dc_logic: {e}"
                                       for e in cell["dc_errors"]]
             cell["pairs"][pair] = s

@@ -37,8 +37,9 @@ MAX_SERIES_LEVELS = 3          # switching levels above the two-device tail
 # (build/reports/headroom.md, tests/test_sim.py): 0.20 V steps leave the
 # three-level tail 0.3 V at slow and switch every pair fully; 0.40 V steps
 # starve the tail at slow; levels 2 and 3 on one 0.40 V shift (the lowest
-# pair as a triode switch) lose 10-20 % of the current in the off devices
-# and the tail falls below the bias copy at slow. A body-grounded NMOS
+# pair as a triode switch) lost 10-20 % of the current in the off devices
+# and left the tail below the bias copy at slow (with the first sizing:
+# 4 um pairs, 4 um x 0.13 um tail). A body-grounded NMOS
 # follower shifts ~0.75 V at slow: the shifts come from a common-mode rppd
 # (ebcml_lsbuf_1: one step, ebcml_ls2buf_1: two).
 LEVEL_SHIFT_V = 0.20
@@ -249,7 +250,9 @@ MC_SECTIONS = ("mos_tt_mismatch", "res_typ_mismatch")
 MC_SEED0 = 1
 MC_SAMPLES = 200               # `make mc`
 MC_TEST_SAMPLES = 30           # `make test`
-MC_TEST_CELLS = ("ebcml_buf_1", "ebcml_buf_2")
+# make test: a one-level cell, the XOR2 (the paper's XOR; the XOR-latch and
+# AO22 of issue 6 come with the sequential cells) and the three-level AND3.
+MC_TEST_CELLS = ("ebcml_buf_1", "ebcml_xor2_1", "ebcml_and3_1")
 # Differential input sweep: +-MC_SWEEP_V around the CML common mode, i.e.
 # exactly the CML input range (an offset beyond it is a dead cell); the
 # zero crossing of the output differential is interpolated linearly.
@@ -257,11 +260,12 @@ MC_SWEEP_V = SWING_TARGET
 MC_SWEEP_STEP_V = 0.002
 # The invariant: DC swing > MC_SWING_SIGMAS x sigma(offset).
 MC_SWING_SIGMAS = 3.0
-# Systematic offset: the nominal (no-mismatch) offset of the extracted cell
-# must stay within MC_SYSTEMATIC_MAX_MV, and the MC mean within that plus
-# MC_MEAN_Z x sigma / sqrt(N) (the sampling spread of a mean). Why 2 mV: by
-# symmetry the only systematic source is the wiring R of the extracted
-# layout; a few ohm of unequal source/drain wiring at the 100-200 uA tail
+# Systematic offset: what the layout adds to the nominal (no-mismatch)
+# offset (extracted minus hand CDL; a pair of unequal topology has an offset
+# in the CDL already) must stay within MC_SYSTEMATIC_MAX_MV, and the MC mean
+# within that plus MC_MEAN_Z x sigma / sqrt(N) of the nominal (the sampling
+# spread of a mean). Why 2 mV: the only systematic source the layout adds
+# is the wiring R of the extracted cell; a few ohm of unequal source/drain wiring at the 100-200 uA tail
 # gives well under 1 mV, so 2 mV is twice that, while a sizing or wiring
 # fault of a pair gives tens of mV.
 MC_SYSTEMATIC_MAX_MV = 2.0

@@ -2,7 +2,7 @@
 
 Pairs come from the cell's CDL (netlist.py), for any cell:
 - input (switching) pairs: two sg13_lv_nmos sharing one source net (not a
-  pin),
+  pin), or, for source followers, sharing their drain VDD,
   their gates on the two pins of a differential pin pair (cells.CELLS
   inputs and outputs, so cross-coupled pairs count too) or on internal
   nets X_P / X_N;
@@ -101,8 +101,9 @@ def matched_pairs(name, cdl_text=None):
             # The common net is the pair's source: never a pin (devices
             # sharing only a drain, e.g. the two upper pairs of an XOR on
             # one output, are no pair).
+            # (Followers share their drain, VDD: also a pair.)
             if len(common) == 1 and sd != {m.nodes[0], m.nodes[2]} \
-                    and not common & set(sub.ports):
+                    and (not common & set(sub.ports) or common == {"VDD"}):
                 pairs.append(Pair("input", d.name, m.name,
                                   f"gates {d.nodes[1]}/{m.nodes[1]}, common "
                                   f"{next(iter(common))}"))

@@ -102,7 +102,7 @@ def load_pair(cv, w, l, net_p, net_n, cm=None):
     return points, x - RES_GAP + R["SalBlock.poly_space"]
 
 
-def tail_row(cv, x0, w_tail, top_net, x_vbn=None):
+def tail_row(cv, x0, w_tail, top_net, x_vbn=None, rise=False):
     """The two-device tail: one finger row VSS g TS g TOP g TS g VSS ...,
     the lower device (VSS-TS) and upper device (TS-TOP) alternating, all
     gates on one poly strap. The TS columns are contacted and joined on
@@ -112,7 +112,9 @@ def tail_row(cv, x0, w_tail, top_net, x_vbn=None):
     top_net "T": the strap runs on right to x_vbn, clear of the row above,
     and a poly contact there is stacked up to the Metal3 VBN rail. top_net
     "VBN" (the bias cell's diode-connected copy): the strap contact sits on
-    the top column and the stack goes up from there.
+    the top column and the stack goes up from there. rise: the top
+    columns get a Via1 to rise on Metal2 (row.risers: [(x, y)]) instead of
+    Metal1 stubs to the T bus.
     Returns the MosRow.
     """
     n_series = w_tail // TAIL_FINGER
@@ -126,7 +128,9 @@ def tail_row(cv, x0, w_tail, top_net, x_vbn=None):
         if n == "VSS":          # down to the rail
             cv.rect("Metal1", m1.left, 0, m1.right, m1.bottom)
     ts = row.contacts_of("TS")
-    y_ts = row.y1 - 400
+    # The TS bus lies high in the row, or low when the top columns rise
+    # on Metal2 through it.
+    y_ts = row.y0 + 400 if rise else row.y1 - 400
     for x in ts:
         via1(cv, x, y_ts)
     cv.rect("Metal2", ts[0], y_ts - BUS_H // 2, ts[-1], y_ts + BUS_H // 2)
@@ -148,9 +152,13 @@ def tail_row(cv, x0, w_tail, top_net, x_vbn=None):
         via1(cv, x_v, y_strap, m1_h=340)
         cv.rect("Metal2", x_v - 100, y_strap, x_v + 100, tp.VBN_Y)
     via2(cv, x_v, tp.VBN_Y)
+    row.risers = []
     if top_net == "T":
         for (x, n), m1 in zip(row.contacts, row.m1):
-            if n == "T":        # up to the T bus
+            if n == "T" and rise:
+                via1(cv, x, m1.center().y)
+                row.risers.append((x, m1.center().y))
+            elif n == "T":      # up to the T bus
                 cv.rect("Metal1", m1.left, m1.top, m1.right, Y_SOURCE_BUS + 1)
     return row
 
@@ -257,9 +265,14 @@ def route(cv, points):
 
 
 def pin_stripe(cv, net, x, y0, y1):
-    """A Metal2 pin stripe on track x over [y0, y1], at least 0.8 um long."""
+    """A Metal2 pin stripe on track x over [y0, y1], at least 0.8 um long,
+    kept 0.105 um inside the cell's top edge (a flipped row above mirrors
+    it there: 0.21 um apart, the Metal2 space)."""
     if y1 - y0 < 800:
         y0, y1 = (y0 + y1) // 2 - 400, (y0 + y1) // 2 + 400
+    top = tp.H - nm(tech.RULE["Metal2.space"]) // 2
+    if y1 > top:
+        y0, y1 = y0 - (y1 - top), top
     cv.pin(net, "Metal2", x - 100, y0, x + 100, y1)
 
 
