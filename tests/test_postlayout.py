@@ -8,11 +8,10 @@ tmp_path; build/extract/ is never edited. The simulations of one kind run
 in parallel in module fixtures (the suite also runs on a 2-core CI)."""
 import json
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from ebcml import cells, characterize as ch, datasheet, tech
+from ebcml import cells, characterize as ch, datasheet, sim, tech
 from ebcml.checks import extract as ex
 
 LOGIC = cells.logic_cells()
@@ -34,14 +33,6 @@ def netlists():
     return texts
 
 
-def _parallel(calls):
-    """{key: fn()} for {key: fn}, run on a thread pool (each call is an
-    ngspice run or a few)."""
-    with ThreadPoolExecutor() as pool:
-        futs = {k: pool.submit(f) for k, f in calls.items()}
-        return {k: f.result() for k, f in futs.items()}
-
-
 @pytest.fixture(scope="module")
 def dc(netlists):
     calls = {}
@@ -56,7 +47,7 @@ def dc(netlists):
             calls["bias", n, c] = lambda n=n, c=c: ch.bias_dc(c, netlists[n])
         for n in TERM:
             calls["term", n, c] = lambda n=n, c=c: ch.term_dc(c, netlists[n])
-    return _parallel(calls)
+    return sim.parallel(calls)
 
 
 # --------------------------------------------------------------------------
@@ -155,7 +146,7 @@ def planted_dc(netlists, tmp_path_factory):
             path.write_text(text)
             calls[kind, n] = lambda n=n, t=path.read_text(): \
                 ch.dc_logic(n, "typ", t)
-    return _parallel(calls)
+    return sim.parallel(calls)
 
 
 @pytest.mark.parametrize("name", LOADED)

@@ -2,7 +2,6 @@
 must catch. Planted netlists are edited copies of the CDL, written to
 tmp_path (the CDLs themselves are never touched)."""
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -102,14 +101,6 @@ def test_unmapped_port_is_an_error():
 # --------------------------------------------------------------------------
 # Logic cells (the runs of one kind in parallel, in module fixtures)
 
-def _parallel(calls):
-    """{key: fn()} for {key: fn}, run on a thread pool (each call is an
-    ngspice run or a few)."""
-    with ThreadPoolExecutor() as pool:
-        futs = {k: pool.submit(f) for k, f in calls.items()}
-        return {k: f.result() for k, f in futs.items()}
-
-
 @pytest.fixture(scope="module")
 def dc():
     calls = {}
@@ -118,7 +109,7 @@ def dc():
             calls["dc", n, c] = lambda n=n, c=c: ch.dc_logic(n, c)
         if n in LOADED:
             calls["ir", n] = lambda n=n: ch.swing_vs_IR(n, "typ")
-    return _parallel(calls)
+    return sim.parallel(calls)
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -162,7 +153,7 @@ def toggle(dc, delays):
             sw = min(min(r["swing"]) for r in rows)
             calls[n, c] = lambda n=n, c=c, arc=arc, sw=sw: ch.toggle_rate(
                 n, c, arc=arc, dc_swing=sw)
-    return _parallel(calls)
+    return sim.parallel(calls)
 
 
 @pytest.mark.parametrize("name", LOGIC)

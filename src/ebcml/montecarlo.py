@@ -459,18 +459,23 @@ def markdown(results, wall_s, samples, workers):
         f"models), i.e. the single-ended swing = the differential amplitude "
         f"(x 2 for peak-to-peak). Margin = swing / "
         f"({tech.MC_SWING_SIGMAS:g} sigma), must be > 1. Nominal: offset "
-        f"with no mismatch (systematic), limit +-{tech.MC_SYSTEMATIC_MAX_MV} "
-        f"mV. Margin with mean = swing / (|mean| + "
-        f"{tech.MC_SWING_SIGMAS:g} sigma), for information.", "",
+        f"with no mismatch (systematic) of the extracted cell; CDL: the same "
+        f"on the hand CDL (a pair whose drains see unequal circuits has one "
+        f"by topology); the layout may add at most +-"
+        f"{tech.MC_SYSTEMATIC_MAX_MV} mV to it. Margin with systematic = "
+        f"swing / (|nominal| + {tech.MC_SWING_SIGMAS:g} sigma), must be > 1.",
+        "",
         "| cell | pair | samples | sigma (mV) | mean (mV) | min..max (mV) "
-        "| nominal (mV) | swing (mV) | margin | margin with mean | ok |",
-        "|---|---|---|---|---|---|---|---|---|---|---|"]
+        "| nominal (mV) | CDL (mV) | swing (mV) | margin | margin with "
+        "systematic | ok |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, r in results.items():
         for pair, s in r["pairs"].items():
             lines.append(
                 f"| {name} | {pair} | {s['samples']} | {s['sigma_mv']:.2f} | "
                 f"{s['mean_mv']:+.2f} | {s['min_mv']:+.1f}..{s['max_mv']:+.1f}"
-                f" | {s['nominal_mv']:+.2f} | {s['swing_v'] * 1e3:.0f} | "
+                f" | {s['nominal_mv']:+.2f} | {s['schematic_mv']:+.2f} | "
+                f"{s['swing_v'] * 1e3:.0f} | "
                 f"{s['margin']:.2f} | {s['margin_with_mean']:.2f} | "
                 f"{'yes' if not s['errors'] else 'NO: ' + '; '.join(s['errors'])} |")
     lines += ["", "Independent draws (copy 0 of each cell: delvto of every "

@@ -216,3 +216,12 @@ def run_many(jobs, workers=None):
     workers = workers or os.cpu_count() or 1
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda j: run(*j), jobs))
+
+
+def parallel(calls):
+    """{key: fn()} for {key: fn}, on a thread pool (each call an ngspice run
+    or a few)."""
+    import concurrent.futures
+    with concurrent.futures.ThreadPoolExecutor() as pool:
+        futs = {k: pool.submit(f) for k, f in calls.items()}
+        return {k: f.result() for k, f in futs.items()}

@@ -276,6 +276,25 @@ def pin_stripe(cv, net, x, y0, y1):
     cv.pin(net, "Metal2", x - 100, y0, x + 100, y1)
 
 
+def pin_pair(points, pair, x):
+    """Pin points of a differential pair on the first two Metal2 tracks at
+    or after x; returns the x after them."""
+    t = tp.first_track_at_or_after(x)
+    for k, p in enumerate(pair):
+        points.append((p, tp.track_x(t + k), None))
+    return tp.track_x(t + 1) + PIN_GAP
+
+
+def finish(cv, points, x):
+    """Route every point, draw the pin stripes on their tracks; returns the
+    cell width (x: the position after the last pin pair)."""
+    track = route(cv, points)
+    for net, px, py in points:
+        if py is None:
+            pin_stripe(cv, net, px, track[net] - 145, track[net] + 145)
+    return tp.width_for(x - PIN_GAP + 100 + 300)
+
+
 def gate(cv, name):
     c = cells.cell(name)
     units = c["units"]
@@ -288,9 +307,7 @@ def gate(cv, name):
     (zp, zn), = c["outputs"]
     cm = (nm(tech.CM_SHIFT_W), nm(tech.CM_SHIFT_L[c["cm_shift"]])) if c["cm_shift"] else None
     points, x_right = load_pair(cv, r_w, nm(tech.RLOAD_L), zp, zn, cm)
-    t = tp.first_track_at_or_after(x_right + 100)
-    points += [(zn, tp.track_x(t), None), (zp, tp.track_x(t + 1), None)]
-    x = tp.track_x(t + 1) + 480
+    x = pin_pair(points, (zn, zp), x_right + 100) - PIN_GAP + 480
     blocks = c["blocks"]
     last_use = {pin: i for i, (pin, *_rest) in enumerate(blocks)}
     pairs = {pair[0][:-2]: pair for pair in c["inputs"]}
@@ -308,12 +325,5 @@ def gate(cv, name):
                     Y_SOURCE_BUS + BUS_H)
         x = max(row.x1, tail.x1 + 400) + PIN_GAP
         if last_use[pin] == i:         # this pair's pins follow its last block
-            t = tp.first_track_at_or_after(x)
-            for k, p in enumerate(pairs[pin]):
-                points.append((p, tp.track_x(t + k), None))
-            x = tp.track_x(t + 1) + PIN_GAP
-    track = route(cv, points)
-    for net, px, py in points:
-        if py is None:
-            pin_stripe(cv, net, px, track[net] - 145, track[net] + 145)
-    return tp.width_for(x - PIN_GAP + 100 + 300)
+            x = pin_pair(points, pairs[pin], x)
+    return finish(cv, points, x)

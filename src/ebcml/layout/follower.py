@@ -14,7 +14,7 @@ gates' Metal3 channel.
 from .. import cells, tech
 from ..tech import nm
 from . import template as tp
-from .cml import PIN_GAP, Y_SOURCE_BUS, pair_block, pin_stripe, route, tail_row
+from .cml import Y_SOURCE_BUS, finish, pair_block, pin_pair, tail_row
 
 
 def follower(cv, name):
@@ -35,12 +35,5 @@ def follower(cv, name):
         points += [(z, rx, ry) for rx, ry in tail.risers]
         x = tail.x1 + 600
     for pair in (c["inputs"][0], c["outputs"][0]):
-        t = tp.first_track_at_or_after(x)
-        for k, p in enumerate(pair):
-            points.append((p, tp.track_x(t + k), None))
-        x = tp.track_x(t + 1) + PIN_GAP
-    track = route(cv, points)
-    for net, px, py in points:
-        if py is None:
-            pin_stripe(cv, net, px, track[net] - 145, track[net] + 145)
-    return tp.width_for(x - PIN_GAP + 100 + 300)
+        x = pin_pair(points, pair, x)
+    return finish(cv, points, x)

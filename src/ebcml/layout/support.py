@@ -2,7 +2,7 @@
 from .. import tech
 from ..tech import nm
 from . import template as tp
-from .cml import RES_GAP, RES_X0, RES_Y0, load_pair, pin_stripe, route, tail_row
+from .cml import RES_GAP, RES_X0, RES_Y0, finish, load_pair, pin_pair, tail_row
 from .draw import rppd, via1
 
 
@@ -38,13 +38,7 @@ def term(cv):
     """The two terminating rppd, laid out and routed as a gate's loads."""
     w, l = nm(tech.TERM_W), nm(tech.TERM_L)
     points, x_right = load_pair(cv, w, l, "A_P", "A_N")
-    t = tp.first_track_at_or_after(x_right + 100)
-    points += [("A_N", tp.track_x(t), None), ("A_P", tp.track_x(t + 1), None)]
-    track = route(cv, points)
-    for net, x, y in points:
-        if y is None:
-            pin_stripe(cv, net, x, track[net] - 145, track[net] + 145)
-    return tp.width_for(tp.track_x(t + 1) + 100 + 300)
+    return finish(cv, points, pin_pair(points, ("A_N", "A_P"), x_right + 100))
 
 
 def tap(cv):

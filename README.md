@@ -25,9 +25,10 @@ ngspice, Icarus Verilog); the kit is read from `$PDK_ROOT/ihp-sg13g2`.
 VDD 1.5 V; corners as the kit's own 1.5 V Liberty set: typ = mos_tt/res_typ
 1.50 V 25 C, slow = mos_ss/res_wcs 1.35 V 125 C, fast = mos_ff/res_bcs
 1.65 V -40 C. Single-ended swing target 0.30 V (0.60 Vpp differential). Tail
-unit 100 uA. At most three switching levels above the tail; levels 2 and 3
-take inputs shifted down by 0.40 V. `make test` writes the headroom table at
-slow to `build/reports/headroom.md` (copy in `reports/headroom.md`).
+unit 100 uA (two stacked 8 um x 0.30 um devices, copied from `ebcml_bias`).
+At most three switching levels above the tail, inputs 0.20 V lower a level.
+The headroom table at slow (node voltages, tail V_DS, margin) is
+`reports/headroom.md` (written by `make datasheet`, checked in `make test`).
 
 ## Template
 
@@ -41,15 +42,18 @@ verifies each generated cell.
 ## Cells
 
 Every logic cell has both outputs: Z_P is the named function, Z_N its
-complement (AND2 and NAND2 are one cell). Inputs of level 2 and 3 (the
-lower pairs of a stack) take levels 0.40 V below CML levels; `ebcml_lsbuf_1`
-makes them.
+complement (AND2 and NAND2 are one cell). A pair at series level k (1 = at
+the loads) takes CML levels shifted down (k - 1) x 0.20 V; `ebcml_lsbuf_1`
+and `ebcml_ls2buf_1` make those levels. Three-level cells have pairs twice
+as wide (the 0.30 V swing then turns the off devices fully off).
 
 | cell | function | series levels |
 |---|---|---|
 | `ebcml_buf_1` | buffer, 200 uA tail | 1 |
 | `ebcml_buf_2` | buffer, 400 uA tail | 1 |
-| `ebcml_lsbuf_1` | buffer with outputs shifted down 0.40 V (common-mode rppd) | 1 |
+| `ebcml_lsbuf_1` | buffer, outputs one level step (0.20 V) down: drives level-2 inputs | 1 |
+| `ebcml_ls2buf_1` | buffer, outputs two level steps (0.40 V) down: drives level-3 inputs | 1 |
+| `ebcml_csf_1` | the paper's clock source follower (measured shift 0.64 V typ, 0.61 V slow) | - |
 | `ebcml_and2_1` | AND2 / NAND2 | 2 |
 | `ebcml_or2_1` | OR2 / NOR2 | 2 |
 | `ebcml_and3_1` | AND3 / NAND3 | 3 |
@@ -75,8 +79,9 @@ model with `specify` (`lib/`), and a datasheet row (`docs/datasheet.md`).
 
 ![ebcml_xor2_1 layout](docs/img/ebcml_xor2_1.png)
 
-`ebcml_xor2_1`: loads at the left, the select pair B on the tail, the two A
-pairs to its right, the Metal3 routing channel on top. (`python -m ebcml
+`ebcml_xor2_1`: the loads at the left (four half-width rppd, P N N P), the B
+pair on the tail row, the two A pairs to its right (each A B B A
+interdigitated), the Metal3 routing channel on top. (`python -m ebcml
 picture ebcml_xor2_1` renders it from the built GDS.)
 
 <!-- datasheet-table -->
@@ -102,12 +107,27 @@ Measured on the Magic RC-extracted cells (`make datasheet`; details in `docs/dat
 | `ebcml_fill` | 5.6 | - | - | - | - | - |
 <!-- /datasheet-table -->
 
+## Other reports
+
+- `docs/datasheet.md`: every figure per corner and arc, plots of the buffer.
+- `docs/comparison.md`: area, delay and power against the kit's CMOS cells
+  at their 1.5 V Liberty corners, the crossover frequency per function, and
+  a full-rate CMOS PRBS7 timed with OpenSTA (`make datasheet` writes it).
+- `reports/mc.md`: 200-sample Monte Carlo offset of every input pair
+  (`make mc`, about 4 minutes on 8 cores); `make test` runs 30 samples on
+  buf_1, xor2 and and3.
+- `reports/stage_times.md`: the test stages timed on two cores
+  (`make stage-report`).
+
 ## Layout of the repository
 
 - `src/ebcml/tech.py`: every constant (kit paths, corners, sizing, template, rules).
 - `src/ebcml/cells.py`: the cell list; `cdl/`: hand CDL (the LVS reference).
 - `src/ebcml/layout/`: drawing primitives, template, one generator per family.
 - `src/ebcml/views/`: LEF, Verilog and picture writers.
-- `src/ebcml/checks/`: kit DRC/LVS runner, template, LEF, invariants, Magic extraction.
-- `src/ebcml/sim.py`, `characterize.py`, `datasheet.py`: ngspice benches.
+- `src/ebcml/checks/`: kit DRC/LVS runner, template, LEF, invariants, Magic
+  extraction, centroids, Icarus testbenches.
+- `src/ebcml/compositions.py`: AND4, OR4, AO22 as trees of our cells.
+- `src/ebcml/sim.py`, `characterize.py`, `datasheet.py`, `montecarlo.py`,
+  `compare_kit.py`: ngspice benches, Monte Carlo, the comparison.
 - `tests/`: pytest; `tests/cases/` our inputs, `tests/fixtures/` files from elsewhere.

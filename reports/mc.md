@@ -4,41 +4,45 @@ Magic RC-extracted netlists, corner typ (1.5 V, 25.0 C), kit sections `mos_tt_mi
 
 | cell | pair | samples | sigma (mV) | mean (mV) | min..max (mV) | nominal (mV) | swing (mV) | margin | margin with mean | ok |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ebcml_buf_1 | A_P/A_N | 200 | 5.65 | +0.14 | -13.7..+16.5 | +0.01 | 332 | 19.57 | 19.41 | yes |
-| ebcml_buf_2 | A_P/A_N | 200 | 3.67 | +0.36 | -8.7..+9.2 | +0.15 | 335 | 30.49 | 29.52 | yes |
-| ebcml_lsbuf_1 | A_P/A_N | 200 | 5.22 | +0.03 | -12.1..+13.1 | +0.00 | 287 | 18.33 | 18.30 | yes |
-| ebcml_and2_1 | A_P/A_N | 200 | 5.77 | +2.61 | -17.5..+16.5 | +2.27 | 296 | 17.12 | 14.88 | NO: nominal (systematic) offset +2.27 mV beyond +-2.0 mV |
-| ebcml_and2_1 | B_P/B_N | 200 | 5.59 | +29.42 | +8.4..+43.3 | +29.97 | 296 | 17.66 | 6.41 | NO: nominal (systematic) offset +29.97 mV beyond +-2.0 mV; mean offset +29.42 mV beyond +-3.58 mV (2.0 + 4 sigma/sqrt(200)) |
-| ebcml_or2_1 | A_P/A_N | 200 | 5.78 | -1.99 | -22.1..+11.7 | -2.25 | 296 | 17.09 | 15.33 | NO: nominal (systematic) offset -2.25 mV beyond +-2.0 mV |
-| ebcml_or2_1 | B_P/B_N | 200 | 5.57 | -30.39 | -50.5..-16.1 | -29.95 | 296 | 17.75 | 6.29 | NO: nominal (systematic) offset -29.95 mV beyond +-2.0 mV; mean offset -30.39 mV beyond +-3.57 mV (2.0 + 4 sigma/sqrt(200)) |
-| ebcml_and3_1 | A_P/A_N | 200 | 5.88 | +17.20 | +4.7..+33.3 | +17.16 | 243 | 13.75 | 6.96 | NO: nominal (systematic) offset +17.16 mV beyond +-2.0 mV; mean offset +17.20 mV beyond +-3.66 mV (2.0 + 4 sigma/sqrt(200)); dc_logic: ebcml_and3_1 typ inputs (False, True, True): tail 197.1 uA is 0.896 x 2 bias units; dc_logic: ebcml_and3_1 typ inputs (True, True, True): tail 197.2 uA is 0.897 x 2 bias units |
-| ebcml_and3_1 | B_P/B_N | 200 | 6.68 | +59.76 | +40.7..+75.6 | +59.74 | 243 | 12.10 | 3.04 | NO: nominal (systematic) offset +59.74 mV beyond +-2.0 mV; mean offset +59.76 mV beyond +-3.89 mV (2.0 + 4 sigma/sqrt(200)); dc_logic: ebcml_and3_1 typ inputs (False, True, True): tail 197.1 uA is 0.896 x 2 bias units; dc_logic: ebcml_and3_1 typ inputs (True, True, True): tail 197.2 uA is 0.897 x 2 bias units |
-| ebcml_and3_1 | C_P/C_N | 200 | 5.78 | +68.58 | +49.8..+82.7 | +68.50 | 243 | 13.98 | 2.82 | NO: nominal (systematic) offset +68.50 mV beyond +-2.0 mV; mean offset +68.58 mV beyond +-3.64 mV (2.0 + 4 sigma/sqrt(200)); dc_logic: ebcml_and3_1 typ inputs (False, True, True): tail 197.1 uA is 0.896 x 2 bias units; dc_logic: ebcml_and3_1 typ inputs (True, True, True): tail 197.2 uA is 0.897 x 2 bias units |
-| ebcml_ao21_1 | A1_P/A1_N | 200 | 5.62 | -13.77 | -27.9..+0.3 | -13.58 | 248 | 14.70 | 8.09 | NO: nominal (systematic) offset -13.58 mV beyond +-2.0 mV; mean offset -13.77 mV beyond +-3.59 mV (2.0 + 4 sigma/sqrt(200)); dc_logic: ebcml_ao21_1 typ inputs (False, True, False): tail 197.2 uA is 0.897 x 2 bias units; dc_logic: ebcml_ao21_1 typ inputs (True, True, False): tail 197.1 uA is 0.896 x 2 bias units |
-| ebcml_ao21_1 | A2_P/A2_N | 200 | 7.14 | +0.35 | -21.2..+18.9 | +0.30 | 248 | 11.56 | 11.38 | NO: dc_logic: ebcml_ao21_1 typ inputs (False, True, False): tail 197.2 uA is 0.897 x 2 bias units; dc_logic: ebcml_ao21_1 typ inputs (True, True, False): tail 197.1 uA is 0.896 x 2 bias units |
-| ebcml_ao21_1 | B_P/B_N | 200 | 5.67 | -61.85 | -78.7..-48.6 | -61.83 | 248 | 14.58 | 3.14 | NO: nominal (systematic) offset -61.83 mV beyond +-2.0 mV; mean offset -61.85 mV beyond +-3.60 mV (2.0 + 4 sigma/sqrt(200)); dc_logic: ebcml_ao21_1 typ inputs (False, True, False): tail 197.2 uA is 0.897 x 2 bias units; dc_logic: ebcml_ao21_1 typ inputs (True, True, False): tail 197.1 uA is 0.896 x 2 bias units |
-| ebcml_oa21_1 | A1_P/A1_N | 200 | 5.91 | +13.54 | +1.7..+29.0 | +13.59 | 248 | 13.97 | 7.92 | NO: nominal (systematic) offset +13.59 mV beyond +-2.0 mV; mean offset +13.54 mV beyond +-3.67 mV (2.0 + 4 sigma/sqrt(200)); dc_logic: ebcml_oa21_1 typ inputs (False, False, True): tail 197.1 uA is 0.896 x 2 bias units; dc_logic: ebcml_oa21_1 typ inputs (True, False, True): tail 197.2 uA is 0.897 x 2 bias units |
-| ebcml_oa21_1 | A2_P/A2_N | 200 | 6.72 | -0.21 | -19.3..+14.5 | -0.30 | 248 | 12.29 | 12.16 | NO: dc_logic: ebcml_oa21_1 typ inputs (False, False, True): tail 197.1 uA is 0.896 x 2 bias units; dc_logic: ebcml_oa21_1 typ inputs (True, False, True): tail 197.2 uA is 0.897 x 2 bias units |
-| ebcml_oa21_1 | B_P/B_N | 200 | 5.70 | +62.06 | +43.4..+75.6 | +62.02 | 248 | 14.49 | 3.13 | NO: nominal (systematic) offset +62.02 mV beyond +-2.0 mV; mean offset +62.06 mV beyond +-3.61 mV (2.0 + 4 sigma/sqrt(200)); dc_logic: ebcml_oa21_1 typ inputs (False, False, True): tail 197.1 uA is 0.896 x 2 bias units; dc_logic: ebcml_oa21_1 typ inputs (True, False, True): tail 197.2 uA is 0.897 x 2 bias units |
-| ebcml_xor2_1 | A_P/A_N | 200 | 6.11 | +0.47 | -19.1..+14.4 | +0.01 | 299 | 16.30 | 15.89 | yes |
-| ebcml_xor2_1 | B_P/B_N | 200 | 6.04 | -0.58 | -15.8..+17.4 | -0.01 | 299 | 16.48 | 15.97 | yes |
-| ebcml_mux2_1 | A0_P/A0_N | 200 | 5.45 | +1.48 | -10.7..+17.7 | +1.60 | 299 | 18.29 | 16.77 | yes |
-| ebcml_mux2_1 | A1_P/A1_N | 200 | 6.51 | +1.74 | -15.8..+16.8 | +1.59 | 299 | 15.29 | 14.04 | yes |
-| ebcml_mux2_1 | S_P/S_N | 200 | 5.63 | -0.02 | -17.5..+12.7 | -0.01 | 299 | 17.69 | 17.67 | yes |
+| ebcml_buf_1 | A_P/A_N | 200 | 5.60 | -0.72 | -16.6..+13.4 | -0.05 | 332 | 19.78 | 19.71 | yes |
+| ebcml_buf_2 | A_P/A_N | 200 | 3.67 | -0.04 | -9.7..+10.3 | -0.06 | 339 | 30.78 | 30.60 | yes |
+| ebcml_lsbuf_1 | A_P/A_N | 200 | 5.37 | +0.19 | -13.8..+18.6 | -0.05 | 328 | 20.40 | 20.33 | yes |
+| ebcml_ls2buf_1 | A_P/A_N | 200 | 5.38 | +0.19 | -13.9..+18.6 | -0.06 | 287 | 17.82 | 17.75 | yes |
+| ebcml_and2_1 | A_P/A_N | 200 | 5.24 | +4.39 | -13.3..+18.1 | +4.34 | 307 | 19.53 | 15.30 | yes |
+| ebcml_and2_1 | B_P/B_N | 200 | 6.17 | +34.53 | +17.8..+53.7 | +35.54 | 307 | 16.57 | 5.68 | yes |
+| ebcml_or2_1 | A_P/A_N | 200 | 5.26 | -4.45 | -22.0..+9.3 | -4.44 | 307 | 19.44 | 15.17 | yes |
+| ebcml_or2_1 | B_P/B_N | 200 | 6.19 | -36.63 | -53.7..-16.6 | -35.65 | 307 | 16.52 | 5.66 | yes |
+| ebcml_and3_1 | A_P/A_N | 200 | 3.76 | +1.32 | -9.5..+10.0 | +1.83 | 307 | 27.20 | 23.40 | yes |
+| ebcml_and3_1 | B_P/B_N | 200 | 4.02 | +36.52 | +25.1..+47.7 | +36.88 | 307 | 25.45 | 6.27 | yes |
+| ebcml_and3_1 | C_P/C_N | 200 | 4.06 | +46.60 | +36.4..+58.0 | +46.85 | 307 | 25.17 | 5.19 | yes |
+| ebcml_ao21_1 | A1_P/A1_N | 200 | 3.75 | -0.51 | -11.3..+8.1 | +0.03 | 310 | 27.56 | 27.49 | yes |
+| ebcml_ao21_1 | A2_P/A2_N | 200 | 4.02 | +34.14 | +22.8..+45.4 | +34.54 | 310 | 25.73 | 6.66 | yes |
+| ebcml_ao21_1 | B_P/B_N | 200 | 4.05 | -43.36 | -53.7..-32.2 | -43.24 | 310 | 25.54 | 5.60 | yes |
+| ebcml_oa21_1 | A1_P/A1_N | 200 | 3.75 | -0.59 | -11.3..+8.0 | -0.04 | 310 | 27.56 | 27.45 | yes |
+| ebcml_oa21_1 | A2_P/A2_N | 200 | 4.04 | -34.80 | -47.5..-23.6 | -34.56 | 310 | 25.58 | 6.64 | yes |
+| ebcml_oa21_1 | B_P/B_N | 200 | 4.06 | +43.06 | +32.9..+54.5 | +43.30 | 310 | 25.47 | 5.59 | yes |
+| ebcml_xor2_1 | A_P/A_N | 200 | 5.57 | -0.48 | -19.0..+13.0 | -0.04 | 313 | 18.71 | 18.66 | yes |
+| ebcml_xor2_1 | B_P/B_N | 200 | 6.04 | -0.08 | -18.8..+17.7 | -0.08 | 313 | 17.26 | 17.19 | yes |
+| ebcml_mux2_1 | A0_P/A0_N | 200 | 5.44 | +2.99 | -11.9..+18.8 | +2.73 | 312 | 19.14 | 16.40 | yes |
+| ebcml_mux2_1 | A1_P/A1_N | 200 | 5.85 | +2.48 | -11.7..+20.2 | +2.71 | 312 | 17.80 | 15.42 | yes |
+| ebcml_mux2_1 | S_P/S_N | 200 | 5.64 | +0.09 | -13.9..+13.1 | -0.09 | 312 | 18.46 | 18.37 | yes |
+| ebcml_csf_1 | A_P/A_N | 200 | 5.83 | +0.08 | -13.9..+16.5 | -0.22 | 257 | 14.71 | 14.53 | yes |
 
 Independent draws (copy 0 of each cell: delvto of every MOS instance, nsmm_rsh of every rppd instance, per sample):
 
 | cell | instances | all differ in every sample | every instance varies | max abs correlation between instances |
 |---|---|---|---|---|
-| ebcml_buf_1 | 18 | yes | yes | 0.23 |
-| ebcml_buf_2 | 34 | yes | yes | 0.26 |
-| ebcml_lsbuf_1 | 19 | yes | yes | 0.23 |
-| ebcml_and2_1 | 26 | yes | yes | 0.23 |
-| ebcml_or2_1 | 26 | yes | yes | 0.23 |
-| ebcml_and3_1 | 34 | yes | yes | 0.23 |
-| ebcml_ao21_1 | 34 | yes | yes | 0.23 |
-| ebcml_oa21_1 | 34 | yes | yes | 0.23 |
-| ebcml_xor2_1 | 34 | yes | yes | 0.23 |
-| ebcml_mux2_1 | 34 | yes | yes | 0.23 |
+| ebcml_buf_1 | 20 | yes | yes | 0.20 |
+| ebcml_buf_2 | 36 | yes | yes | 0.26 |
+| ebcml_lsbuf_1 | 21 | yes | yes | 0.20 |
+| ebcml_ls2buf_1 | 21 | yes | yes | 0.20 |
+| ebcml_and2_1 | 28 | yes | yes | 0.20 |
+| ebcml_or2_1 | 28 | yes | yes | 0.20 |
+| ebcml_and3_1 | 60 | yes | yes | 0.26 |
+| ebcml_ao21_1 | 60 | yes | yes | 0.26 |
+| ebcml_oa21_1 | 60 | yes | yes | 0.26 |
+| ebcml_xor2_1 | 36 | yes | yes | 0.23 |
+| ebcml_mux2_1 | 36 | yes | yes | 0.20 |
+| ebcml_csf_1 | 16 | yes | yes | 0.23 |
 
-Wall time 206.8 s on 8 parallel ngspice runs (extraction included).
+Wall time 301.6 s on 8 parallel ngspice runs (extraction included).
