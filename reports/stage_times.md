@@ -2,12 +2,16 @@
 
 | stage (test file) | seconds |
 |---|---|
-| tests/test_extract.py | 2.0 |
+| tests/test_centroid.py | 24.4 |
+| tests/test_compare_kit.py | 6.2 |
+| tests/test_compositions.py | 0.1 |
+| tests/test_extract.py | 3.0 |
 | tests/test_invariants.py | 0.1 |
-| tests/test_layout.py | 59.9 |
-| tests/test_postlayout.py | 6.3 |
+| tests/test_layout.py | 173.9 |
+| tests/test_mc.py | 40.5 |
+| tests/test_postlayout.py | 56.7 |
 | tests/test_rules.py | 0.0 |
-| tests/test_sim.py | 13.9 |
-| tests/test_support_dc.py | 1.1 |
-| tests/test_views.py | 0.2 |
-| total | 83.5 |
+| tests/test_sim.py | 95.8 |
+| tests/test_support_dc.py | 1.0 |
+| tests/test_views.py | 0.4 |
+| total | 402.1 |
