@@ -417,6 +417,56 @@ def _f(x, fmt):
     return "n/a" if x is None else format(x, fmt)
 
 
+MC_JSON = tech.REPO / "reports" / "mc.json"
+CELL_IMG_DIR = tech.REPO / "docs" / "img" / "cells"
+
+
+def cell_pictures():
+    """{path: PNG bytes}: a small picture of every cell's layout."""
+    import tempfile
+    from pathlib import Path
+
+    from .views import picture
+    out = {}
+    with tempfile.TemporaryDirectory() as tmp:
+        for name in cells.CELLS:
+            png = Path(tmp) / f"{name}.png"
+            picture.render(name, png, width=480)
+            out[CELL_IMG_DIR / f"{name}.png"] = png.read_bytes()
+    return out
+
+
+def per_cell_section(data):
+    """Static power, matching (from reports/mc.json, `make mc`) and a
+    picture of each cell."""
+    mc = json.loads(MC_JSON.read_text()) if MC_JSON.exists() else {}
+    L = ["## Per cell: power, matching, layout", "",
+         "Static power = VDD x the cell's supply current (CML draws it at "
+         "every rate). Matching: 200-sample Monte Carlo of the extracted "
+         "cell at typ (reports/mc.md; `make mc`): worst input pair's offset "
+         "sigma, and its margin swing / (3 sigma).", "",
+         "| cell | function | static power typ / slow / fast (uW) | "
+         "worst offset sigma (mV) | margin swing/(3 sigma) | layout |",
+         "|---|---|---|---|---|---|"]
+    for name in cells.CELLS:
+        d = data[name]
+        power = []
+        for c in CORNERS:
+            ua = d.get(c, {}).get("tail_ua", d.get(c, {}).get("current_ua"))
+            power.append(f"{sim.vdd(c) * ua:.0f}" if ua is not None else "-")
+        pairs = mc.get(name, {})          # {pair: figures}
+        if pairs:
+            worst = max(pairs.values(), key=lambda p: p["sigma_mv"])
+            sig, margin = f"{worst['sigma_mv']:.2f}", f"{worst['margin']:.1f}"
+        else:
+            sig = margin = "-"
+        function = cells.cell(name)["function"].replace("|", "\\|")
+        L.append(f"| {name} | {function} | "
+                 f"{' / '.join(power)} | {sig} | {margin} | "
+                 f"![{name}](img/cells/{name}.png) |")
+    return L + [""]
+
+
 def markdown(data, refs, wall_s=None):
     logic, bias, term = logic_cells(), bias_cells(), term_cells()
     L = ["# ebcml datasheet (post-layout)", "",
@@ -504,6 +554,7 @@ def markdown(data, refs, wall_s=None):
                      + " | ".join(f"{fig[c]['fo4_ps']:.1f}" for c in CORNERS)
                      + " |")
     L.append("")
+    L += per_cell_section(data)
     fol = [n for n in data if "shift_v" in data[n]]
     if fol:
         L += ["## Source follower: DC shift", "",
@@ -672,6 +723,7 @@ def main(argv=()):
         MD_PATH: markdown(data, refs, wall).encode(),
         WAVE_PNG: waveform_png(extra),
         TAIL_PNG: tail_png(data),
+        **cell_pictures(),
     }
     write_all(outputs)
     for p, b in outputs.items():

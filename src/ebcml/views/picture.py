@@ -19,7 +19,7 @@ def render(cell, out, width=900):
     view.max_hier()
     view.zoom_fit()
     out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".tmp.png")
+    tmp = out.with_name("." + out.name + ".tmp.png")
     bbox = view.active_cellview().cell.dbbox()
     height = int(width * bbox.height() / bbox.width())
     view.save_image(str(tmp), width, max(height, 200))

@@ -98,6 +98,29 @@ Delay of every arc (average of rise and fall, ps); level: the input pair's serie
 | ebcml_mux2_1 | S | 2 | A0=0, A1=1 | 102.8 | 119.5 | 90.2 | 161.7 | 181.4 | 146.5 |
 | ebcml_csf_1 | A | 1 | - | 26.4 | 33.8 | 21.3 | 51.1 | 65.9 | 41.2 |
 
+## Per cell: power, matching, layout
+
+Static power = VDD x the cell's supply current (CML draws it at every rate). Matching: 200-sample Monte Carlo of the extracted cell at typ (reports/mc.md; `make mc`): worst input pair's offset sigma, and its margin swing / (3 sigma).
+
+| cell | function | static power typ / slow / fast (uW) | worst offset sigma (mV) | margin swing/(3 sigma) | layout |
+|---|---|---|---|---|---|
+| ebcml_buf_1 | Z = A (CML buffer) | 334 / 224 / 486 | 5.60 | 19.8 | ![ebcml_buf_1](img/cells/ebcml_buf_1.png) |
+| ebcml_buf_2 | Z = A (CML buffer) | 667 / 447 / 971 | 3.67 | 30.8 | ![ebcml_buf_2](img/cells/ebcml_buf_2.png) |
+| ebcml_lsbuf_1 | Z = A, outputs one level step (0.20 V) down: drives level-2 inputs | 333 / 223 / 483 | 5.37 | 20.4 | ![ebcml_lsbuf_1](img/cells/ebcml_lsbuf_1.png) |
+| ebcml_ls2buf_1 | Z = A, outputs two level steps (0.40 V) down: drives level-3 inputs | 328 / 221 / 475 | 5.38 | 17.8 | ![ebcml_ls2buf_1](img/cells/ebcml_ls2buf_1.png) |
+| ebcml_and2_1 | Z = A & B (Z_N: NAND2) | 322 / 214 / 472 | 6.17 | 16.6 | ![ebcml_and2_1](img/cells/ebcml_and2_1.png) |
+| ebcml_or2_1 | Z = A \| B (Z_N: NOR2) | 322 / 214 / 472 | 6.19 | 16.5 | ![ebcml_or2_1](img/cells/ebcml_or2_1.png) |
+| ebcml_and3_1 | Z = A & B & C (Z_N: NAND3) | 312 / 206 / 461 | 4.06 | 25.2 | ![ebcml_and3_1](img/cells/ebcml_and3_1.png) |
+| ebcml_ao21_1 | Z = A1 & A2 \| B (Z_N: AOI21) | 312 / 206 / 461 | 4.05 | 25.5 | ![ebcml_ao21_1](img/cells/ebcml_ao21_1.png) |
+| ebcml_oa21_1 | Z = (A1 \| A2) & B (Z_N: OAI21) | 312 / 206 / 461 | 4.06 | 25.5 | ![ebcml_oa21_1](img/cells/ebcml_oa21_1.png) |
+| ebcml_xor2_1 | Z = A ^ B (Z_N: XNOR2) | 320 / 213 / 470 | 6.04 | 17.3 | ![ebcml_xor2_1](img/cells/ebcml_xor2_1.png) |
+| ebcml_mux2_1 | Z = S ? A1 : A0 | 320 / 213 / 470 | 5.85 | 17.8 | ![ebcml_mux2_1](img/cells/ebcml_mux2_1.png) |
+| ebcml_csf_1 | clock source follower (the paper's): Z = A one V_GS lower | 330 / 221 / 482 | 5.83 | 14.7 | ![ebcml_csf_1](img/cells/ebcml_csf_1.png) |
+| ebcml_bias | bias reference: makes VBN for tail units of 100 uA | 158 / 108 / 225 | - | - | ![ebcml_bias](img/cells/ebcml_bias.png) |
+| ebcml_term | load termination: rppd from A_P and A_N to VDD | - / - / - | - | - | ![ebcml_term](img/cells/ebcml_term.png) |
+| ebcml_tap | substrate tap to VSS | - / - / - | - | - | ![ebcml_tap](img/cells/ebcml_tap.png) |
+| ebcml_fill | fill: carries VDD, VSS and VBN rails, no taps | - / - / - | - | - | ![ebcml_fill](img/cells/ebcml_fill.png) |
+
 ## Source follower: DC shift
 
 The high output's distance below VDD with the input pair at CML levels (input high = VDD).
@@ -155,5 +178,3 @@ Quoted by code from docs/refs/000_380db966ecb24ba2.txt (a 24 Gb/s PRBS7 generato
 | data-pair width / clock-pair width (latch) | 3/5 | no clocked cell in this library yet |
 | output eye at 24 Gb/s / 10 Gb/s (measured) | 280 / 390 mVpp | no output driver in this library yet |
 | chip area | 630 x 470 um2 | cell areas: see the tables above |
-
-Run time of the generating run: 169 s on 8 cores.
