@@ -9,20 +9,19 @@ from .draw import rppd, via1
 def bias(cv):
     """Series rppd segments from VDD into a diode-connected tail unit."""
     w, l = nm(tech.BIAS_SEG_W), nm(tech.BIAS_SEG_L)
-    heads = []
+    segs = []                       # (x0, bottom head M1, top head M1)
     for i in range(tech.BIAS_SEGMENTS):
         x0 = RES_X0 + i * (w + RES_GAP)
-        heads.append((x0,) + rppd(cv, x0, RES_Y0, w, l))
-    # Segment 1 top to VDD; then bottom-bottom, top-top ... (a meander).
-    x0, _, top = heads[0]
+        segs.append((x0,) + rppd(cv, x0, RES_Y0, w, l))
+    # A meander: segment 1's top head on the VDD rail, then segment k joined
+    # to k+1 at the bottom (k odd) or the top (k even).
+    x0, _, top = segs[0]
     cv.rect("Metal1", x0, top.bottom, x0 + w, tp.H)
-    for i in range(1, tech.BIAS_SEGMENTS - 1 + 1):
-        if i == tech.BIAS_SEGMENTS:
-            break
-        a = heads[i - 1][1] if i % 2 == 1 else heads[i - 1][2]
-        b = heads[i][1] if i % 2 == 1 else heads[i][2]
+    for k in range(1, tech.BIAS_SEGMENTS):
+        side = 1 if k % 2 == 1 else 2
+        a, b = segs[k - 1][side], segs[k][side]
         cv.rect("Metal1", a.left, a.bottom, b.right, a.top)
-    last = heads[-1]
+    last = segs[-1]
     end = last[1] if tech.BIAS_SEGMENTS % 2 == 1 else last[2]
     x_dev = tp.track_x(tp.first_track_at_or_after(last[0] + w + 800))
     row = tail_row(cv, x_dev, nm(tech.TAIL_W_PER_UNIT), "VBN")
