@@ -116,6 +116,9 @@ Measured on the Magic RC-extracted cells (`make datasheet`; details in `docs/dat
 - `reports/mc.md`: 200-sample Monte Carlo offset of every input pair
   (`make mc`, about 4 minutes on 8 cores); `make test` runs 30 samples on
   buf_1, xor2 and and3.
+- `tests/test_kit_copy.py`: no cell equals a kit standard cell (XOR of
+  Activ, GatPoly, Metal1, mirrored too); it prints the closest pair
+  (ebcml_fill ~ sg13g2_fill_1, 1.09 um2 of XOR).
 - `reports/stage_times.md`: the test stages timed on two cores
   (`make stage-report`).
 
