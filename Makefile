@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv views refs test datasheet mc stage-report clean
+.PHONY: all venv views refs test datasheet mc liberty stage-report clean
 all: venv refs views
 
 $(VENV)/.stamp: requirements.txt
@@ -25,6 +25,11 @@ views: venv
 
 datasheet: views
 	$(PY) -m ebcml datasheet
+
+# NLDM tables of every arc at typ, slow, fast from the extracted cells
+# (reports/liberty_tables.json), then lib/ebcml_<corner>.lib.
+liberty: views
+	$(PY) -m ebcml.liberty
 
 # Monte Carlo offset of every logic cell, 200 samples, all cores
 # (reports/mc.json, reports/mc.md).

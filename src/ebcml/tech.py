@@ -276,3 +276,20 @@ MC_MEAN_Z = 4.0
 # common-centroid layout has equal centroids by construction, the one grid
 # step absorbs a centre that falls between grid points.
 CENTROID_TOL_NM = 5
+
+# --- liberty
+# NLDM index (src/ebcml/liberty.py): input transition (20-80 % of the
+# differential swing of an ideal PWL ramp) x load (one capacitor on EACH of
+# Z_P and Z_N). They bracket the cells' own FO1..FO4 transitions and loads
+# (measured input pin 11-48 fF with Miller: FO4 up to ~195 fF; output
+# transitions there up to ~500 ps, but 527 ps for and3 at slow: a known gap,
+# tests/test_liberty.py). A 700 ps top was tried: with so slow a ramp the
+# lower pair of and2 (its +35 mV systematic offset) switches before the
+# input crosses zero, a negative delay the bench rejects.
+LIB_TRANSITIONS_PS = (10.0, 40.0, 100.0, 250.0, 500.0)
+LIB_LOADS_FF = (2.0, 15.0, 40.0, 100.0, 200.0)
+LIB_SLEW_LOW, LIB_SLEW_HIGH = 0.2, 0.8     # transition thresholds (fraction)
+LIB_EDGE1_PS, LIB_EDGE2_PS, LIB_STOP_PS = 100.0, 3100.0, 6100.0
+LIB_STEP_PS = 2.0                          # tran step (= max step) of the bench
+LIB_RESIM_TOL = 0.10                       # re-simulated arc vs table entry
+LIB_RESIM_POINT = (2, 2)                   # (transition, load) index re-run

@@ -15,7 +15,12 @@ from these cells.
 PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell, pdkmaster-io-klayout, klayout,
 numpy, matplotlib, pytest), copies `../shared/refs` verbatim into
 `docs/refs/`, draws every cell into `build/gds/` and writes `lib/ebcml.lef`
-and `lib/ebcml.v`. `make datasheet` re-simulates the extracted cells and
+and `lib/ebcml.v`. `make liberty` (about 7 minutes on 8 cores) re-measures
+the NLDM tables (5 input transitions x 5 loads, every arc, typ/slow/fast) on
+the extracted cells into `reports/liberty_tables.json` and writes
+`lib/ebcml_typ.lib`, `lib/ebcml_slow.lib`, `lib/ebcml_fast.lib`; `make test`
+checks them against the tables, reads them with OpenSTA and re-simulates one
+arc per cell. `make datasheet` re-simulates the extracted cells and
 rewrites `reports/datasheet.json` and `docs/datasheet.md`. The tools used are
 those on the machine's PATH (KLayout with the kit's DRC/LVS decks, Magic,
 ngspice, Icarus Verilog); the kit is read from `$PDK_ROOT/ihp-sg13g2`.
@@ -74,8 +79,9 @@ level-2 input. A four-input function cannot be one cell within three series
 levels (AO22 needs four on some path).
 
 Per cell: a PDKMaster circuit (`src/ebcml/circuits.py`), a hand-written CDL
-(`cdl/`), a generated layout (`src/ebcml/layout/`), a LEF macro and a Verilog
-model with `specify` (`lib/`), and a datasheet row (`docs/datasheet.md`).
+(`cdl/`), a generated layout (`src/ebcml/layout/`), a LEF macro, a Verilog
+model with `specify` and Liberty timing in three corners (`lib/`), and a
+datasheet row (`docs/datasheet.md`).
 
 ![ebcml_xor2_1 layout](docs/img/ebcml_xor2_1.png)
 
