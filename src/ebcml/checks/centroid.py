@@ -34,6 +34,7 @@ import klayout.db as kdb
 
 from .. import cells, netlist, tech
 from . import kit
+from .invariants import partner
 
 NMOS, RPPD = "sg13_lv_nmos", "rppd"
 RUN_DIR = tech.BUILD / "centroid"
@@ -62,18 +63,6 @@ class PairResult:
 # --------------------------------------------------------------------------
 # Pairs from the CDL
 
-def _partner(net, pin_pairs):
-    for p, n in pin_pairs:
-        if net == p:
-            return n
-        if net == n:
-            return p
-    for a, b in (("_P", "_N"), ("_N", "_P")):
-        if net.endswith(a):
-            return net[:-2] + b
-    return None
-
-
 def _p_side(net, pin_pairs):
     return any(net == p for p, _ in pin_pairs) or (
         net.endswith("_P") and not any(net == n for _, n in pin_pairs))
@@ -92,7 +81,7 @@ def matched_pairs(name, cdl_text=None):
     for d in nmos:
         if d.name in used or not _p_side(d.nodes[1], pin_pairs):
             continue
-        want = _partner(d.nodes[1], pin_pairs)
+        want = partner(d.nodes[1], pin_pairs)
         sd = {d.nodes[0], d.nodes[2]}
         for m in nmos:
             if m.name in used or m is d or m.nodes[1] != want:

@@ -167,8 +167,8 @@ def _check_types(name, sub):
     return faults
 
 
-def _partner(gate, pin_pairs):
-    """The N gate of a P gate and back: a pin pair, or internal X_P/X_N."""
+def partner(gate, pin_pairs):
+    """The N net of a P net and back: a pin pair, or internal X_P/X_N."""
     for p_, n_ in pin_pairs:
         if gate == p_:
             return n_
@@ -329,7 +329,7 @@ def _check_logic(name, sub, c):
     unpaired = [d for d in switching if d.name in source]
     while unpaired:
         d = unpaired.pop(0)
-        want = _partner(d.nodes[1], pin_pairs)
+        want = partner(d.nodes[1], pin_pairs)
         mates = [m for m in unpaired if source[m.name] == source[d.name]
                  and m.nodes[1] == want]
         if not mates:
