@@ -113,7 +113,6 @@ VBN_Y = CELL_H / 2             # VBN Metal3 rail centre (row centre: flipped
 VBN_W = 0.42                   # rows keep it in place)
 M2_PITCH = 0.48                # vertical Metal2 pin tracks
 M2_OFFSET = 0.24
-M3_PITCH = 0.42
 PIN_W = 0.20                   # Metal2 pin stripe width (Metal2.width)
 
 

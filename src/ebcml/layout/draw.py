@@ -13,7 +13,6 @@ R = {k: nm(v) for k, v in tech.RULE.items()}
 CONT = R["Cont.size"]
 CONT_PITCH = CONT + R["Cont.space"]
 VIA = R["Via1.size"]
-VIA_PITCH = VIA + R["Via1.space"]
 M2_W = nm(tech.PIN_W)          # Metal2 (and Metal3) wire width
 
 
