@@ -251,6 +251,67 @@ module ebcml_mux2_1 (A0_P, A0_N, A1_P, A1_N, S_P, S_N, Z_P, Z_N);
   endspecify
 endmodule
 
+// ebcml_dlatch_1: D latch: Z = D while CK = 1, holds while CK = 0
+`timescale 1ps/1fs
+module ebcml_dlatch_1 (D_P, D_N, CK_P, CK_N, Z_P, Z_N);
+  input D_P, D_N;
+  input CK_P, CK_N;
+  output Z_P, Z_N;
+  wire ck_ok = ((CK_P ^ CK_N) === 1'b1);
+  wire d_ok = ((D_P ^ D_N) === 1'b1);
+  wire f = (D_P);
+  // Power-up state 0: the model starts in the all-zero lock of an
+  // LFSR, the worst case for a PRBS (its start logic must leave it).
+  reg q = 1'b0;
+  always @* if (ck_ok && CK_P === 1'b1) q = d_ok ? f : 1'bx;
+  assign Z_P = ck_ok ? q : 1'bx;
+  assign Z_N = ck_ok ? ~q : 1'bx;
+  specify
+    specparam t_d_z = 80.0, t_ck_z = 90.0;
+    (D_P *> Z_P) = (t_d_z, t_d_z);
+    (D_P *> Z_N) = (t_d_z, t_d_z);
+    (D_N *> Z_P) = (t_d_z, t_d_z);
+    (D_N *> Z_N) = (t_d_z, t_d_z);
+    (CK_P *> Z_P) = (t_ck_z, t_ck_z);
+    (CK_P *> Z_N) = (t_ck_z, t_ck_z);
+    (CK_N *> Z_P) = (t_ck_z, t_ck_z);
+    (CK_N *> Z_N) = (t_ck_z, t_ck_z);
+  endspecify
+endmodule
+
+// ebcml_xorlatch_1: XOR latch: Z = A ^ B while CK = 1, holds while CK = 0
+`timescale 1ps/1fs
+module ebcml_xorlatch_1 (A_P, A_N, B_P, B_N, CK_P, CK_N, Z_P, Z_N);
+  input A_P, A_N;
+  input B_P, B_N;
+  input CK_P, CK_N;
+  output Z_P, Z_N;
+  wire ck_ok = ((CK_P ^ CK_N) === 1'b1);
+  wire d_ok = ((A_P ^ A_N) === 1'b1) & ((B_P ^ B_N) === 1'b1);
+  wire f = (~A_P & B_P) | (A_P & ~B_P);
+  // Power-up state 0: the model starts in the all-zero lock of an
+  // LFSR, the worst case for a PRBS (its start logic must leave it).
+  reg q = 1'b0;
+  always @* if (ck_ok && CK_P === 1'b1) q = d_ok ? f : 1'bx;
+  assign Z_P = ck_ok ? q : 1'bx;
+  assign Z_N = ck_ok ? ~q : 1'bx;
+  specify
+    specparam t_d_z = 130.0, t_ck_z = 100.0;
+    (A_P *> Z_P) = (t_d_z, t_d_z);
+    (A_P *> Z_N) = (t_d_z, t_d_z);
+    (A_N *> Z_P) = (t_d_z, t_d_z);
+    (A_N *> Z_N) = (t_d_z, t_d_z);
+    (B_P *> Z_P) = (t_d_z, t_d_z);
+    (B_P *> Z_N) = (t_d_z, t_d_z);
+    (B_N *> Z_P) = (t_d_z, t_d_z);
+    (B_N *> Z_N) = (t_d_z, t_d_z);
+    (CK_P *> Z_P) = (t_ck_z, t_ck_z);
+    (CK_P *> Z_N) = (t_ck_z, t_ck_z);
+    (CK_N *> Z_P) = (t_ck_z, t_ck_z);
+    (CK_N *> Z_N) = (t_ck_z, t_ck_z);
+  endspecify
+endmodule
+
 // ebcml_csf_1: clock source follower (the paper's): Z = A one V_GS lower
 `timescale 1ps/1fs
 module ebcml_csf_1 (A_P, A_N, Z_P, Z_N);
@@ -321,4 +382,13 @@ module ebcml_ao22_c (A1_P, A1_N, A2_P, A2_N, B1_P, B1_N, B2_P, B2_N, Z_P, Z_N);
   ebcml_and2_1 u2 (.A_P(B1_P), .A_N(B1_N), .B_P(B2_P), .B_N(B2_N), .Z_P(n2_P), .Z_N(n2_N));
   ebcml_lsbuf_1 u3 (.A_P(n2_P), .A_N(n2_N), .Z_P(n2s_P), .Z_N(n2s_N));
   ebcml_or2_1 u4 (.A_P(n1_P), .A_N(n1_N), .B_P(n2s_P), .B_N(n2s_N), .Z_P(Z_P), .Z_N(Z_N));
+endmodule
+
+// ebcml_div2_c: Z toggles on each rising edge of CK (divide by 2): a master-slave flip-flop fed back inverted (composition of our cells)
+module ebcml_div2_c (CK_P, CK_N, Z_P, Z_N);
+  input CK_P, CK_N;
+  output Z_P, Z_N;
+  wire m_P, m_N;
+  ebcml_dlatch_1 m (.D_P(Z_N), .D_N(Z_P), .CK_P(CK_N), .CK_N(CK_P), .Z_P(m_P), .Z_N(m_N));
+  ebcml_dlatch_1 s (.D_P(m_P), .D_N(m_N), .CK_P(CK_P), .CK_N(CK_N), .Z_P(Z_P), .Z_N(Z_N));
 endmodule

@@ -19,18 +19,25 @@ def write_text_atomic(path, text):
 
 
 def typ_delays():
-    """Verilog specify delays: typ FO1 delay of each logic cell from the
-    committed datasheet (reports/datasheet.json, written by `make datasheet`
-    from our own ngspice runs on the extracted cells)."""
+    """Verilog specify delays: typ FO1 delay of each logic cell and latch
+    (D -> Z; a latch also ck_q, CK -> Z) from the committed datasheet
+    (reports/datasheet.json, written by `make datasheet` from our own
+    ngspice runs on the extracted cells)."""
     if not DATASHEET_JSON.exists():
         raise SystemExit(f"{DATASHEET_JSON} missing: run `make datasheet` first")
     data = json.loads(DATASHEET_JSON.read_text())
     out = {}
-    for n in cells.logic_cells():
+    for n in cells.logic_cells() + cells.latch_cells():
         if n not in data:
             raise SystemExit(f"{DATASHEET_JSON} has no entry for {n}: run `make datasheet`")
         d = data[n]["typ"]["fo1_ps"]
         out[n] = {"rise": d, "fall": d}
+        if n in cells.latch_cells():
+            # a latch's clock-to-output delay, measured apart from D -> Z
+            if "ck_q_ps" not in data[n]["typ"]:
+                raise SystemExit(f"{DATASHEET_JSON}: latch {n} has no typ "
+                                 "ck_q_ps (clock to Z): run `make datasheet`")
+            out[n]["ck_q"] = data[n]["typ"]["ck_q_ps"]
     return out
 
 

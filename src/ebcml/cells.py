@@ -26,10 +26,18 @@ def block_levels(blocks):
     return [of(i) for i in range(len(blocks))]
 
 
-def _gate(function, pins, blocks, logic, units=2, cm_shift=0):
+def _gate(function, pins, blocks, logic, units=2, cm_shift=0, clock=None,
+          wide_3level=True):
     """A series-gated CML gate. blocks: (input pair stem, source net, drain
     of the P-gate device, drain of the N-gate device), bottom level first;
-    the first block sits on the tail node T."""
+    the first block sits on the tail node T. A block on stem "Z" is the
+    hold pair of a latch: its gates are the cell's own outputs.
+
+    clock: a latch's clock stem; the cell is then transparent (Z = logic
+    of the other inputs) while the clock is 1 and holds while it is 0.
+    wide_3level: three-level cells get tech.PAIR_W_3LEVEL_FACTOR wider
+    pairs (an AND3 output leaks through three off devices); the XOR-latch
+    opts out (see its entry)."""
     levels = block_levels(blocks)
     pin_level = {}
     for (pin, *_), lv in zip(blocks, levels):
@@ -38,7 +46,8 @@ def _gate(function, pins, blocks, logic, units=2, cm_shift=0):
         "family": "cml", "units": units, "function": function,
         # each switching device's width (um); see tech.PAIR_W_3LEVEL_FACTOR
         "pair_w": tech.PAIR_W_PER_UNIT * units *
-                  (tech.PAIR_W_3LEVEL_FACTOR if max(levels) == 3 else 1),
+                  (tech.PAIR_W_3LEVEL_FACTOR if max(levels) == 3 and wide_3level
+                   else 1),
         "inputs": [(f"{p}_P", f"{p}_N") for p in pins],
         "outputs": [("Z_P", "Z_N")],
         "blocks": blocks, "logic": logic, "levels": max(levels),
@@ -47,6 +56,7 @@ def _gate(function, pins, blocks, logic, units=2, cm_shift=0):
         # sit cm_shift x LEVEL_SHIFT_V lower, ready for an input of level
         # cm_shift + 1.
         "cm_shift": cm_shift,
+        "clock": clock,
     }
 
 
@@ -92,6 +102,32 @@ CELLS = {
                           [("S", "T", "n1", "n0"), ("A1", "n1", "Z_N", "Z_P"),
                            ("A0", "n0", "Z_N", "Z_P")],
                           lambda a0, a1, s: a1 if s else a0),
+    # Latches: the clock pair on the tail hands the current to the data
+    # side (n1, CK=1: transparent) or to the cross-coupled hold pair on
+    # the outputs (n0, CK=0: holds). logic: the transparent function of
+    # the data inputs (the clock is not an argument).
+    "ebcml_dlatch_1": _gate("D latch: Z = D while CK = 1, holds while CK = 0",
+                            ["D", "CK"],
+                            [("CK", "T", "n1", "n0"), ("D", "n1", "Z_N", "Z_P"),
+                             ("Z", "n0", "Z_N", "Z_P")],
+                            lambda d: d, clock="CK"),
+    # The paper's XOR-latch: the XOR2 tree on the transparent side, three
+    # switching levels (A, B, CK): the stack limit.
+    "ebcml_xorlatch_1": _gate("XOR latch: Z = A ^ B while CK = 1, holds "
+                              "while CK = 0", ["A", "B", "CK"],
+                              # hold pair next to the clock pair: n0 stays
+                              # short (six Metal3 tracks, the channel's all)
+                              [("CK", "T", "n1", "n0"), ("Z", "n0", "Z_N", "Z_P"),
+                               ("B", "n1", "m1", "m2"),
+                               ("A", "m1", "Z_P", "Z_N"), ("A", "m2", "Z_N", "Z_P")],
+                              lambda a, b: a != b, clock="CK",
+                              # 8 um pairs, not 16: extracted, the 16 um
+                              # cell's transparent phase took ~0.4 ns at typ
+                              # and missed a 1 GHz clock at slow (swing 0.07
+                              # V); 8 um passes (0.25 / 0.18 V, typ / slow).
+                              # Its XOR tree has one off device per path, so
+                              # the AND3 leak does not arise.
+                              wide_3level=False),
     "ebcml_csf_1": {
         "family": "follower", "units": 2,      # one 100 uA tail a side
         "function": "clock source follower (the paper's): Z = A one V_GS lower",
@@ -142,9 +178,22 @@ def pins(name):
 
 
 def logic_cells():
-    return [n for n, c in CELLS.items() if c["outputs"]]
+    """Combinational cells with outputs (latches: latch_cells)."""
+    return [n for n, c in CELLS.items() if c["outputs"] and not c.get("clock")]
+
+
+def latch_cells():
+    return [n for n, c in CELLS.items() if c.get("clock")]
 
 
 def load_cells():
-    """Logic cells with rppd loads (swing = I_tail x R_load applies)."""
-    return [n for n, c in CELLS.items() if c["family"] == "cml"]
+    """Combinational cells with rppd loads (swing = I_tail x R_load applies;
+    the latches have their own checks)."""
+    return [n for n, c in CELLS.items() if c["family"] == "cml"
+            and not c.get("clock")]
+
+
+def data_inputs(name):
+    """Input pairs that the logic function takes (all but a latch's clock)."""
+    c = cell(name)
+    return [pr for pr in c["inputs"] if pr[0][:-2] != c.get("clock")]

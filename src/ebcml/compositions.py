@@ -3,7 +3,9 @@ cells (no new layout; a user places the cells). Each is a list of instances
 (cell, {cell pin stem: net stem}); every net is a differential pair
 <stem>_P/<stem>_N. A level-2 input of a cell is fed through ebcml_lsbuf_1
 (outputs one level step, tech.LEVEL_SHIFT_V, down) when it comes from another
-cell's output, so every pair sees the levels it is built for.
+cell's output, so every pair sees the levels it is built for. A net stem
+"~n" is n inverted (its P and N swapped, free in CML). A composition with
+"sequential" has no truth table ("logic"); its test is its own.
 """
 from . import cells
 
@@ -41,13 +43,25 @@ COMPOSITIONS = {
         "logic": lambda a1, a2, b1, b2: (a1 and a2) or (b1 and b2),
         "input_level": {"A1": 1, "A2": 2, "B1": 1, "B2": 2},
     },
+    "ebcml_div2_c": {
+        "function": "Z toggles on each rising edge of CK (divide by 2): a "
+                    "master-slave flip-flop fed back inverted",
+        "inputs": ["CK"],
+        # master transparent while CK = 0 (its clock pair swapped), slave
+        # while CK = 1: Z takes the master's ~Z at the rising edge.
+        "instances": [("m", "ebcml_dlatch_1", {"D": "~Z", "CK": "~CK", "Z": "m"}),
+                      ("s", "ebcml_dlatch_1", {"D": "m", "CK": "CK", "Z": "Z"})],
+        "sequential": True,
+        "input_level": {"CK": 2},
+    },
 }
 
 
-def check(name):
-    """Faults of a composition: unknown cells, unconnected pins, a level-2
+def check(name, comp=None):
+    """Faults of a composition (or of comp, any such instance list with its
+    "input_level", e.g. prbs.py): unknown cells, unconnected pins, a level-2
     or level-3 cell input fed by an unshifted internal net."""
-    comp = COMPOSITIONS[name]
+    comp = comp or COMPOSITIONS[name]
     faults = []
     # Level steps of every internal net: its driver's common-mode shift.
     steps = {conn["Z"]: cells.CELLS.get(cell, {}).get("cm_shift", 0)
@@ -61,6 +75,7 @@ def check(name):
         if set(conn) != stems:
             faults.append(f"{name}.{inst}: pins {sorted(conn)} != {sorted(stems)}")
         for stem, net in conn.items():
+            net = net.lstrip("~")  # an inversion does not move the levels
             level = c["input_level"].get(f"{stem}_P")
             if not level:
                 continue

@@ -311,6 +311,7 @@ def gate(cv, name):
     blocks = c["blocks"]
     last_use = {pin: i for i, (pin, *_rest) in enumerate(blocks)}
     pairs = {pair[0][:-2]: pair for pair in c["inputs"]}
+    pairs["Z"] = (zp, zn)          # a latch's hold pair: gates on the outputs
     tail = None
     for i, (pin, source, d_p, d_n) in enumerate(blocks):
         nets = {"Z_P": zp, "Z_N": zn}
@@ -324,6 +325,6 @@ def gate(cv, name):
             cv.rect("Metal1", min(t_cols) - 80, Y_SOURCE_BUS, max(t_cols) + 80,
                     Y_SOURCE_BUS + BUS_H)
         x = max(row.x1, tail.x1 + 400) + PIN_GAP
-        if last_use[pin] == i:         # this pair's pins follow its last block
+        if last_use[pin] == i and pin != "Z":   # pins follow the pair's last block
             x = pin_pair(points, pairs[pin], x)
     return finish(cv, points, x)

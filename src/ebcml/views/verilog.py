@@ -3,7 +3,9 @@
 A differential pair is valid only when its two wires are complementary;
 otherwise (both 0, both 1, x or z) every output pair goes x. The logic is
 written as a sum of products of the P inputs from the cell's truth table,
-so every logic cell of cells.py gets its model from the same code.
+so every logic cell of cells.py gets its model from the same code; a
+latch (cells.py "clock") gets the same sum of products as its transparent
+function.
 """
 from itertools import product
 
@@ -20,8 +22,11 @@ def _sop(inputs, logic):
 
 
 def module(name, delays_ps):
-    """delays_ps: {"rise": ps, "fall": ps} at typ from our own ngspice runs."""
+    """delays_ps: {"rise": ps, "fall": ps} at typ from our own ngspice runs
+    (a latch also "ck_q": ps, clock to output)."""
     c = cells.cell(name)
+    if c.get("clock"):
+        return latch_module(name, delays_ps)
     ins, outs = c["inputs"], c["outputs"]
     pins = [p for pair in ins + outs for p in pair]
     lines = [f"// {name}: {c['function']}", "`timescale 1ps/1fs",
@@ -49,23 +54,73 @@ def module(name, delays_ps):
     return "\n".join(lines)
 
 
+def latch_module(name, delays_ps):
+    """A level-sensitive latch: the state follows the data function while
+    the clock pair is 1 and holds while it is 0. A clock pair that is not
+    complementary makes the outputs x (and, as it cannot be 1, never writes
+    the state); a bad data pair while transparent writes x into the state.
+    A bad data pair while holding changes nothing: the hold pair does not
+    look at the data (cells.py)."""
+    c = cells.cell(name)
+    ck_p, ck_n = f"{c['clock']}_P", f"{c['clock']}_N"
+    data = cells.data_inputs(name)
+    (zp, zn), = c["outputs"]
+    pins = [p for pair in c["inputs"] + c["outputs"] for p in pair]
+    lines = [f"// {name}: {c['function']}", "`timescale 1ps/1fs",
+             f"module {name} ({', '.join(pins)});"]
+    lines += [f"  input {p}, {n};" for p, n in c["inputs"]]
+    lines.append(f"  output {zp}, {zn};")
+    lines.append(f"  wire ck_ok = (({ck_p} ^ {ck_n}) === 1'b1);")
+    lines.append("  wire d_ok = " + " & ".join(
+        f"(({p} ^ {n}) === 1'b1)" for p, n in data) + ";")
+    lines.append(f"  wire f = {_sop(data, c['logic'])};")
+    lines.append("  // Power-up state 0: the model starts in the all-zero lock of an")
+    lines.append("  // LFSR, the worst case for a PRBS (its start logic must leave it).")
+    lines.append("  reg q = 1'b0;")
+    lines.append(f"  always @* if (ck_ok && {ck_p} === 1'b1) q = d_ok ? f : 1'bx;")
+    lines.append(f"  assign {zp} = ck_ok ? q : 1'bx;")
+    lines.append(f"  assign {zn} = ck_ok ? ~q : 1'bx;")
+    d, ck_q = delays_ps["rise"], delays_ps["ck_q"]
+    lines.append("  specify")
+    lines.append(f"    specparam t_d_z = {d:.1f}, t_ck_z = {ck_q:.1f};")
+    for p, n in c["inputs"]:
+        t = "t_ck_z" if p == ck_p else "t_d_z"
+        for i in (p, n):
+            for o in (zp, zn):
+                lines.append(f"    ({i} *> {o}) = ({t}, {t});")
+    lines.append("  endspecify")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
 def library(names, delays):
     return "\n".join(module(n, delays.get(n, {})) for n in names)
 
 
+def pair(net):
+    """The (P, N) wires of a net stem; "~stem" is the stem inverted, which
+    costs nothing in CML: its P and N swapped."""
+    if net.startswith("~"):
+        return f"{net[1:]}_N", f"{net[1:]}_P"
+    return f"{net}_P", f"{net}_N"
+
+
 def composition(name, comp):
-    """A structural module of our cells (compositions.py)."""
-    stems = comp["inputs"]
-    pins = [f"{s}_{pn}" for s in stems for pn in "PN"] + ["Z_P", "Z_N"]
+    """A structural module of our cells (compositions.py; prbs.py), output
+    pairs comp["outputs"] (default Z)."""
+    stems, outs = comp["inputs"], comp.get("outputs", ["Z"])
+    ins = [f"{s}_{pn}" for s in stems for pn in "PN"]
+    out_pins = [f"{s}_{pn}" for s in outs for pn in "PN"]
     lines = [f"// {name}: {comp['function']} (composition of our cells)",
-             f"module {name} ({', '.join(pins)});",
-             f"  input {', '.join(pins[:-2])};", "  output Z_P, Z_N;"]
-    internal = sorted({n for _, _, conn in comp["instances"] for n in conn.values()}
-                      - set(stems) - {"Z"})
+             f"module {name} ({', '.join(ins + out_pins)});",
+             f"  input {', '.join(ins)};", f"  output {', '.join(out_pins)};"]
+    internal = sorted({n.lstrip("~") for _, _, conn in comp["instances"]
+                       for n in conn.values()} - set(stems) - set(outs))
     if internal:
         lines.append("  wire " + ", ".join(f"{n}_P, {n}_N" for n in internal) + ";")
     for inst, cell, conn in comp["instances"]:
-        ports = ", ".join(f".{k}_{pn}({v}_{pn})" for k, v in conn.items() for pn in "PN")
+        ports = ", ".join(f".{k}_{pn}({w})" for k, v in conn.items()
+                          for pn, w in zip("PN", pair(v)))
         lines.append(f"  {cell} {inst} ({ports});")
     lines += ["endmodule", ""]
     return "\n".join(lines)

@@ -1,0 +1,61 @@
+"""Reading a structural Verilog netlist of our cells: instances and their
+pin connections, enough to check the input levels and the cell coverage
+before place and route (OpenROAD reads the netlist itself)."""
+import re
+
+from .. import cells
+
+_MODULE = re.compile(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule", re.S)
+_INSTANCE = re.compile(r"\b(\w+)\s+(\w+)\s*\(((?:\s*\.\w+\s*\(\s*[\w\[\]]*\s*\)\s*,?)*)\s*\)\s*;")
+_PIN = re.compile(r"\.(\w+)\s*\(\s*([\w\[\]]*)\s*\)")
+_KEYWORDS = {"input", "output", "inout", "wire", "module", "assign"}
+
+
+def _strip_comments(text):
+    return re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+
+
+def read(text, top):
+    """{instance: (master, {pin: net})} of module `top`; raises if missing."""
+    for name, _ports, body in _MODULE.findall(_strip_comments(text)):
+        if name == top:
+            return {inst: (master, dict(_PIN.findall(pins)))
+                    for master, inst, pins in _INSTANCE.findall(body)
+                    if master not in _KEYWORDS}
+    raise ValueError(f"no module {top} in the netlist")
+
+
+def masters(instances):
+    return {m for m, _ in instances.values()}
+
+
+def output_level(master):
+    """CML level of a cell's outputs: 1 + its load shift (None: not a
+    gate output, e.g. the source follower, whose shift is its own)."""
+    c = cells.cell(master)
+    if c["family"] != "cml":
+        return None
+    return 1 + c["cm_shift"]
+
+
+def level_faults(instances):
+    """Inputs fed from a driver of another level. A net with no driving
+    cell is a primary input, taken as level 1."""
+    driver = {}
+    for inst, (master, pins) in instances.items():
+        outs = {p for pair in cells.cell(master)["outputs"] for p in pair}
+        for pin, net in pins.items():
+            if pin in outs:
+                driver[net] = (inst, master)
+    faults = []
+    for inst, (master, pins) in instances.items():
+        want = cells.cell(master).get("input_level", {})
+        for pin, net in pins.items():
+            if pin not in want:
+                continue
+            src, src_master = driver.get(net, ("primary input", None))
+            have = output_level(src_master) if src_master else 1
+            if have is not None and have != want[pin]:
+                faults.append(f"{inst}.{pin} (level {want[pin]}) on net {net} "
+                              f"from {src} (level {have})")
+    return faults

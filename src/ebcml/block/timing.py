@@ -1,0 +1,56 @@
+"""OpenSTA on the routed netlist with our Liberty. Differential pins are
+plain pins. Clocks: the clock pins of the latch instances (cells.py
+"clock"), if any, each a clock of `period_ns`; without latches the block is
+combinational and reported unconstrained."""
+import re
+import subprocess
+from pathlib import Path
+
+from .. import cells
+from . import pnr
+
+
+def clock_pins(instances):
+    """[inst/CK_P] for every latch instance (the P pin carries the edge;
+    N is its complement)."""
+    out = []
+    for inst, (master, _pins) in sorted(instances.items()):
+        stem = cells.cell(master).get("clock")
+        if stem:
+            out.append(f"{inst}/{stem}_P")
+    return out
+
+
+def script(verilog, top, instances, period_ns):
+    lines = [f"read_liberty {pnr.LIBERTY}", f"read_verilog {verilog}",
+             f"link_design {top}"]
+    pins = clock_pins(instances)
+    if pins:
+        lines.append(f"create_clock -name ck -period {period_ns} "
+                     f"[get_pins {{{' '.join(pins)}}}]")
+        lines.append("report_checks -path_delay max -digits 3")
+    lines.append("report_checks -unconstrained -digits 3")
+    return "\n".join(lines) + "\n"
+
+
+def run(verilog, top, instances, out_dir, period_ns=0.2):
+    """Returns {"arrival_ns": worst unconstrained arrival, "black_boxes":
+    masters with no Liberty cell, "report": path}."""
+    out = Path(out_dir)
+    tcl = out / "sta.tcl"
+    tcl.write_text(script(Path(verilog).resolve(), top, instances, period_ns))
+    report = out / "sta.rpt"
+    with open(report, "w") as fh:
+        rc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
+                            stdout=fh, stderr=subprocess.STDOUT, cwd=out).returncode
+    text = report.read_text()
+    arrivals = re.findall(r"([\d.]+)\s+data arrival time", text)
+    if rc != 0 or not arrivals:
+        raise pnr.FlowError(f"OpenSTA reported no path (exit {rc}); see {report}")
+    # A path through cells without Liberty (black boxes) has no delay at
+    # all: that is no timing, not a fast block.
+    if float(arrivals[-1]) <= 0:
+        raise pnr.FlowError(f"no cell delay on the worst path; see {report}")
+    in_liberty = set(re.findall(r"^\s*cell \((\w+)\)", pnr.LIBERTY.read_text(), re.M))
+    boxes = sorted({m for m, _ in instances.values()} - in_liberty)
+    return {"arrival_ns": float(arrivals[-1]), "black_boxes": boxes, "report": report}
