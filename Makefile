@@ -45,5 +45,12 @@ stage-report: all
 	taskset -c 0,1 $(PY) -m pytest -q tests
 	cp build/reports/stage_times.md reports/stage_times.md
 
+# Place and route of tests/cases/block_all.v (every cell) with OpenROAD, kit
+# DRC/LVS and OpenSTA into build/block/block_all/; the picture of the
+# signed-off block to docs/img/block_all.png.
+.PHONY: block
+block: views
+	$(PY) -m ebcml.block tests/cases/block_all.v block_all docs/img/block_all.png
+
 clean:
 	rm -rf build

@@ -86,6 +86,19 @@ def test_router_count_read_from_last_iteration():
         pnr.route_violations("detailed_route crashed")
 
 
+def test_planted_stale_lef_stops_the_merge(library, tmp_path, monkeypatch):
+    """A LEF whose buf_1 is one site wider than its layout: the merge
+    refuses (it would place cells where the router did not see them)."""
+    text = pnr.CELL_LEF.read_text()
+    size = text.split("MACRO ebcml_buf_1\n", 1)[1].split("SIZE ", 1)[1].split(" BY")[0]
+    wider = f"{float(size) + tech.SITE_W:g}"
+    stale = tmp_path / "stale.lef"
+    stale.write_text(text.replace(f"SIZE {size} BY", f"SIZE {wider} BY", 1))
+    monkeypatch.setattr(pnr, "CELL_LEF", stale)
+    with pytest.raises(pnr.FlowError, match="ebcml_buf_1: LEF SIZE"):
+        merge.run(tmp_path / "none.def", TOP, tmp_path / "none.gds", {"ebcml_buf_1"})
+
+
 def test_kit_drc_clean(block):
     rules = sorted({rule for rule, _ in block["drc"]})
     assert block["drc"] == [], f"{len(block['drc'])} items, rules {rules}: {block['drc'][:5]}"

@@ -249,6 +249,11 @@ def test_datasheet_shape():
                 assert data[n][c][k] == max(f[c][k] for f in
                                             data[n]["arcs"].values())
             assert data[n]["toggle_arc"][c] in ch.arcs(n)
+    from ebcml import latch
+    for n in cells.latch_cells():
+        assert set(data[n]) == {"area_um2", *tech.CORNERS, "checks"}
+        for c in tech.CORNERS:
+            assert set(data[n][c]) == set(latch.LATCH_KEYS)
     for n in cells.CELLS:
         assert data[n]["area_um2"] == pytest.approx(datasheet.area_um2(n),
                                                     abs=1e-3)

@@ -97,14 +97,33 @@ def _conn(name, ins, outs, vbn="vbn", vdd="vdd", vss="0"):
     return conn
 
 
+# A latch (cells.latch_cells) is measured here in its transparent state:
+# its clock pair is held at 1 and it is then a gate of its data inputs
+# (hold and the clock arc: src/ebcml/latch.py).
+
+def _clock_index(name):
+    c = cells.cell(name)
+    stems = [p[:-2] for p, _ in c["inputs"]]
+    return stems.index(c["clock"]) if c.get("clock") else None
+
+
 def _logic(name, values):
+    k = _clock_index(name)
+    if k is not None:
+        if not values[k]:
+            raise ValueError(f"{name}: a latch holds while its clock is 0: "
+                             f"no truth table")
+        values = list(values[:k]) + list(values[k + 1:])
     out = cells.cell(name)["logic"](*values)
     return tuple(out) if isinstance(out, (tuple, list)) else (out,)
 
 
 def _combos(name):
-    return list(itertools.product((False, True),
-                                  repeat=len(cells.cell(name)["inputs"])))
+    """Input combinations (a latch: its clock at 1 only)."""
+    k = _clock_index(name)
+    return [c for c in itertools.product((False, True),
+                                         repeat=len(cells.cell(name)["inputs"]))
+            if k is None or c[k]]
 
 
 # --------------------------------------------------------------------------
@@ -280,8 +299,10 @@ DRIVER = "ebcml_buf_1"
 
 def arcs(name):
     """Arcs of a logic cell: its input pair stems (A_P/A_N -> "A"), in pin
-    order. Every arc ends at the (single) output pair Z_P/Z_N."""
-    return [p[:-2] for p, _ in cells.cell(name)["inputs"]]
+    order (a latch: its data inputs). Every arc ends at the (single) output
+    pair Z_P/Z_N."""
+    c = cells.cell(name)
+    return [p[:-2] for p, _ in c["inputs"] if p[:-2] != c.get("clock")]
 
 
 def _arc_index(name, arc):
@@ -291,14 +312,13 @@ def _arc_index(name, arc):
     if arc not in a:
         raise ValueError(f"{name}: no input pair {arc!r}; pairs: "
                          f"{', '.join(a)}")
-    return a.index(arc)
+    return [p[:-2] for p, _ in cells.cell(name)["inputs"]].index(arc)
 
 
 def _sensitizing(name, in_idx=0, out_idx=0):
     """Values of the other inputs for which input in_idx toggles output
     out_idx (the first such combination of the truth table)."""
-    n = len(cells.cell(name)["inputs"])
-    for combo in itertools.product((False, True), repeat=n):
+    for combo in _combos(name):
         lo = list(combo)
         hi = list(combo)
         lo[in_idx], hi[in_idx] = False, True

@@ -254,6 +254,11 @@ def measure(netlists, workers=None, quiet=False):
                                for c in CORNERS}
         data[name] = entry
 
+    # The latches: transparent figures, CK->Z and the DIV2 clock (latch.py).
+    from . import latch
+    for name, entry in latch.measure(netlists).items():
+        data[name].update(entry)
+
     extra = {}
     if WAVE_CELL in logic:
         rate_w = res["toggle", WAVE_CELL, "typ"]
@@ -467,6 +472,35 @@ def per_cell_section(data):
     return L + [""]
 
 
+def latch_section(data):
+    """The latches' figures (src/ebcml/latch.py measure)."""
+    from . import latch
+    L = ["## Latches", "",
+         "Swing, tail and FO1/FO4 (worst data arc) with the clock held at 1 "
+         "(transparent), as for the logic cells. CK->Z: clock zero crossing "
+         f"to output zero crossing in the function bench ({latch.FUNCTION_CLOCK_HZ / 1e9:.0f} "
+         "GHz clock, data set a quarter period before the edge, load one "
+         "ebcml_dlatch_1 D pair). DIV2 clock: the highest clock at which a "
+         "divider with this latch as master and an ebcml_dlatch_1 slave "
+         "divides (an output edge within half a period of each rising "
+         f"clock edge, swing >= {latch.NEED_V:.2f} V; log bisection 1-40 GHz). "
+         "The function bench also checks hold: the data flip while the clock "
+         "is 0 and the output must keep its value.", "",
+         "| cell | corner | area (um2) | swing (V) | tail (uA) | FO1 (ps) | "
+         "FO4 (ps) | CK->Z (ps) | DIV2 clock (GHz) | checks |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    for n in cells.latch_cells():
+        for c in CORNERS:
+            d = data[n][c]
+            errs = data[n].get("checks", {}).get(c, [])
+            L.append(f"| {n} | {c} | {data[n]['area_um2']:.2f} | "
+                     f"{d['swing_v']:.3f} | {d['tail_ua']:.1f} | "
+                     f"{d['fo1_ps']:.1f} | {d['fo4_ps']:.1f} | {d['ck_q_ps']:.1f} | "
+                     f"{d['toggle_ghz']:.2f} | "
+                     f"{f'{len(errs)} errors' if errs else 'none failed'} |")
+    return L + [""]
+
+
 def markdown(data, refs, wall_s=None):
     logic, bias, term = logic_cells(), bias_cells(), term_cells()
     L = ["# ebcml datasheet (post-layout)", "",
@@ -554,6 +588,7 @@ def markdown(data, refs, wall_s=None):
                      + " | ".join(f"{fig[c]['fo4_ps']:.1f}" for c in CORNERS)
                      + " |")
     L.append("")
+    L += latch_section(data)
     L += per_cell_section(data)
     fol = [n for n in data if "shift_v" in data[n]]
     if fol:

@@ -128,8 +128,10 @@ def function(name, corner="typ", netlist_text=None, dlatch_text=None):
     body.append(sim.instance("dut", name, ports, conn))
     body.append(_load_line("ld", ("zp", "zn"), corner, dl_ports))
     stop = t0 + len(combos) * period
+    ck_nets = (f"i{ck_idx}p", f"i{ck_idx}n")
     ctl = (sim.WRDATA_SETUP + f"tran 1p {stop}\nlet dz = v(zp)-v(zn)\n"
-           "wrdata wave.txt dz\n" + sim.echo("done", "1"))
+           f"let dck = v({ck_nets[0]})-v({ck_nets[1]})\n"
+           "wrdata wave.txt dz dck\n" + sim.echo("done", "1"))
     _, work = sim.run(sim.deck(corner, "\n".join(body), ctl,
                                [bias_text] + texts, f"{name} function"),
                       f"{name}-function-{corner}")
@@ -145,46 +147,74 @@ def function(name, corner="typ", netlist_text=None, dlatch_text=None):
                 errors.append(f"{name} {corner} period {i} ({phase}, data "
                               f"{combo}): Z differential {d:+.3f} V, expected "
                               f"{'+' if want else '-'}{NEED_V:.3f} V or more")
+    # CK->Z: every output edge in a transparent phase (the data was set a
+    # quarter period before the clock edge), from the clock's rising zero
+    # crossing.
+    rises = [tc for tc, d in ch._crossings(w["time"], w["dck"], t0 / 2) if d > 0]
+    ck_q = [tz - max(r for r in rises if r < tz)
+            for tz, _ in ch._crossings(w["time"], w["dz"], t0)
+            if any(0 < tz - r < period / 2 for r in rises)]
     return {"samples": samples, "errors": errors,
-            "swing": min(abs(s[3]) for s in samples)}
+            "swing": min(abs(s[3]) for s in samples),
+            "ck_q_s": float(np.mean(ck_q)) if ck_q else math.nan}
 
 
-def div2_deck(corner, f_clk, dlatch_text=None):
+def div2_deck(corner, f_clk, dlatch_text=None, master=DLATCH, master_text=None):
     """DIV2: master (transparent while CK = 0: its clock pair swapped) and
-    slave (transparent while CK = 1); master D = slave Z inverted, slave D =
-    master Z. Ideal clock at the level-2 levels. The slave output starts at
-    1 (.ic), the rest settles."""
+    a D-latch slave (transparent while CK = 1); master output = slave Z
+    inverted, slave D = master Z. Ideal clocks at each clock pin's level.
+    The slave output starts at 1 (.ic), the rest settles.
+
+    master: ebcml_dlatch_1 (D = ~Q) or ebcml_xorlatch_1 (A = ~Q, B = 0:
+    the PRBS's own XOR-latch -> D-latch loop), so the divider's highest
+    clock is a speed figure of each latch."""
     text, ports = ch.cell_netlist(DLATCH, dlatch_text)
+    texts = [text]
+    m_ports = ports
+    if master != DLATCH:
+        if dlatch_text is not None and master_text is None:
+            raise ValueError(f"{master}: give its netlist from the same source "
+                             f"as the {DLATCH} one")
+        m_text, m_ports = ch.cell_netlist(master, master_text)
+        texts.append(m_text)
     bias_text, bias_line = ch._bias()
     v = sim.vdd(corner)
     hi, lo = _levels(DLATCH, 1, corner)
+    m_ck = _clock_index(master)
+    mhi, mlo = _levels(master, m_ck, corner)
     period = 1 / f_clk
     base = {"VBN": "vbn", "VDD": "vdd", "VSS": "0"}
+    m_conn = dict(base, CK_P="mckn", CK_N="mckp", Z_P="mp", Z_N="mn")
     body = [f"Vvdd vdd 0 {v}", f"Vvdd_bias vdd_bias 0 {v}", bias_line,
             _clock_pair("ck", ("ckp", "ckn"), period, hi, lo, period / 2),
-            sim.instance("m", DLATCH, ports, dict(base, D_P="qn", D_N="qp",
-                                                  CK_P="ckn", CK_N="ckp",
-                                                  Z_P="mp", Z_N="mn")),
-            sim.instance("s", DLATCH, ports, dict(base, D_P="mp", D_N="mn",
-                                                  CK_P="ckp", CK_N="ckn",
-                                                  Z_P="qp", Z_N="qn")),
-            f".ic v(qp)={v} v(qn)={v - tech.SWING_TARGET}"]
+            _clock_pair("mck", ("mckp", "mckn"), period, mhi, mlo, period / 2)]
+    if master == DLATCH:
+        m_conn.update(D_P="qn", D_N="qp")
+    else:
+        bhi, blo = _levels(master, 1, corner)
+        m_conn.update(A_P="qn", A_N="qp", B_P="bp", B_N="bn")
+        body += [f"Vbp bp 0 {blo}", f"Vbn bn 0 {bhi}"]
+    body += [sim.instance("m", master, m_ports, m_conn),
+             sim.instance("s", DLATCH, ports, dict(base, D_P="mp", D_N="mn",
+                                                   CK_P="ckp", CK_N="ckn",
+                                                   Z_P="qp", Z_N="qn")),
+             f".ic v(qp)={v} v(qn)={v - tech.SWING_TARGET}"]
     stop = DIV2_PERIODS * period + period / 2
     ctl = (sim.WRDATA_SETUP +
            f"tran {period / 400} {stop} 0 {period / 200}\n"
            "let dck = v(ckp)-v(ckn)\nlet dq = v(qp)-v(qn)\n"
            "wrdata wave.txt dck dq\n" + sim.echo("done", "1"))
-    return sim.deck(corner, "\n".join(body), ctl, [bias_text, text],
-                    f"DIV2 at {f_clk / 1e9:.2f} GHz")
+    return sim.deck(corner, "\n".join(body), ctl, [bias_text] + texts,
+                    f"DIV2 ({master} master) at {f_clk / 1e9:.2f} GHz")
 
 
-def div2(corner, f_clk, dlatch_text=None):
+def div2(corner, f_clk, dlatch_text=None, master=DLATCH, master_text=None):
     """One DIV2 run: {"ok", "ck_q_s", "swing", "why"}. It divides when, in
     the judged periods, the output crosses zero exactly once a clock period,
     always after a rising clock edge and before the next falling one, and
     swings past NEED_V both ways."""
-    _, work = sim.run(div2_deck(corner, f_clk, dlatch_text),
-                      f"div2-{corner}-{f_clk / 1e9:.2f}G")
+    _, work = sim.run(div2_deck(corner, f_clk, dlatch_text, master, master_text),
+                      f"div2-{master}-{corner}-{f_clk / 1e9:.2f}G")
     w = sim.read_wrdata(work / "wave.txt")
     t = w["time"]
     period = 1 / f_clk
@@ -209,22 +239,24 @@ def div2(corner, f_clk, dlatch_text=None):
             "ck_q_s": float(np.mean(delays)) if delays else math.nan}
 
 
-def div2_max_clock(corner, dlatch_text=None, steps=6):
+def div2_max_clock(corner, dlatch_text=None, steps=6, master=DLATCH,
+                   master_text=None):
     """Highest clock (Hz) at which the DIV2 divides, by bisection in log f
     between DIV2_F_LO and DIV2_F_HI (resolution 40^(1/2^steps))."""
     lo, hi = DIV2_F_LO, DIV2_F_HI
-    if not div2(corner, lo, dlatch_text)["ok"]:
+    if not div2(corner, lo, dlatch_text, master, master_text)["ok"]:
         return 0.0
     for _ in range(steps):
         mid = math.sqrt(lo * hi)
-        if div2(corner, mid, dlatch_text)["ok"]:
+        if div2(corner, mid, dlatch_text, master, master_text)["ok"]:
             lo = mid
         else:
             hi = mid
     return lo
 
 
-def transparent_headroom(name="ebcml_xorlatch_1", corner="slow"):
+def transparent_headroom(name="ebcml_xorlatch_1", corner="slow",
+                         scheme="library"):
     """DC, clock at 1, every data combination, on the hand CDL (its node
     names are known): V(T) (the tail top), V(TS) (between the two tail
     devices) and the tail current. Returns rows [{combo, vt, vts, itail}]."""
@@ -246,7 +278,7 @@ def transparent_headroom(name="ebcml_xorlatch_1", corner="slow"):
             conn.update(zip(pair, nets))
             val = True if j == ck_idx else combo[data_idx.index(j)]
             body.append(ch._drive(f"i{k}_{j}", nets, val, corner,
-                                  ch.pair_shift(name, j)))
+                                  ch.pair_shift(name, j, scheme)))
         body.append(sim.instance(f"d{k}", name, ports, conn))
         ctl += [sim.echo(f"vt{k}", f"v(xd{k}.t)"),
                 sim.echo(f"vts{k}", f"v(xd{k}.ts)"),
@@ -258,3 +290,50 @@ def transparent_headroom(name="ebcml_xorlatch_1", corner="slow"):
     return [{"combo": combo, "vt": res[f"vt{k}"], "vts": res[f"vts{k}"],
              "itail": res[f"it{k}"], "dz": res[f"dz{k}"]}
             for k, combo in enumerate(combos)]
+
+
+# --------------------------------------------------------------------------
+# Datasheet figures
+
+LATCH_KEYS = ("swing_v", "tail_ua", "fo1_ps", "fo4_ps", "ck_q_ps", "toggle_ghz")
+
+
+def measure(netlists, corners=tuple(tech.CORNERS)):
+    """Datasheet entries of every latch from `netlists` ({cell: extracted
+    text}, with ebcml_dlatch_1 and the bias cell's driver, ch.DRIVER):
+    per corner the transparent DC swing and tail current (clock at 1),
+    the worst data arc's FO1/FO4 delay (transparent), CK->Z (function
+    bench), and toggle_ghz = the highest clock of a DIV2 with this latch
+    as master. Errors of the DC and function checks go to "checks"."""
+    dl = netlists[DLATCH]
+    calls = {}
+    for n in cells.latch_cells():
+        for c in corners:
+            calls["dc", n, c] = lambda n=n, c=c: ch.dc_logic(n, c, netlists[n])
+            calls["fn", n, c] = lambda n=n, c=c: function(n, c, netlists[n], dl)
+            calls["div", n, c] = lambda n=n, c=c: div2_max_clock(
+                c, dl, master=n, master_text=netlists[n])
+            for a in ch.arcs(n):
+                for f in (1, 4):
+                    calls["dly", n, c, a, f] = lambda n=n, c=c, a=a, f=f: ch.delay(
+                        n, c, f, netlists[n], a, netlists[ch.DRIVER])
+    res = sim.parallel(calls)
+    data = {}
+    for n in cells.latch_cells():
+        entry = {"checks": {}}
+        for c in corners:
+            rows = res["dc", n, c]["rows"]
+            fn = res["fn", n, c]
+            entry[c] = {
+                "swing_v": round(min(min(r["swing"]) for r in rows), 4),
+                "tail_ua": round(sum(r["tail_current"] for r in rows)
+                                 / len(rows) * 1e6, 1),
+                "fo1_ps": round(max(res["dly", n, c, a, 1][2]
+                                    for a in ch.arcs(n)) * 1e12, 1),
+                "fo4_ps": round(max(res["dly", n, c, a, 4][2]
+                                    for a in ch.arcs(n)) * 1e12, 1),
+                "ck_q_ps": round(fn["ck_q_s"] * 1e12, 1),
+                "toggle_ghz": round(res["div", n, c] / 1e9, 2)}
+            entry["checks"][c] = list(res["dc", n, c]["errors"]) + fn["errors"]
+        data[n] = entry
+    return data

@@ -38,7 +38,8 @@ def run(verilog, top, stages=("pnr", "merge", "drc", "lvs", "sta")):
             verilog, top, out, instances)["violations"])
         signoff.lvs_netlist(out / f"{top}.cdl", out / "cells.cdl", r["cdl"])
     if "merge" in stages:
-        timed("merge", lambda: merge.run(out / f"{top}.def", top, r["gds"]))
+        timed("merge", lambda: merge.run(
+            out / f"{top}.def", top, r["gds"], netlist.masters(instances) | {pnr.FILL_CELL}))
     if "drc" in stages:
         r["drc"] = timed("drc", lambda: signoff.drc(r["gds"], top, out / "drc"))
     if "lvs" in stages:

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import tech
+from ..checks import lef_check
 from . import pnr
 
 CELL_GDS = tech.BUILD / "gds" / f"{tech.LIB_NAME}.gds"   # the library GDS
@@ -19,10 +20,24 @@ ROUTING_GDS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
                "Metal4": (50, 0), "Metal5": (67, 0)}
 
 
-def run(def_path, top, gds_out, cell_gds=CELL_GDS):
+def lef_faults(cell_gds, masters):
+    """The LEF the router used against the GDS the merge places: a pin or
+    size that differs (a stale lib/ebcml.lef) would route to nowhere."""
+    ly = kdb.Layout()
+    ly.read(str(cell_gds))
+    return lef_check.faults(pnr.CELL_LEF.read_text(), ly, sorted(masters))
+
+
+def run(def_path, top, gds_out, masters, cell_gds=None):
+    """masters: the cells the DEF places (checked against the LEF first)."""
     def_path, gds_out = Path(def_path), Path(gds_out)
+    cell_gds = cell_gds or CELL_GDS
     if not Path(cell_gds).exists():
         raise pnr.FlowError(f"{cell_gds} missing: run `make`")
+    faults = lef_faults(cell_gds, masters)
+    if faults:
+        raise pnr.FlowError(f"{pnr.CELL_LEF.name} does not match {cell_gds} "
+                            f"(run `make`): " + "; ".join(faults[:5]))
     lyt = def_path.parent / "merge.lyt"
     # The .lyt names the LEF files relative to the DEF's folder.
     subprocess.run([sys.executable, str(pnr.FLOW_HOME / "util" / "generate_klayout_tech.py"),

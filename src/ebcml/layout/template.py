@@ -3,7 +3,6 @@ substrate tap strip, and the Metal2 pin-track grid. Every generator calls
 `frame()` last, once it knows the width its devices need."""
 from .. import tech
 from ..tech import nm
-from .draw import cont_row
 
 H = nm(tech.CELL_H)
 SITE = nm(tech.SITE_W)
@@ -46,6 +45,13 @@ def frame(cv, width, taps=True):
         cv.rect("Activ", 0, -TAP_HALF, width, TAP_HALF)
         psd_over = nm(tech.RULE["pSD.enc_activ"])
         cv.rect("pSD", -psd_over, -TAP_PSD_HALF, width + psd_over, TAP_PSD_HALF)
-        # Contacts kept 0.09 um in from the edges so that abutted cells'
-        # contacts stay 0.18 um apart.
-        cont_row(cv, 90, width - 90, 0)
+        # One contact a site, centred on the site (and so on the Metal2
+        # track grid): rows flipped about a shared VSS rail, and cells
+        # mirrored in x, put their contacts exactly on their neighbours'
+        # (a centred run of contacts did not: CntB/Cnt.b errors in a block).
+        c = nm(tech.RULE["Cont.size"]) // 2
+        for k in range(width // SITE):
+            x = SITE // 2 + k * SITE
+            cv.rect("Cont", x - c, -c, x + c, c)
+        m = nm(tech.RULE["Cont.m1_enc"])
+        cv.rect("Metal1", SITE // 2 - c - m, -c, width - SITE // 2 + c + m, c)

@@ -1,0 +1,397 @@
+"""Transistor-level proof of the demonstrator ebcml_prbs7 (src/ebcml/prbs.py)
+in ngspice, on the Magic RC-extracted cells.
+
+The top level is prbs.cdl_text(); each X line is re-emitted by pin name
+(sim.instance) because the extracted subcircuits order their ports their
+own way. Inputs: an ideal differential clock CK and START, both at CML
+level 1 (high = VDD, low = VDD - SWING_TARGET). Every latch starts at 0
+(.ic Z_P low, Z_N high): the all-zero lock, so the run shows that START
+takes the generator out of it.
+
+Judgement (faults()): Z is sampled once a bit at the eye centre, i.e. half a
+bit after the mean output crossing phase relative to the clock edges (a
+fixed phase for the whole run, as a BERT would set it); a sample counts only
+with |Z_P - Z_N| >= MIN_LOGIC_SWING_FRACTION x SWING_TARGET. From the first
+1, seven bits fix the phase in the model's sequence (tests/cases/
+prbs7_model.py, x^7 + x^6 + 1) and the next MATCH_BITS bits must equal it.
+TRIG (five DIV2 on Z) must repeat every 127 bits: every two successive TRIG
+edges of the same direction 127 bits apart, within half a bit.
+
+`python -m ebcml.prbs_sim sweep` (make prbs-sweep) finds the highest clock
+at which typ and slow still match and writes reports/prbs7_spice.md,
+reports/prbs7_spice.json and the two plots docs/img/prbs7_*.png.
+"""
+import concurrent.futures
+import importlib.util
+import json
+import math
+import os
+import sys
+import time
+
+import numpy as np
+
+from . import cells, datasheet, prbs, sim, tech
+
+PERIOD = 127                 # bits of the PRBS7 sequence
+MATCH_BITS = 2 * PERIOD      # compared bits after the 7 that fix the phase
+ALIGN_BITS = 7               # 7 bits fix the phase of a 7-bit m-sequence
+EDGE = 20e-12                # ideal CK / START edges (s)
+NEED_V = tech.MIN_LOGIC_SWING_FRACTION * tech.SWING_TARGET
+# Run length in bits: the start-up (a few bits until START's 1 reaches Z)
+# plus 7 + 254 compared bits, and two TRIG edges of one direction (the
+# second ~48 rising Z edges ~ 190 bits after the start) fall inside it.
+RUN_BITS = ALIGN_BITS + MATCH_BITS + 24
+# Largest time step, as a fraction of a bit: the 20 ps clock edges and the
+# ~50-100 ps cell transitions need a few points each.
+MAX_STEP_PER_BIT = 1 / 40
+MAX_STEP_S = 10e-12
+TRIG_TOL_BITS = 0.5
+CORNERS = ("typ", "slow")
+# Sweep: clocks tried (Hz), first a coarse list, then bisection between the
+# highest passing and the lowest failing clock to this resolution.
+SWEEP_START_HZ = (0.5e9, 0.75e9, 1.0e9, 1.25e9, 1.5e9, 2.0e9)
+SWEEP_RESOLUTION = 0.05
+REPORT = tech.REPO / "reports" / "prbs7_spice.md"
+REPORT_JSON = tech.REPO / "reports" / "prbs7_spice.json"
+IMG = tech.REPO / "docs" / "img"
+
+
+def model():
+    """Our Python model of x^7 + x^6 + 1 (tests/cases/prbs7_model.py): the
+    one reference of the Icarus and the ngspice proofs."""
+    path = tech.REPO / "tests" / "cases" / "prbs7_model.py"
+    spec = importlib.util.spec_from_file_location("prbs7_model", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+# --------------------------------------------------------------------------
+# Deck
+
+def _cdl_instances(cdl):
+    """(inst, cell, {pin: net}) of each X line of the CDL, pins in
+    cells.pins order (the order cdl_text writes them)."""
+    out = []
+    for line in cdl.splitlines():
+        tok = line.split()
+        if tok and tok[0].startswith("X"):
+            cell, nets = tok[-1], tok[1:-1]
+            out.append((tok[0][1:], cell, dict(zip(cells.pins(cell), nets))))
+    return out
+
+
+def latch_outputs(insts=None):
+    """(Z_P, Z_N) nets of every latch of the demonstrator."""
+    return [(conn["Z_P"], conn["Z_N"])
+            for _, cell, conn in _cdl_instances(prbs.cdl_text(insts))
+            if cells.cell(cell).get("clock")]
+
+
+def netlist(insts=None, extracted=None):
+    """(subcircuit texts, X lines) of the demonstrator flattened into the
+    deck's top level; VDD on net vdd, VSS on 0, VBN from the bias cell."""
+    inst = _cdl_instances(prbs.cdl_text(insts))
+    names = sorted({c for _, c, _ in inst})
+    extracted = extracted or datasheet.extracted_netlists(names)
+    rails = {"VDD": "vdd", "VSS": "0"}
+    lines = [sim.instance(i, cell, sim.subckt_ports(extracted[cell], cell),
+                          {p: rails.get(n, n) for p, n in conn.items()})
+             for i, cell, conn in inst]
+    return [sim.cdl_to_spice(extracted[c]) for c in names], lines
+
+
+def _pulse_pair(tag, nets, hi, lo, period, delay):
+    pw = period / 2 - EDGE
+    p, n = nets
+    return (f"V{tag}p {p} 0 pulse({lo} {hi} {delay} {EDGE} {EDGE} {pw} {period})\n"
+            f"V{tag}n {n} 0 pulse({hi} {lo} {delay} {EDGE} {EDGE} {pw} {period})")
+
+
+def deck(corner, f_clk, insts=None, start=1, n_bits=RUN_BITS, extracted=None):
+    """The deck: clock of f_clk (two bits a period) from t = half a clock
+    period, START at its level, n_bits bits. Writes wave.txt (time, dck,
+    dz, dtrig)."""
+    v = sim.vdd(corner)
+    hi, lo = v, v - tech.SWING_TARGET
+    period = 1 / f_clk
+    texts, xlines = netlist(insts, extracted)
+    st = (hi, lo) if start else (lo, hi)
+    body = [f"Vvdd vdd 0 {v}",
+            _pulse_pair("ck", ("CK_P", "CK_N"), hi, lo, period, period / 2),
+            f"Vstp START_P 0 {st[0]}", f"Vstn START_N 0 {st[1]}", *xlines,
+            # every latch at 0: the all-zero lock that only START leaves
+            ".ic " + " ".join(f"v({p})={lo} v({n})={hi}"
+                              for p, n in latch_outputs(insts))]
+    stop = period / 2 + n_bits * period / 2
+    step = min(MAX_STEP_S, period / 2 * MAX_STEP_PER_BIT)
+    ctl = ("save ck_p ck_n z_p z_n trig_p trig_n\n"   # the rest is not kept
+           f"tran {step} {stop} 0 {step}\n" + sim.WRDATA_SETUP +
+           "let dck = v(ck_p)-v(ck_n)\nlet dz = v(z_p)-v(z_n)\n"
+           "let dtrig = v(trig_p)-v(trig_n)\nwrdata wave.txt dck dz dtrig\n"
+           + sim.echo("done", "1"))
+    return sim.deck(corner, "\n".join(body), ctl, texts,
+                    f"{prbs.NAME} at {f_clk / 1e9:.3f} GHz clock")
+
+
+def simulate(corner, f_clk, insts=None, start=1, n_bits=RUN_BITS,
+             extracted=None, timeout=3600):
+    """One ngspice run: {"wave": {time, dck, dz, dtrig}, "runtime_s", "dir"}."""
+    text = deck(corner, f_clk, insts, start, n_bits, extracted)
+    t0 = time.time()
+    _, work = sim.run(text, f"prbs7-{corner}-{f_clk / 1e9:.3f}G",
+                      timeout=timeout)
+    return {"wave": sim.read_wrdata(work / "wave.txt"),
+            "runtime_s": time.time() - t0, "dir": str(work)}
+
+
+# --------------------------------------------------------------------------
+# Judgement
+
+def _crossings(t, y, direction=0):
+    """Times where y crosses 0 (direction +1 rising, -1 falling, 0 both)."""
+    s = np.sign(y)
+    idx = np.nonzero(s[:-1] * s[1:] < 0)[0]
+    if direction:
+        idx = idx[np.sign(y[idx + 1]) == direction]
+    return t[idx] - y[idx] * (t[idx + 1] - t[idx]) / (y[idx + 1] - y[idx])
+
+
+def sample(wave, f_clk):
+    """(bits, |dz| at each sample, sample times, phase): Z once a bit at the
+    eye centre. The bit boundaries are the clock edges (both directions)
+    plus the mean delay to the Z crossings; samples sit half a bit later."""
+    t, dz = wave["time"], wave["dz"]
+    bit = 0.5 / f_clk
+    edges = _crossings(t, wave["dck"])
+    zc = _crossings(t, dz)
+    if len(zc):
+        # delay of each Z crossing after the latest clock edge before it
+        last = edges[np.searchsorted(edges, zc) - 1]
+        delay = float(np.mean(np.mod(zc - last, bit)))
+    else:
+        delay = 0.0          # Z never crosses: any phase shows the same
+    ts = edges + delay + bit / 2
+    ts = ts[ts < t[-1]]
+    d = np.interp(ts, t, dz)
+    return [int(x > 0) for x in d], np.abs(d), ts, delay
+
+
+def faults(wave, f_clk, ref_model=None):
+    """Faults of one run, [] when 7 + MATCH_BITS bits from the first 1
+    equal the model, every sample has NEED_V, and TRIG repeats every 127
+    bits. Also returns details for the report."""
+    mdl = ref_model or model()
+    bits, mag, ts, delay = sample(wave, f_clk)
+    info = {"delay_s": delay, "bits": len(bits)}
+    if 1 not in bits:
+        return [f"all-zero state persists: Z stayed 0 over all {len(bits)} "
+                "bits (START never took the generator out of the lock)"], info
+    first = bits.index(1)
+    run = bits[first:first + ALIGN_BITS + MATCH_BITS]
+    if len(run) < ALIGN_BITS + MATCH_BITS:
+        return [f"only {len(run)} bits after the first 1, fewer than "
+                f"{ALIGN_BITS + MATCH_BITS}"], info
+    ref = mdl.full_rate(PERIOD + ALIGN_BITS)
+    phase = mdl.shift_of(run[:ALIGN_BITS], ref)
+    if phase is None:
+        return [f"bits {run[:ALIGN_BITS]} after the first 1 are not in the "
+                "sequence"], info
+    want = [ref[(phase + i) % PERIOD] for i in range(len(run))]
+    wrong = [i for i, (a, b) in enumerate(zip(run, want)) if a != b]
+    weak = [i for i in range(len(run)) if mag[first + i] < NEED_V]
+    out = []
+    info.update(first_bit=first, min_swing_v=float(mag[first:first + len(run)].min()))
+    if wrong:
+        out.append(f"Z differs from the model at {len(wrong)} of {len(run)} "
+                   f"bits, first at bit {first + wrong[0]}")
+    if weak:
+        out.append(f"{len(weak)} samples below {NEED_V:.3f} V, first at bit "
+                   f"{first + weak[0]} ({mag[first + weak[0]]:.3f} V)")
+    t_start = ts[first]
+    bit = 0.5 / f_clk
+    periods = []
+    for direction in (1, -1):
+        e = _crossings(wave["time"], wave["dtrig"], direction)
+        e = e[e > t_start]
+        periods += list(np.diff(e) / bit)
+    info["trig_periods_bits"] = [round(float(p), 3) for p in periods]
+    if not periods:
+        out.append("TRIG shows no two edges of one direction after the start")
+    elif any(abs(p - PERIOD) > TRIG_TOL_BITS for p in periods):
+        out.append(f"TRIG period {', '.join(f'{p:.2f}' for p in periods)} "
+                   f"bits, not {PERIOD}")
+    return out, info
+
+
+def prove(corner, f_clk, insts=None, start=1, n_bits=RUN_BITS, extracted=None):
+    """simulate + faults: {"corner", "f_clk", "ok", "faults", "runtime_s",
+    ...info, "wave", "dir"}."""
+    r = simulate(corner, f_clk, insts, start, n_bits, extracted)
+    f, info = faults(r["wave"], f_clk)
+    return {"corner": corner, "f_clk": f_clk, "ok": not f, "faults": f,
+            "runtime_s": r["runtime_s"], "dir": r["dir"], "wave": r["wave"],
+            **info}
+
+
+# --------------------------------------------------------------------------
+# Sweep
+
+def _summary(r):
+    return {k: v for k, v in r.items() if k != "wave"}
+
+
+def sweep(corners=CORNERS, workers=None, log=print):
+    """Highest passing clock per corner: the SWEEP_START_HZ list (all runs
+    in parallel), then bisection (both corners' midpoints in parallel)
+    between the highest pass below the first fail and that fail, to
+    SWEEP_RESOLUTION. Returns {"runs": [...], "max_hz": {corner: Hz},
+    "waves": {corner: wave of the highest pass}}."""
+    names = sorted({c for _, c, _ in prbs.instances()})
+    extracted = datasheet.extracted_netlists(names)
+    workers = workers or os.cpu_count() or 1
+    runs, best = [], {}
+
+    def batch(points):
+        with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+            res = list(pool.map(lambda p: prove(*p, extracted=extracted),
+                                points))
+        for r in res:
+            log(f"{r['corner']:4s} {r['f_clk'] / 1e9:6.3f} GHz "
+                f"{'pass' if r['ok'] else 'FAIL'} {r['runtime_s']:6.0f} s "
+                f"{'; '.join(r['faults'])}")
+            runs.append(_summary(r))
+            if r["ok"] and r["f_clk"] > best.get(r["corner"], (0, None))[0]:
+                best[r["corner"]] = (r["f_clk"], r["wave"])
+        return res
+
+    res = batch([(c, f) for c in corners for f in SWEEP_START_HZ])
+    bounds = {}
+    for c in corners:
+        mine = sorted((r for r in res if r["corner"] == c),
+                      key=lambda r: r["f_clk"])
+        fail = next((r["f_clk"] for r in mine if not r["ok"]), None)
+        ok = [r["f_clk"] for r in mine if r["ok"] and (fail is None
+                                                       or r["f_clk"] < fail)]
+        if ok and fail:
+            bounds[c] = [ok[-1], fail]
+    while True:
+        todo = [(c, math.sqrt(lo * hi)) for c, (lo, hi) in bounds.items()
+                if hi / lo > 1 + SWEEP_RESOLUTION]
+        if not todo:
+            break
+        for r in batch(todo):
+            bounds[r["corner"]][0 if r["ok"] else 1] = r["f_clk"]
+    max_hz = {c: (bounds[c][0] if c in bounds else
+                  best.get(c, (0.0, None))[0]) for c in corners}
+    return {"runs": runs, "max_hz": max_hz, "bounds": bounds,
+            "waves": {c: best[c][1] for c in best}}
+
+
+# --------------------------------------------------------------------------
+# Plots and report
+
+def plot_wave(wave, f_clk, path, n_bits=40):
+    """Z and TRIG differentials over the first n_bits bits from the start,
+    with the TRIG edge."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t = wave["time"]
+    bits, _, ts, _ = sample(wave, f_clk)
+    first = bits.index(1) if 1 in bits else 0
+    e = _crossings(t, wave["dtrig"])
+    # a window that holds a TRIG edge, starting a few bits before it
+    t0 = (e[0] if len(e) else ts[first]) - 10 * 0.5 / f_clk
+    t1 = t0 + n_bits * 0.5 / f_clk
+    m = (t >= t0) & (t <= t1)
+    fig, ax = plt.subplots(2, 1, figsize=(7, 3.2), sharex=True, dpi=80)
+    ax[0].plot(t[m] * 1e9, wave["dz"][m], lw=0.8)
+    ax[0].set_ylabel("Z diff (V)")
+    ax[1].plot(t[m] * 1e9, wave["dtrig"][m], lw=0.8, color="C1")
+    ax[1].set_ylabel("TRIG diff (V)")
+    ax[1].set_xlabel("time (ns)")
+    ax[0].set_title(f"ebcml_prbs7 post-layout, {f_clk / 1e9:.2f} GHz clock "
+                    f"({f_clk * 2 / 1e9:.2f} Gb/s)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_eye(wave, f_clk, path, corner):
+    """Z differential folded over two bits, from the first 1 on."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t, dz = wave["time"], wave["dz"]
+    bits, _, ts, delay = sample(wave, f_clk)
+    first = bits.index(1) if 1 in bits else 0
+    bit = 0.5 / f_clk
+    # one trace per bit: two bits of Z starting at the bit boundary
+    starts = ts[first:-2] - bit / 2 - bit / 2
+    grid = np.linspace(0, 2 * bit, 120)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=80)
+    for s in starts:
+        ax.plot(grid * 1e12, np.interp(s + grid, t, dz), color="C0",
+                lw=0.4, alpha=0.3)
+    for y in (NEED_V, -NEED_V):
+        ax.axhline(y, color="C3", lw=0.6, ls="--")
+    ax.set_xlabel("time in two bits (ps)")
+    ax.set_ylabel("Z diff (V)")
+    ax.set_title(f"eye, {corner}, {2 * f_clk / 1e9:.2f} Gb/s "
+                 f"({len(starts)} bits)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def write_report(result):
+    """reports/prbs7_spice.md and .json from a sweep result."""
+    runs = sorted(result["runs"], key=lambda r: (r["corner"], r["f_clk"]))
+    REPORT_JSON.write_text(json.dumps(
+        {"max_clock_hz": result["max_hz"], "bounds_hz": result["bounds"],
+         "runs": runs}, indent=1) + "\n")
+    lines = ["# PRBS7 demonstrator in ngspice (Magic RC-extracted cells)", "",
+             "Written by `make prbs-sweep` (src/ebcml/prbs_sim.py). Ideal "
+             "differential clock and START at CML level 1, all latches "
+             f"starting at 0; pass = {ALIGN_BITS} + {MATCH_BITS} bits from the "
+             "first 1 equal the model (x^7 + x^6 + 1), every sample "
+             f"|Z diff| >= {NEED_V:.2f} V, TRIG edges {PERIOD} bits apart.", "",
+             "| corner | highest passing clock | bit rate | lowest failing clock |",
+             "|---|---|---|---|"]
+    for c, f in result["max_hz"].items():
+        fail = [r["f_clk"] for r in runs if r["corner"] == c and not r["ok"]]
+        lines.append(f"| {c} | {f / 1e9:.3f} GHz | {2 * f / 1e9:.3f} Gb/s | "
+                     + (f"{min(fail) / 1e9:.3f} GHz |" if fail else "none tried |"))
+    lines += ["", "| corner | clock (GHz) | result | min swing (V) | "
+              "TRIG periods (bits) | ngspice run (s) | faults |",
+              "|---|---|---|---|---|---|---|"]
+    for r in runs:
+        lines.append(
+            f"| {r['corner']} | {r['f_clk'] / 1e9:.3f} | "
+            f"{'pass' if r['ok'] else 'fail'} | "
+            f"{r.get('min_swing_v', float('nan')):.3f} | "
+            f"{', '.join(str(p) for p in r.get('trig_periods_bits', []))} | "
+            f"{r['runtime_s']:.0f} | {'; '.join(r['faults'])} |")
+    lines += ["", "Plots: docs/img/prbs7_wave.png, docs/img/prbs7_eye.png "
+              "(typ, highest passing clock).", ""]
+    REPORT.write_text("\n".join(lines))
+
+
+def main(argv):
+    if argv[:1] != ["sweep"]:
+        print("usage: python -m ebcml.prbs_sim sweep")
+        return 2
+    result = sweep()
+    write_report(result)
+    if "typ" in result["waves"]:
+        f = result["max_hz"]["typ"]
+        plot_wave(result["waves"]["typ"], f, IMG / "prbs7_wave.png")
+        plot_eye(result["waves"]["typ"], f, IMG / "prbs7_eye.png", "typ")
+    print(f"wrote {REPORT}, {REPORT_JSON}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
