@@ -25,6 +25,13 @@ def table(data):
                         f"{s['swing_v']:.3f} / {f['swing_v']:.3f} | {t['tail_ua']:.0f} "
                         f"| {t['fo1_ps']:.1f} / {s['fo1_ps']:.1f} | {t['fo4_ps']:.1f} / "
                         f"{s['fo4_ps']:.1f} | {t['toggle_ghz']:.2f} / {s['toggle_ghz']:.2f} |")
+        elif n in cells.latch_cells():
+            # Latches: delay = CK->Z, toggle = the highest DIV2 clock
+            t, s, f = d["typ"], d["slow"], d["fast"]
+            rows.append(f"| `{n}` | {d['area_um2']:.1f} | {t['swing_v']:.3f} / "
+                        f"{s['swing_v']:.3f} / {f['swing_v']:.3f} | {t['tail_ua']:.0f} "
+                        f"| CK->Z {t['ck_q_ps']:.1f} / {s['ck_q_ps']:.1f} | D->Z {t['fo4_ps']:.1f} / "
+                        f"{s['fo4_ps']:.1f} | DIV2 {t['toggle_ghz']:.2f} / {s['toggle_ghz']:.2f} |")
         else:
             rows.append(f"| `{n}` | {d['area_um2']:.1f} | - | - | - | - | - |")
     return "\n".join(rows)

@@ -66,6 +66,8 @@ as wide (the 0.30 V swing then turns the off devices fully off).
 | `ebcml_oa21_1` | OA21 / OAI21 | 3 |
 | `ebcml_xor2_1` | XOR2 / XNOR2 | 2 |
 | `ebcml_mux2_1` | MUX2 (S ? A1 : A0) | 2 |
+| `ebcml_dlatch_1` | D latch: Z = D while CK = 1, holds while CK = 0 | 2 |
+| `ebcml_xorlatch_1` | the paper's XOR-latch: Z = A ^ B while CK = 1, holds | 3 |
 | `ebcml_bias` | bias reference: makes VBN (100 uA per tail unit) | - |
 | `ebcml_term` | load termination, rppd from A_P and A_N to VDD | - |
 | `ebcml_tap` | substrate tap | - |
@@ -75,7 +77,9 @@ Documented compositions (structural Verilog in `lib/ebcml.v`, from
 `src/ebcml/compositions.py`): `ebcml_and4_c` (AND4/NAND4), `ebcml_or4_c`
 (OR4/NOR4, the PRBS start detector) and `ebcml_ao22_c` (AO22/AOI22), each a
 two-level tree of the cells above with an `ebcml_lsbuf_1` in front of the
-level-2 input. A four-input function cannot be one cell within three series
+level-2 input; `ebcml_div2_c` (DIV2: a feedback flip-flop of two
+`ebcml_dlatch_1`, master on the swapped clock pair, Z toggles on each rising
+CK). A four-input function cannot be one cell within three series
 levels (AO22 needs four on some path).
 
 Per cell: a PDKMaster circuit (`src/ebcml/circuits.py`), a hand-written CDL
@@ -112,6 +116,55 @@ Measured on the Magic RC-extracted cells (`make datasheet`; details in `docs/dat
 | `ebcml_tap` | 11.3 | - | - | - | - | - |
 | `ebcml_fill` | 5.6 | - | - | - | - | - |
 <!-- /datasheet-table -->
+
+## Latches
+
+A latch is a MUX2 whose second data pair is the cross-coupled hold pair on
+its own outputs: the clock pair on the tail (level 2 in the D latch, level 3
+in the XOR-latch) steers the current to the data side (CK = 1) or to the hold
+pair. The paper drives its clock pins through a source follower
+(`ebcml_csf_1` here); we do not: its measured shift (0.61-0.64 V) is three
+of our 0.20 V level steps, so the clock pins take `ebcml_lsbuf_1` (D latch)
+and `ebcml_ls2buf_1` (XOR-latch) outputs. The XOR-latch keeps 8 um pairs
+(not the doubled three-level width): with 16 um its extracted transparent
+phase missed a 1 GHz clock at slow. Its headroom at slow (transparent, every
+input combination, hand CDL): V(T) 0.28 V above VSS (limit
+`MIN_TAIL_STACK_V` 0.20 V; `tests/test_latch.py`). Data pairs are as wide as
+the clock pair (the paper: 3/5); stated, not tuned.
+
+## The PRBS7 demonstrator
+
+`src/ebcml/prbs.py` holds the half-rate interleaved PRBS7 (x^7 + x^6 + 1)
+as one instance list of our cells (56 instances): two chains of seven
+latches on opposite clock phases (A1..A7, B1..B7; the XOR folded into the
+first latch of each, A1 = A6 ^ B7, B1 = B6 ^ A7, taps 6 and 7 between
+latches), the output `ebcml_mux2_1` selecting the holding chain's tap 7 on
+each clock phase, a start input that leaves the all-zero state (an OR of
+eight latch taps, `ebcml_or4_c`, gates START into B1's data), and a /32
+trigger of five `ebcml_div2_c`. `tests/cases/prbs7_model.py` is our model:
+period 127, 64 ones, 63 zeros, 32 rising edges a period (so /32 gives the
+sequence's period), and the half-rate interleaving gives the same sequence.
+
+- Icarus (`tests/test_prbs_icarus.py`): the structural Verilog over our
+  models leaves the all-zero state on START and matches the model bit by
+  bit over six periods; TRIG has a 127-bit period. Planted: taps 6 and 7
+  swapped, START tied low (both fail).
+- Tiled layout (`tests/test_prbs_layout.py`): placed in abutted rows and
+  routed by the block flow below, the merged GDS is kit-DRC clean and
+  matches, under the kit LVS, the structural CDL that prbs.py writes
+  (not the router's netlist). Planted: taps swapped in the reference.
+
+<!-- prbs-spice -->
+
+## Blocks (OpenROAD)
+
+`python -m ebcml.block NETLIST.v TOP` (`make block` for
+`tests/cases/block_all.v`, a hand-written netlist with every cell):
+plain OpenROAD Tcl with our site and tracks, VBN as a secondary net on
+Metal3 row stripes and a Metal4 strap, routing with zero violations, the
+merged GDS through the kit DRC and LVS (deep), and OpenSTA on the Liberty.
+
+![block_all](docs/img/block_all.png)
 
 ## Other reports
 
