@@ -54,10 +54,13 @@ def test_all_pairs_share_centroid(results, name):
     assert r["faults"] == [], r["faults"]
 
 
-def test_planted_gate_finger_off_centroid(library, results, tmp_path):
-    """One finger of the P half of the first input pair moved SHIFT_NM to
-    the right: that half's centroid moves by SHIFT_NM / fingers."""
-    pair = next(p for p in results[PLANT]["pairs"] if p.pair.kind == "input")
+@pytest.mark.parametrize("PLANT,device", [(PLANT, ""), ("ebcml_dlatch_1", "MCKP")])
+def test_planted_gate_finger_off_centroid(library, results, tmp_path, PLANT, device):
+    """One finger of the P half of an input pair (the first, or the D
+    latch's clock pair) moved SHIFT_NM to the right: that half's centroid
+    moves by SHIFT_NM / fingers."""
+    pair = next(p for p in results[PLANT]["pairs"] if p.pair.kind == "input"
+                and device in p.pair.a.upper())
     lvsdb = next((centroid.RUN_DIR / PLANT).glob("*.lvsdb"))
     devs, _ = centroid.layout_devices(lvsdb, centroid.GDS_DIR / f"{PLANT}.gds",
                                       PLANT)

@@ -94,7 +94,7 @@ def test_offset_invariant(runs, name):
 def test_offsets_vary_between_samples(runs, name):
     r = runs["clean"][name]
     offs = np.array(r["offsets_v"])
-    assert offs.shape == (N, len(cells.cell(name)["inputs"]))
+    assert offs.shape == (N, len(mc.pair_names(name)))
     assert np.all(np.isfinite(offs))
     for j in range(offs.shape[1]):
         assert len(set(offs[:, j])) == N     # no two samples alike

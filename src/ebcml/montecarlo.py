@@ -35,7 +35,6 @@ zero exactly once in the sweep.
 main(samples=200) writes reports/mc.json and reports/mc.md.
 """
 import concurrent.futures
-import itertools
 import json
 import math
 import os
@@ -60,17 +59,22 @@ class MCError(RuntimeError):
 # --------------------------------------------------------------------------
 # Bench
 
-def _logic(name, values):
-    out = cells.cell(name)["logic"](*values)
-    return tuple(out) if isinstance(out, (tuple, list)) else (out,)
+_logic = ch._logic      # a latch: its transparent function (clock at 1)
+
+
+def swept(name):
+    """Indices of the input pairs whose offset is measured: all but a
+    latch's clock, which is held at 1 (its offset only moves the sampling
+    instant; a DC sweep of it would cross the bistable hold state)."""
+    return [j for j in range(len(cells.cell(name)["inputs"]))
+            if j != ch._clock_index(name)]
 
 
 def steering(name, j):
     """(static values of all inputs, output index) for input pair j: the
     first combination of the other inputs for which flipping pair j flips
     an output (the first such output)."""
-    n = len(cells.cell(name)["inputs"])
-    for combo in itertools.product((False, True), repeat=n):
+    for combo in ch._combos(name):
         lo, hi = list(combo), list(combo)
         lo[j], hi[j] = False, True
         a, b = _logic(name, lo), _logic(name, hi)
@@ -81,7 +85,8 @@ def steering(name, j):
 
 
 def pair_names(name):
-    return [f"{p}/{n}" for p, n in cells.cell(name)["inputs"]]
+    c = cells.cell(name)
+    return [f"{c['inputs'][j][0]}/{c['inputs'][j][1]}" for j in swept(name)]
 
 
 def mismatch_devices(netlist_spice, name):
@@ -120,7 +125,7 @@ def deck(name, netlist_text, seeds=None, nominal=False):
     body = [f"Vvdd vdd 0 {v}", f"Vvdd_bias vdd_bias 0 {v}", bias_line,
             "Vd vd 0 0"]
     outs = []
-    for j, (pin_p, pin_n) in enumerate(c["inputs"]):
+    for j in swept(name):
         statics, k = steering(name, j)
         # Each pair at its level's CML levels (characterize.pair_shift).
         body.append(f"Vcm{j} cm{j} 0 {(hi + lo) / 2 - ch.pair_shift(name, j)}")
@@ -150,7 +155,7 @@ def deck(name, netlist_text, seeds=None, nominal=False):
         reads = ""
         for i, (inst, model) in enumerate(mismatch_devices(text, name)):
             path, par = MODELS[model]
-            reads += (f"let p{i} = @{path.format(inst='xdut0.' + inst)}[{par}]\n"
+            reads += (f"let p{i} = @{path.format(inst=f'xdut{swept(name)[0]}.' + inst)}[{par}]\n"
                       f"echo \"PAR $s {inst} {model} $&p{i}\"\n")
         ctl += (f"foreach s {' '.join(str(s) for s in seeds)}\n"
                 f"setseed $s\nreset\n{sweep}\n{lets}"
@@ -193,7 +198,7 @@ def _read_sweeps(path, n_vecs):
 
 def _offsets(name, work, n_samples):
     """[[offset of pair j (V) or nan] per sample] and the per-sample errors."""
-    n_pairs = len(cells.cell(name)["inputs"])
+    n_pairs = len(swept(name))
     blocks = _read_sweeps(work / "sweep.txt", n_pairs)
     if len(blocks) != n_samples:
         raise MCError(f"{name}: {len(blocks)} sweeps in {work}, expected "
@@ -517,7 +522,7 @@ def main(samples=tech.MC_SAMPLES, names=None, workers=None):
     reports/mc.json and reports/mc.md (both or neither). Returns the
     results; raises SystemExit(1) after writing if a check fails."""
     t0 = time.time()
-    names = list(names or cells.logic_cells())
+    names = list(names or cells.logic_cells() + cells.latch_cells())
     workers = workers or len(os.sched_getaffinity(0))
     print(f"extracting {len(names)} cells (Magic RC) ...", flush=True)
     netlists = extracted(names)

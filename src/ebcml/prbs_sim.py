@@ -42,10 +42,11 @@ NEED_V = tech.MIN_LOGIC_SWING_FRACTION * tech.SWING_TARGET
 # plus 7 + 254 compared bits, and two TRIG edges of one direction (the
 # second ~48 rising Z edges ~ 190 bits after the start) fall inside it.
 RUN_BITS = ALIGN_BITS + MATCH_BITS + 24
-# Largest time step, as a fraction of a bit: the 20 ps clock edges and the
-# ~50-100 ps cell transitions need a few points each.
-MAX_STEP_PER_BIT = 1 / 40
-MAX_STEP_S = 10e-12
+# Largest time step, as a fraction of a bit. Measured at 0.5 GHz on 20 bits
+# against a 10 ps step: bit/20 (50 ps) moves Z by at most 15 mV (bit/10:
+# 33 mV) and takes half the points; the edges get finer steps from the
+# truncation-error control anyway.
+MAX_STEP_PER_BIT = 1 / 20
 TRIG_TOL_BITS = 0.5
 CORNERS = ("typ", "slow")
 # Sweep: clocks tried (Hz), first a coarse list, then bisection between the
@@ -118,14 +119,16 @@ def deck(corner, f_clk, insts=None, start=1, n_bits=RUN_BITS, extracted=None):
     period = 1 / f_clk
     texts, xlines = netlist(insts, extracted)
     st = (hi, lo) if start else (lo, hi)
-    body = [f"Vvdd vdd 0 {v}",
+    # KLU: 3.5x faster than the default SPARSE on this ~7900-node RC
+    # netlist, same waveforms (measured: Z within 0.2 nV over 6 bits).
+    body = [".option klu", f"Vvdd vdd 0 {v}",
             _pulse_pair("ck", ("CK_P", "CK_N"), hi, lo, period, period / 2),
             f"Vstp START_P 0 {st[0]}", f"Vstn START_N 0 {st[1]}", *xlines,
             # every latch at 0: the all-zero lock that only START leaves
             ".ic " + " ".join(f"v({p})={lo} v({n})={hi}"
                               for p, n in latch_outputs(insts))]
     stop = period / 2 + n_bits * period / 2
-    step = min(MAX_STEP_S, period / 2 * MAX_STEP_PER_BIT)
+    step = period / 2 * MAX_STEP_PER_BIT
     ctl = ("save ck_p ck_n z_p z_n trig_p trig_n\n"   # the rest is not kept
            f"tran {step} {stop} 0 {step}\n" + sim.WRDATA_SETUP +
            "let dck = v(ck_p)-v(ck_n)\nlet dz = v(z_p)-v(z_n)\n"
@@ -190,9 +193,8 @@ def faults(wave, f_clk, ref_model=None):
                 "bits (START never took the generator out of the lock)"], info
     first = bits.index(1)
     run = bits[first:first + ALIGN_BITS + MATCH_BITS]
-    if len(run) < ALIGN_BITS + MATCH_BITS:
-        return [f"only {len(run)} bits after the first 1, fewer than "
-                f"{ALIGN_BITS + MATCH_BITS}"], info
+    if len(run) < ALIGN_BITS:
+        return [f"only {len(run)} bits after the first 1"], info
     ref = mdl.full_rate(PERIOD + ALIGN_BITS)
     phase = mdl.shift_of(run[:ALIGN_BITS], ref)
     if phase is None:
@@ -201,8 +203,11 @@ def faults(wave, f_clk, ref_model=None):
     want = [ref[(phase + i) % PERIOD] for i in range(len(run))]
     wrong = [i for i, (a, b) in enumerate(zip(run, want)) if a != b]
     weak = [i for i in range(len(run)) if mag[first + i] < NEED_V]
-    out = []
-    info.update(first_bit=first, min_swing_v=float(mag[first:first + len(run)].min()))
+    info.update(first_bit=first, compared_bits=len(run) - ALIGN_BITS,
+                min_swing_v=float(mag[first:first + len(run)].min()))
+    # a short run (the planted faults) is still judged on the bits it has
+    out = [] if len(run) == ALIGN_BITS + MATCH_BITS else \
+        [f"only {len(run) - ALIGN_BITS} bits compared, not {MATCH_BITS}"]
     if wrong:
         out.append(f"Z differs from the model at {len(wrong)} of {len(run)} "
                    f"bits, first at bit {first + wrong[0]}")

@@ -249,9 +249,12 @@ MC_SECTIONS = ("mos_tt_mismatch", "res_typ_mismatch")
 MC_SEED0 = 1
 MC_SAMPLES = 200               # `make mc`
 MC_TEST_SAMPLES = 30           # `make test`
-# make test: a one-level cell, the XOR2 (the paper's XOR; the XOR-latch and
-# AO22 of issue 6 come with the sequential cells) and the three-level AND3.
-MC_TEST_CELLS = ("ebcml_buf_1", "ebcml_xor2_1", "ebcml_and3_1")
+# make test: a one-level cell, the XOR2, the three-level AND3 and the
+# XOR-latch (its data pairs; the clock is held at 1). AO22/AOI22 is a
+# composition of and2, or2 and lsbuf cells: its input pairs are theirs
+# (and2's in reports/mc.md), no pair of its own.
+MC_TEST_CELLS = ("ebcml_buf_1", "ebcml_xor2_1", "ebcml_and3_1",
+                 "ebcml_xorlatch_1")
 # Differential input sweep: +-MC_SWEEP_V around the CML common mode, i.e.
 # exactly the CML input range (an offset beyond it is a dead cell); the
 # zero crossing of the output differential is interpolated linearly.

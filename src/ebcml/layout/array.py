@@ -1,7 +1,9 @@
 """The abutment array: every cell beside every other cell (both orders),
 in four rows: normal, flipped in y (sharing the VDD rail), mirrored in x,
 and rotated (both flips). The fill cell, which has no taps, thereby stands
-between tapped cells everywhere."""
+between tapped cells everywhere. A fifth row, normal, on the rotated row's
+VSS rail, has its sequence shifted by one cell, so that different cells
+share that rail at every site offset (as in a placed block)."""
 import klayout.db as kdb
 
 from .. import cells, tech
@@ -37,9 +39,10 @@ def build_array(names=None):
     rows = [  # (transformation code, y of the cell origin)
         (kdb.Trans.R0, 0), (kdb.Trans.M0, 2 * H),
         (kdb.Trans.M90, 2 * H), (kdb.Trans.R180, 4 * H)]
-    for code, y in rows:
+    rows = [(code, y, seq) for code, y in rows] + [(kdb.Trans.R0, 4 * H, seq[1:] + seq[:1])]
+    for code, y, row_seq in rows:
         x = 0
-        for n in seq:
+        for n in row_seq:
             w = widths[n]
             # Mirrors about the y axis put the cell at [x - w, x]: shift by w.
             dx = x + w if code in (kdb.Trans.M90, kdb.Trans.R180) else x
