@@ -33,8 +33,10 @@ liberty: views
 
 # Monte Carlo offset of every logic cell, 200 samples, all cores
 # (reports/mc.json, reports/mc.md).
+# docs/datasheet.md shows the MC figures: re-written from the JSON files.
 mc: views
 	$(PY) -m ebcml mc
+	$(PY) -m ebcml.datasheet --markdown-only
 
 test: all
 	$(PY) -m pytest -v --durations=0 tests
@@ -54,3 +56,9 @@ block: views
 
 clean:
 	rm -rf build
+
+# ngspice on the extracted PRBS7 demonstrator: highest clock at which typ and
+# slow still match the model (all cores; reports/prbs7_spice.md, docs/img/).
+.PHONY: prbs-sweep
+prbs-sweep: views
+	$(PY) -m ebcml.prbs_sim sweep

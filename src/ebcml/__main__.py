@@ -84,7 +84,10 @@ def main(argv):
         readme_table.update()
         compare_kit.main()
         rows = characterize.headroom("slow")
-        characterize.write_headroom_report(rows, tech.REPO / "reports" / "headroom.md")
+        path = characterize.write_headroom_report(rows, tech.REPO / "reports" / "headroom.md")
+        from . import latch
+        with open(path, "a") as fh:
+            fh.write(latch.headroom_markdown(latch.transparent_headroom()))
     elif cmd == "mc":
         from . import montecarlo
         montecarlo.main()

@@ -67,7 +67,7 @@ def term_cells():
 
 
 def device_cells():
-    return logic_cells() + bias_cells() + term_cells()
+    return logic_cells() + cells.latch_cells() + bias_cells() + term_cells()
 
 
 # --------------------------------------------------------------------------
@@ -392,6 +392,18 @@ def reference_figures(text=None):
     return out
 
 
+PRBS_JSON = tech.REPO / "reports" / "prbs7_spice.json"
+
+
+def _prbs_rate():
+    """The demonstrator's highest matching rates (make prbs-sweep)."""
+    if not PRBS_JSON.exists():
+        return "PRBS7 demonstrator: not yet swept (make prbs-sweep)"
+    r = json.loads(PRBS_JSON.read_text())
+    return "PRBS7 demonstrator (extracted cells, ngspice): " + ", ".join(
+        f"{c}: {2 * r[c]['max_clock_hz'] / 1e9:.2f} Gb/s" for c in ("typ", "slow") if c in r)
+
+
 def _ours(data):
     """Figures of this library next to the paper's quantities (same order
     as _REF_FIGURES); typ corner, from `data`."""
@@ -403,13 +415,17 @@ def _ours(data):
                    for n in logic)
     tg = ", ".join(f"{n}: {typ[n]['toggle_ghz']:.2f} GHz" for n in logic)
     cur = ", ".join(f"{n}: {typ[n]['tail_ua']:.0f} uA" for n in logic)
+    lat = ", ".join(f"{n}: DIV2 clock {data[n]['typ']['toggle_ghz']:.2f} GHz"
+                    for n in cells.latch_cells() if n in data)
     return [
         "IHP SG13G2 0.13 um (kit models, sg13_lv_nmos)",
-        "no PRBS block in this library yet",
-        f"highest toggle rate per cell (worst arc, FO1 bench): {tg}",
+        _prbs_rate(),
+        f"highest toggle rate per cell (worst arc, FO1 bench): {tg}; "
+        f"latches: {lat}",
         f"per cell at {cv[2]:.2f} V: {cur}",
         f"DC swing per side: {sw}",
-        "no clocked cell in this library yet",
+        "data pairs as wide as the clock pair (1/1) in ebcml_dlatch_1 and "
+        "ebcml_xorlatch_1",
         "no output driver in this library yet",
         "cell areas: see the tables above",
     ]
@@ -617,7 +633,8 @@ def markdown(data, refs, wall_s=None):
             d = data[n][c]
             L.append(f"| {n} | {data[n]['area_um2']:.2f} | {c} | "
                      f"{d['r_p_ohm']:.0f} | {d['r_n_ohm']:.0f} |")
-    others = [n for n in cells.CELLS if n not in logic + bias + term]
+    others = [n for n in cells.CELLS
+              if n not in logic + bias + term + cells.latch_cells()]
     if others:
         L += ["", "## Other cells", "", "| cell | function | area (um2) |",
               "|---|---|---|"]
@@ -745,7 +762,18 @@ def main(argv=()):
                                  description=__doc__.split("\n\n")[0])
     ap.add_argument("--jobs", type=int, default=None,
                     help="parallel ngspice runs (default: all cores)")
+    ap.add_argument("--markdown-only", action="store_true",
+                    help="re-write docs/datasheet.md from the committed "
+                         "reports/datasheet.json (and reports/mc.json) "
+                         "without simulating")
     args = ap.parse_args(list(argv))
+    if args.markdown_only:
+        # The generating run's time is kept from the current page.
+        m = re.search(r"Run time of the generating run: (\d+) s", MD_PATH.read_text())
+        text = markdown(load(), reference_figures(), int(m[1]) if m else None)
+        write_all({MD_PATH: text.encode()})
+        print(f"wrote {MD_PATH.relative_to(tech.REPO)}")
+        return load()
     t0 = time.time()
     ensure_gds()
     print("extracting (Magic RC) ...", flush=True)

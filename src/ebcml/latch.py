@@ -149,10 +149,11 @@ def function(name, corner="typ", netlist_text=None, dlatch_text=None):
                               f"{'+' if want else '-'}{NEED_V:.3f} V or more")
     # CK->Z: every output edge in a transparent phase (the data was set a
     # quarter period before the clock edge), from the clock's rising zero
-    # crossing.
+    # crossing; not in the first period, which starts from the bench's
+    # undecided initial state.
     rises = [tc for tc, d in ch._crossings(w["time"], w["dck"], t0 / 2) if d > 0]
     ck_q = [tz - max(r for r in rises if r < tz)
-            for tz, _ in ch._crossings(w["time"], w["dz"], t0)
+            for tz, _ in ch._crossings(w["time"], w["dz"], t0 + period / 2)
             if any(0 < tz - r < period / 2 for r in rises)]
     return {"samples": samples, "errors": errors,
             "swing": min(abs(s[3]) for s in samples),
@@ -337,3 +338,17 @@ def measure(netlists, corners=tuple(tech.CORNERS)):
             entry["checks"][c] = list(res["dc", n, c]["errors"]) + fn["errors"]
         data[n] = entry
     return data
+
+
+def headroom_markdown(rows, name="ebcml_xorlatch_1", corner="slow"):
+    """A section for reports/headroom.md from transparent_headroom rows."""
+    L = ["", f"## {name}, transparent (clock at 1), {corner}, hand CDL", "",
+         f"V(T) must be >= {tech.MIN_TAIL_STACK_V:.2f} V.", "",
+         "| data inputs | V(T) (V) | V(TS) (V) | I tail (uA) | Z diff (V) | ok |",
+         "|---|---|---|---|---|---|"]
+    for r in rows:
+        ok = r["vt"] >= tech.MIN_TAIL_STACK_V and abs(r["dz"]) >= NEED_V
+        L.append(f"| {', '.join(str(int(v)) for v in r['combo'])} | {r['vt']:.3f} | "
+                 f"{r['vts']:.3f} | {r['itail'] * 1e6:.1f} | {r['dz']:+.3f} | "
+                 f"{'yes' if ok else 'NO'} |")
+    return "\n".join(L) + "\n"

@@ -131,12 +131,12 @@ CMOS at FO1; stated toggle rate 1 GHz; 'our max' = our cell's highest toggle rat
 | buf | ebcml_buf_1 | sg13g2_buf_2 | slow | 223.8 | 1.39 | 28.82 | 28.82 | 4.22 | 121.6 | 7.8 |
 | buf | ebcml_buf_1 | sg13g2_buf_2 | fast | 486.1 | 1.34 | 46.37 | 46.37 | 5.23 | 242.5 | 10.5 |
 | buf | ebcml_buf_2 | sg13g2_buf_1 | typ | 667.4 | 0.29 | 22.96 | 22.96 | 3.92 | 90.0 | 29.1 |
-| buf | ebcml_buf_2 | sg13g2_buf_1 | slow | 447.4 | 0.84 | 18.31 | 18.31 | 3.40 | 62.3 | 24.4 |
+| buf | ebcml_buf_2 | sg13g2_buf_1 | slow | 447.3 | 0.84 | 18.31 | 18.31 | 3.40 | 62.3 | 24.4 |
 | buf | ebcml_buf_2 | sg13g2_buf_1 | fast | 971.0 | 0.80 | 28.48 | 28.48 | 4.53 | 129.0 | 34.1 |
 | buf | ebcml_buf_2 | sg13g2_buf_2 | typ | 667.4 | 0.48 | 36.64 | 36.64 | 3.92 | 143.6 | 18.2 |
-| buf | ebcml_buf_2 | sg13g2_buf_2 | slow | 447.4 | 1.39 | 28.82 | 28.82 | 3.40 | 98.0 | 15.5 |
+| buf | ebcml_buf_2 | sg13g2_buf_2 | slow | 447.3 | 1.39 | 28.82 | 28.82 | 3.40 | 98.0 | 15.5 |
 | buf | ebcml_buf_2 | sg13g2_buf_2 | fast | 971.0 | 1.34 | 46.37 | 46.37 | 4.53 | 210.1 | 20.9 |
-| lsbuf | ebcml_lsbuf_1 | sg13g2_buf_1 | typ | 332.7 | 0.29 | 22.96 | 22.96 | 4.87 | 111.8 | 14.5 |
+| lsbuf | ebcml_lsbuf_1 | sg13g2_buf_1 | typ | 332.6 | 0.29 | 22.96 | 22.96 | 4.87 | 111.8 | 14.5 |
 | lsbuf | ebcml_lsbuf_1 | sg13g2_buf_1 | slow | 223.0 | 0.84 | 18.31 | 18.31 | 4.22 | 77.3 | 12.2 |
 | lsbuf | ebcml_lsbuf_1 | sg13g2_buf_1 | fast | 483.1 | 0.80 | 28.48 | 28.48 | 5.62 | 160.1 | 17.0 |
 | ls2buf | ebcml_ls2buf_1 | sg13g2_buf_1 | typ | 327.9 | 0.29 | 22.96 | 22.96 | 5.23 | 120.1 | 14.3 |
@@ -149,13 +149,13 @@ CMOS at FO1; stated toggle rate 1 GHz; 'our max' = our cell's highest toggle rat
 | or2 | ebcml_or2_1 | sg13g2_or2_1 | slow | 213.8 | 0.82 | 21.64 | 21.64 | 2.74 | 59.3 | 9.9 |
 | or2 | ebcml_or2_1 | sg13g2_or2_1 | fast | 471.6 | 0.92 | 34.41 | 34.41 | 4.22 | 145.2 | 13.7 |
 | and3 | ebcml_and3_1 | sg13g2_and3_1 | typ | 312.4 | 0.44 | 31.91 | 31.91 | 1.91 | 60.9 | 9.8 |
-| and3 | ebcml_and3_1 | sg13g2_and3_1 | slow | 206.2 | 1.01 | 25.14 | 25.15 | 1.43 | 36.0 | 8.2 |
+| and3 | ebcml_and3_1 | sg13g2_and3_1 | slow | 206.0 | 1.01 | 25.14 | 25.15 | 1.43 | 36.0 | 8.2 |
 | and3 | ebcml_and3_1 | sg13g2_and3_1 | fast | 460.7 | 1.38 | 39.98 | 39.98 | 2.21 | 88.4 | 11.5 |
 | ao21 | ebcml_ao21_1 | sg13g2_a21o_1 | typ | 312.4 | 0.46 | 33.85 | 33.85 | 2.05 | 69.4 | 9.2 |
-| ao21 | ebcml_ao21_1 | sg13g2_a21o_1 | slow | 206.2 | 1.03 | 26.57 | 26.57 | 1.65 | 43.8 | 7.8 |
+| ao21 | ebcml_ao21_1 | sg13g2_a21o_1 | slow | 206.0 | 1.03 | 26.57 | 26.57 | 1.65 | 43.8 | 7.8 |
 | ao21 | ebcml_ao21_1 | sg13g2_a21o_1 | fast | 460.7 | 1.43 | 42.57 | 42.57 | 2.55 | 108.6 | 10.8 |
 | oa21 | ebcml_oa21_1 | sg13g2_o21ai_1 | typ | 312.4 | 0.44 | 23.49 | 23.49 | 2.05 | 48.1 | 13.3 |
-| oa21 | ebcml_oa21_1 | sg13g2_o21ai_1 | slow | 206.2 | 0.78 | 18.44 | 18.44 | 1.54 | 28.4 | 11.2 |
+| oa21 | ebcml_oa21_1 | sg13g2_o21ai_1 | slow | 206.0 | 0.78 | 18.44 | 18.44 | 1.54 | 28.4 | 11.2 |
 | oa21 | ebcml_oa21_1 | sg13g2_o21ai_1 | fast | 460.7 | 1.61 | 29.63 | 29.63 | 2.37 | 70.2 | 15.5 |
 | xor2 | ebcml_xor2_1 | sg13g2_xor2_1 | typ | 320.4 | 0.52 | 38.16 | 38.16 | 3.16 | 120.6 | 8.4 |
 | xor2 | ebcml_xor2_1 | sg13g2_xor2_1 | slow | 212.8 | 1.36 | 29.60 | 29.60 | 2.55 | 75.5 | 7.2 |
@@ -199,4 +199,4 @@ CMOS at FO1; stated toggle rate 1 GHz; 'our max' = our cell's highest toggle rat
 | slow | 379.3 | 2.64 | r6 -> r1 | 4.22 | 3.40 | 4.22 | 4.22 | 2.74 | 2.74 | 1.43 | 1.65 | 1.54 | 2.55 | 2.55 | 4.53 |
 | fast | 173.9 | 5.75 | r6 -> r1 | 5.23 | 4.53 | 5.62 | 6.98 | 4.22 | 4.22 | 2.21 | 2.55 | 2.37 | 3.65 | 3.65 | 8.06 |
 
-Run time of the generating run: 1.1 s.
+Run time of the generating run: 2.0 s.

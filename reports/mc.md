@@ -12,13 +12,13 @@ Magic RC-extracted netlists, corner typ (1.5 V, 25.0 C), kit sections `mos_tt_mi
 | ebcml_and2_1 | B_P/B_N | 200 | 6.17 | +34.53 | +17.8..+53.7 | +35.54 | +35.57 | 307 | 16.57 | 5.68 | yes |
 | ebcml_or2_1 | A_P/A_N | 200 | 5.26 | -4.45 | -22.0..+9.3 | -4.44 | -4.21 | 307 | 19.44 | 15.17 | yes |
 | ebcml_or2_1 | B_P/B_N | 200 | 6.19 | -36.63 | -53.7..-16.6 | -35.65 | -35.57 | 307 | 16.52 | 5.66 | yes |
-| ebcml_and3_1 | A_P/A_N | 200 | 3.76 | +1.32 | -9.5..+10.0 | +1.83 | +1.79 | 307 | 27.20 | 23.40 | yes |
+| ebcml_and3_1 | A_P/A_N | 200 | 3.76 | +1.31 | -9.5..+10.0 | +1.83 | +1.79 | 307 | 27.20 | 23.40 | yes |
 | ebcml_and3_1 | B_P/B_N | 200 | 4.02 | +36.52 | +25.1..+47.7 | +36.88 | +36.87 | 307 | 25.45 | 6.27 | yes |
 | ebcml_and3_1 | C_P/C_N | 200 | 4.06 | +46.60 | +36.4..+58.0 | +46.85 | +46.79 | 307 | 25.17 | 5.19 | yes |
 | ebcml_ao21_1 | A1_P/A1_N | 200 | 3.75 | -0.51 | -11.3..+8.1 | +0.03 | +0.03 | 310 | 27.56 | 27.49 | yes |
-| ebcml_ao21_1 | A2_P/A2_N | 200 | 4.02 | +34.14 | +22.8..+45.4 | +34.54 | +34.61 | 310 | 25.73 | 6.66 | yes |
+| ebcml_ao21_1 | A2_P/A2_N | 200 | 4.02 | +34.14 | +22.8..+45.4 | +34.54 | +34.61 | 310 | 25.72 | 6.66 | yes |
 | ebcml_ao21_1 | B_P/B_N | 200 | 4.05 | -43.36 | -53.7..-32.2 | -43.24 | -43.20 | 310 | 25.54 | 5.60 | yes |
-| ebcml_oa21_1 | A1_P/A1_N | 200 | 3.75 | -0.59 | -11.3..+8.0 | -0.04 | -0.03 | 310 | 27.56 | 27.45 | yes |
+| ebcml_oa21_1 | A1_P/A1_N | 200 | 3.75 | -0.59 | -11.3..+8.0 | -0.04 | -0.03 | 310 | 27.55 | 27.45 | yes |
 | ebcml_oa21_1 | A2_P/A2_N | 200 | 4.04 | -34.80 | -47.5..-23.6 | -34.56 | -34.61 | 310 | 25.58 | 6.64 | yes |
 | ebcml_oa21_1 | B_P/B_N | 200 | 4.06 | +43.06 | +32.9..+54.5 | +43.30 | +43.26 | 310 | 25.47 | 5.59 | yes |
 | ebcml_xor2_1 | A_P/A_N | 200 | 5.57 | -0.48 | -19.0..+13.0 | -0.04 | +0.00 | 313 | 18.71 | 18.66 | yes |
@@ -26,7 +26,10 @@ Magic RC-extracted netlists, corner typ (1.5 V, 25.0 C), kit sections `mos_tt_mi
 | ebcml_mux2_1 | A0_P/A0_N | 200 | 5.44 | +2.99 | -11.9..+18.8 | +2.73 | +2.63 | 312 | 19.14 | 16.40 | yes |
 | ebcml_mux2_1 | A1_P/A1_N | 200 | 5.85 | +2.48 | -11.7..+20.2 | +2.71 | +2.63 | 312 | 17.80 | 15.42 | yes |
 | ebcml_mux2_1 | S_P/S_N | 200 | 5.64 | +0.09 | -13.9..+13.1 | -0.09 | +0.00 | 312 | 18.46 | 18.37 | yes |
-| ebcml_csf_1 | A_P/A_N | 200 | 5.83 | +0.08 | -13.9..+16.5 | -0.22 | +0.00 | 257 | 14.71 | 14.53 | yes |
+| ebcml_csf_1 | A_P/A_N | 200 | 5.83 | +0.09 | -13.9..+16.5 | -0.21 | +0.00 | 257 | 14.71 | 14.54 | yes |
+| ebcml_dlatch_1 | D_P/D_N | 200 | 5.29 | +0.59 | -13.2..+16.9 | -0.04 | +0.00 | 320 | 20.15 | 20.09 | yes |
+| ebcml_xorlatch_1 | A_P/A_N | 200 | 5.64 | +0.30 | -14.2..+12.2 | -0.04 | +0.00 | 300 | 17.70 | 17.65 | yes |
+| ebcml_xorlatch_1 | B_P/B_N | 200 | 5.38 | -0.66 | -18.7..+13.0 | -0.06 | +0.00 | 300 | 18.56 | 18.48 | yes |
 
 Independent draws (copy 0 of each cell: delvto of every MOS instance, nsmm_rsh of every rppd instance, per sample):
 
@@ -44,5 +47,7 @@ Independent draws (copy 0 of each cell: delvto of every MOS instance, nsmm_rsh o
 | ebcml_xor2_1 | 36 | yes | yes | 0.23 |
 | ebcml_mux2_1 | 36 | yes | yes | 0.20 |
 | ebcml_csf_1 | 16 | yes | yes | 0.23 |
+| ebcml_dlatch_1 | 36 | yes | yes | 0.20 |
+| ebcml_xorlatch_1 | 52 | yes | yes | 0.24 |
 
-Wall time 206.3 s on 8 parallel ngspice runs (extraction included).
+Wall time 903.5 s on 8 parallel ngspice runs (extraction included).
