@@ -27,7 +27,7 @@ def block_levels(blocks):
 
 
 def _gate(function, pins, blocks, logic, units=2, cm_shift=0, clock=None,
-          wide_3level=True):
+          wide_3level=True, clock_factor=1):
     """A series-gated CML gate. blocks: (input pair stem, source net, drain
     of the P-gate device, drain of the N-gate device), bottom level first;
     the first block sits on the tail node T. A block on stem "Z" is the
@@ -37,17 +37,20 @@ def _gate(function, pins, blocks, logic, units=2, cm_shift=0, clock=None,
     of the other inputs) while the clock is 1 and holds while it is 0.
     wide_3level: three-level cells get tech.PAIR_W_3LEVEL_FACTOR wider
     pairs (an AND3 output leaks through three off devices); the XOR-latch
-    opts out (see its entry)."""
+    opts out (see its entry). clock_factor: the clock pair this many times
+    wider than the other pairs (block_w: every block's device width)."""
     levels = block_levels(blocks)
     pin_level = {}
     for (pin, *_), lv in zip(blocks, levels):
         assert pin_level.setdefault(pin, lv) == lv, f"{pin} used at two levels"
+    pair_w = tech.PAIR_W_PER_UNIT * units * \
+        (tech.PAIR_W_3LEVEL_FACTOR if max(levels) == 3 and wide_3level else 1)
     return {
         "family": "cml", "units": units, "function": function,
+        "block_w": [pair_w * (clock_factor if pin == clock else 1)
+                    for pin, *_ in blocks],
         # each switching device's width (um); see tech.PAIR_W_3LEVEL_FACTOR
-        "pair_w": tech.PAIR_W_PER_UNIT * units *
-                  (tech.PAIR_W_3LEVEL_FACTOR if max(levels) == 3 and wide_3level
-                   else 1),
+        "pair_w": pair_w,
         "inputs": [(f"{p}_P", f"{p}_N") for p in pins],
         "outputs": [("Z_P", "Z_N")],
         "blocks": blocks, "logic": logic, "levels": max(levels),
@@ -110,7 +113,8 @@ CELLS = {
                             ["D", "CK"],
                             [("CK", "T", "n1", "n0"), ("D", "n1", "Z_N", "Z_P"),
                              ("Z", "n0", "Z_N", "Z_P")],
-                            lambda d: d, clock="CK"),
+                            lambda d: d, clock="CK",
+                            clock_factor=tech.LATCH_CLOCK_FACTOR),
     # The paper's XOR-latch: the XOR2 tree on the transparent side, three
     # switching levels (A, B, CK): the stack limit.
     "ebcml_xorlatch_1": _gate("XOR latch: Z = A ^ B while CK = 1, holds "
@@ -121,6 +125,7 @@ CELLS = {
                                ("B", "n1", "m1", "m2"),
                                ("A", "m1", "Z_P", "Z_N"), ("A", "m2", "Z_N", "Z_P")],
                               lambda a, b: a != b, clock="CK",
+                              clock_factor=tech.LATCH_CLOCK_FACTOR,
                               # 8 um pairs, not 16: extracted, the 16 um
                               # cell's transparent phase took ~0.4 ns at typ
                               # and missed a 1 GHz clock at slow (swing 0.07

@@ -62,7 +62,7 @@ def _cml(b, c):
         b.rppd(f"RLP{k}", z_p, top, load_w / 2, tech.RLOAD_L)
         b.rppd(f"RLN{k}", z_n, top, load_w / 2, tech.RLOAD_L)
     for i, (pin, source, d_p, d_n) in enumerate(c["blocks"]):
-        w = c["pair_w"]
+        w = c["block_w"][i]
         b.nmos(f"M{i}{pin}P", d_p, f"{pin}_P", source, w, tech.L_MIN)
         b.nmos(f"M{i}{pin}N", d_n, f"{pin}_N", source, w, tech.L_MIN)
     _tail(b, "T", "TS", "MT", u)

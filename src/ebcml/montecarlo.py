@@ -451,7 +451,10 @@ def to_json(results):
 
 def markdown(results, wall_s, samples, workers):
     lines = [
-        "# Monte Carlo offset (mismatch) of the logic cells", "",
+        "# Monte Carlo offset (mismatch) of the logic cells and latches", "",
+        "Latches: their data pairs with the clock held at 1 (transparent); "
+        "the clock pair's offset only moves the sampling instant and a DC "
+        "sweep of it would cross the bistable hold state.", "",
         f"Magic RC-extracted netlists, corner {tech.MC_CORNER} "
         f"({sim.vdd(tech.MC_CORNER)} V, {sim.corner(tech.MC_CORNER)[3]} C), "
         f"kit sections `{tech.MC_SECTIONS[0]}` / `{tech.MC_SECTIONS[1]}`. "

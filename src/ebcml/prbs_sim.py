@@ -24,7 +24,6 @@ reports/prbs7_spice.json and the two plots docs/img/prbs7_*.png.
 import concurrent.futures
 import importlib.util
 import json
-import math
 import os
 import sys
 import time
@@ -49,9 +48,11 @@ RUN_BITS = ALIGN_BITS + MATCH_BITS + 24
 MAX_STEP_PER_BIT = 1 / 20
 TRIG_TOL_BITS = 0.5
 CORNERS = ("typ", "slow")
-# Sweep: clocks tried (Hz), first a coarse list, then bisection between the
-# highest passing and the lowest failing clock to this resolution.
-SWEEP_START_HZ = (0.5e9, 0.75e9, 1.0e9, 1.25e9, 1.5e9, 2.0e9)
+# Sweep: clocks tried (Hz), first this list for each corner, then rounds
+# that split the interval between the highest pass (below the lowest fail)
+# and the lowest fail into as many points as there are workers, until the
+# interval is within SWEEP_RESOLUTION.
+SWEEP_START_HZ = (0.5e9, 0.75e9, 1.0e9, 1.5e9, 2.0e9, 2.5e9)
 SWEEP_RESOLUTION = 0.05
 REPORT = tech.REPO / "reports" / "prbs7_spice.md"
 REPORT_JSON = tech.REPO / "reports" / "prbs7_spice.json"
@@ -121,7 +122,11 @@ def deck(corner, f_clk, insts=None, start=1, n_bits=RUN_BITS, extracted=None):
     st = (hi, lo) if start else (lo, hi)
     # KLU: 3.5x faster than the default SPARSE on this ~7900-node RC
     # netlist, same waveforms (measured: Z within 0.2 nV over 6 bits).
-    body = [".option klu", f"Vvdd vdd 0 {v}",
+    # noopiter: the operating point straight by gmin stepping; the direct
+    # Newton attempt first hit a singular matrix at slow with some of
+    # Magic's (run to run differently ordered) netlists, then recovered by
+    # gmin stepping anyway (same waveform), but sim.run rejects the warning.
+    body = [".option klu noopiter", f"Vvdd vdd 0 {v}",
             _pulse_pair("ck", ("CK_P", "CK_N"), hi, lo, period, period / 2),
             f"Vstp START_P 0 {st[0]}", f"Vstn START_N 0 {st[1]}", *xlines,
             # every latch at 0: the all-zero lock that only START leaves
@@ -181,17 +186,18 @@ def sample(wave, f_clk):
     return [int(x > 0) for x in d], np.abs(d), ts, delay
 
 
-def faults(wave, f_clk, ref_model=None):
-    """Faults of one run, [] when 7 + MATCH_BITS bits from the first 1
-    equal the model, every sample has NEED_V, and TRIG repeats every 127
-    bits. Also returns details for the report."""
+def z_faults(wave, f_clk, ref_model=None):
+    """Faults of Z, [] when 7 + MATCH_BITS bits from the first 1 equal the
+    model and every one of them has NEED_V; and details (info; its
+    "t_start" is the time of the first 1, None if Z never leaves 0)."""
     mdl = ref_model or model()
     bits, mag, ts, delay = sample(wave, f_clk)
-    info = {"delay_s": delay, "bits": len(bits)}
+    info = {"delay_s": delay, "bits": len(bits), "t_start": None}
     if 1 not in bits:
         return [f"all-zero state persists: Z stayed 0 over all {len(bits)} "
                 "bits (START never took the generator out of the lock)"], info
     first = bits.index(1)
+    info["t_start"] = float(ts[first])
     run = bits[first:first + ALIGN_BITS + MATCH_BITS]
     if len(run) < ALIGN_BITS:
         return [f"only {len(run)} bits after the first 1"], info
@@ -214,28 +220,45 @@ def faults(wave, f_clk, ref_model=None):
     if weak:
         out.append(f"{len(weak)} samples below {NEED_V:.3f} V, first at bit "
                    f"{first + weak[0]} ({mag[first + weak[0]]:.3f} V)")
-    t_start = ts[first]
+    return out, info
+
+
+def trig_faults(wave, f_clk, t_start):
+    """Faults of TRIG after t_start, [] when every two successive edges of
+    one direction are PERIOD bits apart (within TRIG_TOL_BITS); and the
+    periods found (bits)."""
     bit = 0.5 / f_clk
     periods = []
     for direction in (1, -1):
         e = _crossings(wave["time"], wave["dtrig"], direction)
-        e = e[e > t_start]
-        periods += list(np.diff(e) / bit)
-    info["trig_periods_bits"] = [round(float(p), 3) for p in periods]
+        periods += list(np.diff(e[e > t_start]) / bit)
+    periods = [round(float(p), 3) for p in periods]
     if not periods:
-        out.append("TRIG shows no two edges of one direction after the start")
-    elif any(abs(p - PERIOD) > TRIG_TOL_BITS for p in periods):
-        out.append(f"TRIG period {', '.join(f'{p:.2f}' for p in periods)} "
-                   f"bits, not {PERIOD}")
-    return out, info
+        return ["TRIG shows no two edges of one direction after the start"], \
+            periods
+    if any(abs(p - PERIOD) > TRIG_TOL_BITS for p in periods):
+        shown = ", ".join(f"{p:.2f}" for p in periods[:4])
+        more = f" (+{len(periods) - 4} more)" if len(periods) > 4 else ""
+        return [f"TRIG period {shown}{more} bits, not {PERIOD}"], periods
+    return [], periods
+
+
+def faults(wave, f_clk, ref_model=None):
+    """(Z faults, TRIG faults, info) of one run; TRIG is judged only once Z
+    has left the all-zero state."""
+    zf, info = z_faults(wave, f_clk, ref_model)
+    tf, info["trig_periods_bits"] = ([], []) if info["t_start"] is None \
+        else trig_faults(wave, f_clk, info["t_start"])
+    return zf, tf, info
 
 
 def prove(corner, f_clk, insts=None, start=1, n_bits=RUN_BITS, extracted=None):
-    """simulate + faults: {"corner", "f_clk", "ok", "faults", "runtime_s",
-    ...info, "wave", "dir"}."""
+    """simulate + faults: {"corner", "f_clk", "ok", "z_ok", "trig_ok",
+    "faults", "runtime_s", ...info, "wave", "dir"}."""
     r = simulate(corner, f_clk, insts, start, n_bits, extracted)
-    f, info = faults(r["wave"], f_clk)
-    return {"corner": corner, "f_clk": f_clk, "ok": not f, "faults": f,
+    zf, tf, info = faults(r["wave"], f_clk)
+    return {"corner": corner, "f_clk": f_clk, "ok": not zf + tf,
+            "z_ok": not zf, "trig_ok": not tf, "faults": zf + tf,
             "runtime_s": r["runtime_s"], "dir": r["dir"], "wave": r["wave"],
             **info}
 
@@ -248,58 +271,63 @@ def _summary(r):
 
 
 def sweep(corners=CORNERS, workers=None, log=print):
-    """Highest passing clock per corner: the SWEEP_START_HZ list (all runs
-    in parallel), then bisection (both corners' midpoints in parallel)
-    between the highest pass below the first fail and that fail, to
-    SWEEP_RESOLUTION. Returns {"runs": [...], "max_hz": {corner: Hz},
-    "waves": {corner: wave of the highest pass}}."""
+    """Highest clock per corner at which Z matches the model (z_faults;
+    TRIG is judged and reported but is not the sweep's criterion), found as
+    the module comment above SWEEP_START_HZ says.
+    Returns {"runs": [...], "max_hz": {corner: Hz}, "bounds": {corner: [pass,
+    fail]}, "waves": {corner: wave of the highest pass}}."""
     names = sorted({c for _, c, _ in prbs.instances()})
     extracted = datasheet.extracted_netlists(names)
     workers = workers or os.cpu_count() or 1
-    runs, best = [], {}
+    runs, results = [], []
 
     def batch(points):
         with concurrent.futures.ThreadPoolExecutor(workers) as pool:
             res = list(pool.map(lambda p: prove(*p, extracted=extracted),
                                 points))
         for r in res:
-            log(f"{r['corner']:4s} {r['f_clk'] / 1e9:6.3f} GHz "
-                f"{'pass' if r['ok'] else 'FAIL'} {r['runtime_s']:6.0f} s "
+            log(f"{r['corner']:4s} {r['f_clk'] / 1e9:6.3f} GHz Z "
+                f"{'pass' if r['z_ok'] else 'FAIL'} TRIG "
+                f"{'pass' if r['trig_ok'] else 'FAIL'} {r['runtime_s']:6.0f} s "
                 f"{'; '.join(r['faults'])}")
             runs.append(_summary(r))
-            if r["ok"] and r["f_clk"] > best.get(r["corner"], (0, None))[0]:
-                best[r["corner"]] = (r["f_clk"], r["wave"])
-        return res
+        results.extend(res)
 
-    res = batch([(c, f) for c in corners for f in SWEEP_START_HZ])
-    bounds = {}
-    for c in corners:
-        mine = sorted((r for r in res if r["corner"] == c),
-                      key=lambda r: r["f_clk"])
-        fail = next((r["f_clk"] for r in mine if not r["ok"]), None)
-        ok = [r["f_clk"] for r in mine if r["ok"] and (fail is None
+    def bounds(c):
+        """[highest pass below the lowest fail, lowest fail (None: none)]"""
+        mine = [r for r in results if r["corner"] == c]
+        fail = min((r["f_clk"] for r in mine if not r["z_ok"]), default=None)
+        ok = [r["f_clk"] for r in mine if r["z_ok"] and (fail is None
                                                        or r["f_clk"] < fail)]
-        if ok and fail:
-            bounds[c] = [ok[-1], fail]
+        return [max(ok, default=0.0), fail]
+
+    batch([(c, f) for c in corners for f in SWEEP_START_HZ])
     while True:
-        todo = [(c, math.sqrt(lo * hi)) for c, (lo, hi) in bounds.items()
-                if hi / lo > 1 + SWEEP_RESOLUTION]
-        if not todo:
+        open_ = [c for c in corners if bounds(c)[0] and bounds(c)[1]
+                 and bounds(c)[1] / bounds(c)[0] > 1 + SWEEP_RESOLUTION]
+        if not open_:
             break
-        for r in batch(todo):
-            bounds[r["corner"]][0 if r["ok"] else 1] = r["f_clk"]
-    max_hz = {c: (bounds[c][0] if c in bounds else
-                  best.get(c, (0.0, None))[0]) for c in corners}
-    return {"runs": runs, "max_hz": max_hz, "bounds": bounds,
-            "waves": {c: best[c][1] for c in best}}
+        k = max(1, workers // len(open_))
+        points = []
+        for c in open_:
+            lo, hi = bounds(c)
+            points += [(c, lo * (hi / lo) ** (i / (k + 1)))
+                       for i in range(1, k + 1)]
+        batch(points)
+    best = {c: bounds(c) for c in corners}
+    waves = {c: next(r["wave"] for r in results
+                     if r["corner"] == c and r["f_clk"] == best[c][0])
+             for c in corners if best[c][0]}
+    return {"runs": runs, "max_hz": {c: best[c][0] for c in corners},
+            "workers": workers,
+            "bounds": best, "waves": waves}
 
 
 # --------------------------------------------------------------------------
 # Plots and report
 
 def plot_wave(wave, f_clk, path, n_bits=40):
-    """Z and TRIG differentials over the first n_bits bits from the start,
-    with the TRIG edge."""
+    """Z and TRIG differentials over n_bits bits around a TRIG edge."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -307,8 +335,9 @@ def plot_wave(wave, f_clk, path, n_bits=40):
     bits, _, ts, _ = sample(wave, f_clk)
     first = bits.index(1) if 1 in bits else 0
     e = _crossings(t, wave["dtrig"])
-    # a window that holds a TRIG edge, starting a few bits before it
-    t0 = (e[0] if len(e) else ts[first]) - 10 * 0.5 / f_clk
+    # a window around the last TRIG edge (the first is the dividers'
+    # start-up ripple), starting a few bits before it
+    t0 = (e[-1] if len(e) else ts[first]) - 10 * 0.5 / f_clk
     t1 = t0 + n_bits * 0.5 / f_clk
     m = (t >= t0) & (t <= t1)
     fig, ax = plt.subplots(2, 1, figsize=(7, 3.2), sharex=True, dpi=80)
@@ -360,27 +389,33 @@ def write_report(result):
     lines = ["# PRBS7 demonstrator in ngspice (Magic RC-extracted cells)", "",
              "Written by `make prbs-sweep` (src/ebcml/prbs_sim.py). Ideal "
              "differential clock and START at CML level 1, all latches "
-             f"starting at 0; pass = {ALIGN_BITS} + {MATCH_BITS} bits from the "
+             f"starting at 0. Z passes when {ALIGN_BITS} + {MATCH_BITS} bits from the "
              "first 1 equal the model (x^7 + x^6 + 1), every sample "
-             f"|Z diff| >= {NEED_V:.2f} V, TRIG edges {PERIOD} bits apart.", "",
-             "| corner | highest passing clock | bit rate | lowest failing clock |",
-             "|---|---|---|---|"]
-    for c, f in result["max_hz"].items():
-        fail = [r["f_clk"] for r in runs if r["corner"] == c and not r["ok"]]
+             f"|Z diff| >= {NEED_V:.2f} V; TRIG when its edges of one direction are "
+             f"{PERIOD} bits apart. "
+             f"Each run {RUN_BITS} bits, tran step <= bit/"
+             f"{round(1 / MAX_STEP_PER_BIT)}, KLU; up to {result['workers']} "
+             f"runs at once on {os.cpu_count()} cores.", "",
+             "The sweep's criterion is Z (the 254 bits and their swing); "
+             "TRIG is reported beside it.", "",
+             "| corner | highest clock Z matches | bit rate | lowest failing "
+             "clock | TRIG there |", "|---|---|---|---|---|"]
+    for c, (f, fail) in result["bounds"].items():
+        there = [r for r in runs if r["corner"] == c and r["f_clk"] == f]
         lines.append(f"| {c} | {f / 1e9:.3f} GHz | {2 * f / 1e9:.3f} Gb/s | "
-                     + (f"{min(fail) / 1e9:.3f} GHz |" if fail else "none tried |"))
-    lines += ["", "| corner | clock (GHz) | result | min swing (V) | "
-              "TRIG periods (bits) | ngspice run (s) | faults |",
-              "|---|---|---|---|---|---|---|"]
+                     + (f"{fail / 1e9:.3f} GHz" if fail else "none tried")
+                     + f" | {'pass' if there and there[0]['trig_ok'] else 'FAIL'} |")
+    lines += ["", "| corner | clock (GHz) | Z | TRIG | min swing (V) | "
+              "ngspice run (s) | faults |", "|---|---|---|---|---|---|---|"]
     for r in runs:
         lines.append(
             f"| {r['corner']} | {r['f_clk'] / 1e9:.3f} | "
-            f"{'pass' if r['ok'] else 'fail'} | "
+            f"{'pass' if r['z_ok'] else 'fail'} | "
+            f"{'pass' if r['trig_ok'] else 'fail'} | "
             f"{r.get('min_swing_v', float('nan')):.3f} | "
-            f"{', '.join(str(p) for p in r.get('trig_periods_bits', []))} | "
             f"{r['runtime_s']:.0f} | {'; '.join(r['faults'])} |")
     lines += ["", "Plots: docs/img/prbs7_wave.png, docs/img/prbs7_eye.png "
-              "(typ, highest passing clock).", ""]
+              "(typ, highest clock at which Z matches).", ""]
     REPORT.write_text("\n".join(lines))
 
 

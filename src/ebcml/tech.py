@@ -65,6 +65,14 @@ PAIR_W_PER_UNIT = 4.0          # each switching device of a pair
 # I x R 0.31 V); 8 um lowers the on devices' overdrive, so the 0.30 V swing
 # turns the off devices off.
 PAIR_W_3LEVEL_FACTOR = 2
+# Latches: the clock pair this many times wider than the data and hold
+# pairs (the paper: data pairs 3/5 of the clock pair). Measured, extracted,
+# slow: with equal widths a D-latch DIV2 whose clock swung 0.18 V collapsed
+# to a zero output (the clock pair half-steered, the D pair fought the hold
+# pair), and the PRBS7's second DIV2 (clocked by a DIV2 output through
+# ebcml_lsbuf_1, ~0.16-0.20 V) did so; a wider pair steers fully at a lower
+# swing.
+LATCH_CLOCK_FACTOR = 2
 # Why 4 um: at 2 um (the 200 uA buffer of TOOLCHAIN.md) a three-level stack
 # left the tail 0.17 V at slow; the lower current density of 4 um gives the
 # pairs a smaller V_GS and the tail the headroom (build/reports/headroom.md).

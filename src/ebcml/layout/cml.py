@@ -298,11 +298,8 @@ def finish(cv, points, x):
 def gate(cv, name):
     c = cells.cell(name)
     units = c["units"]
-    w_side = nm(c["pair_w"])
     w_tail = nm(tech.TAIL_W_PER_UNIT * units)
     wf = nm(tech.W_FINGER)
-    n_f = w_side // (2 * wf)
-    assert n_f % 2 == 0 and 2 * n_f * wf == w_side, "pair: even fingers a group"
     r_w = nm(tech.RLOAD_W_PER_2UNITS * units / 2)
     (zp, zn), = c["outputs"]
     cm = (nm(tech.CM_SHIFT_W), nm(tech.CM_SHIFT_L[c["cm_shift"]])) if c["cm_shift"] else None
@@ -315,6 +312,9 @@ def gate(cv, name):
     tail = None
     for i, (pin, source, d_p, d_n) in enumerate(blocks):
         nets = {"Z_P": zp, "Z_N": zn}
+        n_f = nm(c["block_w"][i]) // (2 * wf)
+        assert n_f % 2 == 0 and 2 * n_f * wf == nm(c["block_w"][i]), \
+            "pair: even fingers a group"
         row, pts = pair_block(cv, x, wf, n_f, pairs[pin], source,
                               nets.get(d_p, d_p), nets.get(d_n, d_n))
         points += pts

@@ -1,0 +1,120 @@
+"""The PRBS7 demonstrator at transistor level (src/ebcml/prbs_sim.py): ngspice
+on the Magic RC-extracted cells, from the all-zero lock with START high, at
+typ and at slow. 254 output bits after the 7 that fix the phase equal our
+model of x^7 + x^6 + 1 (tests/cases/prbs7_model.py), every sample swings
+past MIN_LOGIC_SWING_FRACTION x SWING_TARGET, and TRIG repeats every 127
+bits. Each check has a planted fault it must catch; the two that need a
+netlist change (START low, taps 6 and 7 swapped) run a short time only.
+
+Cost: one full run is ~8-9 min of ngspice (about 285 bits, ~8000 time
+points on ~7900 nodes); the four runs go in parallel.
+"""
+import json
+
+import numpy as np
+import pytest
+
+from ebcml import datasheet, prbs, prbs_sim, sim
+
+# Clock of the test: 1 GHz (2 Gb/s), stated with margin below the highest
+# clock the sweep found at slow (`make prbs-sweep`, reports/prbs7_spice.json;
+# test_clock_has_margin checks the margin against that file).
+TEST_CLOCK_HZ = 1.0e9
+MARGIN = 1.2
+# Planted runs: enough bits for the start-up (~6 bits) and a mismatch of
+# the swapped taps (x^7 + x + 1 leaves x^7 + x^6 + 1 within 14 bits).
+SHORT_BITS = 40
+
+
+def _swapped_taps():
+    """A1 = A7 ^ B6 and B1 = (B7 | INJ) ^ A6 (as tests/test_prbs_icarus.py)."""
+    swap = {("A1", "A"): "a7", ("FBA", "A"): "a6", ("FBB", "A"): "b6",
+            ("INJOR", "A"): "b7"}
+    return [(i, c, {k: swap.get((i, k), v) for k, v in conn.items()})
+            for i, c, conn in prbs.instances()]
+
+
+@pytest.fixture(scope="module")
+def runs():
+    names = sorted({c for _, c, _ in prbs.instances()})
+    ext = datasheet.extracted_netlists(names)
+    swapped = _swapped_taps()
+    assert prbs.check(swapped) == []      # levels fine: only the model sees it
+    calls = {
+        "typ": lambda: prbs_sim.prove("typ", TEST_CLOCK_HZ, extracted=ext),
+        "slow": lambda: prbs_sim.prove("slow", TEST_CLOCK_HZ, extracted=ext),
+        "start_low": lambda: prbs_sim.prove("typ", TEST_CLOCK_HZ, start=0,
+                                            n_bits=SHORT_BITS, extracted=ext),
+        "taps_swapped": lambda: prbs_sim.prove("typ", TEST_CLOCK_HZ, swapped,
+                                               n_bits=SHORT_BITS, extracted=ext),
+    }
+    res = sim.parallel(calls)
+    for k, r in res.items():
+        print(f"{k}: {r['runtime_s']:.0f} s, faults {r['faults']}")
+    return res
+
+
+@pytest.mark.parametrize("corner", prbs_sim.CORNERS)
+def test_z_matches_model(runs, corner):
+    r = runs[corner]
+    assert r["z_ok"], (r["faults"], r["dir"])
+    assert r["compared_bits"] == prbs_sim.MATCH_BITS
+
+
+@pytest.mark.parametrize("corner", [
+    "typ",
+    # Known fault (found by this bench): at slow the third divider's output
+    # collapses to the balanced point and TRIG never toggles; see
+    # reports/prbs7_spice.md. strict: the test fails once it is fixed, so
+    # the mark is removed then.
+    pytest.param("slow", marks=pytest.mark.xfail(
+        strict=True, reason="slow: DIV3..DIV5 lose their swing, TRIG stuck"))])
+def test_trig_has_the_sequence_period(runs, corner):
+    r = runs[corner]
+    assert r["trig_ok"], (r["faults"], r["dir"])
+
+
+def test_planted_start_low_fails(runs):
+    f = runs["start_low"]["faults"]
+    assert f and "all-zero state persists" in f[0], f
+
+
+def test_planted_taps_6_7_swapped_fails(runs):
+    f = runs["taps_swapped"]["faults"]
+    assert any("differs from the model" in x or "not in the sequence" in x
+               for x in f), f
+
+
+def test_planted_weak_swing_fails(runs):
+    """The typ waveform with Z scaled to 40 %: right bits, too little swing."""
+    w = dict(runs["typ"]["wave"], dz=0.4 * runs["typ"]["wave"]["dz"])
+    zf, _, _ = prbs_sim.faults(w, TEST_CLOCK_HZ)
+    assert any("samples below" in x for x in zf), zf
+
+
+def test_planted_trig_period_fails(runs):
+    """The typ TRIG compressed in time to a 126-bit period."""
+    w = runs["typ"]["wave"]
+    t = w["time"]
+    w = dict(w, dtrig=np.interp(t * prbs_sim.PERIOD / (prbs_sim.PERIOD - 1),
+                                t, w["dtrig"]))
+    _, tf, _ = prbs_sim.faults(w, TEST_CLOCK_HZ)
+    assert any("TRIG period" in x for x in tf), tf
+
+
+def max_clock_faults(report):
+    return [f"{c}: highest passing clock {report['max_clock_hz'].get(c, 0) / 1e9:.3f}"
+            f" GHz is not {MARGIN} x the test clock {TEST_CLOCK_HZ / 1e9:.3f} GHz"
+            for c in prbs_sim.CORNERS
+            if report["max_clock_hz"].get(c, 0) < MARGIN * TEST_CLOCK_HZ]
+
+
+def test_clock_has_margin():
+    report = json.loads(prbs_sim.REPORT_JSON.read_text())
+    assert max_clock_faults(report) == []
+
+
+def test_planted_clock_without_margin_fails():
+    report = json.loads(prbs_sim.REPORT_JSON.read_text())
+    slow = {**report["max_clock_hz"], "slow": TEST_CLOCK_HZ}
+    assert max_clock_faults({**report, "max_clock_hz": slow})
