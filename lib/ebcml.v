@@ -267,7 +267,7 @@ module ebcml_dlatch_1 (D_P, D_N, CK_P, CK_N, Z_P, Z_N);
   assign Z_P = ck_ok ? q : 1'bx;
   assign Z_N = ck_ok ? ~q : 1'bx;
   specify
-    specparam t_d_z = 89.2, t_ck_z = 113.7;
+    specparam t_d_z = 90.1, t_ck_z = 128.7;
     (D_P *> Z_P) = (t_d_z, t_d_z);
     (D_P *> Z_N) = (t_d_z, t_d_z);
     (D_N *> Z_P) = (t_d_z, t_d_z);
@@ -296,7 +296,7 @@ module ebcml_xorlatch_1 (A_P, A_N, B_P, B_N, CK_P, CK_N, Z_P, Z_N);
   assign Z_P = ck_ok ? q : 1'bx;
   assign Z_N = ck_ok ? ~q : 1'bx;
   specify
-    specparam t_d_z = 142.3, t_ck_z = 164.3;
+    specparam t_d_z = 142.0, t_ck_z = 180.7;
     (A_P *> Z_P) = (t_d_z, t_d_z);
     (A_P *> Z_N) = (t_d_z, t_d_z);
     (A_N *> Z_P) = (t_d_z, t_d_z);

@@ -424,8 +424,7 @@ def _ours(data):
         f"latches: {lat}",
         f"per cell at {cv[2]:.2f} V: {cur}",
         f"DC swing per side: {sw}",
-        "data pairs as wide as the clock pair (1/1) in ebcml_dlatch_1 and "
-        "ebcml_xorlatch_1",
+        f"1/{tech.LATCH_CLOCK_FACTOR} (ebcml_dlatch_1, ebcml_xorlatch_1)",
         "no output driver in this library yet",
         "cell areas: see the tables above",
     ]

@@ -110,8 +110,8 @@ Measured on the Magic RC-extracted cells (`make datasheet`; details in `docs/dat
 | `ebcml_oa21_1` | 417.7 | 0.310 / 0.248 / 0.377 | 208 | 139.3 / 159.5 | 212.5 / 236.4 | 2.05 / 1.54 |
 | `ebcml_xor2_1` | 276.6 | 0.312 / 0.253 / 0.373 | 214 | 102.4 / 119.1 | 161.4 / 181.1 | 3.16 / 2.55 |
 | `ebcml_mux2_1` | 287.9 | 0.312 / 0.253 / 0.373 | 214 | 102.8 / 119.5 | 161.7 / 181.4 | 3.16 / 2.55 |
-| `ebcml_dlatch_1` | 276.6 | 0.320 / 0.261 / 0.383 | 214 | CK->Z 113.7 / 107.0 | D->Z 139.2 / 153.3 | DIV2 3.76 / 2.37 |
-| `ebcml_xorlatch_1` | 400.8 | 0.299 / 0.238 / 0.362 | 204 | CK->Z 164.3 / 192.3 | D->Z 195.4 / 218.1 | DIV2 3.17 / 2.12 |
+| `ebcml_dlatch_1` | 304.8 | 0.323 / 0.264 / 0.387 | 216 | CK->Z 128.7 / 146.3 | D->Z 138.3 / 152.9 | DIV2 3.76 / 2.37 |
+| `ebcml_xorlatch_1` | 429.0 | 0.303 / 0.243 / 0.365 | 207 | CK->Z 180.7 / 212.6 | D->Z 193.5 / 216.6 | DIV2 3.17 / 2.12 |
 | `ebcml_csf_1` | 180.6 | 0.257 / 0.254 / 0.261 | 220 | 26.4 / 33.8 | 51.1 / 65.9 | 6.04 / 4.53 |
 | `ebcml_bias` | 84.7 | - | - | - | - | - |
 | `ebcml_term` | 84.7 | - | - | - | - | - |
@@ -130,9 +130,12 @@ of our 0.20 V level steps, so the clock pins take `ebcml_lsbuf_1` (D latch)
 and `ebcml_ls2buf_1` (XOR-latch) outputs. The XOR-latch keeps 8 um pairs
 (not the doubled three-level width): with 16 um its extracted transparent
 phase missed a 1 GHz clock at slow. Its headroom at slow (transparent, every
-input combination, hand CDL): V(T) 0.28 V above VSS (limit
-`MIN_TAIL_STACK_V` 0.20 V; `tests/test_latch.py`). Data pairs are as wide as
-the clock pair (the paper: 3/5); stated, not tuned.
+input combination, hand CDL): V(T) 0.33 V above VSS (limit
+`MIN_TAIL_STACK_V` 0.20 V; `reports/headroom.md`, `tests/test_latch.py`).
+The clock pairs are twice as wide as the data and hold pairs (data 1/2 of
+the clock pair; the paper: 3/5): with equal widths a D-latch DIV2 clocked by
+0.18 V at slow collapsed to a zero output, as the demonstrator's second DIV2
+did; now it divides down to ~0.15 V.
 
 ## The PRBS7 demonstrator
 

@@ -199,4 +199,4 @@ CMOS at FO1; stated toggle rate 1 GHz; 'our max' = our cell's highest toggle rat
 | slow | 379.3 | 2.64 | r6 -> r1 | 4.22 | 3.40 | 4.22 | 4.22 | 2.74 | 2.74 | 1.43 | 1.65 | 1.54 | 2.55 | 2.55 | 4.53 |
 | fast | 173.9 | 5.75 | r6 -> r1 | 5.23 | 4.53 | 5.62 | 6.98 | 4.22 | 4.22 | 2.21 | 2.55 | 2.37 | 3.65 | 3.65 | 8.06 |
 
-Run time of the generating run: 2.0 s.
+Run time of the generating run: 1.3 s.

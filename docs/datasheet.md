@@ -104,12 +104,12 @@ Swing, tail and FO1/FO4 (worst data arc) with the clock held at 1 (transparent),
 
 | cell | corner | area (um2) | swing (V) | tail (uA) | FO1 (ps) | FO4 (ps) | CK->Z (ps) | DIV2 clock (GHz) | checks |
 |---|---|---|---|---|---|---|---|---|---|
-| ebcml_dlatch_1 | typ | 276.60 | 0.320 | 213.6 | 89.2 | 139.2 | 113.7 | 3.76 | none failed |
-| ebcml_dlatch_1 | slow | 276.60 | 0.261 | 157.6 | 101.6 | 153.3 | 107.0 | 2.37 | none failed |
-| ebcml_dlatch_1 | fast | 276.60 | 0.383 | 284.9 | 79.8 | 128.5 | 101.2 | 5.02 | none failed |
-| ebcml_xorlatch_1 | typ | 400.78 | 0.299 | 203.5 | 142.3 | 195.4 | 164.3 | 3.17 | none failed |
-| ebcml_xorlatch_1 | slow | 400.78 | 0.238 | 147.2 | 164.6 | 218.1 | 192.3 | 2.12 | none failed |
-| ebcml_xorlatch_1 | fast | 400.78 | 0.362 | 274.2 | 126.5 | 178.9 | 142.8 | 4.22 | none failed |
+| ebcml_dlatch_1 | typ | 304.82 | 0.323 | 216.2 | 90.1 | 138.3 | 128.7 | 3.76 | none failed |
+| ebcml_dlatch_1 | slow | 304.82 | 0.264 | 159.9 | 102.7 | 152.9 | 146.3 | 2.37 | none failed |
+| ebcml_dlatch_1 | fast | 304.82 | 0.387 | 287.8 | 80.3 | 126.5 | 113.8 | 4.74 | none failed |
+| ebcml_xorlatch_1 | typ | 429.00 | 0.303 | 206.6 | 142.0 | 193.5 | 180.7 | 3.17 | none failed |
+| ebcml_xorlatch_1 | slow | 429.00 | 0.243 | 150.8 | 164.2 | 216.6 | 212.6 | 2.12 | none failed |
+| ebcml_xorlatch_1 | fast | 429.00 | 0.365 | 277.6 | 125.5 | 175.8 | 156.1 | 4.22 | none failed |
 
 ## Per cell: power, matching, layout
 
@@ -128,8 +128,8 @@ Static power = VDD x the cell's supply current (CML draws it at every rate). Mat
 | ebcml_oa21_1 | Z = (A1 \| A2) & B (Z_N: OAI21) | 312 / 206 / 461 | 4.06 | 25.5 | ![ebcml_oa21_1](img/cells/ebcml_oa21_1.png) |
 | ebcml_xor2_1 | Z = A ^ B (Z_N: XNOR2) | 320 / 213 / 470 | 6.04 | 17.3 | ![ebcml_xor2_1](img/cells/ebcml_xor2_1.png) |
 | ebcml_mux2_1 | Z = S ? A1 : A0 | 320 / 213 / 470 | 5.85 | 17.8 | ![ebcml_mux2_1](img/cells/ebcml_mux2_1.png) |
-| ebcml_dlatch_1 | D latch: Z = D while CK = 1, holds while CK = 0 | 320 / 213 / 470 | 5.29 | 20.1 | ![ebcml_dlatch_1](img/cells/ebcml_dlatch_1.png) |
-| ebcml_xorlatch_1 | XOR latch: Z = A ^ B while CK = 1, holds while CK = 0 | 305 / 199 / 452 | 5.64 | 17.7 | ![ebcml_xorlatch_1](img/cells/ebcml_xorlatch_1.png) |
+| ebcml_dlatch_1 | D latch: Z = D while CK = 1, holds while CK = 0 | 324 / 216 / 475 | 5.29 | 20.1 | ![ebcml_dlatch_1](img/cells/ebcml_dlatch_1.png) |
+| ebcml_xorlatch_1 | XOR latch: Z = A ^ B while CK = 1, holds while CK = 0 | 310 / 204 / 458 | 5.64 | 17.7 | ![ebcml_xorlatch_1](img/cells/ebcml_xorlatch_1.png) |
 | ebcml_csf_1 | clock source follower (the paper's): Z = A one V_GS lower | 330 / 221 / 482 | 5.83 | 14.7 | ![ebcml_csf_1](img/cells/ebcml_csf_1.png) |
 | ebcml_bias | bias reference: makes VBN for tail units of 100 uA | 158 / 108 / 225 | - | - | ![ebcml_bias](img/cells/ebcml_bias.png) |
 | ebcml_term | load termination: rppd from A_P and A_N to VDD | - / - / - | - | - | ![ebcml_term](img/cells/ebcml_term.png) |
@@ -186,7 +186,7 @@ Quoted by code from docs/refs/000_380db966ecb24ba2.txt (a 24 Gb/s PRBS7 generato
 | quantity | paper (reference) | this library (typ) |
 |---|---|---|
 | technology | 0.13 um bulk CMOS | IHP SG13G2 0.13 um (kit models, sg13_lv_nmos) |
-| output bit rate (PRBS7, half-rate mux) | 24 Gb/s | PRBS7 demonstrator: not yet swept (make prbs-sweep) |
+| output bit rate (PRBS7, half-rate mux) | 24 Gb/s | PRBS7 demonstrator (extracted cells, ngspice):  |
 | highest clock frequency | 12 GHz | highest toggle rate per cell (worst arc, FO1 bench): ebcml_buf_1: 4.87 GHz, ebcml_buf_2: 3.92 GHz, ebcml_lsbuf_1: 4.87 GHz, ebcml_ls2buf_1: 5.23 GHz, ebcml_and2_1: 3.40 GHz, ebcml_or2_1: 3.40 GHz, ebcml_and3_1: 1.91 GHz, ebcml_ao21_1: 2.05 GHz, ebcml_oa21_1: 2.05 GHz, ebcml_xor2_1: 3.16 GHz, ebcml_mux2_1: 3.16 GHz, ebcml_csf_1: 6.04 GHz; latches: ebcml_dlatch_1: DIV2 clock 3.76 GHz, ebcml_xorlatch_1: DIV2 clock 3.17 GHz |
 | supply current and voltage (whole chip) | 183 mA at 1.5 V (274.5 mW) | per cell at 1.50 V: ebcml_buf_1: 223 uA, ebcml_buf_2: 445 uA, ebcml_lsbuf_1: 222 uA, ebcml_ls2buf_1: 219 uA, ebcml_and2_1: 214 uA, ebcml_or2_1: 214 uA, ebcml_and3_1: 208 uA, ebcml_ao21_1: 208 uA, ebcml_oa21_1: 208 uA, ebcml_xor2_1: 214 uA, ebcml_mux2_1: 214 uA, ebcml_csf_1: 220 uA |
 | internal swing (simulated) | two times 600 mVpp | DC swing per side: ebcml_buf_1: 2 x 332 mV = 665 mVpp diff., ebcml_buf_2: 2 x 339 mV = 678 mVpp diff., ebcml_lsbuf_1: 2 x 328 mV = 657 mVpp diff., ebcml_ls2buf_1: 2 x 288 mV = 575 mVpp diff., ebcml_and2_1: 2 x 307 mV = 614 mVpp diff., ebcml_or2_1: 2 x 307 mV = 614 mVpp diff., ebcml_and3_1: 2 x 307 mV = 613 mVpp diff., ebcml_ao21_1: 2 x 310 mV = 620 mVpp diff., ebcml_oa21_1: 2 x 310 mV = 620 mVpp diff., ebcml_xor2_1: 2 x 312 mV = 625 mVpp diff., ebcml_mux2_1: 2 x 312 mV = 625 mVpp diff., ebcml_csf_1: 2 x 257 mV = 515 mVpp diff. |
@@ -194,4 +194,4 @@ Quoted by code from docs/refs/000_380db966ecb24ba2.txt (a 24 Gb/s PRBS7 generato
 | output eye at 24 Gb/s / 10 Gb/s (measured) | 280 / 390 mVpp | no output driver in this library yet |
 | chip area | 630 x 470 um2 | cell areas: see the tables above |
 
-Run time of the generating run: 599 s on 8 cores.
+Run time of the generating run: 1230 s on 8 cores.
