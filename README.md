@@ -159,7 +159,17 @@ sequence's period), and the half-rate interleaving gives the same sequence.
   matches, under the kit LVS, the structural CDL that prbs.py writes
   (not the router's netlist). Planted: taps swapped in the reference.
 
-<!-- prbs-spice -->
+- ngspice on the Magic RC-extracted cells (`src/ebcml/prbs_sim.py`,
+  `tests/test_prbs_spice.py`, ~10 min a run): from the all-zero state with
+  START high, 254 consecutive bits against the model, every sample at least
+  0.15 V, TRIG every 127 bits. **typ: matches at a 0.5 GHz and a 1 GHz clock
+  (1 and 2 Gb/s).** **slow: not yet** — at 0.5 GHz every bit is right and
+  TRIG has the 127-bit period, but 3 samples swing 0.139 V (< 0.150 V); at
+  1 GHz bits go wrong. The test states this as a strict xfail. Far from the
+  paper's 24 Gb/s (12 GHz clock): our latches' CK->Z is 130-180 ps at typ.
+  `make prbs-sweep` searches the highest clock per corner (about 30 min on
+  8 cores; not yet run on the present cells, whose clock pairs were just
+  widened).
 
 ## Blocks (OpenROAD)
 
