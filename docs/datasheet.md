@@ -128,8 +128,8 @@ Static power = VDD x the cell's supply current (CML draws it at every rate). Mat
 | ebcml_oa21_1 | Z = (A1 \| A2) & B (Z_N: OAI21) | 312 / 206 / 461 | 4.06 | 25.5 | ![ebcml_oa21_1](img/cells/ebcml_oa21_1.png) |
 | ebcml_xor2_1 | Z = A ^ B (Z_N: XNOR2) | 320 / 213 / 470 | 6.04 | 17.3 | ![ebcml_xor2_1](img/cells/ebcml_xor2_1.png) |
 | ebcml_mux2_1 | Z = S ? A1 : A0 | 320 / 213 / 470 | 5.85 | 17.8 | ![ebcml_mux2_1](img/cells/ebcml_mux2_1.png) |
-| ebcml_dlatch_1 | D latch: Z = D while CK = 1, holds while CK = 0 | 324 / 216 / 475 | 5.29 | 20.1 | ![ebcml_dlatch_1](img/cells/ebcml_dlatch_1.png) |
-| ebcml_xorlatch_1 | XOR latch: Z = A ^ B while CK = 1, holds while CK = 0 | 310 / 204 / 458 | 5.64 | 17.7 | ![ebcml_xorlatch_1](img/cells/ebcml_xorlatch_1.png) |
+| ebcml_dlatch_1 | D latch: Z = D while CK = 1, holds while CK = 0 | 324 / 216 / 475 | 5.95 | 18.1 | ![ebcml_dlatch_1](img/cells/ebcml_dlatch_1.png) |
+| ebcml_xorlatch_1 | XOR latch: Z = A ^ B while CK = 1, holds while CK = 0 | 310 / 204 / 458 | 5.83 | 17.3 | ![ebcml_xorlatch_1](img/cells/ebcml_xorlatch_1.png) |
 | ebcml_csf_1 | clock source follower (the paper's): Z = A one V_GS lower | 330 / 221 / 482 | 5.83 | 14.7 | ![ebcml_csf_1](img/cells/ebcml_csf_1.png) |
 | ebcml_bias | bias reference: makes VBN for tail units of 100 uA | 158 / 108 / 225 | - | - | ![ebcml_bias](img/cells/ebcml_bias.png) |
 | ebcml_term | load termination: rppd from A_P and A_N to VDD | - / - / - | - | - | ![ebcml_term](img/cells/ebcml_term.png) |
@@ -190,7 +190,7 @@ Quoted by code from docs/refs/000_380db966ecb24ba2.txt (a 24 Gb/s PRBS7 generato
 | highest clock frequency | 12 GHz | highest toggle rate per cell (worst arc, FO1 bench): ebcml_buf_1: 4.87 GHz, ebcml_buf_2: 3.92 GHz, ebcml_lsbuf_1: 4.87 GHz, ebcml_ls2buf_1: 5.23 GHz, ebcml_and2_1: 3.40 GHz, ebcml_or2_1: 3.40 GHz, ebcml_and3_1: 1.91 GHz, ebcml_ao21_1: 2.05 GHz, ebcml_oa21_1: 2.05 GHz, ebcml_xor2_1: 3.16 GHz, ebcml_mux2_1: 3.16 GHz, ebcml_csf_1: 6.04 GHz; latches: ebcml_dlatch_1: DIV2 clock 3.76 GHz, ebcml_xorlatch_1: DIV2 clock 3.17 GHz |
 | supply current and voltage (whole chip) | 183 mA at 1.5 V (274.5 mW) | per cell at 1.50 V: ebcml_buf_1: 223 uA, ebcml_buf_2: 445 uA, ebcml_lsbuf_1: 222 uA, ebcml_ls2buf_1: 219 uA, ebcml_and2_1: 214 uA, ebcml_or2_1: 214 uA, ebcml_and3_1: 208 uA, ebcml_ao21_1: 208 uA, ebcml_oa21_1: 208 uA, ebcml_xor2_1: 214 uA, ebcml_mux2_1: 214 uA, ebcml_csf_1: 220 uA |
 | internal swing (simulated) | two times 600 mVpp | DC swing per side: ebcml_buf_1: 2 x 332 mV = 665 mVpp diff., ebcml_buf_2: 2 x 339 mV = 678 mVpp diff., ebcml_lsbuf_1: 2 x 328 mV = 657 mVpp diff., ebcml_ls2buf_1: 2 x 288 mV = 575 mVpp diff., ebcml_and2_1: 2 x 307 mV = 614 mVpp diff., ebcml_or2_1: 2 x 307 mV = 614 mVpp diff., ebcml_and3_1: 2 x 307 mV = 613 mVpp diff., ebcml_ao21_1: 2 x 310 mV = 620 mVpp diff., ebcml_oa21_1: 2 x 310 mV = 620 mVpp diff., ebcml_xor2_1: 2 x 312 mV = 625 mVpp diff., ebcml_mux2_1: 2 x 312 mV = 625 mVpp diff., ebcml_csf_1: 2 x 257 mV = 515 mVpp diff. |
-| data-pair width / clock-pair width (latch) | 3/5 | data pairs as wide as the clock pair (1/1) in ebcml_dlatch_1 and ebcml_xorlatch_1 |
+| data-pair width / clock-pair width (latch) | 3/5 | 1/2 (ebcml_dlatch_1, ebcml_xorlatch_1) |
 | output eye at 24 Gb/s / 10 Gb/s (measured) | 280 / 390 mVpp | no output driver in this library yet |
 | chip area | 630 x 470 um2 | cell areas: see the tables above |
 

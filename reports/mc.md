@@ -1,4 +1,6 @@
-# Monte Carlo offset (mismatch) of the logic cells
+# Monte Carlo offset (mismatch) of the logic cells and latches
+
+Latches: their data pairs with the clock held at 1 (transparent); the clock pair's offset only moves the sampling instant and a DC sweep of it would cross the bistable hold state.
 
 Magic RC-extracted netlists, corner typ (1.5 V, 25.0 C), kit sections `mos_tt_mismatch` / `res_typ_mismatch`. 200 samples a cell; sample k runs `setseed 1+k` then `reset` (seeds 1..200). Offset: differential input where the output differential crosses zero (DC sweep +-0.3 V, step 2 mV). Swing: smallest |V(P)-V(N)| of the DC logic table (nominal models), i.e. the single-ended swing = the differential amplitude (x 2 for peak-to-peak). Margin = swing / (3 sigma), must be > 1. Nominal: offset with no mismatch (systematic) of the extracted cell; CDL: the same on the hand CDL (a pair whose drains see unequal circuits has one by topology); the layout may add at most +-2.0 mV to it. Margin with systematic = swing / (|nominal| + 3 sigma), must be > 1.
 
@@ -27,9 +29,9 @@ Magic RC-extracted netlists, corner typ (1.5 V, 25.0 C), kit sections `mos_tt_mi
 | ebcml_mux2_1 | A1_P/A1_N | 200 | 5.85 | +2.48 | -11.7..+20.2 | +2.71 | +2.63 | 312 | 17.80 | 15.42 | yes |
 | ebcml_mux2_1 | S_P/S_N | 200 | 5.64 | +0.09 | -13.9..+13.1 | -0.09 | +0.00 | 312 | 18.46 | 18.37 | yes |
 | ebcml_csf_1 | A_P/A_N | 200 | 5.83 | +0.09 | -13.9..+16.5 | -0.21 | +0.00 | 257 | 14.71 | 14.54 | yes |
-| ebcml_dlatch_1 | D_P/D_N | 200 | 5.29 | +0.59 | -13.2..+16.9 | -0.04 | +0.00 | 320 | 20.15 | 20.09 | yes |
-| ebcml_xorlatch_1 | A_P/A_N | 200 | 5.64 | +0.30 | -14.2..+12.2 | -0.04 | +0.00 | 300 | 17.70 | 17.65 | yes |
-| ebcml_xorlatch_1 | B_P/B_N | 200 | 5.38 | -0.66 | -18.7..+13.0 | -0.06 | +0.00 | 300 | 18.56 | 18.48 | yes |
+| ebcml_dlatch_1 | D_P/D_N | 200 | 5.95 | +0.66 | -15.3..+16.9 | -0.04 | +0.00 | 323 | 18.10 | 18.06 | yes |
+| ebcml_xorlatch_1 | A_P/A_N | 200 | 5.50 | +0.06 | -14.7..+13.6 | -0.04 | +0.00 | 303 | 18.39 | 18.35 | yes |
+| ebcml_xorlatch_1 | B_P/B_N | 200 | 5.83 | +0.53 | -16.0..+14.6 | -0.07 | +0.00 | 303 | 17.34 | 17.28 | yes |
 
 Independent draws (copy 0 of each cell: delvto of every MOS instance, nsmm_rsh of every rppd instance, per sample):
 
@@ -47,7 +49,7 @@ Independent draws (copy 0 of each cell: delvto of every MOS instance, nsmm_rsh o
 | ebcml_xor2_1 | 36 | yes | yes | 0.23 |
 | ebcml_mux2_1 | 36 | yes | yes | 0.20 |
 | ebcml_csf_1 | 16 | yes | yes | 0.23 |
-| ebcml_dlatch_1 | 36 | yes | yes | 0.20 |
-| ebcml_xorlatch_1 | 52 | yes | yes | 0.24 |
+| ebcml_dlatch_1 | 44 | NO | yes | 0.22 |
+| ebcml_xorlatch_1 | 60 | yes | yes | 0.26 |
 
-Wall time 903.5 s on 8 parallel ngspice runs (extraction included).
+Wall time 1560.1 s on 4 parallel ngspice runs (extraction included).
