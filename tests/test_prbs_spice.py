@@ -6,17 +6,23 @@ past MIN_LOGIC_SWING_FRACTION x SWING_TARGET, and TRIG repeats every 127
 bits. Each check has a planted fault it must catch; the two that need a
 netlist change (START low, taps 6 and 7 swapped) run a short time only.
 
-Cost: one full run is ~8-9 min of ngspice (about 285 bits, ~8000 time
-points on ~7900 nodes); the four runs go in parallel.
+Cost: a full run is 8-14 min of ngspice (285 bits, ~8000 time points on
+~7900 nodes, KLU); the four runs go in parallel: measured 696 s for this
+file on two cores (taskset -c 0,1), 8 cores do not make it faster.
 """
+import json
+
 import numpy as np
 import pytest
 
 from ebcml import datasheet, prbs, prbs_sim, sim
 
-# Clock of the test: 0.5 GHz (1 Gb/s). typ matched the model at 0.5 and
-# 1 GHz on these cells; slow does not yet (below).
-TEST_CLOCK_HZ = 0.5e9
+# Clock of the test: 0.3 GHz (0.6 Gb/s), with margin (at least MARGIN) below
+# the highest clock at which Z still matches at slow, the lower of the two
+# corners (`make prbs-sweep`, reports/prbs7_spice.json; test_clock_has_margin
+# checks it against that file). Above that clock slow fails first on the
+# swing of the first bit after the start (reports/prbs7_spice.md).
+TEST_CLOCK_HZ = 0.3e9
 MARGIN = 1.2
 # Planted runs: enough bits for the start-up (~6 bits) and a mismatch of
 # the swapped taps (x^7 + x + 1 leaves x^7 + x^6 + 1 within 14 bits).
@@ -51,27 +57,11 @@ def runs():
     return res
 
 
-# Measured on these cells at TEST_CLOCK_HZ (python -m pytest -s shows the
-# faults): at slow every one of the 254 bits is right and TRIG has the
-# 127-bit period, but 3 samples swing 0.139 V, below the 0.150 V criterion
-# (the first at bit 6, just after the start); at 1 GHz slow also misses bits.
-# strict: the mark must go once slow passes.
-SLOW_Z = pytest.param("slow", marks=pytest.mark.xfail(
-    strict=True, reason="slow: Z samples below 0.150 V (0.139 V measured)"))
-
-
-@pytest.mark.parametrize("corner", ["typ", SLOW_Z])
+@pytest.mark.parametrize("corner", prbs_sim.CORNERS)
 def test_z_matches_model(runs, corner):
     r = runs[corner]
     assert r["z_ok"], (r["faults"], r["dir"])
     assert r["compared_bits"] == prbs_sim.MATCH_BITS
-
-
-def test_slow_bits_right_only_swing_short(runs):
-    """The slow run's only faults are samples below the swing criterion:
-    the sequence itself is right (what the xfail above states)."""
-    f = runs["slow"]["faults"]
-    assert f and all("samples below" in x for x in f), f
 
 
 @pytest.mark.parametrize("corner", prbs_sim.CORNERS)
@@ -106,3 +96,22 @@ def test_planted_trig_period_fails(runs):
                                 t, w["dtrig"]))
     _, tf, _ = prbs_sim.faults(w, TEST_CLOCK_HZ)
     assert any("TRIG period" in x for x in tf), tf
+
+
+def max_clock_faults(report):
+    return [f"{c}: highest clock at which Z matches "
+            f"{report['max_clock_hz'].get(c, 0) / 1e9:.3f} GHz is not {MARGIN} x "
+            f"the test clock {TEST_CLOCK_HZ / 1e9:.3f} GHz"
+            for c in prbs_sim.CORNERS
+            if report["max_clock_hz"].get(c, 0) < MARGIN * TEST_CLOCK_HZ]
+
+
+def test_clock_has_margin():
+    report = json.loads(prbs_sim.REPORT_JSON.read_text())
+    assert max_clock_faults(report) == []
+
+
+def test_planted_clock_without_margin_fails():
+    report = json.loads(prbs_sim.REPORT_JSON.read_text())
+    slow = {**report["max_clock_hz"], "slow": TEST_CLOCK_HZ}
+    assert max_clock_faults({**report, "max_clock_hz": slow})

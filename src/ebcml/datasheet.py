@@ -401,7 +401,8 @@ def _prbs_rate():
         return "PRBS7 demonstrator: not yet swept (make prbs-sweep)"
     r = json.loads(PRBS_JSON.read_text())
     return "PRBS7 demonstrator (extracted cells, ngspice): " + ", ".join(
-        f"{c}: {2 * r[c]['max_clock_hz'] / 1e9:.2f} Gb/s" for c in ("typ", "slow") if c in r)
+        f"{c}: {2 * r['max_clock_hz'][c] / 1e9:.2f} Gb/s"
+        for c in ("typ", "slow") if c in r["max_clock_hz"])
 
 
 def _ours(data):

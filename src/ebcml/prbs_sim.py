@@ -18,7 +18,8 @@ TRIG (five DIV2 on Z) must repeat every 127 bits: every two successive TRIG
 edges of the same direction 127 bits apart, within half a bit.
 
 `python -m ebcml.prbs_sim sweep` (make prbs-sweep) finds the highest clock
-at which typ and slow still match and writes reports/prbs7_spice.md,
+at which Z still matches at typ and at slow (TRIG reported beside it) and
+writes reports/prbs7_spice.md,
 reports/prbs7_spice.json and the two plots docs/img/prbs7_*.png.
 """
 import concurrent.futures
@@ -48,11 +49,13 @@ RUN_BITS = ALIGN_BITS + MATCH_BITS + 24
 MAX_STEP_PER_BIT = 1 / 20
 TRIG_TOL_BITS = 0.5
 CORNERS = ("typ", "slow")
-# Sweep: clocks tried (Hz), first this list for each corner, then rounds
-# that split the interval between the highest pass (below the lowest fail)
-# and the lowest fail into as many points as there are workers, until the
+# Sweep: clocks tried (Hz), first these for each corner (eight runs: one
+# round on eight cores; slow lower, its cells are slower), then rounds that
+# split the interval between the highest pass (below the lowest fail) and
+# the lowest fail into as many points as there are workers, until the
 # interval is within SWEEP_RESOLUTION.
-SWEEP_START_HZ = (0.5e9, 0.75e9, 1.0e9, 1.5e9, 2.0e9, 2.5e9)
+SWEEP_START_HZ = {"typ": (1.0e9, 1.5e9, 2.0e9, 2.5e9),
+                  "slow": (0.25e9, 0.5e9, 0.75e9, 1.0e9)}
 SWEEP_RESOLUTION = 0.05
 REPORT = tech.REPO / "reports" / "prbs7_spice.md"
 REPORT_JSON = tech.REPO / "reports" / "prbs7_spice.json"
@@ -253,18 +256,25 @@ def faults(wave, f_clk, ref_model=None):
 
 
 def prove(corner, f_clk, insts=None, start=1, n_bits=RUN_BITS, extracted=None):
-    """simulate + faults: {"corner", "f_clk", "ok", "z_ok", "trig_ok",
+    """simulate + faults: {"corner", "f_clk", "ok", "z_ok", "trig_ok" (None:
+    not judged),
     "faults", "runtime_s", ...info, "wave", "dir"}."""
     r = simulate(corner, f_clk, insts, start, n_bits, extracted)
     zf, tf, info = faults(r["wave"], f_clk)
+    # TRIG is not judged (None) when Z never left the all-zero state
+    trig_ok = None if info["t_start"] is None else not tf
     return {"corner": corner, "f_clk": f_clk, "ok": not zf + tf,
-            "z_ok": not zf, "trig_ok": not tf, "faults": zf + tf,
+            "z_ok": not zf, "trig_ok": trig_ok, "faults": zf + tf,
             "runtime_s": r["runtime_s"], "dir": r["dir"], "wave": r["wave"],
             **info}
 
 
 # --------------------------------------------------------------------------
 # Sweep
+
+def _verdict(ok):
+    return "-" if ok is None else "pass" if ok else "FAIL"
+
 
 def _summary(r):
     return {k: v for k, v in r.items() if k != "wave"}
@@ -287,8 +297,8 @@ def sweep(corners=CORNERS, workers=None, log=print):
                                 points))
         for r in res:
             log(f"{r['corner']:4s} {r['f_clk'] / 1e9:6.3f} GHz Z "
-                f"{'pass' if r['z_ok'] else 'FAIL'} TRIG "
-                f"{'pass' if r['trig_ok'] else 'FAIL'} {r['runtime_s']:6.0f} s "
+                f"{_verdict(r['z_ok'])} TRIG {_verdict(r['trig_ok'])} "
+                f"{r['runtime_s']:6.0f} s "
                 f"{'; '.join(r['faults'])}")
             runs.append(_summary(r))
         results.extend(res)
@@ -301,7 +311,7 @@ def sweep(corners=CORNERS, workers=None, log=print):
                                                        or r["f_clk"] < fail)]
         return [max(ok, default=0.0), fail]
 
-    batch([(c, f) for c in corners for f in SWEEP_START_HZ])
+    batch([(c, f) for c in corners for f in SWEEP_START_HZ[c]])
     while True:
         open_ = [c for c in corners if bounds(c)[0] and bounds(c)[1]
                  and bounds(c)[1] / bounds(c)[0] > 1 + SWEEP_RESOLUTION]
@@ -397,21 +407,21 @@ def write_report(result):
              f"{round(1 / MAX_STEP_PER_BIT)}, KLU; up to {result['workers']} "
              f"runs at once on {os.cpu_count()} cores.", "",
              "The sweep's criterion is Z (the 254 bits and their swing); "
-             "TRIG is reported beside it.", "",
+             "TRIG is reported beside it (- : not judged, Z never started).",
+             "",
              "| corner | highest clock Z matches | bit rate | lowest failing "
              "clock | TRIG there |", "|---|---|---|---|---|"]
     for c, (f, fail) in result["bounds"].items():
         there = [r for r in runs if r["corner"] == c and r["f_clk"] == f]
         lines.append(f"| {c} | {f / 1e9:.3f} GHz | {2 * f / 1e9:.3f} Gb/s | "
                      + (f"{fail / 1e9:.3f} GHz" if fail else "none tried")
-                     + f" | {'pass' if there and there[0]['trig_ok'] else 'FAIL'} |")
+                     + f" | {_verdict(there[0]['trig_ok']) if there else '-'} |")
     lines += ["", "| corner | clock (GHz) | Z | TRIG | min swing (V) | "
               "ngspice run (s) | faults |", "|---|---|---|---|---|---|---|"]
     for r in runs:
         lines.append(
             f"| {r['corner']} | {r['f_clk'] / 1e9:.3f} | "
-            f"{'pass' if r['z_ok'] else 'fail'} | "
-            f"{'pass' if r['trig_ok'] else 'fail'} | "
+            f"{_verdict(r['z_ok'])} | {_verdict(r['trig_ok'])} | "
             f"{r.get('min_swing_v', float('nan')):.3f} | "
             f"{r['runtime_s']:.0f} | {'; '.join(r['faults'])} |")
     lines += ["", "Plots: docs/img/prbs7_wave.png, docs/img/prbs7_eye.png "

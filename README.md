@@ -160,16 +160,19 @@ sequence's period), and the half-rate interleaving gives the same sequence.
   (not the router's netlist). Planted: taps swapped in the reference.
 
 - ngspice on the Magic RC-extracted cells (`src/ebcml/prbs_sim.py`,
-  `tests/test_prbs_spice.py`, ~10 min a run): from the all-zero state with
+  `tests/test_prbs_spice.py`, 8-14 min a run): from the all-zero state with
   START high, 254 consecutive bits against the model, every sample at least
-  0.15 V, TRIG every 127 bits. **typ: matches at a 0.5 GHz and a 1 GHz clock
-  (1 and 2 Gb/s).** **slow: not yet** — at 0.5 GHz every bit is right and
-  TRIG has the 127-bit period, but 3 samples swing 0.139 V (< 0.150 V); at
-  1 GHz bits go wrong. The test states this as a strict xfail. Far from the
-  paper's 24 Gb/s (12 GHz clock): our latches' CK->Z is 130-180 ps at typ.
-  `make prbs-sweep` searches the highest clock per corner (about 30 min on
-  8 cores; not yet run on the present cells, whose clock pairs were just
-  widened).
+  0.15 V, TRIG every 127 bits; the test runs typ and slow at a 0.3 GHz clock.
+  **Highest clock at which the 254 bits match (`make prbs-sweep`,
+  reports/prbs7_spice.md, about 37 min on 8 cores): typ 1.824 GHz
+  (3.65 Gb/s), slow 0.473 GHz (0.95 Gb/s).** Far from the paper's 24 Gb/s
+  (12 GHz clock): our latches' CK->Z is 130-180 ps at typ. At slow above
+  0.47 GHz the first bit after START swings too little, and at 0.75 GHz the
+  injected 1 shrinks latch by latch and the generator stays at zero: the
+  latches do not restore a weak bit at slow.
+
+![PRBS7 output and TRIG, typ](docs/img/prbs7_wave.png)
+![PRBS7 eye, typ, 1.824 GHz clock](docs/img/prbs7_eye.png)
 
 ## Blocks (OpenROAD)
 

@@ -186,7 +186,7 @@ Quoted by code from docs/refs/000_380db966ecb24ba2.txt (a 24 Gb/s PRBS7 generato
 | quantity | paper (reference) | this library (typ) |
 |---|---|---|
 | technology | 0.13 um bulk CMOS | IHP SG13G2 0.13 um (kit models, sg13_lv_nmos) |
-| output bit rate (PRBS7, half-rate mux) | 24 Gb/s | PRBS7 demonstrator (extracted cells, ngspice):  |
+| output bit rate (PRBS7, half-rate mux) | 24 Gb/s | PRBS7 demonstrator (extracted cells, ngspice): typ: 3.65 Gb/s, slow: 0.95 Gb/s |
 | highest clock frequency | 12 GHz | highest toggle rate per cell (worst arc, FO1 bench): ebcml_buf_1: 4.87 GHz, ebcml_buf_2: 3.92 GHz, ebcml_lsbuf_1: 4.87 GHz, ebcml_ls2buf_1: 5.23 GHz, ebcml_and2_1: 3.40 GHz, ebcml_or2_1: 3.40 GHz, ebcml_and3_1: 1.91 GHz, ebcml_ao21_1: 2.05 GHz, ebcml_oa21_1: 2.05 GHz, ebcml_xor2_1: 3.16 GHz, ebcml_mux2_1: 3.16 GHz, ebcml_csf_1: 6.04 GHz; latches: ebcml_dlatch_1: DIV2 clock 3.76 GHz, ebcml_xorlatch_1: DIV2 clock 3.17 GHz |
 | supply current and voltage (whole chip) | 183 mA at 1.5 V (274.5 mW) | per cell at 1.50 V: ebcml_buf_1: 223 uA, ebcml_buf_2: 445 uA, ebcml_lsbuf_1: 222 uA, ebcml_ls2buf_1: 219 uA, ebcml_and2_1: 214 uA, ebcml_or2_1: 214 uA, ebcml_and3_1: 208 uA, ebcml_ao21_1: 208 uA, ebcml_oa21_1: 208 uA, ebcml_xor2_1: 214 uA, ebcml_mux2_1: 214 uA, ebcml_csf_1: 220 uA |
 | internal swing (simulated) | two times 600 mVpp | DC swing per side: ebcml_buf_1: 2 x 332 mV = 665 mVpp diff., ebcml_buf_2: 2 x 339 mV = 678 mVpp diff., ebcml_lsbuf_1: 2 x 328 mV = 657 mVpp diff., ebcml_ls2buf_1: 2 x 288 mV = 575 mVpp diff., ebcml_and2_1: 2 x 307 mV = 614 mVpp diff., ebcml_or2_1: 2 x 307 mV = 614 mVpp diff., ebcml_and3_1: 2 x 307 mV = 613 mVpp diff., ebcml_ao21_1: 2 x 310 mV = 620 mVpp diff., ebcml_oa21_1: 2 x 310 mV = 620 mVpp diff., ebcml_xor2_1: 2 x 312 mV = 625 mVpp diff., ebcml_mux2_1: 2 x 312 mV = 625 mVpp diff., ebcml_csf_1: 2 x 257 mV = 515 mVpp diff. |
