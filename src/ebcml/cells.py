@@ -198,6 +198,13 @@ def load_cells():
             and not c.get("clock")]
 
 
+def clock_index(name):
+    """Index of a latch's clock pair among its inputs (None: no clock)."""
+    c = cell(name)
+    stems = [p[:-2] for p, _ in c["inputs"]]
+    return stems.index(c["clock"]) if c.get("clock") else None
+
+
 def data_inputs(name):
     """Input pairs that the logic function takes (all but a latch's clock)."""
     c = cell(name)

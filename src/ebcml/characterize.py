@@ -101,14 +101,8 @@ def _conn(name, ins, outs, vbn="vbn", vdd="vdd", vss="0"):
 # its clock pair is held at 1 and it is then a gate of its data inputs
 # (hold and the clock arc: src/ebcml/latch.py).
 
-def _clock_index(name):
-    c = cells.cell(name)
-    stems = [p[:-2] for p, _ in c["inputs"]]
-    return stems.index(c["clock"]) if c.get("clock") else None
-
-
 def _logic(name, values):
-    k = _clock_index(name)
+    k = cells.clock_index(name)
     if k is not None:
         if not values[k]:
             raise ValueError(f"{name}: a latch holds while its clock is 0: "
@@ -120,7 +114,7 @@ def _logic(name, values):
 
 def _combos(name):
     """Input combinations (a latch: its clock at 1 only)."""
-    k = _clock_index(name)
+    k = cells.clock_index(name)
     return [c for c in itertools.product((False, True),
                                          repeat=len(cells.cell(name)["inputs"]))
             if k is None or c[k]]

@@ -28,11 +28,6 @@ DIV2_PERIODS, DIV2_JUDGED = 14, 8
 DIV2_F_LO, DIV2_F_HI = 1e9, 40e9
 
 
-def _clock_index(name):
-    c = cells.cell(name)
-    return [pr[0][:-2] for pr in c["inputs"]].index(c["clock"])
-
-
 def _levels(name, idx, corner):
     """(hi, lo) of input pair idx of a cell at its level."""
     v = sim.vdd(corner)
@@ -109,7 +104,7 @@ def function(name, corner="typ", netlist_text=None, dlatch_text=None):
     period = 1 / FUNCTION_CLOCK_HZ
     combos = sequence(name)
     t0 = period                               # the first period settles
-    ck_idx = _clock_index(name)
+    ck_idx = cells.clock_index(name)
     body = [f"Vvdd vdd 0 {v}", f"Vvdd_bias vdd_bias 0 {v}", bias_line]
     conn = {"VBN": "vbn", "VDD": "vdd", "VSS": "0", "Z_P": "zp", "Z_N": "zn"}
     data_idx = [j for j in range(len(c["inputs"])) if j != ck_idx]
@@ -181,7 +176,7 @@ def div2_deck(corner, f_clk, dlatch_text=None, master=DLATCH, master_text=None):
     bias_text, bias_line = ch._bias()
     v = sim.vdd(corner)
     hi, lo = _levels(DLATCH, 1, corner)
-    m_ck = _clock_index(master)
+    m_ck = cells.clock_index(master)
     mhi, mlo = _levels(master, m_ck, corner)
     period = 1 / f_clk
     base = {"VBN": "vbn", "VDD": "vdd", "VSS": "0"}
@@ -265,7 +260,7 @@ def transparent_headroom(name="ebcml_xorlatch_1", corner="slow",
     text, ports = ch.cell_netlist(name)
     bias_text, bias_line = ch._bias()
     v = sim.vdd(corner)
-    ck_idx = _clock_index(name)
+    ck_idx = cells.clock_index(name)
     data_idx = [j for j in range(len(c["inputs"])) if j != ck_idx]
     body = [f"Vvdd_bias vdd_bias 0 {v}", bias_line]
     ctl = ["op"]

@@ -67,7 +67,7 @@ def swept(name):
     latch's clock, which is held at 1 (its offset only moves the sampling
     instant; a DC sweep of it would cross the bistable hold state)."""
     return [j for j in range(len(cells.cell(name)["inputs"]))
-            if j != ch._clock_index(name)]
+            if j != cells.clock_index(name)]
 
 
 def steering(name, j):

@@ -12,6 +12,11 @@ def render(cell, out, width=900):
     gds = tech.BUILD / "gds" / f"{cell}.gds"
     if not gds.exists():
         raise FileNotFoundError(f"{gds} missing: run `make` first")
+    return render_gds(gds, out, width)
+
+
+def render_gds(gds, out, width):
+    """PNG of a GDS's top cell, `width` pixels wide (at least 200 tall)."""
     view = klay.LayoutView()
     view.load_layout(str(gds), True)
     if LYP.exists():
@@ -24,3 +29,4 @@ def render(cell, out, width=900):
     height = int(width * bbox.height() / bbox.width())
     view.save_image(str(tmp), width, max(height, 200))
     tmp.replace(out)
+    return out

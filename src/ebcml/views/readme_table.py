@@ -9,6 +9,16 @@ README = tech.REPO / "README.md"
 DATASHEET_JSON = tech.REPO / "reports" / "datasheet.json"
 
 
+def _row(name, d, delay1, delay2, toggle_label):
+    """A measured cell's row; delay1/delay2: (label, key) of the two delay
+    columns (typ / slow)."""
+    t, s, f = d["typ"], d["slow"], d["fast"]
+    delays = " | ".join(f"{label}{t[k]:.1f} / {s[k]:.1f}" for label, k in (delay1, delay2))
+    return (f"| `{name}` | {d['area_um2']:.1f} | {t['swing_v']:.3f} / "
+            f"{s['swing_v']:.3f} / {f['swing_v']:.3f} | {t['tail_ua']:.0f} "
+            f"| {delays} | {toggle_label}{t['toggle_ghz']:.2f} / {s['toggle_ghz']:.2f} |")
+
+
 def table(data):
     rows = ["Measured on the Magic RC-extracted cells (`make datasheet`; "
             "details in `docs/datasheet.md`). Swing is single-ended; toggle "
@@ -20,18 +30,10 @@ def table(data):
     for n in cells.CELLS:
         d = data[n]
         if n in cells.logic_cells():
-            t, s, f = d["typ"], d["slow"], d["fast"]
-            rows.append(f"| `{n}` | {d['area_um2']:.1f} | {t['swing_v']:.3f} / "
-                        f"{s['swing_v']:.3f} / {f['swing_v']:.3f} | {t['tail_ua']:.0f} "
-                        f"| {t['fo1_ps']:.1f} / {s['fo1_ps']:.1f} | {t['fo4_ps']:.1f} / "
-                        f"{s['fo4_ps']:.1f} | {t['toggle_ghz']:.2f} / {s['toggle_ghz']:.2f} |")
+            rows.append(_row(n, d, ("", "fo1_ps"), ("", "fo4_ps"), ""))
         elif n in cells.latch_cells():
             # Latches: delay = CK->Z, toggle = the highest DIV2 clock
-            t, s, f = d["typ"], d["slow"], d["fast"]
-            rows.append(f"| `{n}` | {d['area_um2']:.1f} | {t['swing_v']:.3f} / "
-                        f"{s['swing_v']:.3f} / {f['swing_v']:.3f} | {t['tail_ua']:.0f} "
-                        f"| CK->Z {t['ck_q_ps']:.1f} / {s['ck_q_ps']:.1f} | D->Z {t['fo4_ps']:.1f} / "
-                        f"{s['fo4_ps']:.1f} | DIV2 {t['toggle_ghz']:.2f} / {s['toggle_ghz']:.2f} |")
+            rows.append(_row(n, d, ("CK->Z ", "ck_q_ps"), ("D->Z ", "fo4_ps"), "DIV2 "))
         else:
             rows.append(f"| `{n}` | {d['area_um2']:.1f} | - | - | - | - | - |")
     return "\n".join(rows)
