@@ -16,6 +16,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from .. import cells, tech
@@ -78,45 +79,45 @@ def extract(cell, gds=None, rc=True):
     run_dir = OUT_DIR / cell / run
     run_dir.mkdir(parents=True, exist_ok=True)
     final = run_dir / f"{cell}.spice"
-    part = run_dir / f"{cell}.spice.part"
-    # A failed run must not leave an older netlist that looks current.
-    for old in [final, part, *run_dir.glob("*.ext"), *run_dir.glob("*.sim"),
-                *run_dir.glob("*.nodes"), *run_dir.glob("*.res.ext")]:
-        old.unlink(missing_ok=True)
-    script = run_dir / "extract.tcl"
+    # Magic works in a private directory per call: two processes extracting
+    # the same cell at once (parallel tests, make targets) must not delete
+    # each other's files. Only the finished netlist is moved (atomically)
+    # to the shared place; a failed run leaves its work dir for reading.
+    work = Path(tempfile.mkdtemp(prefix="run-", dir=run_dir))
+    part = work / f"{cell}.spice.part"
+    script = work / "extract.tcl"
     script.write_text(_script(cell, gds.resolve(), part.name, rc))
-    log = run_dir / "magic.log"
+    log = work / "magic.log"
     try:
         proc = subprocess.run(
             [magic, "-dnull", "-noconsole", "-rcfile", str(tech.KIT_MAGICRC),
-             script.name], cwd=run_dir, stdin=subprocess.DEVNULL,
+             script.name], cwd=work, stdin=subprocess.DEVNULL,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
             timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise ExtractError(f"{cell}: magic timed out after {TIMEOUT_S} s "
-                           f"(run dir {run_dir})") from None
+                           f"(run dir {work})") from None
     log.write_text(proc.stdout)
     tail = "\n".join(proc.stdout.splitlines()[-15:])
     if proc.returncode != 0 or DONE not in proc.stdout:
-        part.unlink(missing_ok=True)
         errors = [l for l in proc.stdout.splitlines() if "Error" in l]
         raise ExtractError(f"{cell}: magic failed (exit {proc.returncode}): "
                            f"{'; '.join(errors) or 'no error line'}; "
                            f"log {log}:\n{tail}")
     # extresist can fail quietly (message only, script goes on): then the
     # netlist would be C-only under an RC name.
-    if rc and not (run_dir / f"{cell}.res.ext").is_file():
-        part.unlink(missing_ok=True)
+    if rc and not (work / f"{cell}.res.ext").is_file():
         raise ExtractError(f"{cell}: extresist wrote no {cell}.res.ext "
                            f"(log {log}):\n{tail}")
     text = part.read_text() if part.is_file() else ""
     try:
         subckt_ports(text, cell)
     except LookupError:
-        part.unlink(missing_ok=True)
         raise ExtractError(f"{cell}: no .subckt {cell} in magic's output "
                            f"(log {log}):\n{tail}") from None
     os.replace(part, final)
+    shutil.copy(log, run_dir / "magic.log")
+    shutil.rmtree(work, ignore_errors=True)
     return final
 
 
