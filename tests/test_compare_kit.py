@@ -229,3 +229,178 @@ def test_outputs_render(fresh):
     for n in fresh["ours"]:
         assert n in md
     assert "crossover (GHz)" in md and "PRBS7" in md
+
+
+# --------------------------------------------------------------------------
+# D latch: ebcml_dlatch_1 vs the kit's sg13g2_dlhq_1
+
+# A latch for the mini Liberty, answers worked out by hand: the GATE->Q arc
+# (50/70 ps, transition 20 ps, internal 3 + 1 fJ) and not the slower D->Q
+# arc; load FO1 = the D pin (3 fF), not GATE (5 fF); pin energies from the
+# default groups (GATE 10 + 6 fJ, D 2 + 2 fJ; the `when` group is ignored).
+MINI_LATCH = """
+  cell (mini_lat) {
+    area : 20;
+    cell_leakage_power : 4;
+    pin (Q) {
+      direction : "output";
+      timing () {
+        related_pin : "D";
+        timing_type : combinational;
+        cell_rise (T2) { values ("0.2, 0.2", "0.2, 0.2"); }
+        cell_fall (T2) { values ("0.2, 0.2", "0.2, 0.2"); }
+        rise_transition (T2) { values ("0.02, 0.02", "0.02, 0.02"); }
+        fall_transition (T2) { values ("0.02, 0.02", "0.02, 0.02"); }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : rising_edge;
+        cell_rise (T2) { values ("0.05, 0.05", "0.05, 0.05"); }
+        cell_fall (T2) { values ("0.07, 0.07", "0.07, 0.07"); }
+        rise_transition (T2) { values ("0.02, 0.02", "0.02, 0.02"); }
+        fall_transition (T2) { values ("0.02, 0.02", "0.02, 0.02"); }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (P2) { values ("0.003, 0.003", "0.003, 0.003"); }
+        fall_power (P2) { values ("0.001, 0.001", "0.001, 0.001"); }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.003;
+      internal_power () {
+        when : "GATE";
+        rise_power (P2) { values ("0.5, 0.5", "0.5, 0.5"); }
+        fall_power (P2) { values ("0.5, 0.5", "0.5, 0.5"); }
+      }
+      internal_power () {
+        rise_power (P2) { values ("0.002, 0.002", "0.002, 0.002"); }
+        fall_power (P2) { values ("0.002, 0.002", "0.002, 0.002"); }
+      }
+    }
+    pin (GATE) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.005;
+      internal_power () {
+        rise_power (P2) { values ("0.010, 0.010", "0.010, 0.010"); }
+        fall_power (P2) { values ("0.006, 0.006", "0.006, 0.006"); }
+      }
+    }
+  }
+"""
+
+
+def mini_latch_lib():
+    text = MINI.read_text().rstrip()
+    assert text.endswith("}")
+    return mini(text[:-1] + MINI_LATCH + "}\n")
+
+
+def test_latch_figures_by_hand():
+    k = ck.kit_latch_figures(mini_latch_lib(), "mini_lat", fanouts=(1, 4))
+    assert k["arc"] == "GATE->Q" and k["area_um2"] == 20
+    assert k["input_cap_ff"] == pytest.approx(3.0)
+    f1, f4 = k["fo"]["1"], k["fo"]["4"]
+    assert f1["load_ff"] == pytest.approx(3.0)
+    assert f4["load_ff"] == pytest.approx(12.0)
+    assert f1["delay_ps"] == pytest.approx(60.0)
+    assert f1["transition_ps"] == pytest.approx(20.0)
+    # GATE 16 fJ + (D 4 fJ + Q (4 fJ + 3 fF x 1.5^2 V^2)) / 2
+    assert f1["energy_fj"] == pytest.approx(16 + (4 + 4 + 6.75) / 2)
+    assert f4["energy_fj"] == pytest.approx(16 + (4 + 4 + 27.0) / 2)
+    # crossover with a 100 uW CML latch: (100 - 0.004) / 23.375 GHz
+    assert ck.crossover_ghz(100.0, k, 1) == pytest.approx(
+        (100 - 0.004) / 23.375, abs=1e-3)
+
+
+def test_latch_missing_clock_arc_raises():
+    text = MINI_LATCH.replace('related_pin : "GATE";\n        timing_type',
+                              'related_pin : "D";\n        timing_type')
+    base = MINI.read_text().rstrip()[:-1]
+    with pytest.raises(ck.LibertyError, match="GATE->Q"):
+        ck.kit_latch_figures(mini(base + text + "}\n"), "mini_lat")
+
+
+def test_latch_clock_arc_agrees_with_opensta(tmp_path):
+    """sg13g2_dlhq_1 GATE->Q at a stated clock transition and load: our
+    table look-up equals OpenSTA's arrival time from the latch's GATE."""
+    lib_path = ck.liberty_path("typ")
+    arc = ck.Liberty(lib_path).arcs(ck.LATCH_KIT)["Q", "GATE"]
+    slew, load = 0.05, 0.004
+    want = [ck._worst(arc["delay"], k, slew, load)
+            for k in ("cell_rise", "cell_fall")]
+    (tmp_path / "l.v").write_text(
+        "module top (d, g, q); input d, g; output q;\n"
+        f"{ck.LATCH_KIT} u (.D(d), .GATE(g), .Q(q));\nendmodule\n")
+    (tmp_path / "l.tcl").write_text(
+        f"read_liberty {lib_path}\nread_verilog l.v\nlink_design top\n"
+        "create_clock -name g -period 10 [get_ports g]\n"
+        f"set_clock_transition {slew} [get_clocks g]\n"
+        f"set_load {load} [get_ports q]\n"
+        + "".join(f"report_checks -from [get_pins u/GATE] -{d}_to "
+                  "[get_ports q] -digits 6 -unconstrained\n"
+                  for d in ("rise", "fall")) + "exit\n")
+    out = subprocess.run([shutil.which("sta"), "-no_init", "-no_splash",
+                          "-exit", "l.tcl"], cwd=tmp_path,
+                         capture_output=True, text=True).stdout
+    got = [float(v) for v in re.findall(r"^\s*([\d.]+)\s+data arrival time",
+                                        out, re.M)]
+    assert got == pytest.approx(want, rel=1e-4), out
+
+
+def test_latch_row_from_kit_liberty_and_our_json(fresh):
+    """Each corner's latch row: our CK->Z, VDD x tail and DIV2 clock from
+    reports/datasheet.json, the kit's figures from the kit Liberty of that
+    corner, the power arithmetic from both."""
+    data = json.loads(ck.DATASHEET_JSON.read_text())
+    ours = data[ck.LATCH_CELL]
+    lt = fresh["latch"]
+    assert lt["area_um2"] == ours["area_um2"]
+    assert [r["corner"] for r in lt["corners"]] == ck.CORNERS
+    for r in lt["corners"]:
+        c = r["corner"]
+        kf = ck.kit_latch_figures(ck.load_liberty(c))
+        assert r["kit"] == kf and kf["arc"] == "GATE->Q"
+        assert r["ck_q_ps"] == ours[c]["ck_q_ps"]
+        assert r["div2_clock_ghz"] == ours[c]["toggle_ghz"]
+        p = tech.CORNERS[c][2] * ours[c]["tail_ua"]
+        assert r["cml_power_uw"] == pytest.approx(p, abs=0.01)
+        assert r["crossover_ghz"] == pytest.approx(
+            (p - kf["leakage_nw"] * 1e-3) / kf["fo"]["1"]["energy_fj"],
+            abs=2e-3)
+    md = ck.markdown(fresh)
+    assert "## D latch" in md and ck.LATCH_KIT in md
+
+
+def test_planted_latch_faults_change_the_row(fresh):
+    """A doubled kit GATE->Q cell_rise table, an edited CK->Z figure and a
+    corner missing from our JSON each show in the latch row."""
+    text = ck.liberty_path("typ").read_text()
+    start = text.index(f"cell ({ck.LATCH_KIT})")
+    i = text.index("cell_rise", text.index('related_pin : "GATE"', start))
+    v = text.index("values", i)
+    j = text.index(");", v)
+    bad = text[:v] + re.sub(r"\d+\.\d+(?:e-?\d+)?",
+                            lambda m: repr(2 * float(m[0])),
+                            text[v:j]) + text[j:]
+    libs = {c: ck.load_liberty(c) for c in ck.CORNERS}
+    data = json.loads(ck.DATASHEET_JSON.read_text())
+    assert ck.compare_latch(data, libs) == json.loads(
+        json.dumps(fresh["latch"]))
+    planted = dict(libs, typ=ck.Liberty(ck.liberty_path("typ"), text=bad))
+    row = ck.compare_latch(data, planted)["corners"][0]
+    good = fresh["latch"]["corners"][0]
+    assert row["kit"]["fo"]["1"]["delay_ps"] > good["kit"]["fo"]["1"][
+        "delay_ps"]
+
+    edited = json.loads(json.dumps(data))
+    edited[ck.LATCH_CELL]["typ"]["ck_q_ps"] += 10
+    del edited[ck.LATCH_CELL]["slow"]
+    lt = ck.compare_latch(edited, libs)
+    assert lt["corners"][0]["ck_q_ps"] == good["ck_q_ps"] + 10
+    slow = lt["corners"][1]
+    assert slow["ck_q_ps"] is None and slow["crossover_ghz"] is None
+    md = "\n".join(ck.latch_markdown(lt, 1.0, "1"))
+    assert re.search(r"^\| slow \| not measured \|", md, re.M), md

@@ -365,38 +365,99 @@ def _steady_slew(arc, load, n=50):
     raise LibertyError("transition fixed point did not converge")
 
 
+def _cycle_energy(lib, arc, slew, load):
+    """Energy (J) of one rising and one falling output transition of
+    `arc`: internal rise + fall energy + C_load x VDD^2."""
+    e_int = (_mean_power(arc["power"], "rise_power", slew, load)
+             + _mean_power(arc["power"], "fall_power", slew, load))
+    return e_int * lib.e_unit + load * lib.c_unit * lib.vdd ** 2
+
+
+def _fanout_figures(lib, arc, cin, fanouts, energy=None):
+    """Per fanout n (load n x cin, Liberty units): load, the chain's own
+    transition, delay (mean of worst rise and fall) and energy per toggle
+    cycle (energy(slew, load) in J; default _cycle_energy of `arc`)."""
+    energy = energy or (lambda s, load: _cycle_energy(lib, arc, s, load))
+    fo = {}
+    for n in fanouts:
+        load = n * cin
+        s = _steady_slew(arc, load)
+        d = (_worst(arc["delay"], "cell_rise", s, load)
+             + _worst(arc["delay"], "cell_fall", s, load)) / 2
+        fo[n] = {"load_ff": load * lib.c_unit * 1e15,
+                 "transition_ps": s * lib.t_unit * 1e12,
+                 "delay_ps": d * lib.t_unit * 1e12,
+                 "energy_fj": energy(s, load) * 1e15}
+    return fo
+
+
+def _rounded(lib, name, arc, cin, fo):
+    r = lambda x, k=4: round(x, k)
+    return {"area_um2": r(lib.area(name)),
+            "leakage_nw": r(lib.leakage(name) * 1e9),
+            "arc": arc,
+            "input_cap_ff": r(cin * lib.c_unit * 1e15),
+            "fo": {str(n): {k: r(v) for k, v in f.items()}
+                   for n, f in fo.items()}}
+
+
 def kit_figures(lib, name, fanouts=None):
     """Area, leakage, input cap and per fanout: load, transition, delay and
     energy per toggle cycle of the kit cell's worst arc."""
     fanouts = fanouts or tech.COMPARE_FANOUTS
-    arcs = lib.arcs(name)
     best = None
-    for (opin, rel), arc in arcs.items():
+    for (opin, rel), arc in lib.arcs(name).items():
         cin = lib.pin_cap(name, rel) / lib.c_unit       # Liberty units
-        fo = {}
-        for n in fanouts:
-            load = n * cin
-            s = _steady_slew(arc, load)
-            d = (_worst(arc["delay"], "cell_rise", s, load)
-                 + _worst(arc["delay"], "cell_fall", s, load)) / 2
-            e_int = (_mean_power(arc["power"], "rise_power", s, load)
-                     + _mean_power(arc["power"], "fall_power", s, load))
-            e = e_int * lib.e_unit + load * lib.c_unit * lib.vdd ** 2
-            fo[n] = {"load_ff": load * lib.c_unit * 1e15,
-                     "transition_ps": s * lib.t_unit * 1e12,
-                     "delay_ps": d * lib.t_unit * 1e12,
-                     "energy_fj": e * 1e15}
+        fo = _fanout_figures(lib, arc, cin, fanouts)
         key = fo[fanouts[0]]["delay_ps"]
         if best is None or key > best[0]:
             best = (key, opin, rel, cin, fo)
     _, opin, rel, cin, fo = best
-    r = lambda x, k=4: round(x, k)
-    return {"area_um2": r(lib.area(name)),
-            "leakage_nw": r(lib.leakage(name) * 1e9),
-            "arc": f"{rel}->{opin}",
-            "input_cap_ff": r(cin * lib.c_unit * 1e15),
-            "fo": {str(n): {k: r(v) for k, v in f.items()}
-                   for n, f in fo.items()}}
+    return _rounded(lib, name, f"{rel}->{opin}", cin, fo)
+
+
+# Our D latch and the kit latch it is compared with; the kit latch's
+# (enable, data, output) pins.
+LATCH_CELL = "ebcml_dlatch_1"
+LATCH_KIT = "sg13g2_dlhq_1"
+LATCH_KIT_PINS = ("GATE", "D", "Q")
+
+
+def _pin_energy(lib, name, pin, slew):
+    """Internal energy of one rise plus one fall of an input pin (the
+    default internal_power group, else the mean over its `when` variants;
+    Liberty units)."""
+    groups = lib.pin(name, pin).sub("internal_power")
+    sel = [g for g in groups if "when" not in g.attrs] or groups
+    e = 0.0
+    for g in sel:
+        for kind in ("rise_power", "fall_power"):
+            t = g.sub(kind)
+            if t:
+                e += lib.table(t[0], f"{name}/{pin} power")(slew, 0.0)
+    return e / len(sel) if sel else 0.0
+
+
+def kit_latch_figures(lib, name=None, fanouts=None):
+    """The kit latch's figures in kit_figures' shape, on its clock arc
+    (LATCH_KIT_PINS: enable -> Q). Load FO-n = n x its D pin capacitance
+    (our CK->Z drives one latch D pair). Rate f = clock frequency with Q
+    changing at every clock cycle (a DIV2's duty, as our DIV2 clock):
+    per clock cycle one rise and one fall of the enable pin, and half a
+    rise-and-fall of D and of Q (through the enable arc, plus
+    C_load x VDD^2 / 2)."""
+    name = name or LATCH_KIT
+    fanouts = fanouts or tech.COMPARE_FANOUTS
+    ck, d, q = LATCH_KIT_PINS
+    arc = lib.arcs(name).get((q, ck))
+    if arc is None:
+        raise LibertyError(f"{lib.path}: {name} has no {ck}->{q} arc")
+    cin = lib.pin_cap(name, d) / lib.c_unit
+    fo = _fanout_figures(lib, arc, cin, fanouts, lambda s, load: (
+        _pin_energy(lib, name, ck, s) * lib.e_unit
+        + (_pin_energy(lib, name, d, s) * lib.e_unit
+           + _cycle_energy(lib, arc, s, load)) / 2))
+    return _rounded(lib, name, f"{ck}->{q}", cin, fo)
 
 
 def function_of(name):
@@ -494,7 +555,35 @@ def compare(data, libs, names=None):
                 "liberty": dict(tech.KIT_LIBERTY),
                 "mapping": {n: list(ks) for n, (_, ks) in mapping.items()}},
             "pending": pending,
-            "ours": our, "kit": kit, "crossover": rows}
+            "ours": our, "kit": kit, "crossover": rows,
+            "latch": compare_latch(data, libs)}
+
+
+def compare_latch(data, libs):
+    """LATCH_CELL vs LATCH_KIT per corner: area, CK->Q at FO1 (our ck_q_ps:
+    latch.py's function bench, load one ebcml_dlatch_1 D pair), power at
+    the stated rate and at our DIV2 clock, crossover. A figure missing from
+    our JSON is None (the Markdown says "not measured")."""
+    f0 = tech.COMPARE_TOGGLE_GHZ
+    mine = data.get(LATCH_CELL, {})
+    rows = []
+    for c in CORNERS:
+        kf = kit_latch_figures(libs[c])
+        f = mine.get(c, {})
+        get = lambda k: f.get(k)
+        p = (None if get("tail_ua") is None
+             else round(tech.CORNERS[c][2] * get("tail_ua"), 2))
+        rate = get("toggle_ghz")
+        rows.append({
+            "corner": c, "kit": kf,
+            "ck_q_ps": get("ck_q_ps"), "cml_power_uw": p,
+            "div2_clock_ghz": rate,
+            "cmos_power_uw_at_stated_rate": round(cmos_power_uw(kf, f0), 3),
+            "cmos_power_uw_at_our_max_rate": None if rate is None
+            else round(cmos_power_uw(kf, rate), 3),
+            "crossover_ghz": None if p is None else crossover_ghz(p, kf)})
+    return {"cell": LATCH_CELL, "kit_cell": LATCH_KIT,
+            "area_um2": mine.get("area_um2"), "corners": rows}
 
 
 # ==========================================================================
@@ -649,8 +738,8 @@ def crossover_png(result, function):
     return _png(fig)
 
 
-def _x(v, fmt):
-    return "none" if v is None else format(v, fmt)
+def _x(v, fmt, missing="none"):
+    return missing if v is None else format(v, fmt)
 
 
 def markdown(res, wall_s=None):
@@ -727,6 +816,7 @@ def markdown(res, wall_s=None):
                  f"{_x(r['crossover_ghz'], '.1f')} |")
     for fam in sorted({r["function"] for r in res["crossover"]}):
         L += ["", f"![power vs toggle rate, {fam}](img/crossover_{fam}.png)"]
+    L += latch_markdown(res["latch"], f0, pf)
     p = res["prbs7_cmos"]
     L += ["", "## Full-rate PRBS7: kit CMOS (OpenSTA) beside our cells", "",
           f"{tech.PRBS7_LENGTH} x {p['flop']} + {p['xor']} (taps "
@@ -737,7 +827,8 @@ def markdown(res, wall_s=None):
           "unloaded. fmax = 1 / min period (report_checks slack, "
           "cross-checked with report_clock_min_period). Our column is the "
           "highest toggle rate of our buffers (a square wave of f GHz "
-          "carries 2f Gb/s); our library has no PRBS yet.", "",
+          "carries 2f Gb/s). Our PRBS7 demonstrator in ngspice: "
+          "reports/prbs7_spice.md and the datasheet's Demonstrator section.", "",
           "| corner | CMOS PRBS7 min period (ps) | CMOS PRBS7 fmax (GHz) = "
           "bit rate (Gb/s) | critical path | "
           + " | ".join(f"{n} max toggle (GHz)" for n in res["ours"]) + " |",
@@ -751,6 +842,50 @@ def markdown(res, wall_s=None):
     if wall_s is not None:
         L += ["", f"Run time of the generating run: {wall_s:.1f} s."]
     return "\n".join(L) + "\n"
+
+
+def latch_markdown(lt, f0, pf):
+    """The D latch section (compare_latch)."""
+    na = "not measured"
+    ck, d, q = LATCH_KIT_PINS
+    L = ["", "## D latch", "",
+         f"{lt['cell']} against the kit's {lt['kit_cell']}. Delay: our CK->Z "
+         "(clock zero crossing to output zero crossing, src/ebcml/latch.py "
+         "function bench, load one ebcml_dlatch_1 D pair: FO1) against the "
+         f"kit's {ck}->{q} arc at FO1 = one {d} pin of the kit latch; the "
+         "kit's FO4 is shown too, our CK->Z is measured at FO1 only. Rate: "
+         "the clock frequency with Q changing at every clock cycle (a "
+         f"DIV2's duty). Kit energy per clock cycle: one rise and one fall "
+         f"of {ck} (pin internal power) + half a rise and fall of {d} (pin "
+         f"internal power) and of {q} ({ck}->{q} internal power + C_load x "
+         "VDD^2), at the chain's own transition. 'our max' = our DIV2 clock "
+         "(datasheet): a divider with this latch as master still divides. "
+         "CML power = VDD x tail (static; bias cell not included).", "",
+         f"Area: {lt['cell']} "
+         + (na if lt["area_um2"] is None else f"{lt['area_um2']:.2f} um2")
+         + f", {lt['kit_cell']} {lt['corners'][0]['kit']['area_um2']:.2f} "
+         "um2.", "",
+         f"| corner | our CK->Z FO1 (ps) | kit {ck}->{q} FO1 load (fF) | "
+         f"kit FO1 (ps) | kit FO4 (ps) | kit transition FO1 (ps) | "
+         "CML power (uW) | kit leakage (nW) | kit energy/cycle (fJ) | "
+         f"CMOS power at {f0:g} GHz (uW) | our max rate (GHz) | CMOS power "
+         "at our max rate (uW) | crossover (GHz) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in lt["corners"]:
+        k, f1 = r["kit"], r["kit"]["fo"]
+        L.append(
+            f"| {r['corner']} | {_x(r['ck_q_ps'], '.1f', na)} | "
+            f"{f1['1']['load_ff']:.2f} | {f1['1']['delay_ps']:.1f} | "
+            f"{f1['4']['delay_ps']:.1f} | {f1['1']['transition_ps']:.1f} | "
+            f"{_x(r['cml_power_uw'], '.1f', na)} | {k['leakage_nw']:.2f} | "
+            f"{f1[pf]['energy_fj']:.2f} | "
+            f"{r['cmos_power_uw_at_stated_rate']:.2f} | "
+            f"{_x(r['div2_clock_ghz'], '.2f', na)} | "
+            f"{_x(r['cmos_power_uw_at_our_max_rate'], '.1f', na)} | "
+            + ("none" if r["cml_power_uw"] is not None
+               and r["crossover_ghz"] is None
+               else _x(r["crossover_ghz"], ".1f", na)) + " |")
+    return L
 
 
 def outputs(res, wall_s=None):

@@ -189,9 +189,21 @@ CMOS at FO1; stated toggle rate 1 GHz; 'our max' = our cell's highest toggle rat
 
 ![power vs toggle rate, xor2](img/crossover_xor2.png)
 
+## D latch
+
+ebcml_dlatch_1 against the kit's sg13g2_dlhq_1. Delay: our CK->Z (clock zero crossing to output zero crossing, src/ebcml/latch.py function bench, load one ebcml_dlatch_1 D pair: FO1) against the kit's GATE->Q arc at FO1 = one D pin of the kit latch; the kit's FO4 is shown too, our CK->Z is measured at FO1 only. Rate: the clock frequency with Q changing at every clock cycle (a DIV2's duty). Kit energy per clock cycle: one rise and one fall of GATE (pin internal power) + half a rise and fall of D (pin internal power) and of Q (GATE->Q internal power + C_load x VDD^2), at the chain's own transition. 'our max' = our DIV2 clock (datasheet): a divider with this latch as master still divides. CML power = VDD x tail (static; bias cell not included).
+
+Area: ebcml_dlatch_1 304.82 um2, sg13g2_dlhq_1 30.84 um2.
+
+| corner | our CK->Z FO1 (ps) | kit GATE->Q FO1 load (fF) | kit FO1 (ps) | kit FO4 (ps) | kit transition FO1 (ps) | CML power (uW) | kit leakage (nW) | kit energy/cycle (fJ) | CMOS power at 1 GHz (uW) | our max rate (GHz) | CMOS power at our max rate (uW) | crossover (GHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 128.7 | 2.42 | 107.9 | 126.8 | 15.5 | 324.3 | 1.02 | 65.10 | 65.10 | 3.76 | 244.8 | 5.0 |
+| slow | 146.3 | 2.26 | 162.6 | 191.9 | 22.6 | 215.9 | 2.68 | 52.14 | 52.14 | 2.37 | 123.6 | 4.1 |
+| fast | 113.8 | 2.60 | 76.2 | 89.3 | 11.3 | 474.9 | 3.04 | 79.83 | 79.84 | 4.74 | 378.4 | 5.9 |
+
 ## Full-rate PRBS7: kit CMOS (OpenSTA) beside our cells
 
-7 x sg13g2_dfrbpq_1 + sg13g2_xor2_1 (taps [6, 7], structural Verilog written by code to build/compare/<corner>/prbs7.v; its sequence period, simulated from the netlist text, is 127), timed with OpenSTA on the kit Liberty: ideal clock, no wires, output unloaded. fmax = 1 / min period (report_checks slack, cross-checked with report_clock_min_period). Our column is the highest toggle rate of our buffers (a square wave of f GHz carries 2f Gb/s); our library has no PRBS yet.
+7 x sg13g2_dfrbpq_1 + sg13g2_xor2_1 (taps [6, 7], structural Verilog written by code to build/compare/<corner>/prbs7.v; its sequence period, simulated from the netlist text, is 127), timed with OpenSTA on the kit Liberty: ideal clock, no wires, output unloaded. fmax = 1 / min period (report_checks slack, cross-checked with report_clock_min_period). Our column is the highest toggle rate of our buffers (a square wave of f GHz carries 2f Gb/s). Our PRBS7 demonstrator in ngspice: reports/prbs7_spice.md and the datasheet's Demonstrator section.
 
 | corner | CMOS PRBS7 min period (ps) | CMOS PRBS7 fmax (GHz) = bit rate (Gb/s) | critical path | ebcml_buf_1 max toggle (GHz) | ebcml_buf_2 max toggle (GHz) | ebcml_lsbuf_1 max toggle (GHz) | ebcml_ls2buf_1 max toggle (GHz) | ebcml_and2_1 max toggle (GHz) | ebcml_or2_1 max toggle (GHz) | ebcml_and3_1 max toggle (GHz) | ebcml_ao21_1 max toggle (GHz) | ebcml_oa21_1 max toggle (GHz) | ebcml_xor2_1 max toggle (GHz) | ebcml_mux2_1 max toggle (GHz) | ebcml_csf_1 max toggle (GHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -199,4 +211,4 @@ CMOS at FO1; stated toggle rate 1 GHz; 'our max' = our cell's highest toggle rat
 | slow | 379.3 | 2.64 | r6 -> r1 | 4.22 | 3.40 | 4.22 | 4.22 | 2.74 | 2.74 | 1.43 | 1.65 | 1.54 | 2.55 | 2.55 | 4.53 |
 | fast | 173.9 | 5.75 | r6 -> r1 | 5.23 | 4.53 | 5.62 | 6.98 | 4.22 | 4.22 | 2.21 | 2.55 | 2.37 | 3.65 | 3.65 | 8.06 |
 
-Run time of the generating run: 1.3 s.
+Run time of the generating run: 2.0 s.
