@@ -405,6 +405,74 @@ def _prbs_rate():
         for c in ("typ", "slow") if c in r["max_clock_hz"])
 
 
+EYE_JSON = tech.REPO / "reports" / "prbs7_eye.json"
+
+
+def _ghz(hz):
+    return f"{hz / 1e9:.3f} GHz clock ({2 * hz / 1e9:.3f} Gb/s)"
+
+
+def demonstrator_section(prbs=None, eye=None):
+    """The PRBS7 demonstrator: rates from the sweep report
+    (reports/prbs7_spice.json, make prbs-sweep) and the eyes at the
+    highest passing and the highest simulated typ clock (the latter from
+    reports/prbs7_eye.json, `python -m ebcml.prbs_sim eye`; shown only if
+    it is of the sweep's highest clock)."""
+    from . import prbs_sim           # imports this module: import here
+    if prbs is None and PRBS_JSON.exists():
+        prbs = json.loads(PRBS_JSON.read_text())
+    if eye is None and EYE_JSON.exists():
+        eye = json.loads(EYE_JSON.read_text())
+    L = ["## Demonstrator: PRBS7 in ngspice", ""]
+    if prbs is None:
+        return L + ["Not yet swept (make prbs-sweep).", ""]
+    L += ["ebcml_prbs7 (half-rate, two bits a clock period) on the Magic "
+          "RC-extracted cells, ideal differential clock; from "
+          "reports/prbs7_spice.json (`make prbs-sweep`, "
+          "src/ebcml/prbs_sim.py; criteria in reports/prbs7_spice.md). Z "
+          f"passes when {prbs_sim.MATCH_BITS} bits after the "
+          f"{prbs_sim.ALIGN_BITS} that fix the phase equal the x^7 + x^6 + 1 "
+          "model with every sample's differential swing at least "
+          f"{prbs_sim.NEED_V:.2f} V.", "",
+          "| corner | clocks simulated | highest clock Z matches | lowest "
+          "failing clock | highest clock simulated | Z there |",
+          "|---|---|---|---|---|---|"]
+    tops = {}
+    for c, (ok, fail) in prbs["bounds_hz"].items():
+        runs = [r for r in prbs["runs"] if r["corner"] == c]
+        tops[c] = max(runs, key=lambda r: r["f_clk"])
+        L.append(f"| {c} | {len(runs)} | {_ghz(ok)} | "
+                 + (_ghz(fail) if fail else "none simulated")
+                 + f" | {_ghz(tops[c]['f_clk'])} | "
+                 + ("pass" if tops[c]["z_ok"] else "FAIL") + " |")
+    f_ok = prbs["max_clock_hz"]["typ"]
+    top = tops["typ"]
+    L += ["", f"![PRBS7 eye, typ, highest passing rate](img/prbs7_eye.png)",
+          "", f"Eye of Z at typ at the highest clock at which Z matches, "
+          f"{_ghz(f_ok)} (dashed: the logic threshold; written by `make "
+          "prbs-sweep`).", ""]
+    if top["f_clk"] == f_ok:
+        L += ["That is also the highest clock simulated at typ.", ""]
+    elif eye and eye.get("corner") == "typ" and eye["f_clk"] == top["f_clk"]:
+        L += ["![PRBS7 eye, typ, highest simulated rate]"
+              "(img/prbs7_eye_top.png)", "",
+              f"Eye of Z at typ at the highest clock simulated, "
+              f"{_ghz(top['f_clk'])}: re-simulated by `python -m "
+              "ebcml.prbs_sim eye` (reports/prbs7_eye.json), Z "
+              + ("passes" if eye["z_ok"] else "FAILS") + " as in the sweep"
+              + (f" ({'; '.join(eye['faults'])})" if eye["faults"] else "")
+              + ". It is shown because it is the highest simulated rate; "
+              "the rate the demonstrator reaches is the one above.", ""]
+    else:
+        L += [f"The eye at the highest clock simulated at typ, "
+              f"{_ghz(top['f_clk'])} (Z "
+              + ("passes" if top["z_ok"] else "fails") + " there), is not "
+              "in the repo: run `python -m ebcml.prbs_sim eye`.", ""]
+    L += ["![PRBS7 waveform, typ](img/prbs7_wave.png)", "",
+          f"Z and TRIG (Z through five DIV2) at typ, {_ghz(f_ok)}.", ""]
+    return L
+
+
 def _ours(data):
     """Figures of this library next to the paper's quantities (same order
     as _REF_FIGURES); typ corner, from `data`."""
@@ -655,6 +723,7 @@ def markdown(data, refs, wall_s=None):
           f"![BUF swing and delay vs tail current](img/{TAIL_PNG.name})", "",
           "Swing and delay of the buffers against their tail current "
           "(buf_1: 2 tail units, buf_2: 4), per corner.", ""]
+    L += demonstrator_section()
     ours = _ours(data)
     src = reference_path().name
     L += ["## Reference: the paper's figures (not a specification)", "",

@@ -21,6 +21,13 @@ edges of the same direction 127 bits apart, within half a bit.
 at which Z still matches at typ and at slow (TRIG reported beside it) and
 writes reports/prbs7_spice.md,
 reports/prbs7_spice.json and the two plots docs/img/prbs7_*.png.
+
+`python -m ebcml.prbs_sim eye` (one extracted run, ~10 min on one core)
+re-simulates the highest clock the sweep tried at typ (read from
+reports/prbs7_spice.json), judges it the same way and writes
+docs/img/prbs7_eye_top.png and reports/prbs7_eye.json: the eye at the
+highest simulated rate, which the issue asks for beside the eye at the
+highest passing rate.
 """
 import concurrent.futures
 import importlib.util
@@ -59,6 +66,8 @@ SWEEP_START_HZ = {"typ": (1.0e9, 1.5e9, 2.0e9, 2.5e9),
 SWEEP_RESOLUTION = 0.05
 REPORT = tech.REPO / "reports" / "prbs7_spice.md"
 REPORT_JSON = tech.REPO / "reports" / "prbs7_spice.json"
+EYE_JSON = tech.REPO / "reports" / "prbs7_eye.json"
+EYE_TOP_PNG = "prbs7_eye_top.png"
 IMG = tech.REPO / "docs" / "img"
 
 
@@ -363,7 +372,7 @@ def plot_wave(wave, f_clk, path, n_bits=40):
     plt.close(fig)
 
 
-def plot_eye(wave, f_clk, path, corner):
+def plot_eye(wave, f_clk, path, corner, note=""):
     """Z differential folded over two bits, from the first 1 on."""
     import matplotlib
     matplotlib.use("Agg")
@@ -384,7 +393,7 @@ def plot_eye(wave, f_clk, path, corner):
     ax.set_xlabel("time in two bits (ps)")
     ax.set_ylabel("Z diff (V)")
     ax.set_title(f"eye, {corner}, {2 * f_clk / 1e9:.2f} Gb/s "
-                 f"({len(starts)} bits)", fontsize=9)
+                 f"({len(starts)} bits){note}", fontsize=9)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
@@ -429,9 +438,36 @@ def write_report(result):
     REPORT.write_text("\n".join(lines))
 
 
+def eye_top(corner="typ", report=None):
+    """Re-simulate the highest clock of `corner` in the sweep report, plot
+    its eye and write EYE_JSON. The run is judged afresh; the sweep's
+    verdict is kept beside it, and a disagreement is an error (the two
+    runs differ only in Magic's netlist order)."""
+    rep = report or json.loads(REPORT_JSON.read_text())
+    top = max((r for r in rep["runs"] if r["corner"] == corner),
+              key=lambda r: r["f_clk"])
+    r = prove(corner, top["f_clk"])
+    if r["z_ok"] != top["z_ok"]:
+        raise RuntimeError(f"{corner} {top['f_clk'] / 1e9:.3f} GHz: Z "
+                           f"{_verdict(r['z_ok'])} now, "
+                           f"{_verdict(top['z_ok'])} in the sweep")
+    plot_eye(r["wave"], r["f_clk"], IMG / EYE_TOP_PNG, corner,
+             note=f", Z {_verdict(r['z_ok'])}")
+    out = {"corner": corner, "png": f"docs/img/{EYE_TOP_PNG}",
+           "sweep_z_ok": top["z_ok"],
+           **{k: v for k, v in _summary(r).items() if k != "dir"}}
+    EYE_JSON.write_text(json.dumps(out, indent=1) + "\n")
+    return out
+
+
 def main(argv):
+    if argv[:1] == ["eye"]:
+        r = eye_top()
+        print(f"{r['corner']} {r['f_clk'] / 1e9:.3f} GHz: Z "
+              f"{_verdict(r['z_ok'])}; wrote {EYE_JSON}, {IMG / EYE_TOP_PNG}")
+        return 0
     if argv[:1] != ["sweep"]:
-        print("usage: python -m ebcml.prbs_sim sweep")
+        print("usage: python -m ebcml.prbs_sim sweep | eye")
         return 2
     result = sweep()
     write_report(result)

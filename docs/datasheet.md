@@ -179,6 +179,27 @@ Output differential of ebcml_buf_1 in its toggle bench at typ, at its highest pa
 
 Swing and delay of the buffers against their tail current (buf_1: 2 tail units, buf_2: 4), per corner.
 
+## Demonstrator: PRBS7 in ngspice
+
+ebcml_prbs7 (half-rate, two bits a clock period) on the Magic RC-extracted cells, ideal differential clock; from reports/prbs7_spice.json (`make prbs-sweep`, src/ebcml/prbs_sim.py; criteria in reports/prbs7_spice.md). Z passes when 254 bits after the 7 that fix the phase equal the x^7 + x^6 + 1 model with every sample's differential swing at least 0.15 V.
+
+| corner | clocks simulated | highest clock Z matches | lowest failing clock | highest clock simulated | Z there |
+|---|---|---|---|---|---|
+| typ | 12 | 1.824 GHz clock (3.648 Gb/s) | 1.845 GHz clock (3.690 Gb/s) | 2.500 GHz clock (5.000 Gb/s) | FAIL |
+| slow | 12 | 0.473 GHz clock (0.946 Gb/s) | 0.486 GHz clock (0.973 Gb/s) | 1.000 GHz clock (2.000 Gb/s) | FAIL |
+
+![PRBS7 eye, typ, highest passing rate](img/prbs7_eye.png)
+
+Eye of Z at typ at the highest clock at which Z matches, 1.824 GHz clock (3.648 Gb/s) (dashed: the logic threshold; written by `make prbs-sweep`).
+
+![PRBS7 eye, typ, highest simulated rate](img/prbs7_eye_top.png)
+
+Eye of Z at typ at the highest clock simulated, 2.500 GHz clock (5.000 Gb/s): re-simulated by `python -m ebcml.prbs_sim eye` (reports/prbs7_eye.json), Z FAILS as in the sweep (Z differs from the model at 133 of 261 bits, first at bit 15; 45 samples below 0.150 V, first at bit 8 (0.030 V); TRIG period 162.96, 206.60 bits, not 127). It is shown because it is the highest simulated rate; the rate the demonstrator reaches is the one above.
+
+![PRBS7 waveform, typ](img/prbs7_wave.png)
+
+Z and TRIG (Z through five DIV2) at typ, 1.824 GHz clock (3.648 Gb/s).
+
 ## Reference: the paper's figures (not a specification)
 
 Quoted by code from docs/refs/000_380db966ecb24ba2.txt (a 24 Gb/s PRBS7 generator in 0.13 um bulk CMOS). REFERENCE ONLY: these are a whole chip's figures (measured, with inductive peaking in its output mux), not like-for-like with single cells; nothing here is a pass or fail mark. The right-hand column is the nearest figure of this library, from the tables above.
