@@ -33,8 +33,16 @@ MC_SYSTEMATIC_MAX_MV + MC_MEAN_Z x sigma / sqrt(N); every sample crosses
 zero exactly once in the sweep.
 
 main(samples=200) writes reports/mc.json and reports/mc.md.
+
+A combinational composition (compositions.py, e.g. ebcml_ao22_c) runs on
+the same bench: composed() makes it a subcircuit of instances of its cells'
+netlists (extracted or CDL), so the offsets are at its own input pins and
+every device of every instance draws its own mismatch. Its swing is the
+smallest |V(P)-V(N)| of its output AND its internal nets over all input
+combinations (comp_dc_swing).
 """
 import concurrent.futures
+import itertools
 import json
 import math
 import os
@@ -44,7 +52,7 @@ import time
 
 import numpy as np
 
-from . import cells, characterize as ch, sim, tech
+from . import cells, characterize as ch, compositions, sim, tech
 
 JSON_PATH = tech.REPO / "reports" / "mc.json"
 MD_PATH = tech.REPO / "reports" / "mc.md"
@@ -62,22 +70,77 @@ class MCError(RuntimeError):
 _logic = ch._logic      # a latch: its transparent function (clock at 1)
 
 
+def _desc(name):
+    """Input and output pin pairs, clock index, logic (tuple of outputs),
+    level shift (V) of each input pair and pin -> net map of a cell or of a
+    combinational composition."""
+    comp = compositions.COMPOSITIONS.get(name)
+    if comp is None:
+        c = cells.cell(name)
+        return {"inputs": c["inputs"], "outputs": c["outputs"],
+                "clock": cells.clock_index(name),
+                "logic": lambda v: _logic(name, v),
+                "shift": [ch.pair_shift(name, i)
+                          for i in range(len(c["inputs"]))],
+                "conn": lambda ins, outs: ch._conn(name, ins, outs)}
+    if comp.get("sequential"):
+        raise MCError(f"{name} is sequential: no DC offset bench")
+    ins = [(f"{s}_P", f"{s}_N") for s in comp["inputs"]]
+    outs = [("Z_P", "Z_N")]
+
+    def conn(in_nets, out_nets):
+        m = {"VBN": "vbn", "VDD": "vdd", "VSS": "0"}
+        for pins, nets in zip(ins + outs, list(in_nets) + list(out_nets)):
+            m.update(zip(pins, nets))
+        return m
+    return {"inputs": ins, "outputs": outs, "clock": None,
+            "logic": lambda v: (bool(comp["logic"](*v)),),
+            "shift": [(comp["input_level"][s] - 1) * tech.LEVEL_SHIFT_V
+                      for s in comp["inputs"]],
+            "conn": conn}
+
+
+def composed(name, netlists):
+    """SPICE text of composition `name`: its cells' netlists ({cell: text},
+    extracted or CDL) and a `.subckt name` of one instance per entry of its
+    instance list. Pins <input>_P/_N, Z_P, Z_N, VDD, VSS, VBN; an internal
+    net n is n_P/n_N inside (its swing is read as xdut.n_p)."""
+    comp = compositions.COMPOSITIONS[name]
+    d = _desc(name)
+    pins = [p for pair in d["inputs"] + d["outputs"] for p in pair]
+    lines = [f".subckt {name} {' '.join(pins)} VDD VSS VBN"]
+    for inst, cell, conn in comp["instances"]:
+        m = {"VDD": "VDD", "VSS": "VSS", "VBN": "VBN"}
+        for stem, net in conn.items():
+            p, n = f"{net.lstrip('~')}_P", f"{net.lstrip('~')}_N"
+            # "~n": n inverted, its pair swapped.
+            m[f"{stem}_P"], m[f"{stem}_N"] = (n, p) if net[0] == "~" else (p, n)
+        lines.append(sim.instance(inst, cell, sim.subckt_ports(
+            netlists[cell], cell), m))
+    used = sorted({cell for _, cell, _ in comp["instances"]})
+    return "\n".join([netlists[c].strip() for c in used] + lines
+                     + [".ends"]) + "\n"
+
+
 def swept(name):
     """Indices of the input pairs whose offset is measured: all but a
     latch's clock, which is held at 1 (its offset only moves the sampling
     instant; a DC sweep of it would cross the bistable hold state)."""
-    return [j for j in range(len(cells.cell(name)["inputs"]))
-            if j != cells.clock_index(name)]
+    d = _desc(name)
+    return [j for j in range(len(d["inputs"])) if j != d["clock"]]
 
 
 def steering(name, j):
     """(static values of all inputs, output index) for input pair j: the
     first combination of the other inputs for which flipping pair j flips
     an output (the first such output)."""
-    for combo in ch._combos(name):
+    d = _desc(name)
+    for combo in itertools.product((False, True), repeat=len(d["inputs"])):
+        if d["clock"] is not None and not combo[d["clock"]]:
+            continue            # a latch: clock at 1 only
         lo, hi = list(combo), list(combo)
         lo[j], hi[j] = False, True
-        a, b = _logic(name, lo), _logic(name, hi)
+        a, b = d["logic"](lo), d["logic"](hi)
         for k, (x, y) in enumerate(zip(a, b)):
             if x != y:
                 return lo, k
@@ -85,15 +148,19 @@ def steering(name, j):
 
 
 def pair_names(name):
-    c = cells.cell(name)
+    c = _desc(name)
     return [f"{c['inputs'][j][0]}/{c['inputs'][j][1]}" for j in swept(name)]
 
 
-def mismatch_devices(netlist_spice, name):
-    """[(instance name lower-case, model)] of the kit devices of the cell's
-    subcircuit in SPICE text (after sim.cdl_to_spice)."""
+def mismatch_devices(netlist_spice, name, prefix=""):
+    """[(instance path lower-case, model)] of the kit devices of the cell's
+    subcircuit in SPICE text (after sim.cdl_to_spice), through instances of
+    subcircuits defined in the text (a composition: "xu1.x3")."""
+    lines = sim._logical_lines(netlist_spice)
+    defined = {l.split()[1].lower() for l in lines
+               if len(l.split()) > 1 and l.split()[0].lower() == ".subckt"}
     out, inside = [], False
-    for line in sim._logical_lines(netlist_spice):
+    for line in lines:
         tok = line.split()
         if not tok:
             continue
@@ -105,15 +172,19 @@ def mismatch_devices(netlist_spice, name):
             continue
         if inside and tok[0][0].upper() == "X":
             model = next((t for t in tok[1:] if t in MODELS), None)
+            sub = [t for t in tok if "=" not in t][-1]
             if model:
-                out.append((tok[0].lower(), model))
+                out.append((prefix + tok[0].lower(), model))
+            elif sub.lower() in defined:
+                out += mismatch_devices(netlist_spice, sub,
+                                        prefix + tok[0].lower() + ".")
     return out
 
 
 def deck(name, netlist_text, seeds=None, nominal=False):
     """ngspice deck text. seeds: the seeds of this chunk (mismatch run);
     nominal=True: one sweep with the corner's plain sections."""
-    c = cells.cell(name)
+    c = _desc(name)
     if not c["inputs"] or not c["outputs"]:
         raise MCError(f"{name} has no input and output pairs")
     text, ports = ch.cell_netlist(name, netlist_text)
@@ -128,7 +199,7 @@ def deck(name, netlist_text, seeds=None, nominal=False):
     for j in swept(name):
         statics, k = steering(name, j)
         # Each pair at its level's CML levels (characterize.pair_shift).
-        body.append(f"Vcm{j} cm{j} 0 {(hi + lo) / 2 - ch.pair_shift(name, j)}")
+        body.append(f"Vcm{j} cm{j} 0 {(hi + lo) / 2 - c['shift'][j]}")
         ins = []
         for i in range(len(c["inputs"])):
             nets = (f"i{j}_{i}p", f"i{j}_{i}n")
@@ -138,11 +209,10 @@ def deck(name, netlist_text, seeds=None, nominal=False):
                          f"E{j}n {nets[1]} cm{j} vd 0 -0.5"]
             else:
                 body.append(ch._drive(f"s{j}_{i}", nets, statics[i],
-                                      tech.MC_CORNER,
-                                      ch.pair_shift(name, i)).strip())
+                                      tech.MC_CORNER, c["shift"][i]).strip())
         o = [(f"o{j}_{i}p", f"o{j}_{i}n") for i in range(len(c["outputs"]))]
         outs.append(o[k])
-        body.append(sim.instance(f"dut{j}", name, ports, ch._conn(name, ins, o)))
+        body.append(sim.instance(f"dut{j}", name, ports, c["conn"](ins, o)))
     n_pts = int(round(2 * tech.MC_SWEEP_V / tech.MC_SWEEP_STEP_V))
     sweep = (f"dc vd {-tech.MC_SWEEP_V} {tech.MC_SWEEP_V} "
              f"{2 * tech.MC_SWEEP_V / n_pts}")
@@ -251,9 +321,81 @@ def nominal_offsets(name, netlist_text):
 
 def dc_swing(name, netlist_text):
     """Smallest |V(P)-V(N)| of characterize.dc_logic at MC_CORNER (nominal
-    models) over all input combinations and output pairs."""
+    models) over all input combinations and output pairs (a composition:
+    comp_dc_swing)."""
+    if name in compositions.COMPOSITIONS:
+        return comp_dc_swing(name, netlist_text)
     dc = ch.dc_logic(name, tech.MC_CORNER, netlist_text)
     return min(min(r["swing"]) for r in dc["rows"]), dc["errors"]
+
+
+def comp_values(name, combo):
+    """{net stem: logic value} of every net of a composition for its input
+    values `combo`, each instance evaluated with its cell's logic (the
+    instance list is in signal order)."""
+    comp = compositions.COMPOSITIONS[name]
+    val = dict(zip(comp["inputs"], combo))
+    for _, cell, conn in comp["instances"]:
+        ins = [val[conn[p[:-2]].lstrip("~")] != (conn[p[:-2]][0] == "~")
+               for p, _ in cells.cell(cell)["inputs"]]
+        val[conn["Z"]] = bool(_logic(cell, ins)[0])
+    return val
+
+
+def comp_dc_swing(name, netlist_text):
+    """(smallest |V(P)-V(N)| of the output and every internal net over all
+    input combinations, errors) of a composition at MC_CORNER, nominal
+    models: one copy per combination in one operating point. The internal
+    nets count because an internal stage's offset is a fraction of ITS
+    swing. Errors as characterize.dc_logic: a net off its logic value or
+    below MIN_LOGIC_SWING_FRACTION x SWING_TARGET."""
+    comp = compositions.COMPOSITIONS[name]
+    d = _desc(name)
+    text, ports = ch.cell_netlist(name, netlist_text)
+    bias_text, bias_line = ch._bias()
+    v = sim.vdd(tech.MC_CORNER)
+    nets = [conn["Z"] for _, _, conn in comp["instances"]]
+    combos = list(itertools.product((False, True), repeat=len(d["inputs"])))
+    body = [f"Vvdd vdd 0 {v}", f"Vvdd_bias vdd_bias 0 {v}", bias_line]
+    ctl = ["op"]
+    for k, combo in enumerate(combos):
+        ins = [(f"i{k}_{j}p", f"i{k}_{j}n") for j in range(len(combo))]
+        body += [ch._drive(f"in{k}_{j}", ins[j], val, tech.MC_CORNER,
+                           d["shift"][j]).strip()
+                 for j, val in enumerate(combo)]
+        body.append(sim.instance(f"dut{k}", name, ports,
+                                 d["conn"](ins, [(f"o{k}p", f"o{k}n")])))
+        for net in nets:
+            p, n = (f"o{k}p", f"o{k}n") if net == "Z" else \
+                (f"xdut{k}.{net}_p", f"xdut{k}.{net}_n")
+            ctl.append(sim.echo(f"d{k}_{net}", f"v({p})-v({n})"))
+    res, _ = sim.run(sim.deck(tech.MC_CORNER, "\n".join(body), "\n".join(ctl),
+                              [bias_text, text], f"{name} dc logic"),
+                     f"{name}-dc-{tech.MC_CORNER}")
+    need = tech.MIN_LOGIC_SWING_FRACTION * tech.SWING_TARGET
+    swing, errors = float("inf"), []
+    for k, combo in enumerate(combos):
+        want = comp_values(name, combo)
+        if want["Z"] != d["logic"](combo)[0]:
+            errors.append(f"{name} inputs {combo}: instances give Z = "
+                          f"{want['Z']}, the function {not want['Z']}")
+        for net in nets:
+            x = res[f"d{k}_{net}"]
+            swing = min(swing, abs(x))
+            if (x > 0) != want[net] or abs(x) < need:
+                errors.append(f"{name} inputs {combo}: net {net} "
+                              f"differential {x:+.3f} V, expected "
+                              f"{'+' if want[net] else '-'}{need:.3f} V or "
+                              f"beyond")
+    return swing, errors
+
+
+def _cdl(name):
+    """Hand CDL of a cell, or a composition of its cells' hand CDLs."""
+    if name in compositions.COMPOSITIONS:
+        return composed(name, {c: _cdl(c) for _, c, _ in
+                               compositions.COMPOSITIONS[name]["instances"]})
+    return (tech.REPO / "cdl" / f"{name}.cdl").read_text()
 
 
 # --------------------------------------------------------------------------
@@ -352,7 +494,7 @@ def run_cells(netlists, samples=tech.MC_SAMPLES, seed0=tech.MC_SEED0,
     for name, text in netlists.items():
         jobs.append((name, "nominal", lambda n=name, t=text: nominal_offsets(n, t)))
         jobs.append((name, "schematic", lambda n=name: nominal_offsets(
-            n, (tech.REPO / "cdl" / f"{n}.cdl").read_text())))
+            n, _cdl(n))))
         jobs.append((name, "swing", lambda n=name, t=text: dc_swing(n, t)))
         for chunk in _chunks(seeds, size):
             jobs.append((name, tuple(chunk),
@@ -510,14 +652,19 @@ def _write_atomic(path, text):
 
 
 def extracted(names):
-    """{cell: Magic RC-extracted netlist text} (layouts built if missing)."""
+    """{cell: Magic RC-extracted netlist text} (layouts built if missing);
+    a composition: composed() of its cells' extracted netlists."""
     from .checks import extract as ex
     if not all((ex.GDS_DIR / f"{n}.gds").is_file() for n in cells.CELLS):
         from .layout import build
         build.build_all()
-    with concurrent.futures.ThreadPoolExecutor(len(names)) as pool:
-        paths = list(pool.map(ex.extract, names))
-    return {n: p.read_text() for n, p in zip(names, paths)}
+    comps = {n: sorted({c for _, c, _ in compositions.COMPOSITIONS[n]["instances"]})
+             for n in names if n in compositions.COMPOSITIONS}
+    plain = sorted({c for n in names for c in comps.get(n, [n])})
+    with concurrent.futures.ThreadPoolExecutor(len(plain)) as pool:
+        paths = list(pool.map(ex.extract, plain))
+    texts = {n: p.read_text() for n, p in zip(plain, paths)}
+    return {n: composed(n, texts) if n in comps else texts[n] for n in names}
 
 
 def main(samples=tech.MC_SAMPLES, names=None, workers=None):
