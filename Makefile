@@ -62,3 +62,11 @@ clean:
 .PHONY: prbs-sweep
 prbs-sweep: views
 	$(PY) -m ebcml.prbs_sim sweep
+	$(PY) -m ebcml.prbs_sim eye
+
+# The PRBS7 demonstrator through the block flow and OpenSTA with the
+# differential clock at its highest typ clock (reports/prbs7_block.md,
+# docs/img/prbs7_block.png).
+.PHONY: prbs-block
+prbs-block: views
+	$(PY) -m ebcml.block.prbs_report

@@ -13,9 +13,11 @@ import numpy as np
 import pytest
 
 from ebcml import cells, characterize as ch, datasheet, liberty, sim, tech
+from ebcml import liberty_latch
 
 CORNERS = list(tech.CORNERS)
-LOGIC = cells.logic_cells()
+LIB_CELLS = liberty.lib_cells()          # logic cells and latches
+LATCHES = cells.latch_cells()
 
 
 @pytest.fixture(scope="module")
@@ -27,10 +29,10 @@ def data():
 # Committed files = writer output
 
 def test_tables_cover_every_arc(data):
-    assert sorted(data["cells"]) == sorted(LOGIC)
+    assert sorted(data["cells"]) == sorted(LIB_CELLS)
     assert data["transitions_ps"] == list(tech.LIB_TRANSITIONS_PS)
     assert data["loads_ff"] == list(tech.LIB_LOADS_FF)
-    for n in LOGIC:
+    for n in LIB_CELLS:
         for c in CORNERS:
             arcs = data["cells"][n]["corners"][c]["arcs"]
             assert list(arcs) == ch.arcs(n), (n, c)
@@ -67,7 +69,7 @@ def test_timing_sense_from_logic():
 
 def test_measured_sense_agrees_with_logic(data):
     """A unate arc's bench output follows its stated sense."""
-    for n in LOGIC:
+    for n in LIB_CELLS:
         for c in CORNERS:
             for stem, a in data["cells"][n]["corners"][c]["arcs"].items():
                 s = liberty.timing_sense(n, stem)
@@ -105,7 +107,7 @@ def sta_errors(path, names, lib):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sta_reads_lib(corner):
-    errs, out = sta_errors(liberty.lib_path(corner), LOGIC,
+    errs, out = sta_errors(liberty.lib_path(corner), LIB_CELLS,
                            f"{tech.LIB_NAME}_{corner}")
     assert not errs, (errs, out[-2000:])
 
@@ -115,7 +117,7 @@ def test_sta_planted_malformed_lib(tmp_path):
     bad = tmp_path / "bad.lib"
     # drop the "values (" of one table: a syntax error
     bad.write_text(text.replace("values (", "values ", 1))
-    errs, _ = sta_errors(bad, LOGIC, f"{tech.LIB_NAME}_typ")
+    errs, _ = sta_errors(bad, LIB_CELLS, f"{tech.LIB_NAME}_typ")
     assert errs
 
 
@@ -126,7 +128,7 @@ def test_index_covers_fo1_to_fo4(data):
     """FO1..FO4 loads (n x the cell's own largest input pin capacitance) lie
     inside the load index (transitions: the next test)."""
     ld = data["loads_ff"]
-    for n in LOGIC:
+    for n in LIB_CELLS:
         for c in CORNERS:
             arcs = data["cells"][n]["corners"][c]["arcs"]
             cin = max(a["input_cap_ff"] for a in arcs.values())
@@ -141,7 +143,7 @@ def test_index_covers_fo1_to_fo4_transitions(data):
     """The output transitions at FO1..FO4 (mid input transition) lie inside
     the transition index."""
     tr, ld = data["transitions_ps"], data["loads_ff"]
-    for n in LOGIC:
+    for n in LIB_CELLS:
         for c in CORNERS:
             arcs = data["cells"][n]["corners"][c]["arcs"]
             cin = max(a["input_cap_ff"] for a in arcs.values())
@@ -163,12 +165,12 @@ def _resim_arc(n):
 @pytest.fixture(scope="module")
 def fresh():
     datasheet.ensure_gds()
-    nl = datasheet.extracted_netlists(LOGIC)
+    nl = datasheet.extracted_netlists(LIB_CELLS)
     return sim.parallel({n: (lambda n=n: liberty.resim(nl, n, _resim_arc(n)))
-                         for n in LOGIC})
+                         for n in LIB_CELLS})
 
 
-@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("name", LIB_CELLS)
 def test_resim_within_tolerance(data, fresh, name):
     errs = liberty.compare_entry(data, name, _resim_arc(name), "typ",
                                  fresh[name])
@@ -177,9 +179,105 @@ def test_resim_within_tolerance(data, fresh, name):
 
 def test_planted_halved_entry_fails(data, fresh):
     i, j = tech.LIB_RESIM_POINT
-    for name in LOGIC:
+    for name in LIB_CELLS:
         planted = copy.deepcopy(data)
         a = planted["cells"][name]["corners"]["typ"]["arcs"][_resim_arc(name)]
         a["cell_rise_ps"][i][j] /= 2
         assert liberty.compare_entry(planted, name, _resim_arc(name), "typ",
                                      fresh[name]), name
+
+
+# --------------------------------------------------------------------------
+# Latches: clock arc, setup, hold, pulse width (src/ebcml/liberty_latch.py)
+
+def test_latch_tables_shape(data):
+    n_tr, n_ct = len(tech.LIB_TRANSITIONS_PS), \
+        len(tech.LATCH_CONSTRAINT_TRANSITIONS_PS)
+    assert data["constraint_transitions_ps"] == \
+        list(tech.LATCH_CONSTRAINT_TRANSITIONS_PS)
+    for n in LATCHES:
+        for c in CORNERS:
+            k = data["cells"][n]["corners"][c]["clock"]
+            for key in ("cell_rise_ps", "cell_fall_ps", "rise_transition_ps",
+                        "fall_transition_ps"):
+                t = np.array(k["ck_arc"][key])
+                assert t.shape == (n_tr, len(tech.LIB_LOADS_FF)), (n, c, key)
+                assert (t > 0).all(), (n, c, key)
+                if key.startswith("cell_"):
+                    assert (np.diff(t, axis=1) > 0).all(), (n, c, key)
+            assert k["min_pulse_width_high_ps"] > 0
+            for stem in ch.arcs(n):
+                for key in ("rise_constraint_ps", "fall_constraint_ps"):
+                    s = np.array(k["setup"][stem][key])
+                    h = np.array(k["hold"][stem][key])
+                    assert s.shape == h.shape == (n_ct, n_ct), (n, c, stem)
+                    # setup + hold is the capture window: it cannot be
+                    # negative (both table ends are the passing ones)
+                    assert (s + h >= 0).all(), (n, c, stem, key, s + h)
+
+
+def test_latch_lib_groups():
+    """The .lib declares each latch as a latch on CK_P with its data
+    function, and OpenSTA finds setup, hold, width and the clock arc."""
+    text = liberty.lib_path("typ").read_text()
+    for n in LATCHES:
+        block = text[text.index(f"cell ({n})"):]
+        block = block[:block.index("\n  cell (") if "\n  cell (" in block
+                      else len(block)]
+        assert 'enable : "CK_P";' in block
+        assert f'data_in : "{liberty.function_of(n)}";' in block
+        assert "timing_type : rising_edge;" in block
+        for t in ("setup_falling", "hold_falling"):
+            assert block.count(f"timing_type : {t};") == 2 * len(ch.arcs(n))
+    errs, out = sta_errors(liberty.lib_path("typ"), LATCHES,
+                           f"{tech.LIB_NAME}_typ")
+    assert not errs
+    for word in ("setup", "hold", "width", "Latch D to Q", "Latch En to Q"):
+        assert word in out, word
+
+
+@pytest.fixture(scope="module")
+def latch_checks(data):
+    """From scratch, per latch at typ: the CK->Z table point, and one setup
+    and one hold entry (table value and a little beyond it), on the
+    extracted cell."""
+    datasheet.ensure_gds()
+    nl = datasheet.extracted_netlists(LATCHES)
+    ct = tech.LATCH_CONSTRAINT_TRANSITIONS_PS
+    margin = tech.LATCH_VERIFY_MARGIN_STEPS * liberty_latch.search_resolution_ps()
+    calls = {}
+    for n in LATCHES:
+        stem = ch.arcs(n)[-1]
+        calls["ck", n] = lambda n=n: liberty_latch.resim_ck(nl[n], n)
+        for kind in ("setup", "hold"):
+            table = data["cells"][n]["corners"]["typ"]["clock"][kind][stem]
+            value = table["rise_constraint_ps"][1][1]
+            for v in (value, value - 20.0):   # the table, and a planted one
+                calls[kind, n, v == value] = \
+                    lambda n=n, k=kind, v=v, s=stem: \
+                    liberty_latch.verify_constraint(
+                        nl[n], n, "typ", s, k, True, ct[1], ct[1], v, margin)
+    return sim.parallel(calls)
+
+
+@pytest.mark.parametrize("name", LATCHES)
+def test_latch_ck_arc_resim_within_tolerance(data, latch_checks, name):
+    arc = {"ck": data["cells"][name]["corners"]["typ"]["clock"]["ck_arc"]}
+    errs = liberty.compare_entry({"cells": {name: {"corners": {"typ": {
+        "arcs": arc}}}}}, name, "ck", "typ", latch_checks["ck", name])
+    assert not errs, errs
+
+
+@pytest.mark.parametrize("name", LATCHES)
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_latch_constraint_from_scratch(latch_checks, name, kind):
+    """The table's value captures; LATCH_VERIFY_MARGIN_STEPS resolutions
+    less does not."""
+    assert latch_checks[kind, name, True] == (True, False)
+
+
+@pytest.mark.parametrize("name", LATCHES)
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_planted_short_constraint_fails(latch_checks, name, kind):
+    """A table entry 20 ps too short (optimistic) does not capture."""
+    assert latch_checks[kind, name, False][0] is False

@@ -30,6 +30,13 @@ from . import cells, characterize as ch, sim, tech
 JSON_PATH = tech.REPO / "reports" / "liberty_tables.json"
 LIB_DIR = tech.REPO / "lib"
 TEMPLATE = "ebcml_nldm_5x5"
+CONSTRAINT_TEMPLATE = "ebcml_constraint_3x3"
+ENERGY_TEMPLATE = "ebcml_energy_5x5"
+
+
+def lib_cells():
+    """Cells in the Liberty: the logic cells and the latches."""
+    return cells.logic_cells() + cells.latch_cells()
 
 
 def lib_path(corner):
@@ -50,7 +57,7 @@ def bench_deck(name, arc, corner, tr_ps, loads_ff, netlist_text):
     """One deck: `arc` of `name` switched by a ramp of 20-80 % transition
     tr_ps, one DUT copy per load of loads_ff (fF on each output pin)."""
     c = cells.cell(name)
-    idx = ch.arcs(name).index(arc)
+    idx_pin = [p[:-2] for p, _ in c["inputs"]].index(arc)
     statics = ch.sensitizing(name, arc)
     text, ports = ch.cell_netlist(name, netlist_text)
     bias_text, bias_line = ch._bias()
@@ -58,37 +65,43 @@ def bench_deck(name, arc, corner, tr_ps, loads_ff, netlist_text):
     hi0, lo0 = v, v - tech.SWING_TARGET
     ramp = tr_ps / (tech.LIB_SLEW_HIGH - tech.LIB_SLEW_LOW) * 1e-12
     t1, t2 = tech.LIB_EDGE1_PS * 1e-12, tech.LIB_EDGE2_PS * 1e-12
-    shift = ch.pair_shift(name, idx)
+    shift = ch.pair_shift(name, idx_pin)
     hi, lo = hi0 - shift, lo0 - shift
-    body = [f"Vvdd vdd 0 {v}", f"Vvdd_bias vdd_bias 0 {v}", bias_line,
+    body = [f"Vvdd_bias vdd_bias 0 {v}", bias_line,
             f"Vsp in_p 0 pwl(0 {lo} {t1} {lo} {t1 + ramp} {hi} {t2} {hi} "
             f"{t2 + ramp} {lo})",
             f"Vsn in_n 0 pwl(0 {hi} {t1} {hi} {t1 + ramp} {lo} {t2} {lo} "
             f"{t2 + ramp} {hi})"]
-    stems = ch.arcs(name)
     ctl = [sim.WRDATA_SETUP.strip(),
            f"tran {tech.LIB_STEP_PS}p {tech.LIB_STOP_PS}p",
-           "let din = v(in_p)-v(in_n)", "let iin = -i(vsp)",
-           "let idd = -i(vvdd)"]
-    vecs = ["din", "iin", "idd"]
+           "let din = v(in_p)-v(in_n)", "let iin = -i(vsp)"]
+    vecs = ["din", "iin"]
+    # A latch's clock pair is held at 1: its D->Z arcs are the transparent
+    # ones (the clock arc, setup and hold: liberty_latch.py).
+    ck = cells.clock_index(name)
     for k, cl in enumerate(loads_ff):
+        # One supply per copy: its current gives the copy's energy per edge.
+        body.append(f"Vvdd{k} vdd{k} 0 {v}")
         ins = []
-        for j, stem in enumerate(stems):
-            if j == idx:
+        for j, pair in enumerate(c["inputs"]):
+            stem = pair[0][:-2]
+            if j == idx_pin:
                 ins.append(("in_p", "in_n"))
             else:
                 ins.append((f"s{k}_{j}p", f"s{k}_{j}n"))
-                body.append(ch._drive(f"s{k}_{j}", ins[-1], statics[stem],
+                body.append(ch._drive(f"s{k}_{j}", ins[-1],
+                                      True if j == ck else statics[stem],
                                       corner, ch.pair_shift(name, j)))
         outs = [(f"o{k}p", f"o{k}n")]
         outs += [(f"o{k}_{j}p", f"o{k}_{j}n")
                  for j in range(1, len(c["outputs"]))]
         body.append(sim.instance(f"dut{k}", name, ports,
-                                 ch._conn(name, ins, outs)))
+                                 ch._conn(name, ins, outs, vdd=f"vdd{k}")))
         body.append(f"Cl{k}p o{k}p 0 {cl}f")
         body.append(f"Cl{k}n o{k}n 0 {cl}f")
         ctl.append(f"let dout{k} = v(o{k}p)-v(o{k}n)")
-        vecs.append(f"dout{k}")
+        ctl.append(f"let idd{k} = -i(vvdd{k})")
+        vecs += [f"dout{k}", f"idd{k}"]
     ctl.append("wrdata wave.txt " + " ".join(vecs))
     ctl.append(sim.echo("done", "1"))
     return sim.deck(corner, "\n".join(body), "\n".join(ctl),
@@ -108,9 +121,22 @@ def _cross(t, y, level, t_from, direction):
     raise sim.SimError(f"no crossing of {level:.4f} after {t_from:.3e} s")
 
 
-def analyse(work, n_loads):
+def edge_energy(t, idd, t_from, t_to, vdd):
+    """Internal energy (J) of one edge: VDD x the supply charge drawn over
+    [t_from, t_to) beyond the static current of the state after the edge
+    (the mean over the window's last 10 %). A CML cell steers a constant
+    tail current, so this is the charge its own and its load's capacitance
+    borrow, near zero over a rise and fall pair."""
+    win = (t >= t_from) & (t < t_to)
+    tail = (t >= t_to - 0.1 * (t_to - t_from)) & (t < t_to)
+    base = idd[tail].mean()
+    return vdd * np.trapezoid(idd[win] - base, t[win])
+
+
+def analyse(work, n_loads, vdd):
     """Measurements of one bench run: dict with per-load lists (s) of
     cell_rise, cell_fall, rise_transition, fall_transition (output edges),
+    rise_energy, fall_energy (J, edge_energy),
     'positive' (output follows the input), input capacitance (F) and
     supply current (A) per copy."""
     w = sim.read_wrdata(work / "wave.txt")
@@ -121,7 +147,8 @@ def analyse(work, n_loads):
     tin_r = _cross(t, w["din"], 0.0, t1 * 0.5, +1)
     tin_f = _cross(t, w["din"], 0.0, t2 - 1e-12, -1)
     out = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition",
-                           "fall_transition")}
+                           "fall_transition", "rise_energy", "fall_energy")}
+    stop = t[-1]
     positive = set()
     lo_, hi_ = tech.LIB_SLEW_LOW, tech.LIB_SLEW_HIGH
     for k in range(n_loads):
@@ -146,6 +173,10 @@ def analyse(work, n_loads):
                  - _cross(t, y, b if d1 > 0 else a, t2 - 1e-12, -d1))
         rise = (to1 - tin_r, s1) if pos else (to2 - tin_f, s2)
         fall = (to2 - tin_f, s2) if pos else (to1 - tin_r, s1)
+        e1, e2 = (edge_energy(t, w[f"idd{k}"], a, b, vdd)
+                  for a, b in ((t1, t2), (t2, stop)))
+        out["rise_energy"].append(e1 if pos else e2)
+        out["fall_energy"].append(e2 if pos else e1)
         out["cell_rise"].append(rise[0])
         out["rise_transition"].append(rise[1])
         out["cell_fall"].append(fall[0])
@@ -156,7 +187,8 @@ def analyse(work, n_loads):
     win = (t >= t1 - 5e-12) & (t <= tin_r + 0.45 * (t2 - t1))
     q = np.trapezoid(w["iin"][win], t[win])
     out["input_cap"] = q / tech.SWING_TARGET / n_loads
-    out["supply_current"] = w["idd"][before1].mean() / n_loads
+    out["supply_current"] = np.mean([w[f"idd{k}"][before1].mean()
+                                     for k in range(n_loads)])
     out["positive"] = positive.pop()
     return out
 
@@ -196,11 +228,11 @@ def _run_progress(jobs, quiet=False):
 
 def measure(netlists, names=None, corners=None, quiet=False):
     """The table dict (JSON content) for `names` at `corners`."""
-    names = list(names or cells.logic_cells())
+    names = list(names or lib_cells())
     corners = list(corners or tech.CORNERS)
     keys, jobs = _jobs(netlists, names, corners)
     results = _run_progress(jobs, quiet)
-    got = {k: analyse(r[1], len(tech.LIB_LOADS_FF))
+    got = {k: analyse(r[1], len(tech.LIB_LOADS_FF), sim.vdd(k[2]))
            for k, r in zip(keys, results)}
     from . import datasheet
     data = {"transitions_ps": list(tech.LIB_TRANSITIONS_PS),
@@ -223,6 +255,9 @@ def measure(netlists, names=None, corners=None, quiet=False):
                             "fall_transition"):
                     arcs[a][key + "_ps"] = [[round(x * 1e12, 3)
                                              for x in r[key]] for r in rows]
+                for key in ("rise_energy", "fall_energy"):
+                    arcs[a][key + "_fj"] = [[round(x * 1e15, 4)
+                                             for x in r[key]] for r in rows]
                 arcs[a]["input_cap_ff"] = round(
                     float(np.mean([r["input_cap"] for r in rows])) * 1e15, 4)
                 caps.append(arcs[a]["input_cap_ff"])
@@ -233,6 +268,15 @@ def measure(netlists, names=None, corners=None, quiet=False):
                 "leakage_power_nw": round(float(np.mean(idd)) * sim.vdd(c)
                                           * 1e9, 2)}
         data["cells"][n] = cd
+    latches = [n for n in names if cells.clock_index(n) is not None]
+    if latches:
+        from . import liberty_latch
+        data["constraint_transitions_ps"] = list(
+            tech.LATCH_CONSTRAINT_TRANSITIONS_PS)
+        clocked = liberty_latch.measure(netlists, latches, corners, quiet)
+        for n in latches:
+            for c in corners:
+                data["cells"][n]["corners"][c]["clock"] = clocked[n][c]
     return data
 
 
@@ -241,7 +285,7 @@ def resim(netlists, name, arc, corner="typ", point=None):
     point = point or tech.LIB_RESIM_POINT
     keys, jobs = _jobs(netlists, [name], [corner], only=point)
     i = [k[1] for k in keys].index(arc)
-    r = analyse(sim.run(*jobs[i])[1], 1)
+    r = analyse(sim.run(*jobs[i])[1], 1, sim.vdd(corner))
     return r["cell_rise"][0] * 1e12, r["cell_fall"][0] * 1e12
 
 
@@ -303,10 +347,11 @@ def _fmt(xs):
     return ", ".join(f"{x:.6g}" for x in xs)
 
 
-def _table(kind, rows_ps, ind):
+def _table(kind, rows, ind, template=TEMPLATE, scale=1e-3):
+    """A table of values x scale (default: ps written as ns)."""
     vals = (",\\\n" + ind + "  ").join(
-        '"' + _fmt([x / 1000 for x in r]) + '"' for r in rows_ps)
-    return [f"{ind}{kind} ({TEMPLATE}) {{",
+        '"' + _fmt([x * scale for x in r]) + '"' for r in rows)
+    return [f"{ind}{kind} ({template}) {{",
             f"{ind}  values ({vals});", f"{ind}}}"]
 
 
@@ -328,7 +373,17 @@ def liberty_text(data, corner):
          "   capacitance on EACH pin of the output pair (Z_P and Z_N).",
          "   Input capacitance: charge drawn by one input pin over a swing"
          " edge (Miller included) / swing.",
-         "   cell_leakage_power: VDD x the tail (supply) current, static. */",
+         "   cell_leakage_power: VDD x the tail (supply) current, static.",
+         "   internal_power: energy (fJ = 1 fF x 1 V^2) of one differential",
+         "   edge, VDD x the supply charge beyond the settled static current",
+         "   (liberty.edge_energy); on Z_P only, related to the P pin of the",
+         "   switching pair (a pair's two pins switch together). A CML cell",
+         "   steers a constant current: these are small and of either sign.",
+         "   Latches: transparent while CK_P is above CK_N. The clock arc",
+         "   (rising_edge), setup_falling, hold_falling and",
+         "   min_pulse_width_high refer to CK_P (CK_N is its complement and",
+         "   carries no arc); see src/ebcml/liberty_latch.py for the capture",
+         "   criterion and the search resolution. */",
          f"library ({tech.LIB_NAME}_{corner}) {{",
          "  technology (cmos);", "  delay_model : table_lookup;",
          '  time_unit : "1ns";', '  voltage_unit : "1V";',
@@ -360,53 +415,134 @@ def liberty_text(data, corner):
          "    variable_2 : total_output_net_capacitance;",
          f'    index_1 ("{_fmt(trs)}");',
          f'    index_2 ("{_fmt(data["loads_ff"])}");', "  }"]
+    if any("clock" in cell["corners"][corner]
+           for cell in data["cells"].values()):
+        ctr = [x / 1000 for x in data["constraint_transitions_ps"]]
+        L += [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+              "    variable_1 : constrained_pin_transition;",
+              "    variable_2 : related_pin_transition;",
+              f'    index_1 ("{_fmt(ctr)}");', f'    index_2 ("{_fmt(ctr)}");',
+              "  }"]
+    L += [f"  power_lut_template ({ENERGY_TEMPLATE}) {{",
+          "    variable_1 : input_transition_time;",
+          "    variable_2 : total_output_net_capacitance;",
+          f'    index_1 ("{_fmt(trs)}");',
+          f'    index_2 ("{_fmt(data["loads_ff"])}");', "  }"]
     for name, cell in data["cells"].items():
-        cc = cell["corners"][corner]
-        L += [f"  cell ({name}) {{", f"    area : {cell['area_um2']};",
-              f"    cell_leakage_power : {cc['leakage_power_nw']};"]
-        for pg, typ in (("VDD", "primary_power"), ("VSS", "primary_ground"),
-                        ("VBN", "internal_power")):
-            L += [f"    pg_pin ({pg}) {{", f"      voltage_name : {pg};",
-                  f"      pg_type : {typ};", "    }"]
-        for stem, a in cc["arcs"].items():
-            for side in "PN":
-                L += [f"    pin ({stem}_{side}) {{", "      direction : input;",
-                      "      related_power_pin : VDD;",
-                      "      related_ground_pin : VSS;",
-                      f"      capacitance : {a['input_cap_ff']};", "    }"]
-        fn = function_of(name)
-        for side in "PN":
-            L += [f"    pin (Z_{side}) {{", "      direction : output;",
-                  f'      function : "{fn if side == "P" else "!(" + fn + ")"}";',
-                  "      related_power_pin : VDD;",
-                  "      related_ground_pin : VSS;",
-                  f"      max_capacitance : {data['loads_ff'][-1]};"]
-            for stem, a in cc["arcs"].items():
-                sense = timing_sense(name, stem)
-                # Z_N rises when Z_P falls.
-                rise, fall = ("cell_rise_ps", "cell_fall_ps") if side == "P" \
-                    else ("cell_fall_ps", "cell_rise_ps")
-                rtr, ftr = ("rise_transition_ps", "fall_transition_ps") \
-                    if side == "P" else ("fall_transition_ps",
-                                         "rise_transition_ps")
-                for in_side in "PN":
-                    s = sense
-                    if (side == "N") != (in_side == "N"):
-                        s = _FLIP[s]
-                    L += ["      timing () {",
-                          f'        related_pin : "{stem}_{in_side}";',
-                          f"        timing_sense : {s};",
-                          "        timing_type : combinational;"]
-                    for kind, key in (("cell_rise", rise),
-                                      ("cell_fall", fall),
-                                      ("rise_transition", rtr),
-                                      ("fall_transition", ftr)):
-                        L += _table(kind, a[key], "        ")
-                    L.append("      }")
-            L.append("    }")
-        L.append("  }")
+        L += _cell_lines(name, cell, corner, data)
     L.append("}")
     return "\n".join(L) + "\n"
+
+
+def _input_pin(pin, cap, extra=()):
+    return [f"    pin ({pin}) {{", "      direction : input;",
+            "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+            f"      capacitance : {cap};", *extra, "    }"]
+
+
+def _arc_lines(related, sense, ttype, a, side):
+    """A timing group of output side P or N (Z_N rises when Z_P falls)."""
+    swap = side == "N"
+    L = ["      timing () {", f'        related_pin : "{related}";']
+    if sense:
+        L.append(f"        timing_sense : {sense};")
+    L.append(f"        timing_type : {ttype};")
+    for kind, key, other in (("cell_rise", "cell_rise_ps", "cell_fall_ps"),
+                             ("cell_fall", "cell_fall_ps", "cell_rise_ps"),
+                             ("rise_transition", "rise_transition_ps",
+                              "fall_transition_ps"),
+                             ("fall_transition", "fall_transition_ps",
+                              "rise_transition_ps")):
+        L += _table(kind, a[other if swap else key], "        ")
+    return L + ["      }"]
+
+
+def _energy_lines(related, a):
+    """Internal energy (fJ) of a differential edge, on Z_P only: both pins
+    of a pair switch together, so one pin carries the pair's energy."""
+    L = ["      internal_power () {", f'        related_pin : "{related}";']
+    for kind, key in (("rise_power", "rise_energy_fj"),
+                      ("fall_power", "fall_energy_fj")):
+        L += _table(kind, a[key], "        ", ENERGY_TEMPLATE, scale=1)
+    return L + ["      }"]
+
+
+def _constraint_lines(stem, side, clock, kind, tables):
+    """setup_falling / hold_falling of pin stem_side against clock (the
+    latch closes at the falling edge of CK_P). Data N rises when P falls."""
+    rise, fall = "rise_constraint_ps", "fall_constraint_ps"
+    if side == "N":
+        rise, fall = fall, rise
+    L = ["      timing () {", f'        related_pin : "{clock}_P";',
+         f"        timing_type : {kind}_falling;"]
+    L += _table("rise_constraint", tables[rise], "        ",
+                CONSTRAINT_TEMPLATE)
+    L += _table("fall_constraint", tables[fall], "        ",
+                CONSTRAINT_TEMPLATE)
+    return L + ["      }"]
+
+
+def _cell_lines(name, cell, corner, data):
+    cc = cell["corners"][corner]
+    clocked = cc.get("clock")
+    ck = cells.cell(name).get("clock")
+    L = [f"  cell ({name}) {{", f"    area : {cell['area_um2']};",
+         f"    cell_leakage_power : {cc['leakage_power_nw']};"]
+    for pg, typ in (("VDD", "primary_power"), ("VSS", "primary_ground"),
+                    ("VBN", "internal_power")):
+        L += [f"    pg_pin ({pg}) {{", f"      voltage_name : {pg};",
+              f"      pg_type : {typ};", "    }"]
+    fn = function_of(name)
+    if clocked:
+        # Transparent while CK_P is above CK_N; Z follows fn of the data.
+        L += ["    latch (IQ, IQN) {", f'      enable : "{ck}_P";',
+              f'      data_in : "{fn}";', "    }"]
+        mpw = clocked["min_pulse_width_high_ps"] / 1000
+        L += _input_pin(f"{ck}_P", clocked["ck_arc"]["input_cap_ff"],
+                        ["      clock : true;",
+                         f"      min_pulse_width_high : {mpw:.6g};"])
+        L += _input_pin(f"{ck}_N", clocked["ck_arc"]["input_cap_ff"])
+    for stem, a in cc["arcs"].items():
+        for side in "PN":
+            extra = []
+            if clocked:
+                for kind in ("setup", "hold"):
+                    extra += _constraint_lines(stem, side, ck, kind,
+                                               clocked[kind][stem])
+            L += _input_pin(f"{stem}_{side}", a["input_cap_ff"], extra)
+    for side in "PN":
+        if clocked:
+            func = "IQ" if side == "P" else "IQN"
+        else:
+            func = fn if side == "P" else "!(" + fn + ")"
+        L += [f"    pin (Z_{side}) {{", "      direction : output;",
+              f'      function : "{func}";',
+              "      related_power_pin : VDD;",
+              "      related_ground_pin : VSS;",
+              f"      max_capacitance : {data['loads_ff'][-1]};"]
+        for stem, a in cc["arcs"].items():
+            sense = timing_sense(name, stem)
+            # A latch's data arcs only from the P pin, which the latch group
+            # names (OpenSTA: "Latch D to Q"); an N-pin arc would be a plain
+            # combinational arc through the latch and close loops in a
+            # latch ring (the PRBS). The N pin switches with the P pin.
+            for in_side in ("P" if clocked else "PN"):
+                s = sense
+                if (side == "N") != (in_side == "N"):
+                    s = _FLIP[s]
+                L += _arc_lines(f"{stem}_{in_side}", s, "combinational", a,
+                                side)
+            if side == "P":
+                L += _energy_lines(f"{stem}_P", a)
+        if clocked:
+            # Z opens to the data at the rising edge of CK_P.
+            L += _arc_lines(f"{ck}_P", None, "rising_edge", clocked["ck_arc"],
+                            side)
+            if side == "P":
+                L += _energy_lines(f"{ck}_P", clocked["ck_arc"])
+        L.append("    }")
+    L.append("  }")
+    return L
 
 
 def write_libs(data=None):
@@ -421,7 +557,7 @@ def write_libs(data=None):
 def main(argv=()):
     from . import datasheet
     t0 = time.time()
-    names = cells.logic_cells()
+    names = lib_cells()
     print(f"liberty: extracting {len(names)} cells", flush=True)
     netlists = datasheet.extracted_netlists(names)
     print(f"[{time.time() - t0:6.1f} s] extracted", flush=True)

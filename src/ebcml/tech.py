@@ -303,3 +303,32 @@ LIB_EDGE1_PS, LIB_EDGE2_PS, LIB_STOP_PS = 100.0, 3100.0, 6100.0
 LIB_STEP_PS = 2.0                          # tran step (= max step) of the bench
 LIB_RESIM_TOL = 0.10                       # re-simulated arc vs table entry
 LIB_RESIM_POINT = (2, 2)                   # (transition, load) index re-run
+# Latches (src/ebcml/liberty_latch.py). CK->Z bench clock crossings (ps):
+# close, open (output rises), close, open (output falls); 2 ns after each
+# opening leaves the slowest edge (slow, 500 ps ramp, 200 fF) settled.
+LATCH_CK_EDGES_PS = (600.0, 1900.0, 3900.0, 5200.0)
+# Setup/hold benches: the clock closes at LATCH_CLOSE_PS, the output is
+# judged LATCH_SAMPLE_PS later (the hold phase regenerates a caught value
+# to full swing well within it: CK->Z is 0.13-0.25 ns).
+LATCH_CLOSE_PS, LATCH_SAMPLE_PS = 1200.0, 1000.0
+LATCH_CONSTRAINT_LOAD_FF = 15.0     # on each output pin (about FO1)
+# Constraint index: 3 of the delay index's transitions (a 5x5 grid of
+# searches costs ~3x more CPU for little: constraints vary slowly).
+LATCH_CONSTRAINT_TRANSITIONS_PS = (10.0, 100.0, 500.0)
+# Bracketing search: first round LATCH_SEARCH_FIRST offsets over the range
+# (its ends must bracket), then LATCH_SEARCH_ROUNDS-1 rounds of
+# LATCH_SEARCH_SPLIT offsets inside the bracket: resolution
+# 800 / 8 / 6 / 6 = 2.8 ps.
+LATCH_SEARCH_RANGE_PS = (-400.0, 400.0)
+# Max tran step of the pass/fail benches (setup, hold, pulse width): the
+# verdict is read 1 ns after the event, and the edges are PWL breakpoints
+# that ngspice hits exactly whatever the step.
+LATCH_PASS_FAIL_STEP_PS = 10.0
+# make test re-checks one setup and one hold entry per latch: the table
+# value must capture, and this many search resolutions beyond it must not.
+LATCH_VERIFY_MARGIN_STEPS = 3
+LATCH_SEARCH_FIRST, LATCH_SEARCH_SPLIT, LATCH_SEARCH_ROUNDS = 9, 5, 3
+# Minimum pulse width (high): sharp clock edges so that a short pulse is
+# still a pulse (10 ps 20-80 %); widths searched over this range.
+LATCH_PULSE_TR_PS = 10.0
+LATCH_PULSE_RANGE_PS = (20.0, 600.0)

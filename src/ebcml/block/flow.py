@@ -13,8 +13,10 @@ def out_dir(top):
     return BLOCK_DIR / top
 
 
-def run(verilog, top, stages=("pnr", "merge", "drc", "lvs", "sta")):
-    """Returns a dict of results and "seconds" per stage. Raises FlowError
+def run(verilog, top, stages=("pnr", "merge", "drc", "lvs", "sta"), clock=None):
+    """Returns a dict of results and "seconds" per stage. clock: (top-level
+    clock pair stem, period ns) for timing.run; none: the latch pins'
+    default. Raises FlowError
     on a netlist with wrong input levels or a tool that fails to run; check
     results (violations, DRC items, LVS faults) are returned, not raised."""
     verilog = Path(verilog).resolve()
@@ -45,7 +47,9 @@ def run(verilog, top, stages=("pnr", "merge", "drc", "lvs", "sta")):
     if "lvs" in stages:
         r["lvs"] = timed("lvs", lambda: signoff.lvs(r["gds"], r["cdl"], top, out / "lvs"))
     if "sta" in stages:
-        r["sta"] = timed("sta", lambda: timing.run(out / f"{top}.v", top, instances, out))
+        kw = {} if clock is None else {"clock_port": clock[0], "period_ns": clock[1]}
+        r["sta"] = timed("sta", lambda: timing.run(out / f"{top}.v", top, instances,
+                                                   out, **kw))
     return r
 
 
@@ -61,5 +65,9 @@ def summary(r):
         s = r["sta"]
         lines.append(f"OpenSTA: worst arrival {s['arrival_ns']:.3f} ns; no Liberty "
                      f"(black boxes): {', '.join(s['black_boxes']) or 'none'}")
+        if "setup_slack_ns" in s:
+            lines.append(f"OpenSTA at a {s['period_ns']:.4g} ns clock: worst setup "
+                         f"slack {s['setup_slack_ns']:.3f} ns, worst hold slack "
+                         f"{s['hold_slack_ns']:.3f} ns")
     lines += [f"{k}: {v:.1f} s" for k, v in r["seconds"].items()]
     return "\n".join(lines)

@@ -1,7 +1,13 @@
 """OpenSTA on the routed netlist with our Liberty. Differential pins are
-plain pins. Clocks: the clock pins of the latch instances (cells.py
-"clock"), if any, each a clock of `period_ns`; without latches the block is
-combinational and reported unconstrained."""
+plain pins. Clocks:
+- clock_port given (a top-level pair, e.g. "CK"): the differential clock,
+  one clock on <port>_P and its complement on <port>_N (same period, half a
+  period later), propagated through the clock buffers (their Liberty arcs:
+  Z_P follows A_P and falls with A_N). The latches' CK_P pins see both; a
+  latch wired to the swapped pair is thus clocked by the complement.
+- else the clock pins of the latch instances (cells.py "clock"), if any,
+  each a clock of `period_ns`; without latches the block is combinational
+  and reported unconstrained."""
 import re
 import subprocess
 from pathlib import Path
@@ -21,11 +27,22 @@ def clock_pins(instances):
     return out
 
 
-def script(verilog, top, instances, period_ns):
+def script(verilog, top, instances, period_ns, clock_port=None):
     lines = [f"read_liberty {pnr.LIBERTY}", f"read_verilog {verilog}",
              f"link_design {top}"]
     pins = clock_pins(instances)
-    if pins:
+    if clock_port:
+        t = period_ns
+        lines += [f"create_clock -name ck -period {t} [get_ports {clock_port}_P]",
+                  f"create_clock -name ck_n -period {t} -waveform "
+                  f"{{{t / 2} {t}}} [get_ports {clock_port}_N]",
+                  "set_propagated_clock [all_clocks]",
+                  "report_checks -path_delay max -digits 3",
+                  "report_checks -path_delay min -digits 3",
+                  "report_worst_slack -max -digits 3",
+                  "report_worst_slack -min -digits 3",
+                  "report_check_types -min_pulse_width -digits 3"]
+    elif pins:
         lines.append(f"create_clock -name ck -period {period_ns} "
                      f"[get_pins {{{' '.join(pins)}}}]")
         lines.append("report_checks -path_delay max -digits 3")
@@ -33,12 +50,14 @@ def script(verilog, top, instances, period_ns):
     return "\n".join(lines) + "\n"
 
 
-def run(verilog, top, instances, out_dir, period_ns=0.2):
+def run(verilog, top, instances, out_dir, period_ns=0.2, clock_port=None):
     """Returns {"arrival_ns": worst unconstrained arrival, "black_boxes":
-    masters with no Liberty cell, "report": path}."""
+    masters with no Liberty cell, "report": path}; with clock_port also
+    "setup_slack_ns" and "hold_slack_ns" (worst) and "period_ns"."""
     out = Path(out_dir)
     tcl = out / "sta.tcl"
-    tcl.write_text(script(Path(verilog).resolve(), top, instances, period_ns))
+    tcl.write_text(script(Path(verilog).resolve(), top, instances, period_ns,
+                          clock_port))
     report = out / "sta.rpt"
     with open(report, "w") as fh:
         rc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
@@ -53,4 +72,11 @@ def run(verilog, top, instances, out_dir, period_ns=0.2):
         raise pnr.FlowError(f"no cell delay on the worst path; see {report}")
     in_liberty = set(re.findall(r"^\s*cell \((\w+)\)", pnr.LIBERTY.read_text(), re.M))
     boxes = sorted({m for m, _ in instances.values()} - in_liberty)
-    return {"arrival_ns": float(arrivals[-1]), "black_boxes": boxes, "report": report}
+    r = {"arrival_ns": float(arrivals[-1]), "black_boxes": boxes, "report": report}
+    if clock_port:
+        slacks = dict(re.findall(r"^worst slack (max|min) (-?[\d.]+)", text, re.M))
+        if set(slacks) != {"max", "min"}:
+            raise pnr.FlowError(f"OpenSTA reported no worst slack; see {report}")
+        r.update(setup_slack_ns=float(slacks["max"]),
+                 hold_slack_ns=float(slacks["min"]), period_ns=period_ns)
+    return r

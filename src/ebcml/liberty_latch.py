@@ -1,0 +1,447 @@
+"""Clocked-cell Liberty figures of the latches (cells.latch_cells()), from
+ngspice runs on the Magic RC-extracted cells: the CK->Z NLDM tables, setup
+and hold constraint tables, and the minimum clock pulse width. The D->Z
+(transparent) arcs are liberty.py's ordinary bench with the clock held at 1.
+
+A latch is transparent while CK = 1 (V(CK_P) - V(CK_N) > 0) and closes at
+the clock's falling differential zero crossing, so its constraints are
+setup_falling / hold_falling on CK_P. All times are between differential
+zero crossings (the Liberty header's 50 % thresholds).
+
+Capture criterion (setup, hold, pulse width): TECH.LATCH_SAMPLE_PS after
+the clock closed, the output differential has the expected sign and at
+least NEED_V (the DC logic criterion). Setup: the data pin moves to a new
+value x ps before the closing crossing; setup = the smallest x at which the
+new value is captured. Hold: the data pin moves away from the captured
+value h ps after the crossing; hold = the smallest h at which the old value
+stays. Both are found by a bracketing search (several offsets per deck, one
+latch copy each): LATCH_SEARCH_ROUNDS rounds, each round splitting the
+bracket by LATCH_SEARCH_SPLIT; the table holds the passing end (the
+conservative side, within the stated resolution).
+"""
+import numpy as np
+
+from . import cells, characterize as ch, liberty, sim, tech
+from .latch import NEED_V
+
+EDGE_PS = 20.0      # data edges of the CK->Z bench (not a table index)
+
+
+def _ramp_ps(tr_ps):
+    """Full ramp of an ideal PWL edge with a 20-80 % transition tr_ps."""
+    return tr_ps / (tech.LIB_SLEW_HIGH - tech.LIB_SLEW_LOW)
+
+
+def _pwl(points):
+    return " ".join(f"{t * 1e-12:.5e} {v:.4f}" for t, v in points)
+
+
+def _pair_source(tag, nets, edges, value0, hi, lo):
+    """Ideal differential pair: starts at value0; edges [(t_cross_ps,
+    ramp_ps)] toggle it, each ramp centred on its zero crossing."""
+    pts_p, val = [(0.0, hi if value0 else lo)], value0
+    for tc, ramp in edges:
+        a, b = (hi, lo) if val else (lo, hi)
+        pts_p += [(tc - ramp / 2, a), (tc + ramp / 2, b)]
+        val = not val
+    pts_n = [(t, hi + lo - v) for t, v in pts_p]
+    p, n = nets
+    return f"V{tag}p {p} 0 pwl({_pwl(pts_p)})\nV{tag}n {n} 0 pwl({_pwl(pts_n)})"
+
+
+def _levels(name, j, corner):
+    v = sim.vdd(corner)
+    s = ch.pair_shift(name, j)
+    return v - s, v - tech.SWING_TARGET - s
+
+
+def _copy(name, k, ports, corner, sources, load_ff, statics, ck_nets=None):
+    """Lines of latch copy k: pins with a source in `sources` ({pin index:
+    (edges, value0)}, nets c<k>_<j>p/n) are driven by it, the other data
+    pins sit at statics[stem]; ck_nets: the clock pins on these shared nets.
+    One supply vdd<k> (its current: the copy's energy), load_ff on each
+    output."""
+    c = cells.cell(name)
+    ck = cells.clock_index(name)
+    body, ins = [f"Vvdd{k} vdd{k} 0 {sim.vdd(corner)}"], []
+    for j, pair in enumerate(c["inputs"]):
+        nets = (f"c{k}_{j}p", f"c{k}_{j}n")
+        if j == ck and ck_nets is not None:
+            ins.append(ck_nets)
+            continue
+        ins.append(nets)
+        if j in sources:
+            edges, value0 = sources[j]
+            body.append(_pair_source(f"c{k}_{j}", nets, edges, value0,
+                                     *_levels(name, j, corner)))
+        else:
+            body.append(ch._drive(f"c{k}_{j}", nets, statics[pair[0][:-2]],
+                                  corner, ch.pair_shift(name, j)))
+    outs = [(f"z{k}p", f"z{k}n")]
+    body.append(sim.instance(f"dut{k}", name, ports,
+                             ch._conn(name, ins, outs, vdd=f"vdd{k}")))
+    body += [f"Cl{k}p z{k}p 0 {load_ff}f", f"Cl{k}n z{k}n 0 {load_ff}f"]
+    return body
+
+
+def _deck(name, corner, netlist_text, copies, stop_ps, title, shared_ck=None,
+          step_ps=tech.LIB_STEP_PS):
+    """A deck of latch copies: copies = [(sources, load_ff, statics)].
+    shared_ck: (edges, value0) of one clock source driving every copy's
+    clock pins (nets ckp/ckn) instead of per-copy clock sources."""
+    text, ports = ch.cell_netlist(name, netlist_text)
+    bias_text, bias_line = ch._bias()
+    v = sim.vdd(corner)
+    ck = cells.clock_index(name)
+    body = [f"Vvdd_bias vdd_bias 0 {v}", bias_line]
+    if shared_ck is not None:
+        body.append(_pair_source("ck", ("ckp", "ckn"), *shared_ck,
+                                 *_levels(name, ck, corner)))
+    ctl = [sim.WRDATA_SETUP.strip(),
+           f"tran {step_ps}p {stop_ps}p"]
+    vecs = []
+    for k, (sources, load, statics) in enumerate(copies):
+        body += _copy(name, k, ports, corner, sources, load, statics,
+                      None if shared_ck is None else ("ckp", "ckn"))
+        ctl += [f"let dz{k} = v(z{k}p)-v(z{k}n)", f"let idd{k} = -i(vvdd{k})"]
+        vecs += [f"dz{k}", f"idd{k}"]
+    if shared_ck is not None:
+        ctl += ["let dck = v(ckp)-v(ckn)", "let ick = -i(vckp)"]
+        vecs += ["dck", "ick"]
+    ctl += ["wrdata wave.txt " + " ".join(vecs), sim.echo("done", "1")]
+    return sim.deck(corner, "\n".join(body), "\n".join(ctl),
+                    [bias_text, text], title)
+
+
+def expected_z(name, statics, stem, value):
+    """Z of the transparent latch with data pin `stem` at `value`."""
+    vals = dict(statics, **{stem: value})
+    return bool(cells.cell(name)["logic"](*[vals[s] for s in ch.arcs(name)]))
+
+
+# --------------------------------------------------------------------------
+# CK -> Z (rising_edge) NLDM tables
+
+def ck_deck(name, corner, tr_ps, loads_ff, netlist_text):
+    """CK->Z: data arc ch.arcs(name)[0] is set during a hold phase, then the
+    clock opens: edge 1 (output rises) at LATCH_CK_EDGES_PS[1], edge 2
+    (output falls) at [3]; one copy per load."""
+    ck = cells.clock_index(name)
+    stem = ch.arcs(name)[0]
+    j = [p[:-2] for p, _ in cells.cell(name)["inputs"]].index(stem)
+    statics = ch.sensitizing(name, stem)
+    # data value giving Z = 0 first
+    d0 = expected_z(name, statics, stem, True) is False
+    f0, r1, f1, r2 = tech.LATCH_CK_EDGES_PS
+    ramp = _ramp_ps(tr_ps)
+    ck_edges = [(f0, ramp), (r1, ramp), (f1, ramp), (r2, ramp)]
+    d_edges = [((f0 + r1) / 2, EDGE_PS), ((f1 + r2) / 2, EDGE_PS)]
+    copies = [({j: (d_edges, d0)}, cl, statics) for cl in loads_ff]
+    stop = r2 + (r2 - f1)
+    return _deck(name, corner, netlist_text, copies, stop,
+                 f"{name} CK->Z {corner} tr {tr_ps} ps",
+                 shared_ck=(ck_edges, True))
+
+
+def ck_analyse(work, n_loads, vdd):
+    """cell_rise/fall, rise/fall_transition (s), rise/fall_energy (J) per
+    copy of a ck_deck run (rise: edge 1; fall: edge 2)."""
+    w = sim.read_wrdata(work / "wave.txt")
+    t = w["time"]
+    f0, r1, f1, r2 = (x * 1e-12 for x in tech.LATCH_CK_EDGES_PS)
+    stop = t[-1]
+    tck1 = liberty._cross(t, w["dck"], 0.0, (f0 + r1) / 2, +1)
+    tck2 = liberty._cross(t, w["dck"], 0.0, (f1 + r2) / 2, +1)
+    lo_, hi_ = tech.LIB_SLEW_LOW, tech.LIB_SLEW_HIGH
+    out = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition",
+                           "fall_transition", "rise_energy", "fall_energy")}
+    for k in range(n_loads):
+        y = w[f"dz{k}"]
+        # settled levels: just after the data moved in the hold phases
+        low = y[(t > (f0 + r1) / 2 + 50e-12) & (t < (f0 + r1) / 2 + 150e-12)].mean()
+        high = y[(t > (f1 + r2) / 2 + 50e-12) & (t < (f1 + r2) / 2 + 150e-12)].mean()
+        if high - low < 0.5 * tech.SWING_TARGET:
+            raise sim.SimError(f"{work}: copy {k} does not switch on the "
+                               f"clock ({low:+.3f} -> {high:+.3f} V)")
+        a, b = low + lo_ * (high - low), low + hi_ * (high - low)
+        # search from the hold phases (data moved, clock not yet ramping)
+        s1, s2 = (f0 + r1) / 2 + 150e-12, (f1 + r2) / 2 + 150e-12
+        tz1 = liberty._cross(t, y, 0.0, s1, +1)
+        tz2 = liberty._cross(t, y, 0.0, s2, -1)
+        if not (tck1 < tz1 < f1 and tck2 < tz2):
+            raise sim.SimError(f"{work}: copy {k} output edge not after the "
+                               f"clock's rising crossing")
+        out["cell_rise"].append(tz1 - tck1)
+        out["cell_fall"].append(tz2 - tck2)
+        out["rise_transition"].append(liberty._cross(t, y, b, s1, 1)
+                                      - liberty._cross(t, y, a, s1, 1))
+        out["fall_transition"].append(liberty._cross(t, y, a, s2, -1)
+                                      - liberty._cross(t, y, b, s2, -1))
+        half = 0.5 * (r1 - f0)
+        out["rise_energy"].append(liberty.edge_energy(
+            t, w[f"idd{k}"], tck1 - half, f1 - half, vdd))
+        out["fall_energy"].append(liberty.edge_energy(
+            t, w[f"idd{k}"], tck2 - half, stop, vdd))
+    # Clock pin capacitance as liberty.analyse's input pins: charge of the
+    # P source over its first rising edge / swing / copies.
+    win = (t >= (f0 + r1) / 2) & (t <= tck1 + 0.45 * (f1 - r1))
+    out["input_cap"] = np.trapezoid(w["ick"][win], t[win]) \
+        / tech.SWING_TARGET / n_loads
+    return out
+
+
+# --------------------------------------------------------------------------
+# Setup, hold: bracketing search
+
+def constraint_deck(name, corner, stem, kind, rising, tr_ck_ps, trials,
+                    netlist_text):
+    """One deck: the clock (transition tr_ck_ps) closes at
+    LATCH_CLOSE_PS; per trial (tr_d_ps, x_ps) one copy whose data pin
+    `stem` moves (rising: 0 -> 1) with its crossing at LATCH_CLOSE_PS + x
+    (setup: x = -offset before the close; hold: x = +offset after)."""
+    j = [p[:-2] for p, _ in cells.cell(name)["inputs"]].index(stem)
+    statics = ch.sensitizing(name, stem)
+    close = tech.LATCH_CLOSE_PS
+    copies = [({j: ([(close + x, _ramp_ps(tr_d))], not rising)},
+               tech.LATCH_CONSTRAINT_LOAD_FF, statics) for tr_d, x in trials]
+    return _deck(name, corner, netlist_text, copies,
+                 close + tech.LATCH_SAMPLE_PS + 10,
+                 f"{name} {kind} {stem} {'rise' if rising else 'fall'} "
+                 f"{corner} ck tr {tr_ck_ps} ps",
+                 shared_ck=([(close, _ramp_ps(tr_ck_ps))], True),
+                 step_ps=tech.LATCH_PASS_FAIL_STEP_PS)
+
+
+def captured(work, n, want):
+    """Per copy: True when its output at the sample time is `want` (a
+    list of bools) by at least NEED_V."""
+    w = sim.read_wrdata(work / "wave.txt")
+    ts = (tech.LATCH_CLOSE_PS + tech.LATCH_SAMPLE_PS) * 1e-12
+    out = []
+    for k in range(n):
+        d = float(np.interp(ts, w["time"], w[f"dz{k}"]))
+        out.append((d > 0) == want[k] and abs(d) >= NEED_V)
+    return out
+
+
+def search_resolution_ps():
+    """Width of the final bracket of the search (ps)."""
+    lo, hi = tech.LATCH_SEARCH_RANGE_PS
+    return (hi - lo) / (tech.LATCH_SEARCH_FIRST - 1) \
+        / (tech.LATCH_SEARCH_SPLIT + 1) ** (tech.LATCH_SEARCH_ROUNDS - 1)
+
+
+def _boundary(xs, ok, passes_high):
+    """New bracket (lo, hi) from trial offsets xs (ascending) and their
+    outcomes; outcomes must change once (monotone)."""
+    flips = [i for i in range(len(xs) - 1) if ok[i] != ok[i + 1]]
+    want_first = not passes_high
+    if ok[0] != want_first or ok[-1] == want_first or len(flips) != 1:
+        raise sim.SimError(f"no single pass/fail boundary in offsets "
+                           f"{xs} ps: {ok}")
+    i = flips[0]
+    return xs[i], xs[i + 1]
+
+
+def constraints(netlist_text, name, corner, stem, kind, rising, tr_ck_ps,
+                tr_ds_ps):
+    """{tr_d: constraint (ps)} for one clock transition: setup (kind
+    "setup") or hold ("hold") of data pin `stem` moving `rising`."""
+    statics = ch.sensitizing(name, stem)
+    new = expected_z(name, statics, stem, rising)
+    want = new if kind == "setup" else not new
+    # pass region: setup passes for early data (x low), hold for late (x high)
+    passes_high = kind == "hold"
+    lo, hi = tech.LATCH_SEARCH_RANGE_PS
+    brackets = {tr: (lo, hi) for tr in tr_ds_ps}
+    for r in range(tech.LATCH_SEARCH_ROUNDS):
+        trials, xs = [], {}
+        for tr, (a, b) in brackets.items():
+            n = tech.LATCH_SEARCH_FIRST if r == 0 else tech.LATCH_SEARCH_SPLIT
+            # round 0 includes the ends (they must bracket); later rounds
+            # split the bracket's inside
+            pts = np.linspace(a, b, n) if r == 0 else \
+                np.linspace(a, b, n + 2)[1:-1]
+            xs[tr] = [float(x) for x in pts]
+            trials += [(tr, x) for x in xs[tr]]
+        deck = constraint_deck(name, corner, stem, kind, rising, tr_ck_ps,
+                               trials, netlist_text)
+        _, work = sim.run(deck, f"lib-{name}-{kind}-{stem}-"
+                          f"{'r' if rising else 'f'}-{corner}-ck{tr_ck_ps:g}-{r}")
+        ok = captured(work, len(trials), [want] * len(trials))
+        i = 0
+        for tr in tr_ds_ps:
+            n = len(xs[tr])
+            a, b = brackets[tr]
+            pts, res = [a] + xs[tr] + [b], None
+            if r == 0:
+                pts, res = xs[tr], ok[i:i + n]
+            else:
+                # the old ends keep their known outcomes
+                res = [not passes_high] + ok[i:i + n] + [passes_high]
+            brackets[tr] = _boundary(pts, res, passes_high)
+            i += n
+    # the passing end: setup = -(largest passing x), hold = smallest passing x
+    return {tr: (-brackets[tr][0] if kind == "setup" else brackets[tr][1])
+            for tr in tr_ds_ps}
+
+
+# --------------------------------------------------------------------------
+# Minimum clock pulse width (high)
+
+def pulse_deck(name, corner, widths_ps, rising, netlist_text):
+    """Per width one copy with its own clock: high (transparent, data at the
+    old value), closed at LATCH_CK_EDGES_PS[0]; the data moves to the new
+    value; then a high pulse of `width` (between zero crossings, clock
+    transition LATCH_PULSE_TR_PS) from LATCH_CK_EDGES_PS[1]."""
+    ck = cells.clock_index(name)
+    stem = ch.arcs(name)[0]
+    j = [p[:-2] for p, _ in cells.cell(name)["inputs"]].index(stem)
+    statics = ch.sensitizing(name, stem)
+    f0, r1 = tech.LATCH_CK_EDGES_PS[:2]
+    ramp = _ramp_ps(tech.LATCH_PULSE_TR_PS)
+    copies = [({j: ([((f0 + r1) / 2, EDGE_PS)], not rising),
+                ck: ([(f0, ramp), (r1, ramp), (r1 + wd, ramp)], True)},
+               tech.LATCH_CONSTRAINT_LOAD_FF, statics) for wd in widths_ps]
+    close = r1 + max(widths_ps)
+    return _deck(name, corner, netlist_text, copies,
+                 close + tech.LATCH_SAMPLE_PS + 10,
+                 f"{name} pulse width {'rise' if rising else 'fall'} {corner}",
+                 step_ps=tech.LATCH_PASS_FAIL_STEP_PS)
+
+
+def min_pulse_width_high(netlist_text, name, corner):
+    """Smallest clock high pulse (ps, zero crossing to zero crossing) that
+    captures a new value, the worse of both data values."""
+    stem = ch.arcs(name)[0]
+    statics = ch.sensitizing(name, stem)
+    r1 = tech.LATCH_CK_EDGES_PS[1]
+    out = []
+    for rising in (True, False):
+        want = expected_z(name, statics, stem, rising)
+        a, b = tech.LATCH_PULSE_RANGE_PS
+        for r in range(tech.LATCH_SEARCH_ROUNDS):
+            n = tech.LATCH_SEARCH_FIRST if r == 0 else tech.LATCH_SEARCH_SPLIT
+            ws = [float(x) for x in (np.linspace(a, b, n) if r == 0 else
+                                     np.linspace(a, b, n + 2)[1:-1])]
+            _, work = sim.run(pulse_deck(name, corner, ws, rising, netlist_text),
+                              f"lib-{name}-mpw-{corner}-{int(rising)}-{r}")
+            w = sim.read_wrdata(work / "wave.txt")
+            ts = (r1 + max(ws) + tech.LATCH_SAMPLE_PS) * 1e-12
+            ok = []
+            for k in range(len(ws)):
+                d = float(np.interp(ts, w["time"], w[f"dz{k}"]))
+                ok.append((d > 0) == want and abs(d) >= NEED_V)
+            pts, res = (ws, ok) if r == 0 else ([a] + ws + [b],
+                                                [False] + ok + [True])
+            a, b = _boundary(pts, res, True)
+        out.append(b)
+    return max(out)
+
+
+# --------------------------------------------------------------------------
+# Everything of the latches, in parallel
+
+def _pool(calls, quiet=False):
+    """{key: fn()} on cpu_count threads (each fn runs ngspice), with a
+    progress line per finished call."""
+    import concurrent.futures
+    import os
+    import time
+    t0, res = time.time(), {}
+    with concurrent.futures.ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+        futs = {pool.submit(f): k for k, f in calls.items()}
+        for i, f in enumerate(concurrent.futures.as_completed(futs), 1):
+            res[futs[f]] = f.result()
+            if not quiet:
+                print(f"[{time.time() - t0:6.1f} s] latch {i}/{len(calls)} "
+                      f"{' '.join(str(x) for x in futs[f])}", flush=True)
+    return res
+
+
+def measure(netlists, names=None, corners=None, quiet=False):
+    """{cell: {corner: clocked-cell figures}}: "ck_arc" (CK->Z tables like
+    liberty.measure's, ps and fJ), "setup"/"hold" ({stem: {rise_constraint_ps,
+    fall_constraint_ps: [tr_d][tr_ck]}}), "min_pulse_width_high_ps"."""
+    names = list(names or cells.latch_cells())
+    corners = list(corners or tech.CORNERS)
+    trs, ctr = tech.LIB_TRANSITIONS_PS, tech.LATCH_CONSTRAINT_TRANSITIONS_PS
+    calls = {}
+    for n in names:
+        nl = netlists[n]
+        for c in corners:
+            for i, tr in enumerate(trs):
+                calls["ck", n, c, i] = lambda n=n, c=c, tr=tr, nl=nl: ck_analyse(
+                    sim.run(ck_deck(n, c, tr, tech.LIB_LOADS_FF, nl),
+                            f"lib-{n}-ck-{c}-{tr:g}")[1],
+                    len(tech.LIB_LOADS_FF), sim.vdd(c))
+            calls["mpw", n, c] = lambda n=n, c=c, nl=nl: \
+                min_pulse_width_high(nl, n, c)
+            for stem in ch.arcs(n):
+                for kind in ("setup", "hold"):
+                    for rising in (True, False):
+                        for tc in ctr:
+                            calls[kind, n, c, stem, rising, tc] = \
+                                lambda n=n, c=c, s=stem, k=kind, r=rising, \
+                                tc=tc, nl=nl: constraints(nl, n, c, s, k, r,
+                                                          tc, ctr)
+    res = _pool(calls, quiet)
+    out = {}
+    for n in names:
+        out[n] = {}
+        for c in corners:
+            rows = [res["ck", n, c, i] for i in range(len(trs))]
+            arc = {}
+            for key in ("cell_rise", "cell_fall", "rise_transition",
+                        "fall_transition"):
+                arc[key + "_ps"] = [[round(x * 1e12, 3) for x in r[key]]
+                                    for r in rows]
+            for key in ("rise_energy", "fall_energy"):
+                arc[key + "_fj"] = [[round(x * 1e15, 4) for x in r[key]]
+                                    for r in rows]
+            arc["input_cap_ff"] = round(float(np.mean(
+                [r["input_cap"] for r in rows])) * 1e15, 4)
+            cons = {}
+            for kind in ("setup", "hold"):
+                cons[kind] = {}
+                for stem in ch.arcs(n):
+                    cons[kind][stem] = {
+                        ("rise" if rising else "fall") + "_constraint_ps":
+                        [[round(res[kind, n, c, stem, rising, tc][td], 2)
+                          for tc in ctr] for td in ctr]
+                        for rising in (True, False)}
+            out[n][c] = {"ck_arc": arc, **cons,
+                         "min_pulse_width_high_ps": round(res["mpw", n, c], 2)}
+    return out
+
+
+# --------------------------------------------------------------------------
+# Checks from scratch (tests/test_liberty.py)
+
+def verify_constraint(netlist_text, name, corner, stem, kind, rising, tr_ck_ps,
+                      tr_d_ps, value_ps, margin_ps):
+    """(at the table value, margin_ps beyond it on the failing side): whether
+    each captures as the constraint says it must. A right table gives
+    (True, False): the value passes, a little less fails."""
+    statics = ch.sensitizing(name, stem)
+    new = expected_z(name, statics, stem, rising)
+    want = new if kind == "setup" else not new
+    # setup: data at -value passes, later (x higher) fails;
+    # hold: data at +value passes, earlier (x lower) fails
+    x = -value_ps if kind == "setup" else value_ps
+    toward_fail = margin_ps if kind == "setup" else -margin_ps
+    trials = [(tr_d_ps, x), (tr_d_ps, x + toward_fail)]
+    _, work = sim.run(constraint_deck(name, corner, stem, kind, rising,
+                                      tr_ck_ps, trials, netlist_text),
+                      f"lib-verify-{name}-{kind}-{stem}-{corner}")
+    return tuple(captured(work, 2, [want, want]))
+
+
+def resim_ck(netlist_text, name, corner="typ", point=None):
+    """(cell_rise, cell_fall) in ps of one CK->Z table point, afresh."""
+    i, j = point or tech.LIB_RESIM_POINT
+    _, work = sim.run(ck_deck(name, corner, tech.LIB_TRANSITIONS_PS[i],
+                              (tech.LIB_LOADS_FF[j],), netlist_text),
+                      f"lib-resim-ck-{name}-{corner}")
+    r = ck_analyse(work, 1, sim.vdd(corner))
+    return r["cell_rise"][0] * 1e12, r["cell_fall"][0] * 1e12
