@@ -6,8 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+import re
+
 from ebcml import prbs, tech
-from ebcml.block import flow, signoff
+from ebcml.block import flow, pnr, prbs_report, signoff
 
 TOP = prbs.NAME
 
@@ -62,3 +64,63 @@ def test_prbs7_kit_lvs_matches_structural_netlist(tiled):
 
 def test_planted_swapped_taps_fail_lvs(tiled):
     assert tiled["lvs_planted"] != []
+
+
+# --------------------------------------------------------------------------
+# OpenSTA with the differential clock at the demonstrator's clock rate
+# (src/ebcml/block/prbs_report.py; reports/prbs7_block.md, make prbs-block)
+
+def committed_rows():
+    """{mode: (setup slack, hold slack, max clock GHz)} of the report."""
+    rows = re.findall(r"^\| (.+?) \| (-?[\d.]+) \| (-?[\d.]+) \| ([\d.]+) \|$",
+                      prbs_report.REPORT.read_text(), re.M)
+    return {m: tuple(float(x) for x in v) for m, *v in rows}
+
+
+@pytest.fixture(scope="module")
+def timed(tiled):
+    period = prbs_report.clock_period_ns()
+    return {mode: (prbs_report.sta(tiled, mode, period, f"sta_test{i}"),
+                   prbs_report.sta_max_clock_ghz(tiled, mode))
+            for i, mode in enumerate(prbs.STA_MODES)}
+
+
+def test_prbs7_sta_times_every_logic_cell(timed):
+    for s, _ in timed.values():
+        assert set(s["black_boxes"]) <= {"ebcml_bias", "ebcml_tap", "ebcml_fill"}
+
+
+def test_prbs7_sta_both_clock_phases(timed):
+    """The latches are timed against CK and its complement."""
+    text = timed["running (START low)"][0]["report"].read_text()
+    assert "level-sensitive latch clocked by ck" in text
+    assert "clocked by ck_n" in text or "clocked by ck'" in text
+
+
+def test_prbs7_sta_equals_committed_report(timed):
+    """The report's slacks and STA clock limits are what OpenSTA gives now."""
+    rows = committed_rows()
+    assert set(rows) == set(prbs.STA_MODES)
+    for mode, (s, fmax) in timed.items():
+        assert rows[mode] == (round(s["setup_slack_ns"], 3),
+                              round(s["hold_slack_ns"], 3), round(fmax, 3)), mode
+
+
+def test_planted_faster_latch_changes_sta(tiled, timed, tmp_path, monkeypatch):
+    """A Liberty whose D latch CK->Z and D->Z delays are halved: OpenSTA's
+    clock limit moves, so the committed-report comparison would fail."""
+    text = pnr.LIBERTY.read_text()
+    start = text.index("cell (ebcml_dlatch_1)")
+    end = text.index("\n  cell (", start)
+
+    def halve(m):
+        vals = ", ".join(f"{float(x) / 2:.6g}" for x in m.group(1).split(","))
+        return f'"{vals}"'
+    block = re.sub(r"(cell_(?:rise|fall) \(\w+\) \{\s*values \()(.*?)\);",
+                   lambda m: m.group(1) + re.sub(r'"([^"]*)"', halve, m.group(2)) + ");",
+                   text[start:end], flags=re.S)
+    planted = tmp_path / "planted.lib"
+    planted.write_text(text[:start] + block + text[end:])
+    monkeypatch.setattr(pnr, "LIBERTY", planted)
+    mode = "running (START low)"
+    assert prbs_report.sta_max_clock_ghz(tiled, mode) > timed[mode][1] * 1.05

@@ -34,6 +34,19 @@ CLOCK_GROUPS = [["A2", "A3", "A4", "A5"], ["A6", "A7", "B2", "B3"],
 # holds then and carries B1's bit.
 DETECTOR_TAPS = ["A1", "A3", "A5", "A7", "B2", "B3", "B5", "B7"]
 
+# Static timing (block/prbs_report.py) with the differential clock on CK.
+# The output mux passes the clock's select to Z, but Z is data: the trigger
+# dividers count its edges, so the clock stops there.
+STA_COMMON = ["set_sense -type clock -stop_propagation [get_pins {MUX/Z_P MUX/Z_N}]"]
+# Two modes. Start-up: START high, the detector -> INJ -> B1 path is timed.
+# Running: START low (a differential 0), INJ is a constant 0 and the
+# detector path carries nothing; the PRBS loops alone are timed.
+STA_MODES = {
+    "start-up (START high)": STA_COMMON,
+    "running (START low)": STA_COMMON + [
+        "set_case_analysis 0 [get_ports START_P]",
+        "set_case_analysis 1 [get_ports START_N]"]}
+
 
 def _invert(net):
     return net[1:] if net.startswith("~") else "~" + net

@@ -27,7 +27,7 @@ def clock_pins(instances):
     return out
 
 
-def script(verilog, top, instances, period_ns, clock_port=None):
+def script(verilog, top, instances, period_ns, clock_port=None, sdc=()):
     lines = [f"read_liberty {pnr.LIBERTY}", f"read_verilog {verilog}",
              f"link_design {top}"]
     pins = clock_pins(instances)
@@ -36,7 +36,7 @@ def script(verilog, top, instances, period_ns, clock_port=None):
         lines += [f"create_clock -name ck -period {t} [get_ports {clock_port}_P]",
                   f"create_clock -name ck_n -period {t} -waveform "
                   f"{{{t / 2} {t}}} [get_ports {clock_port}_N]",
-                  "set_propagated_clock [all_clocks]",
+                  "set_propagated_clock [all_clocks]", *sdc,
                   "report_checks -path_delay max -digits 3",
                   "report_checks -path_delay min -digits 3",
                   "report_worst_slack -max -digits 3",
@@ -46,19 +46,23 @@ def script(verilog, top, instances, period_ns, clock_port=None):
         lines.append(f"create_clock -name ck -period {period_ns} "
                      f"[get_pins {{{' '.join(pins)}}}]")
         lines.append("report_checks -path_delay max -digits 3")
-    lines.append("report_checks -unconstrained -digits 3")
+    # the worst path from the primary inputs (into a latch D pin, or to an
+    # output): the last report, read for arrival_ns
+    lines.append("report_checks -unconstrained -from [all_inputs] -digits 3")
     return "\n".join(lines) + "\n"
 
 
-def run(verilog, top, instances, out_dir, period_ns=0.2, clock_port=None):
+def run(verilog, top, instances, out_dir, period_ns=0.2, clock_port=None,
+        sdc=(), name="sta"):
     """Returns {"arrival_ns": worst unconstrained arrival, "black_boxes":
     masters with no Liberty cell, "report": path}; with clock_port also
-    "setup_slack_ns" and "hold_slack_ns" (worst) and "period_ns"."""
+    "setup_slack_ns" and "hold_slack_ns" (worst) and "period_ns". sdc: more
+    constraint lines (after the clocks); files <name>.tcl / <name>.rpt."""
     out = Path(out_dir)
-    tcl = out / "sta.tcl"
+    tcl = out / f"{name}.tcl"
     tcl.write_text(script(Path(verilog).resolve(), top, instances, period_ns,
-                          clock_port))
-    report = out / "sta.rpt"
+                          clock_port, sdc))
+    report = out / f"{name}.rpt"
     with open(report, "w") as fh:
         rc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
                             stdout=fh, stderr=subprocess.STDOUT, cwd=out).returncode

@@ -27,6 +27,36 @@ def _python():
     return tech.KIT_PYTHON
 
 
+class ToolHung(RuntimeError):
+    pass
+
+
+def _run_deck(args, run_dir, what):
+    """Run a kit deck script into run_dir/run.log. KLayout has been seen to
+    hang in a multithreaded deck (idle, output complete up to 'Evaluate
+    switches', for 15+ minutes): a run past tech.KIT_DECK_TIMEOUT_S is
+    killed (with its KLayout children) and run once more from scratch; a
+    second hang is an error. A retry re-runs the same check: nothing is
+    waived."""
+    import os
+    import signal
+    for attempt in (1, 2):
+        run_dir = _fresh(run_dir)
+        log = run_dir / "run.log"
+        with open(log, "w") as fh:
+            proc = subprocess.Popen(args, stdout=fh, stderr=subprocess.STDOUT,
+                                    start_new_session=True)
+            try:
+                proc.wait(timeout=tech.KIT_DECK_TIMEOUT_S)
+                return run_dir
+            except subprocess.TimeoutExpired:
+                os.killpg(proc.pid, signal.SIGKILL)
+                proc.wait()
+                print(f"kit {what}: no end after {tech.KIT_DECK_TIMEOUT_S} s "
+                      f"(attempt {attempt}), killed", flush=True)
+    raise ToolHung(f"kit {what} hung twice; see {log}")
+
+
 def _fresh(run_dir):
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
@@ -36,12 +66,10 @@ def _fresh(run_dir):
 
 def drc(gds, topcell, run_dir):
     """Kit DRC, extra rules on, no density. Returns [(rule, where)]."""
-    run_dir = _fresh(run_dir)
+    run_dir = _run_deck([_python(), str(DRC_SCRIPT), f"--path={gds}",
+                         f"--topcell={topcell}", "--no_density",
+                         f"--run_dir={run_dir}"], run_dir, f"DRC of {topcell}")
     log = run_dir / "run.log"
-    with open(log, "w") as fh:
-        subprocess.run([_python(), str(DRC_SCRIPT), f"--path={gds}",
-                        f"--topcell={topcell}", "--no_density",
-                        f"--run_dir={run_dir}"], stdout=fh, stderr=subprocess.STDOUT)
     dbs = list(run_dir.glob("*_full.lyrdb"))
     if not dbs:
         raise RuntimeError(f"kit DRC wrote no report for {topcell}; see {log}")
@@ -54,14 +82,12 @@ def drc(gds, topcell, run_dir):
 def lvs(gds, cdl, topcell, run_dir, deep=False):
     """Kit LVS against a CDL. Returns a list of faults (empty = Match);
     anything but Match, MatchWithWarning included, is a fault."""
-    run_dir = _fresh(run_dir)
-    log = run_dir / "run.log"
     args = [_python(), str(LVS_SCRIPT), f"--layout={gds}", f"--netlist={cdl}",
             f"--topcell={topcell}", f"--run_dir={run_dir}"]
     if deep:
         args.append("--run_mode=deep")
-    with open(log, "w") as fh:
-        subprocess.run(args, stdout=fh, stderr=subprocess.STDOUT)
+    run_dir = _run_deck(args, run_dir, f"LVS of {topcell}")
+    log = run_dir / "run.log"
     dbs = list(run_dir.glob("*.lvsdb"))
     if not dbs:
         raise RuntimeError(f"kit LVS wrote no database for {topcell}; see {log}")

@@ -15,12 +15,21 @@ from these cells.
 PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell, pdkmaster-io-klayout, klayout,
 numpy, matplotlib, pytest), copies `../shared/refs` verbatim into
 `docs/refs/`, draws every cell into `build/gds/` and writes `lib/ebcml.lef`
-and `lib/ebcml.v`. `make liberty` (about 7 minutes on 8 cores) re-measures
+and `lib/ebcml.v`. `make liberty` (about 45 minutes on 8 cores) re-measures
 the NLDM tables (5 input transitions x 5 loads, every arc, typ/slow/fast) on
 the extracted cells into `reports/liberty_tables.json` and writes
-`lib/ebcml_typ.lib`, `lib/ebcml_slow.lib`, `lib/ebcml_fast.lib`; `make test`
-checks them against the tables, reads them with OpenSTA and re-simulates one
-arc per cell. `make datasheet` re-simulates the extracted cells and
+`lib/ebcml_typ.lib`, `lib/ebcml_slow.lib`, `lib/ebcml_fast.lib`: delays,
+transitions, input capacitance, static power (VDD x tail current) and
+internal energy per edge (5 x 5, fJ; small and of either sign: a CML cell
+steers a constant current). The latches are Liberty `latch` groups enabled
+by CK_P: D->Z (transparent) and CK->Z (`rising_edge`) NLDM tables,
+`setup_falling`/`hold_falling` 3 x 3 tables (data x clock transition, found
+by a bracketing search to 2.8 ps: `src/ebcml/liberty_latch.py` states the
+capture criterion) and `min_pulse_width_high`. `make test` checks the files
+against the tables, reads them with OpenSTA, re-simulates one arc per cell
+(and each latch's CK->Z point) within 10 %, and re-checks one setup and one
+hold entry per latch from scratch (the value captures, three resolution
+steps less does not; a planted 20 ps shorter entry fails). `make datasheet` re-simulates the extracted cells and
 rewrites `reports/datasheet.json` and `docs/datasheet.md`. The tools used are
 those on the machine's PATH (KLayout with the kit's DRC/LVS decks, Magic,
 ngspice, Icarus Verilog); the kit is read from `$PDK_ROOT/ihp-sg13g2`.
