@@ -52,7 +52,7 @@ stage-report: all
 # signed-off block to docs/img/block_all.png.
 .PHONY: block
 block: views
-	$(PY) -m ebcml.block tests/cases/block_all.v block_all docs/img/block_all.png
+	$(PY) -m ebcml.block tests/cases/block_all.v block_all docs/img/block_all.png --clock c_p,c_n
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ import klayout.db as kdb
 import pytest
 
 from ebcml import cells, tech
-from ebcml.block import flow, merge, netlist, picture, pnr, signoff, timing
+from ebcml.block import flow, merge, netlist, picture, pnr, prbs_report, signoff, timing
 
 CASE = tech.REPO / "tests" / "cases" / "block_all.v"
 TOP = "block_all"
@@ -39,7 +39,8 @@ def with_sliver(gds_in, gds_out):
 def block(library):
     """Place, route, merge and time block_all; then DRC and LVS of it and of
     the two planted copies, two at a time (the kit decks are single-threaded)."""
-    r = flow.run(CASE, TOP, stages=("pnr", "merge", "sta"))
+    r = flow.run(CASE, TOP, stages=("pnr", "merge", "sta"),
+                 clock=(("c_p", "c_n"), prbs_report.clock_period_ns()))
     out = r["dir"]
     cut = merge.cut_net(r["gds"], out / "planted_cut.gds", TOP, out / f"{TOP}.def", CUT_NET)
     sliver = with_sliver(r["gds"], out / "planted_sliver.gds")
@@ -56,6 +57,17 @@ def block(library):
 def test_block_all_has_every_cell():
     used = netlist.masters(netlist.read(CASE.read_text(), TOP))
     assert set(cells.CELLS) - used == set(), "block_all.v lacks these cells"
+
+
+def test_block_all_has_the_prbs7_core():
+    """The demonstrator core, flattened: its 56 cells, its ports on the
+    block's nets, its inner nets under its instance name."""
+    from ebcml import prbs
+    insts = netlist.read(CASE.read_text(), TOP)
+    core = {i: v for i, v in insts.items() if i.startswith("u_prbs/")}
+    assert len(core) == len(prbs.instances())
+    assert core["u_prbs/CKB1"][1]["A_P"] == "c_p"
+    assert core["u_prbs/CKB1"][1]["Z_P"] == "u_prbs/ck1_P"
 
 
 def test_block_all_input_levels():
@@ -120,6 +132,14 @@ def test_kit_lvs_match(block):
 def test_planted_cut_net_fails_lvs(block):
     assert block["lvs_planted"] != []
     assert any(CUT_NET.upper() in f.upper() for f in block["lvs_planted"]), block["lvs_planted"]
+
+
+def test_sta_clocks_the_latches_at_the_demonstrator_rate(block):
+    s = block["sta"]
+    assert s["period_ns"] == prbs_report.clock_period_ns()
+    text = s["report"].read_text()
+    assert "level-sensitive latch clocked by ck" in text
+    assert "u_prbs/" in text
 
 
 def test_sta_reports_the_logic_chain(block):

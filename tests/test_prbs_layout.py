@@ -124,3 +124,13 @@ def test_planted_faster_latch_changes_sta(tiled, timed, tmp_path, monkeypatch):
     monkeypatch.setattr(pnr, "LIBERTY", planted)
     mode = "running (START low)"
     assert prbs_report.sta_max_clock_ghz(tiled, mode) > timed[mode][1] * 1.05
+
+
+def test_readme_shows_the_sta_summary():
+    """The README's STA table is the committed report's."""
+    readme = (tech.REPO / "README.md").read_text()
+    rows = [ln for ln in prbs_report.REPORT.read_text().splitlines()
+            if ln.startswith("|")]
+    assert len(rows) == 2 + len(prbs.STA_MODES)
+    for row in rows:
+        assert row in readme, row

@@ -15,14 +15,17 @@ def out_dir(top):
 
 def run(verilog, top, stages=("pnr", "merge", "drc", "lvs", "sta"), clock=None):
     """Returns a dict of results and "seconds" per stage. clock: (top-level
-    clock pair stem, period ns) for timing.run; none: the latch pins'
+    clock ports (P, N), period ns) for timing.run; none: the latch pins'
     default. Raises FlowError
     on a netlist with wrong input levels or a tool that fails to run; check
     results (violations, DRC items, LVS faults) are returned, not raised."""
-    verilog = Path(verilog).resolve()
     out = out_dir(top)
     out.mkdir(parents=True, exist_ok=True)
-    instances = netlist.read(verilog.read_text(), top)
+    text = Path(verilog).read_text()
+    instances = netlist.read(text, top)
+    # the netlist with the generated modules it uses (e.g. the PRBS7 core)
+    verilog = out / f"{top}.in.v"
+    verilog.write_text(netlist.complete(text))
     faults = netlist.level_faults(instances)
     if faults:
         raise pnr.FlowError("input levels: " + "; ".join(faults))
@@ -47,7 +50,7 @@ def run(verilog, top, stages=("pnr", "merge", "drc", "lvs", "sta"), clock=None):
     if "lvs" in stages:
         r["lvs"] = timed("lvs", lambda: signoff.lvs(r["gds"], r["cdl"], top, out / "lvs"))
     if "sta" in stages:
-        kw = {} if clock is None else {"clock_port": clock[0], "period_ns": clock[1]}
+        kw = {} if clock is None else {"clock_ports": clock[0], "period_ns": clock[1]}
         r["sta"] = timed("sta", lambda: timing.run(out / f"{top}.v", top, instances,
                                                    out, **kw))
     return r

@@ -15,14 +15,48 @@ def _strip_comments(text):
     return re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
 
 
+def generated_modules():
+    """Modules a hand netlist may instantiate without defining them: our
+    generated blocks ({name: Verilog text function})."""
+    from .. import prbs
+    return {prbs.NAME: prbs.verilog_text}
+
+
+def complete(text):
+    """The netlist text followed by the generated modules it instantiates
+    but does not define (what OpenROAD and read() need)."""
+    defined = {m for m, _p, _b in _MODULE.findall(_strip_comments(text))}
+    used = {m for _n, _p, b in _MODULE.findall(_strip_comments(text))
+            for m, _i, _pins in _INSTANCE.findall(b)}
+    extra = [fn() for m, fn in generated_modules().items()
+             if m in used and m not in defined]
+    return "\n".join([text] + extra)
+
+
 def read(text, top):
-    """{instance: (master, {pin: net})} of module `top`; raises if missing."""
-    for name, _ports, body in _MODULE.findall(_strip_comments(text)):
-        if name == top:
-            return {inst: (master, dict(_PIN.findall(pins)))
-                    for master, inst, pins in _INSTANCE.findall(body)
-                    if master not in _KEYWORDS}
-    raise ValueError(f"no module {top} in the netlist")
+    """{instance: (master, {pin: net})} of module `top`, flattened: an
+    instance of a module defined in the text (or a generated one, see
+    complete) becomes its cells, named <inst>/<sub-instance>, its inner nets
+    <inst>/<net>; raises if `top` is missing."""
+    modules = {name: body for name, _ports, body
+               in _MODULE.findall(_strip_comments(complete(text)))}
+    if top not in modules:
+        raise ValueError(f"no module {top} in the netlist")
+    return _flatten(modules, top, "", {})
+
+
+def _flatten(modules, name, prefix, ports):
+    out = {}
+    for master, inst, pins in _INSTANCE.findall(modules[name]):
+        if master in _KEYWORDS:
+            continue
+        conn = {pin: ports.get(net, prefix + net) if prefix else net
+                for pin, net in _PIN.findall(pins)}
+        if master in modules:
+            out.update(_flatten(modules, master, f"{prefix}{inst}/", conn))
+        else:
+            out[prefix + inst] = (master, conn)
+    return out
 
 
 def masters(instances):

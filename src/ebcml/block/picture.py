@@ -2,5 +2,5 @@
 from ..views.picture import render_gds
 
 
-def render(gds, out, width=800):
+def render(gds, out, width=700):
     return render_gds(gds, out, width)

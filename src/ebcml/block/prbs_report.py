@@ -33,7 +33,8 @@ def paths(report_text, n=1):
 
 def sta(r, mode, period_ns, name):
     return timing.run(r["dir"] / f"{prbs.NAME}.v", prbs.NAME, r["instances"],
-                      r["dir"], period_ns, "CK", prbs.STA_MODES[mode], name)
+                      r["dir"], period_ns, ("CK_P", "CK_N"), prbs.STA_MODES[mode],
+                      name)
 
 
 def sta_max_clock_ghz(r, mode, lo_ns=0.05, hi_ns=5.0, steps=14):

@@ -1,67 +1,49 @@
 """OpenSTA on the routed netlist with our Liberty. Differential pins are
 plain pins. Clocks:
-- clock_port given (a top-level pair, e.g. "CK"): the differential clock,
-  one clock on <port>_P and its complement on <port>_N (same period, half a
-  period later), propagated through the clock buffers (their Liberty arcs:
-  Z_P follows A_P and falls with A_N). The latches' CK_P pins see both; a
+- clock_ports given (a top-level pair, e.g. ("CK_P", "CK_N")): the
+  differential clock, one clock on the P port and its complement on the N
+  port (same period, half a period later), propagated through the clock
+  buffers (their Liberty arcs: Z_P follows A_P and falls with A_N). The latches' CK_P pins see both; a
   latch wired to the swapped pair is thus clocked by the complement.
-- else the clock pins of the latch instances (cells.py "clock"), if any,
-  each a clock of `period_ns`; without latches the block is combinational
-  and reported unconstrained."""
+- else no clock: paths are reported unconstrained."""
 import re
 import subprocess
 from pathlib import Path
 
-from .. import cells
 from . import pnr
 
 
-def clock_pins(instances):
-    """[inst/CK_P] for every latch instance (the P pin carries the edge;
-    N is its complement)."""
-    out = []
-    for inst, (master, _pins) in sorted(instances.items()):
-        stem = cells.cell(master).get("clock")
-        if stem:
-            out.append(f"{inst}/{stem}_P")
-    return out
-
-
-def script(verilog, top, instances, period_ns, clock_port=None, sdc=()):
+def script(verilog, top, instances, period_ns, clock_ports=None, sdc=()):
     lines = [f"read_liberty {pnr.LIBERTY}", f"read_verilog {verilog}",
              f"link_design {top}"]
-    pins = clock_pins(instances)
-    if clock_port:
+    if clock_ports:
         t = period_ns
-        lines += [f"create_clock -name ck -period {t} [get_ports {clock_port}_P]",
+        p, n = clock_ports
+        lines += [f"create_clock -name ck -period {t} [get_ports {p}]",
                   f"create_clock -name ck_n -period {t} -waveform "
-                  f"{{{t / 2} {t}}} [get_ports {clock_port}_N]",
+                  f"{{{t / 2} {t}}} [get_ports {n}]",
                   "set_propagated_clock [all_clocks]", *sdc,
                   "report_checks -path_delay max -digits 3",
                   "report_checks -path_delay min -digits 3",
                   "report_worst_slack -max -digits 3",
                   "report_worst_slack -min -digits 3",
                   "report_check_types -min_pulse_width -digits 3"]
-    elif pins:
-        lines.append(f"create_clock -name ck -period {period_ns} "
-                     f"[get_pins {{{' '.join(pins)}}}]")
-        lines.append("report_checks -path_delay max -digits 3")
     # the worst path from the primary inputs (into a latch D pin, or to an
     # output): the last report, read for arrival_ns
-    lines.append("report_checks -unconstrained -from [all_inputs] -digits 3")
+    lines.append("report_checks -unconstrained -from [all_inputs -no_clocks] -digits 3")
     return "\n".join(lines) + "\n"
 
 
-def run(verilog, top, instances, out_dir, period_ns=0.2, clock_port=None,
+def run(verilog, top, instances, out_dir, period_ns=0.2, clock_ports=None,
         sdc=(), name="sta"):
     """Returns {"arrival_ns": worst unconstrained arrival, "black_boxes":
-    masters with no Liberty cell, "report": path}; with clock_port also
+    masters with no Liberty cell, "report": path}; with clock_ports also
     "setup_slack_ns" and "hold_slack_ns" (worst) and "period_ns". sdc: more
     constraint lines (after the clocks); files <name>.tcl / <name>.rpt."""
     out = Path(out_dir)
     tcl = out / f"{name}.tcl"
     tcl.write_text(script(Path(verilog).resolve(), top, instances, period_ns,
-                          clock_port, sdc))
+                          clock_ports, sdc))
     report = out / f"{name}.rpt"
     with open(report, "w") as fh:
         rc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
@@ -77,7 +59,7 @@ def run(verilog, top, instances, out_dir, period_ns=0.2, clock_port=None,
     in_liberty = set(re.findall(r"^\s*cell \((\w+)\)", pnr.LIBERTY.read_text(), re.M))
     boxes = sorted({m for m, _ in instances.values()} - in_liberty)
     r = {"arrival_ns": float(arrivals[-1]), "black_boxes": boxes, "report": report}
-    if clock_port:
+    if clock_ports:
         slacks = dict(re.findall(r"^worst slack (max|min) (-?[\d.]+)", text, re.M))
         if set(slacks) != {"max", "min"}:
             raise pnr.FlowError(f"OpenSTA reported no worst slack; see {report}")

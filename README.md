@@ -185,13 +185,37 @@ sequence's period), and the half-rate interleaving gives the same sequence.
 
 ## Blocks (OpenROAD)
 
-`python -m ebcml.block NETLIST.v TOP` (`make block` for
-`tests/cases/block_all.v`, a hand-written netlist with every cell):
-plain OpenROAD Tcl with our site and tracks, VBN as a secondary net on
-Metal3 row stripes and a Metal4 strap, routing with zero violations, the
-merged GDS through the kit DRC and LVS (deep), and OpenSTA on the Liberty.
+`python -m ebcml.block NETLIST.v TOP [PNG] [--clock P,N]` (`make block` for
+`tests/cases/block_all.v`, a hand-written netlist with every cell and the
+PRBS7 core, 76 instances): plain OpenROAD Tcl with our site and tracks, VBN
+as a secondary net on Metal3 row stripes and a Metal4 strap, routing with
+zero violations, the merged GDS through the kit DRC (0 items) and LVS (deep,
+Match), and OpenSTA on the Liberty with the differential clock at the
+demonstrator's clock rate.
 
-![block_all](docs/img/block_all.png)
+![block_all: every cell and the PRBS7 core, routed](docs/img/block_all.png)
+
+`make prbs-block` runs the PRBS7 demonstrator alone through the same flow and
+OpenSTA (lib/ebcml_typ.lib, clock CK_P and its complement CK_N, 0.5482 ns =
+the highest typ clock that matches in ngspice) in two modes
+(`reports/prbs7_block.md`, with the worst paths). With START high the
+start detector (eight taps -> OR tree -> INJ -> B1) is a timed path and
+limits the clock; with START low (after start-up) INJ is a constant and only
+the PRBS loops count, through transparent latches (time borrowing):
+
+| mode | worst setup slack (ns) | worst hold slack (ns) | highest clock without violation (GHz) |
+|---|---|---|---|
+| start-up (START high) | -0.650 | 0.095 | 0.541 |
+| running (START low) | 0.000 | 0.095 | 2.558 |
+
+STA finds 2.56 GHz in the running mode where the extracted circuit in
+ngspice (START held high) stops matching above 1.82 GHz: STA sees delays,
+not the swing that a CML latch loses at high rates, and not the detector
+path's actual activity (its output stays 1 while the sequence runs).
+`tests/test_prbs_layout.py` re-derives these figures (a planted Liberty with
+a faster D latch moves them).
+
+![PRBS7 demonstrator, routed](docs/img/prbs7_block.png)
 
 ## Other reports
 

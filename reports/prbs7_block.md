@@ -17,10 +17,10 @@ which the extracted demonstrator matches the model in ngspice
 detailed route: 0 violations
 kit DRC: 0 items
 kit LVS: Match
-pnr: 10.1 s
-merge: 2.3 s
-drc: 30.4 s
-lvs: 9.4 s
+pnr: 13.6 s
+merge: 3.5 s
+drc: 36.4 s
+lvs: 11.8 s
 ```
 
 | mode | worst setup slack (ns) | worst hold slack (ns) | highest clock without violation (GHz) |
