@@ -263,8 +263,9 @@ MC_SAMPLES = 200               # `make mc`
 MC_TEST_SAMPLES = 30           # `make test`
 # make test: a one-level cell, the XOR2, the three-level AND3 and the
 # XOR-latch (its data pairs; the clock is held at 1). AO22/AOI22 is a
-# composition of and2, or2 and lsbuf cells: its input pairs are theirs
-# (and2's in reports/mc.md), no pair of its own.
+# composition of and2, or2 and lsbuf cells, with no pair of its own: its
+# 30-sample MC runs at its own input pins, every instance drawing
+# (montecarlo.composed, tests/test_mc.py).
 MC_TEST_CELLS = ("ebcml_buf_1", "ebcml_xor2_1", "ebcml_and3_1",
                  "ebcml_xorlatch_1")
 # Differential input sweep: +-MC_SWEEP_V around the CML common mode, i.e.

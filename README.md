@@ -225,7 +225,9 @@ a faster D latch moves them).
   a full-rate CMOS PRBS7 timed with OpenSTA (`make datasheet` writes it).
 - `reports/mc.md`: 200-sample Monte Carlo offset of every input pair
   (`make mc`, about 4 minutes on 8 cores); `make test` runs 30 samples on
-  buf_1, xor2 and and3.
+  buf_1, xor2, and3, the XOR-latch and the AO22/AOI22 composition
+  `ebcml_ao22_c` (at its own input pins, every instance of its four cells
+  drawing its own mismatch).
 - `tests/test_kit_copy.py`: no cell equals a kit standard cell (XOR of
   Activ, GatPoly, Metal1, mirrored too); it prints the closest pair
   (ebcml_fill ~ sg13g2_fill_1, 1.09 um2 of XOR).
