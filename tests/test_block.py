@@ -44,9 +44,11 @@ def block(library):
     out = r["dir"]
     cut = merge.cut_net(r["gds"], out / "planted_cut.gds", TOP, out / f"{TOP}.def", CUT_NET)
     sliver = with_sliver(r["gds"], out / "planted_sliver.gds")
+    # a DRC beside an LVS: two kit DRCs started together is where KLayout
+    # crashed or hung now and then (checks/kit.py retries that once)
     jobs = {"drc": (signoff.drc, r["gds"], TOP, out / "drc"),
-            "drc_planted": (signoff.drc, sliver, TOP, out / "drc_planted"),
             "lvs": (signoff.lvs, r["gds"], r["cdl"], TOP, out / "lvs"),
+            "drc_planted": (signoff.drc, sliver, TOP, out / "drc_planted"),
             "lvs_planted": (signoff.lvs, cut, r["cdl"], TOP, out / "lvs_planted")}
     with ThreadPoolExecutor(2) as pool:
         futures = {k: pool.submit(timed, r["seconds"], k, *v) for k, v in jobs.items()}

@@ -18,9 +18,9 @@ KIT_MAGICRC = KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 # The kit's run_drc.py / run_lvs.py need a Python with klayout, pandas, docopt.
 KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 # One kit DRC/LVS deck run longer than this is taken as hung, killed and run
-# once more (checks/kit.py). The longest normal run, the abutment array's
-# DRC, takes a few minutes even on two cores.
-KIT_DECK_TIMEOUT_S = 1200
+# once more (checks/kit.py). The longest normal run (a layout DRC) took
+# 110 s on six busy cores.
+KIT_DECK_TIMEOUT_S = 900
 
 LIB_NAME = "ebcml"
 PREFIX = "ebcml_"

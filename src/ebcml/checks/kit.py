@@ -31,12 +31,14 @@ class ToolHung(RuntimeError):
     pass
 
 
-def _run_deck(args, run_dir, what):
-    """Run a kit deck script into run_dir/run.log. KLayout has been seen to
-    hang in a multithreaded deck (idle, output complete up to 'Evaluate
-    switches', for 15+ minutes): a run past tech.KIT_DECK_TIMEOUT_S is
-    killed (with its KLayout children) and run once more from scratch; a
-    second hang is an error. A retry re-runs the same check: nothing is
+def _run_deck(args, run_dir, what, result_glob):
+    """Run a kit deck script into run_dir/run.log. KLayout has been seen,
+    now and then, to hang (idle after 'deep mode is enabled', 15+ minutes)
+    or to crash (exit 11) at the start of the kit's multithreaded maximal
+    DRC table. A run past tech.KIT_DECK_TIMEOUT_S is killed with its
+    KLayout children; a run that ends without its result file
+    (result_glob) is a crash. Either is run once more from scratch; a
+    second failure is an error. A retry re-runs the same check: nothing is
     waived."""
     import os
     import signal
@@ -47,14 +49,17 @@ def _run_deck(args, run_dir, what):
             proc = subprocess.Popen(args, stdout=fh, stderr=subprocess.STDOUT,
                                     start_new_session=True)
             try:
-                proc.wait(timeout=tech.KIT_DECK_TIMEOUT_S)
-                return run_dir
+                rc = proc.wait(timeout=tech.KIT_DECK_TIMEOUT_S)
+                fault = None if list(run_dir.glob(result_glob)) else \
+                    f"ended (exit {rc}) without {result_glob}"
             except subprocess.TimeoutExpired:
                 os.killpg(proc.pid, signal.SIGKILL)
                 proc.wait()
-                print(f"kit {what}: no end after {tech.KIT_DECK_TIMEOUT_S} s "
-                      f"(attempt {attempt}), killed", flush=True)
-    raise ToolHung(f"kit {what} hung twice; see {log}")
+                fault = f"no end after {tech.KIT_DECK_TIMEOUT_S} s, killed"
+        if fault is None:
+            return run_dir
+        print(f"kit {what}: {fault} (attempt {attempt})", flush=True)
+    raise ToolHung(f"kit {what}: {fault} twice; see {log}")
 
 
 def _fresh(run_dir):
@@ -68,7 +73,8 @@ def drc(gds, topcell, run_dir):
     """Kit DRC, extra rules on, no density. Returns [(rule, where)]."""
     run_dir = _run_deck([_python(), str(DRC_SCRIPT), f"--path={gds}",
                          f"--topcell={topcell}", "--no_density",
-                         f"--run_dir={run_dir}"], run_dir, f"DRC of {topcell}")
+                         f"--run_dir={run_dir}"], run_dir, f"DRC of {topcell}",
+                        "*_full.lyrdb")
     log = run_dir / "run.log"
     dbs = list(run_dir.glob("*_full.lyrdb"))
     if not dbs:
@@ -86,7 +92,7 @@ def lvs(gds, cdl, topcell, run_dir, deep=False):
             f"--topcell={topcell}", f"--run_dir={run_dir}"]
     if deep:
         args.append("--run_mode=deep")
-    run_dir = _run_deck(args, run_dir, f"LVS of {topcell}")
+    run_dir = _run_deck(args, run_dir, f"LVS of {topcell}", "*.lvsdb")
     log = run_dir / "run.log"
     dbs = list(run_dir.glob("*.lvsdb"))
     if not dbs:
