@@ -582,6 +582,40 @@ def latch_section(data):
                      f"{d['fo1_ps']:.1f} | {d['fo4_ps']:.1f} | {d['ck_q_ps']:.1f} | "
                      f"{d['toggle_ghz']:.2f} | "
                      f"{f'{len(errs)} errors' if errs else 'none failed'} |")
+    return L + [""] + latch_timing_section()
+
+
+def latch_timing_section():
+    """Setup, hold, pulse width and CK->Z from the Liberty tables
+    (reports/liberty_tables.json, `make liberty`, liberty_latch.py)."""
+    from . import liberty
+    if not liberty.JSON_PATH.exists():
+        return []
+    lib = json.loads(liberty.JSON_PATH.read_text())
+    i = lib["transitions_ps"].index(100.0)
+    j = lib["loads_ff"].index(15.0)
+    k = lib["constraint_transitions_ps"].index(100.0)
+    L = ["### Latch timing (Liberty)", "",
+         "From `make liberty` (reports/liberty_tables.json, "
+         "src/ebcml/liberty_latch.py): CK->Z at 100 ps transition and 15 fF "
+         "a pin; setup and hold at 100 ps data and clock transitions, the "
+         "worse of rising and falling data, per data pin (negative: the data "
+         "may change after / before the closing edge); the shortest clock "
+         "high pulse that captures new data.", "",
+         "| cell | corner | CK->Z rise / fall (ps) | setup (ps) | hold (ps) "
+         "| min pulse high (ps) |", "|---|---|---|---|---|---|"]
+    for n in cells.latch_cells():
+        for c in CORNERS:
+            k_ = lib["cells"][n]["corners"][c]["clock"]
+            a = k_["ck_arc"]
+
+            def worst(kind):
+                return ", ".join(
+                    f"{stem} {max(t[key][k][k] for key in t):.1f}"
+                    for stem, t in k_[kind].items())
+            L.append(f"| {n} | {c} | {a['cell_rise_ps'][i][j]:.1f} / "
+                     f"{a['cell_fall_ps'][i][j]:.1f} | {worst('setup')} | "
+                     f"{worst('hold')} | {k_['min_pulse_width_high_ps']:.1f} |")
     return L + [""]
 
 

@@ -111,6 +111,19 @@ Swing, tail and FO1/FO4 (worst data arc) with the clock held at 1 (transparent),
 | ebcml_xorlatch_1 | slow | 429.00 | 0.243 | 150.8 | 164.2 | 216.6 | 212.6 | 2.12 | none failed |
 | ebcml_xorlatch_1 | fast | 429.00 | 0.365 | 277.6 | 125.5 | 175.8 | 156.1 | 4.22 | none failed |
 
+### Latch timing (Liberty)
+
+From `make liberty` (reports/liberty_tables.json, src/ebcml/liberty_latch.py): CK->Z at 100 ps transition and 15 fF a pin; setup and hold at 100 ps data and clock transitions, the worse of rising and falling data, per data pin (negative: the data may change after / before the closing edge); the shortest clock high pulse that captures new data.
+
+| cell | corner | CK->Z rise / fall (ps) | setup (ps) | hold (ps) | min pulse high (ps) |
+|---|---|---|---|---|---|
+| ebcml_dlatch_1 | typ | 120.0 / 122.1 | D 27.8 | D -22.2 | 84.4 |
+| ebcml_dlatch_1 | slow | 135.7 / 138.5 | D 22.2 | D 2.8 | 90.5 |
+| ebcml_dlatch_1 | fast | 106.7 / 108.4 | D 30.6 | D -25.0 | 76.4 |
+| ebcml_xorlatch_1 | typ | 170.5 / 172.0 | A 16.7, B 72.2 | A -11.1, B -66.7 | 108.6 |
+| ebcml_xorlatch_1 | slow | 198.7 / 200.3 | A 11.1, B 83.3 | A 33.3, B -44.4 | 124.7 |
+| ebcml_xorlatch_1 | fast | 149.1 / 150.3 | A 27.8, B 69.4 | A -22.2, B -66.7 | 98.5 |
+
 ## Per cell: power, matching, layout
 
 Static power = VDD x the cell's supply current (CML draws it at every rate). Matching: 200-sample Monte Carlo of the extracted cell at typ (reports/mc.md; `make mc`): worst input pair's offset sigma, and its margin swing / (3 sigma).
