@@ -53,6 +53,11 @@ def write_text_atomic(path, text):
 # --------------------------------------------------------------------------
 # Bench
 
+def ramp_ps(tr_ps):
+    """Full ramp of an ideal PWL edge with a 20-80 % transition tr_ps."""
+    return tr_ps / (tech.LIB_SLEW_HIGH - tech.LIB_SLEW_LOW)
+
+
 def bench_deck(name, arc, corner, tr_ps, loads_ff, netlist_text):
     """One deck: `arc` of `name` switched by a ramp of 20-80 % transition
     tr_ps, one DUT copy per load of loads_ff (fF on each output pin)."""
@@ -63,7 +68,7 @@ def bench_deck(name, arc, corner, tr_ps, loads_ff, netlist_text):
     bias_text, bias_line = ch._bias()
     v = sim.vdd(corner)
     hi0, lo0 = v, v - tech.SWING_TARGET
-    ramp = tr_ps / (tech.LIB_SLEW_HIGH - tech.LIB_SLEW_LOW) * 1e-12
+    ramp = ramp_ps(tr_ps) * 1e-12
     t1, t2 = tech.LIB_EDGE1_PS * 1e-12, tech.LIB_EDGE2_PS * 1e-12
     shift = ch.pair_shift(name, idx_pin)
     hi, lo = hi0 - shift, lo0 - shift
@@ -210,20 +215,36 @@ def _jobs(netlists, names, corners, only=None):
     return keys, jobs
 
 
-def _run_progress(jobs, quiet=False):
-    """sim.run_many with a progress line per finished deck."""
+def run_calls(calls, quiet=False):
+    """{key: fn()} on cpu_count threads (each fn runs ngspice), with a
+    progress line per finished call."""
     import concurrent.futures
     import os
-    t0, done, res = time.time(), 0, [None] * len(jobs)
+    t0, res = time.time(), {}
     with concurrent.futures.ThreadPoolExecutor(os.cpu_count() or 1) as pool:
-        futs = {pool.submit(sim.run, *j): i for i, j in enumerate(jobs)}
-        for f in concurrent.futures.as_completed(futs):
+        futs = {pool.submit(f): k for k, f in calls.items()}
+        for i, f in enumerate(concurrent.futures.as_completed(futs), 1):
             res[futs[f]] = f.result()
-            done += 1
             if not quiet:
-                print(f"[{time.time() - t0:6.1f} s] {done}/{len(jobs)} "
-                      f"{jobs[futs[f]][1]}", flush=True)
+                k = futs[f]
+                label = " ".join(str(x) for x in k) if isinstance(k, tuple) else k
+                print(f"[{time.time() - t0:6.1f} s] {i}/{len(calls)} {label}",
+                      flush=True)
     return res
+
+
+def arc_tables(rows):
+    """The JSON tables of one arc from its per-transition measurements
+    (analyse / liberty_latch.ck_analyse rows): delays and transitions in
+    ps, energies in fJ, rows = input transitions, columns = loads."""
+    out = {}
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        out[key + "_ps"] = [[round(x * 1e12, 3) for x in r[key]] for r in rows]
+    for key in ("rise_energy", "fall_energy"):
+        out[key + "_fj"] = [[round(x * 1e15, 4) for x in r[key]] for r in rows]
+    out["input_cap_ff"] = round(
+        float(np.mean([r["input_cap"] for r in rows])) * 1e15, 4)
+    return out
 
 
 def measure(netlists, names=None, corners=None, quiet=False):
@@ -231,9 +252,10 @@ def measure(netlists, names=None, corners=None, quiet=False):
     names = list(names or lib_cells())
     corners = list(corners or tech.CORNERS)
     keys, jobs = _jobs(netlists, names, corners)
-    results = _run_progress(jobs, quiet)
-    got = {k: analyse(r[1], len(tech.LIB_LOADS_FF), sim.vdd(k[2]))
-           for k, r in zip(keys, results)}
+    results = run_calls({job: (lambda d=deck, job=job: sim.run(d, job))
+                         for deck, job in jobs}, quiet)
+    got = {k: analyse(results[job][1], len(tech.LIB_LOADS_FF), sim.vdd(k[2]))
+           for k, (_, job) in zip(keys, jobs)}
     from . import datasheet
     data = {"transitions_ps": list(tech.LIB_TRANSITIONS_PS),
             "loads_ff": list(tech.LIB_LOADS_FF),
@@ -250,16 +272,8 @@ def measure(netlists, names=None, corners=None, quiet=False):
                 rows = [got[(n, a, c, i)]
                         for i in range(len(tech.LIB_TRANSITIONS_PS))]
                 arcs[a] = {"positive": bool(rows[0]["positive"]),
-                           "sensitizing": ch.sensitizing(n, a)}
-                for key in ("cell_rise", "cell_fall", "rise_transition",
-                            "fall_transition"):
-                    arcs[a][key + "_ps"] = [[round(x * 1e12, 3)
-                                             for x in r[key]] for r in rows]
-                for key in ("rise_energy", "fall_energy"):
-                    arcs[a][key + "_fj"] = [[round(x * 1e15, 4)
-                                             for x in r[key]] for r in rows]
-                arcs[a]["input_cap_ff"] = round(
-                    float(np.mean([r["input_cap"] for r in rows])) * 1e15, 4)
+                           "sensitizing": ch.sensitizing(n, a),
+                           **arc_tables(rows)}
                 caps.append(arcs[a]["input_cap_ff"])
                 idd += [r["supply_current"] for r in rows]
             cd["corners"][c] = {

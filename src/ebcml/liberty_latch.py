@@ -22,14 +22,9 @@ conservative side, within the stated resolution).
 import numpy as np
 
 from . import cells, characterize as ch, liberty, sim, tech
-from .latch import NEED_V
+from .latch import NEED_V, _levels
 
 EDGE_PS = 20.0      # data edges of the CK->Z bench (not a table index)
-
-
-def _ramp_ps(tr_ps):
-    """Full ramp of an ideal PWL edge with a 20-80 % transition tr_ps."""
-    return tr_ps / (tech.LIB_SLEW_HIGH - tech.LIB_SLEW_LOW)
 
 
 def _pwl(points):
@@ -47,12 +42,6 @@ def _pair_source(tag, nets, edges, value0, hi, lo):
     pts_n = [(t, hi + lo - v) for t, v in pts_p]
     p, n = nets
     return f"V{tag}p {p} 0 pwl({_pwl(pts_p)})\nV{tag}n {n} 0 pwl({_pwl(pts_n)})"
-
-
-def _levels(name, j, corner):
-    v = sim.vdd(corner)
-    s = ch.pair_shift(name, j)
-    return v - s, v - tech.SWING_TARGET - s
 
 
 def _copy(name, k, ports, corner, sources, load_ff, statics, ck_nets=None):
@@ -133,7 +122,7 @@ def ck_deck(name, corner, tr_ps, loads_ff, netlist_text):
     # data value giving Z = 0 first
     d0 = expected_z(name, statics, stem, True) is False
     f0, r1, f1, r2 = tech.LATCH_CK_EDGES_PS
-    ramp = _ramp_ps(tr_ps)
+    ramp = liberty.ramp_ps(tr_ps)
     ck_edges = [(f0, ramp), (r1, ramp), (f1, ramp), (r2, ramp)]
     d_edges = [((f0 + r1) / 2, EDGE_PS), ((f1 + r2) / 2, EDGE_PS)]
     copies = [({j: (d_edges, d0)}, cl, statics) for cl in loads_ff]
@@ -202,21 +191,21 @@ def constraint_deck(name, corner, stem, kind, rising, tr_ck_ps, trials,
     j = [p[:-2] for p, _ in cells.cell(name)["inputs"]].index(stem)
     statics = ch.sensitizing(name, stem)
     close = tech.LATCH_CLOSE_PS
-    copies = [({j: ([(close + x, _ramp_ps(tr_d))], not rising)},
+    copies = [({j: ([(close + x, liberty.ramp_ps(tr_d))], not rising)},
                tech.LATCH_CONSTRAINT_LOAD_FF, statics) for tr_d, x in trials]
     return _deck(name, corner, netlist_text, copies,
                  close + tech.LATCH_SAMPLE_PS + 10,
                  f"{name} {kind} {stem} {'rise' if rising else 'fall'} "
                  f"{corner} ck tr {tr_ck_ps} ps",
-                 shared_ck=([(close, _ramp_ps(tr_ck_ps))], True),
+                 shared_ck=([(close, liberty.ramp_ps(tr_ck_ps))], True),
                  step_ps=tech.LATCH_PASS_FAIL_STEP_PS)
 
 
-def captured(work, n, want):
-    """Per copy: True when its output at the sample time is `want` (a
-    list of bools) by at least NEED_V."""
+def captured(work, n, want, sample_ps=tech.LATCH_CLOSE_PS + tech.LATCH_SAMPLE_PS):
+    """Per copy: True when its output at sample_ps is `want` (a list of
+    bools) by at least NEED_V."""
     w = sim.read_wrdata(work / "wave.txt")
-    ts = (tech.LATCH_CLOSE_PS + tech.LATCH_SAMPLE_PS) * 1e-12
+    ts = sample_ps * 1e-12
     out = []
     for k in range(n):
         d = float(np.interp(ts, w["time"], w[f"dz{k}"]))
@@ -243,6 +232,24 @@ def _boundary(xs, ok, passes_high):
     return xs[i], xs[i + 1]
 
 
+def _round_points(a, b, r):
+    """Trial points of search round r in the bracket (a, b): round 0 spans
+    the range with its ends (they must bracket), later rounds split the
+    bracket's inside."""
+    pts = np.linspace(a, b, tech.LATCH_SEARCH_FIRST) if r == 0 else \
+        np.linspace(a, b, tech.LATCH_SEARCH_SPLIT + 2)[1:-1]
+    return [float(x) for x in pts]
+
+
+def _next_bracket(a, b, xs, ok, r, passes_high):
+    """The bracket after round r: from the trials, plus (after round 0) the
+    old ends with their known outcomes."""
+    if r == 0:
+        return _boundary(xs, ok, passes_high)
+    return _boundary([a] + xs + [b], [not passes_high] + ok + [passes_high],
+                     passes_high)
+
+
 def constraints(netlist_text, name, corner, stem, kind, rising, tr_ck_ps,
                 tr_ds_ps):
     """{tr_d: constraint (ps)} for one clock transition: setup (kind
@@ -257,12 +264,7 @@ def constraints(netlist_text, name, corner, stem, kind, rising, tr_ck_ps,
     for r in range(tech.LATCH_SEARCH_ROUNDS):
         trials, xs = [], {}
         for tr, (a, b) in brackets.items():
-            n = tech.LATCH_SEARCH_FIRST if r == 0 else tech.LATCH_SEARCH_SPLIT
-            # round 0 includes the ends (they must bracket); later rounds
-            # split the bracket's inside
-            pts = np.linspace(a, b, n) if r == 0 else \
-                np.linspace(a, b, n + 2)[1:-1]
-            xs[tr] = [float(x) for x in pts]
+            xs[tr] = _round_points(a, b, r)
             trials += [(tr, x) for x in xs[tr]]
         deck = constraint_deck(name, corner, stem, kind, rising, tr_ck_ps,
                                trials, netlist_text)
@@ -272,14 +274,8 @@ def constraints(netlist_text, name, corner, stem, kind, rising, tr_ck_ps,
         i = 0
         for tr in tr_ds_ps:
             n = len(xs[tr])
-            a, b = brackets[tr]
-            pts, res = [a] + xs[tr] + [b], None
-            if r == 0:
-                pts, res = xs[tr], ok[i:i + n]
-            else:
-                # the old ends keep their known outcomes
-                res = [not passes_high] + ok[i:i + n] + [passes_high]
-            brackets[tr] = _boundary(pts, res, passes_high)
+            brackets[tr] = _next_bracket(*brackets[tr], xs[tr], ok[i:i + n],
+                                         r, passes_high)
             i += n
     # the passing end: setup = -(largest passing x), hold = smallest passing x
     return {tr: (-brackets[tr][0] if kind == "setup" else brackets[tr][1])
@@ -299,7 +295,7 @@ def pulse_deck(name, corner, widths_ps, rising, netlist_text):
     j = [p[:-2] for p, _ in cells.cell(name)["inputs"]].index(stem)
     statics = ch.sensitizing(name, stem)
     f0, r1 = tech.LATCH_CK_EDGES_PS[:2]
-    ramp = _ramp_ps(tech.LATCH_PULSE_TR_PS)
+    ramp = liberty.ramp_ps(tech.LATCH_PULSE_TR_PS)
     copies = [({j: ([((f0 + r1) / 2, EDGE_PS)], not rising),
                 ck: ([(f0, ramp), (r1, ramp), (r1 + wd, ramp)], True)},
                tech.LATCH_CONSTRAINT_LOAD_FF, statics) for wd in widths_ps]
@@ -321,43 +317,18 @@ def min_pulse_width_high(netlist_text, name, corner):
         want = expected_z(name, statics, stem, rising)
         a, b = tech.LATCH_PULSE_RANGE_PS
         for r in range(tech.LATCH_SEARCH_ROUNDS):
-            n = tech.LATCH_SEARCH_FIRST if r == 0 else tech.LATCH_SEARCH_SPLIT
-            ws = [float(x) for x in (np.linspace(a, b, n) if r == 0 else
-                                     np.linspace(a, b, n + 2)[1:-1])]
+            ws = _round_points(a, b, r)
             _, work = sim.run(pulse_deck(name, corner, ws, rising, netlist_text),
                               f"lib-{name}-mpw-{corner}-{int(rising)}-{r}")
-            w = sim.read_wrdata(work / "wave.txt")
-            ts = (r1 + max(ws) + tech.LATCH_SAMPLE_PS) * 1e-12
-            ok = []
-            for k in range(len(ws)):
-                d = float(np.interp(ts, w["time"], w[f"dz{k}"]))
-                ok.append((d > 0) == want and abs(d) >= NEED_V)
-            pts, res = (ws, ok) if r == 0 else ([a] + ws + [b],
-                                                [False] + ok + [True])
-            a, b = _boundary(pts, res, True)
+            ok = captured(work, len(ws), [want] * len(ws),
+                          r1 + max(ws) + tech.LATCH_SAMPLE_PS)
+            a, b = _next_bracket(a, b, ws, ok, r, True)
         out.append(b)
     return max(out)
 
 
 # --------------------------------------------------------------------------
 # Everything of the latches, in parallel
-
-def _pool(calls, quiet=False):
-    """{key: fn()} on cpu_count threads (each fn runs ngspice), with a
-    progress line per finished call."""
-    import concurrent.futures
-    import os
-    import time
-    t0, res = time.time(), {}
-    with concurrent.futures.ThreadPoolExecutor(os.cpu_count() or 1) as pool:
-        futs = {pool.submit(f): k for k, f in calls.items()}
-        for i, f in enumerate(concurrent.futures.as_completed(futs), 1):
-            res[futs[f]] = f.result()
-            if not quiet:
-                print(f"[{time.time() - t0:6.1f} s] latch {i}/{len(calls)} "
-                      f"{' '.join(str(x) for x in futs[f])}", flush=True)
-    return res
-
 
 def measure(netlists, names=None, corners=None, quiet=False):
     """{cell: {corner: clocked-cell figures}}: "ck_arc" (CK->Z tables like
@@ -385,22 +356,13 @@ def measure(netlists, names=None, corners=None, quiet=False):
                                 lambda n=n, c=c, s=stem, k=kind, r=rising, \
                                 tc=tc, nl=nl: constraints(nl, n, c, s, k, r,
                                                           tc, ctr)
-    res = _pool(calls, quiet)
+    res = liberty.run_calls(calls, quiet)
     out = {}
     for n in names:
         out[n] = {}
         for c in corners:
             rows = [res["ck", n, c, i] for i in range(len(trs))]
-            arc = {}
-            for key in ("cell_rise", "cell_fall", "rise_transition",
-                        "fall_transition"):
-                arc[key + "_ps"] = [[round(x * 1e12, 3) for x in r[key]]
-                                    for r in rows]
-            for key in ("rise_energy", "fall_energy"):
-                arc[key + "_fj"] = [[round(x * 1e15, 4) for x in r[key]]
-                                    for r in rows]
-            arc["input_cap_ff"] = round(float(np.mean(
-                [r["input_cap"] for r in rows])) * 1e15, 4)
+            arc = liberty.arc_tables(rows)
             cons = {}
             for kind in ("setup", "hold"):
                 cons[kind] = {}

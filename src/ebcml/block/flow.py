@@ -15,8 +15,8 @@ def out_dir(top):
 
 def run(verilog, top, stages=("pnr", "merge", "drc", "lvs", "sta"), clock=None):
     """Returns a dict of results and "seconds" per stage. clock: (top-level
-    clock ports (P, N), period ns) for timing.run; none: the latch pins'
-    default. Raises FlowError
+    clock ports (P, N), period ns) for timing.run; none: paths reported
+    unconstrained. Raises FlowError
     on a netlist with wrong input levels or a tool that fails to run; check
     results (violations, DRC items, LVS faults) are returned, not raised."""
     out = out_dir(top)

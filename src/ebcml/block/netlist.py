@@ -25,9 +25,9 @@ def generated_modules():
 def complete(text):
     """The netlist text followed by the generated modules it instantiates
     but does not define (what OpenROAD and read() need)."""
-    defined = {m for m, _p, _b in _MODULE.findall(_strip_comments(text))}
-    used = {m for _n, _p, b in _MODULE.findall(_strip_comments(text))
-            for m, _i, _pins in _INSTANCE.findall(b)}
+    modules = _MODULE.findall(_strip_comments(text))
+    defined = {m for m, _p, _b in modules}
+    used = {m for _n, _p, b in modules for m, _i, _pins in _INSTANCE.findall(b)}
     extra = [fn() for m, fn in generated_modules().items()
              if m in used and m not in defined]
     return "\n".join([text] + extra)
