@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all venv views refs test datasheet mc liberty stage-report clean
+.PHONY: all venv views update-views refs test datasheet mc liberty stage-report clean
 all: venv refs views
 
 $(VENV)/.stamp: requirements.txt
@@ -14,14 +14,22 @@ $(VENV)/.stamp: requirements.txt
 	touch $@
 venv: $(VENV)/.stamp
 
-# Copies the reference documents verbatim (with their index).
+# Copies the reference documents verbatim (with their index); a file that
+# is already the same is not touched (make test writes nothing committed).
 refs:
 	mkdir -p docs/refs
-	cp ../shared/refs/* docs/refs/
+	for f in ../shared/refs/*; do cmp -s "$$f" docs/refs/$${f##*/} || cp "$$f" docs/refs/; done
 
-# Layout (build/gds), then LEF and Verilog into lib/ (committed).
+# Layout (build/gds), then every view (LEF, Verilog, Liberty, datasheet and
+# comparison pages, headroom report) into build/views/; the committed ones
+# are not touched (make test compares them with these).
 views: venv
 	$(PY) -m ebcml build
+
+# Regenerates every view and writes it over the committed one (lib/, docs/,
+# reports/): after a change to a writer, a cell or a committed JSON.
+update-views: venv
+	$(PY) -m ebcml update-views
 
 datasheet: views
 	$(PY) -m ebcml datasheet

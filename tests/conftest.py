@@ -23,7 +23,22 @@ _session = {}
 
 
 def pytest_sessionstart(session):
+    from ebcml.views import committed
     _session["t0"] = time.monotonic()
+    _session["views"] = committed.snapshot()
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """make test never writes the committed views (lib/, docs/, reports/):
+    a run that changed one fails, whatever its tests said."""
+    from ebcml.views import committed
+    changed = committed.written(_session["views"], committed.snapshot())
+    if changed:
+        tr = session.config.pluginmanager.get_plugin("terminalreporter")
+        tr.ensure_newline()
+        tr.write_line("FAILED: the test run wrote committed files (make update-views "
+                      "writes them, make test never): " + ", ".join(changed), red=True)
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED
 
 
 def pytest_runtest_logreport(report):

@@ -7,7 +7,6 @@ import pytest
 
 from ebcml import cells, tech
 from ebcml.characterize import bench, dc as dc_benches, delay, sim, toggle as toggle_benches
-from ebcml.views import headroom
 
 LOGIC = cells.logic_cells()
 LOADED = cells.load_cells()       # swing = I x R applies to these
@@ -325,14 +324,11 @@ def test_narrow_tail_fails_mirror(tmp_path):
 
 @pytest.fixture(scope="module")
 def headroom_rows():
-    rows = dc_benches.headroom("slow")
-    headroom.write_headroom_report(rows)       # build/reports/headroom.md
-    return rows
+    return dc_benches.headroom("slow")
 
 
 @pytest.mark.parametrize("depth", [1, 2, 3])
 def test_headroom_table(headroom_rows, depth):
-    assert (tech.BUILD / "reports" / "headroom.md").exists()
     row = next(r for r in headroom_rows if r["depth"] == depth)
     assert row["ok"], (f"depth {depth}: V(T) {row['v_t']:.3f} V < "
                        f"{tech.MIN_TAIL_STACK_V} V at slow")

@@ -1,23 +1,108 @@
-"""LEF and Verilog: the committed files equal what the writers make now,
-the LEF stands on the layout's pin shapes, and the Verilog models behave
-(Icarus) as the cells' truth tables, going x on a non-complementary pair."""
+"""Every committed view equals its regeneration into build/views/ byte
+for byte (make test never writes the committed files: conftest.py fails a
+run that changed lib/, docs/ or reports/), a planted one-figure change of
+each kind of view is caught, the LEF stands on the layout's pin shapes, and
+the Verilog models behave (Icarus) as the cells' truth tables, going x on a
+non-complementary pair."""
+import re
+import shutil
 import subprocess
 
 import pytest
 
-from ebcml import __main__ as cli, cells
+from ebcml import __main__ as cli, cells, tech
 from ebcml.checks import lef_check, verilog_tb
+from ebcml.views import committed
 
 
-def test_committed_lef_is_current(library):
+@pytest.fixture(scope="module")
+def regenerated(library):
+    """Every view written afresh into build/views/ from this session's
+    layout and the committed measurements."""
     lib, _ = library
-    assert cli.LEF_PATH.read_text() == cli.lef_text(lib), \
-        "lib/ebcml.lef is stale: run `make`"
+    shutil.rmtree(committed.BUILD_DIR, ignore_errors=True)
+    committed.write(lib, committed.BUILD_DIR)
+    return committed.BUILD_DIR
 
 
-def test_committed_verilog_is_current():
-    assert cli.VERILOG_PATH.read_text() == cli.verilog_text(), \
-        "lib/ebcml.v is stale: run `make`"
+@pytest.mark.parametrize("view", committed.VIEWS)
+def test_committed_view_equals_regeneration(regenerated, view):
+    assert committed.stale(tech.REPO, regenerated, [view]) == []
+
+
+def _plant(tmp_path, rel, pattern, change):
+    """A copy of the committed views with the first match of pattern in
+    `rel` replaced by change(match); returns the copy's root."""
+    for v in committed.VIEWS:
+        (tmp_path / v).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(tech.REPO / v, tmp_path / v)
+    text = (tmp_path / rel).read_text()
+    m = re.search(pattern, text, re.M)
+    assert m, (rel, pattern)
+    new = change(m)
+    assert new != m.group(0)
+    (tmp_path / rel).write_text(text[:m.start()] + new + text[m.end():])
+    return tmp_path
+
+
+def _last_digit_up(s):
+    """s with its last digit one higher (9 -> 8): the smallest change of
+    the written figure."""
+    i = max(i for i, ch in enumerate(s) if ch.isdigit())
+    return s[:i] + ("8" if s[i] == "9" else str(int(s[i]) + 1)) + s[i + 1:]
+
+
+PLANTS = {
+    # one RECT coordinate 0.005 um off
+    "lef-rect": (committed.LEF, r"RECT (\S+) ",
+                 lambda m: f"RECT {float(m[1]) + 0.005:.3f} "),
+    # one NLDM table entry changed in its last digit, each corner
+    **{f"liberty-{c}": (rel, r'values \("([\d.]+)', lambda m: _last_digit_up(m.group(0)))
+       for rel, c in zip(committed.LIBERTY, tech.CORNERS)},
+    # one specify value
+    "verilog-specify": (committed.VERILOG, r"specparam t_rise = [\d.]+",
+                        lambda m: _last_digit_up(m.group(0))),
+    # one figure of the datasheet page (ebcml_buf_1's typ swing)
+    "datasheet-figure": (committed.DATASHEET, r"^\| ebcml_buf_1 \| [\d.]+ \| [\d.]+",
+                         lambda m: _last_digit_up(m.group(0))),
+    # ebcml_buf_1's typ FO1 delay on the comparison page
+    "comparison-figure": (committed.COMPARISON, r"^\| ebcml_buf_1 \| CML \| self \| [\d.]+",
+                          lambda m: _last_digit_up(m.group(0))),
+    # V(T) of the one-level stack at slow
+    "headroom-figure": (committed.HEADROOM, r"^\| 1 \| [\d.]+ \| [\d.]+ \| [\d.]+",
+                        lambda m: _last_digit_up(m.group(0))),
+}
+
+
+@pytest.mark.parametrize("plant", PLANTS)
+def test_planted_view_change_fails(tmp_path, regenerated, plant):
+    rel, pattern, change = PLANTS[plant]
+    root = _plant(tmp_path, rel, pattern, change)
+    faults = committed.stale(root, regenerated)
+    assert len(faults) == 1 and faults[0].startswith(f"{rel}: "), faults
+
+
+def test_planted_missing_view_fails(tmp_path, regenerated):
+    root = _plant(tmp_path, committed.LEF, r"RECT (\S+) ",
+                  lambda m: f"RECT {float(m[1]) + 0.005:.3f} ")
+    (root / committed.HEADROOM).unlink()
+    assert [f.split(":")[0] for f in committed.stale(root, regenerated)] == \
+        [committed.LEF, committed.HEADROOM]
+
+
+def test_written_names_a_changed_file(tmp_path):
+    """The guard of conftest.py: a snapshot of the committed view folders
+    names a file changed, added or removed between two snapshots."""
+    for d in committed.COMMITTED_DIRS:
+        (tmp_path / d).mkdir()
+        (tmp_path / d / "a.txt").write_text("1")
+    before = committed.snapshot(tmp_path)
+    assert committed.written(before, committed.snapshot(tmp_path)) == []
+    (tmp_path / "lib" / "a.txt").write_text("2")
+    (tmp_path / "docs" / "b.txt").write_text("new")
+    (tmp_path / "reports" / "a.txt").unlink()
+    assert committed.written(before, committed.snapshot(tmp_path)) == \
+        ["docs/b.txt", "lib/a.txt", "reports/a.txt"]
 
 
 def test_lef_pins_on_layout_shapes(library):

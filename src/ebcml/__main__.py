@@ -1,6 +1,11 @@
 """python -m ebcml COMMAND: the library's flows.
 
-  build        draw every cell (build/gds), write lib/ebcml.lef and lib/ebcml.v
+  build        draw every cell (build/gds) and write every view (LEF,
+               Verilog, Liberty, datasheet and comparison pages, headroom
+               report) into build/views/; the committed files stay as they are
+  update-views the same, then write each view over the committed one (lib/,
+               docs/, reports/): after a change of a writer, a cell or a
+               committed JSON
   datasheet    simulate the extracted cells: reports/datasheet.json,
                docs/datasheet.md (--markdown-only: re-write the page from the
                committed JSON), the README table, docs/comparison.md,
@@ -17,59 +22,27 @@
   prbs-eye     the eye at the sweep's highest typ clock (reports/prbs7_eye.json)
   picture      PNG of one built cell (default ebcml_buf_1) into docs/img/"""
 import json
+import os
 import time
 
 from . import cells, tech
+from .views import committed
+from .views.committed import typ_delays  # noqa: F401  (the Verilog's delays; tests use it)
 from .views.files import write_all, write_text_atomic
 
-LIB_DIR = tech.REPO / "lib"
-LEF_PATH = LIB_DIR / f"{tech.LIB_NAME}.lef"
-VERILOG_PATH = LIB_DIR / f"{tech.LIB_NAME}.v"
-DATASHEET_JSON = tech.REPO / "reports" / "datasheet.json"
+LEF_PATH = tech.REPO / committed.LEF
+VERILOG_PATH = tech.REPO / committed.VERILOG
 
 
-def typ_delays():
-    """Verilog specify delays: typ FO1 delay of each logic cell and latch
-    (D -> Z; a latch also ck_q, CK -> Z) from the committed datasheet
-    (reports/datasheet.json, written by `make datasheet` from our own
-    ngspice runs on the extracted cells)."""
-    if not DATASHEET_JSON.exists():
-        raise SystemExit(f"{DATASHEET_JSON} missing: run `make datasheet` first")
-    data = json.loads(DATASHEET_JSON.read_text())
-    out = {}
-    for n in cells.logic_cells() + cells.latch_cells():
-        if n not in data:
-            raise SystemExit(f"{DATASHEET_JSON} has no entry for {n}: run `make datasheet`")
-        d = data[n]["typ"]["fo1_ps"]
-        out[n] = {"rise": d, "fall": d}
-        if n in cells.latch_cells():
-            # a latch's clock-to-output delay, measured apart from D -> Z
-            if "ck_q_ps" not in data[n]["typ"]:
-                raise SystemExit(f"{DATASHEET_JSON}: latch {n} has no typ "
-                                 "ck_q_ps (clock to Z): run `make datasheet`")
-            out[n]["ck_q"] = data[n]["typ"]["ck_q_ps"]
-    return out
-
-
-def lef_text(lib):
-    from .views import lef
-    return lef.library(lib, list(cells.CELLS))
-
-
-def verilog_text():
-    from .compositions import COMPOSITIONS
-    from .views import verilog
-    return (verilog.library(list(cells.CELLS), typ_delays()) + "\n" +
-            "\n".join(verilog.composition(n, c) for n, c in COMPOSITIONS.items()))
-
-
-def build():
+def build(root=committed.BUILD_DIR):
+    """Every cell drawn, every view written under root (build/views/, or
+    the repository itself for update-views)."""
     from .layout import build as layout_build
     t = time.time()
     lib, _ = layout_build.build_all()
-    write_text_atomic(LEF_PATH, lef_text(lib))
-    write_text_atomic(VERILOG_PATH, verilog_text())
-    print(f"built {len(cells.CELLS)} cells, {LEF_PATH.name}, {VERILOG_PATH.name} "
+    paths = committed.write(lib, root)
+    where = "the repository" if root == tech.REPO else root.relative_to(tech.REPO)
+    print(f"built {len(cells.CELLS)} cells; wrote {len(paths)} views into {where} "
           f"in {time.time() - t:.1f} s")
 
 
@@ -97,8 +70,7 @@ def datasheet(jobs=None, markdown_only=False, names=None):
     from .characterize import bench, figures
     from .views import datasheet as page
     if markdown_only:
-        text = page.markdown(figures.load(), page.reference_figures(), page.generating_run_s())
-        write_all({page.MD_PATH: text.encode()})
+        write_text_atomic(page.MD_PATH, committed.datasheet_text())
         print(f"wrote {page.MD_PATH.relative_to(tech.REPO)}")
         return
     t0 = time.time()
@@ -107,14 +79,15 @@ def datasheet(jobs=None, markdown_only=False, names=None):
     netlists = bench.extracted_netlists(with_partners(names) if names else None)
     refs = page.reference_figures()
     data, extra = figures.measure(netlists, jobs, names=names)
-    wall = time.time() - t0
+    run = {"wall_s": round(time.time() - t0), "cores": os.cpu_count()}
     if names:
         # merged: every other cell keeps its committed entry, the page its
         # generating run's time and the waveform of its own run
-        data, wall = {**figures.load(), **data}, page.generating_run_s()
+        data, run = {**figures.load(), **data}, committed.runs().get("datasheet")
         data = {n: data[n] for n in cells.CELLS if n in data}
     outputs = {figures.JSON_PATH: (json.dumps(data, indent=2) + "\n").encode(),
-               page.MD_PATH: page.markdown(data, refs, wall).encode(),
+               **({} if names else committed.run_output("datasheet", **run)),
+               page.MD_PATH: page.markdown(data, refs, run).encode(),
                page.TAIL_PNG: page.tail_png(data),
                **page.cell_pictures()}
     if extra:
@@ -127,16 +100,7 @@ def datasheet(jobs=None, markdown_only=False, names=None):
 def headroom():
     """reports/headroom.md: at slow, each family's stacked levels (at its
     buffer's size) and its three-level latches."""
-    from .characterize import dc
-    from .views import headroom as report
-    families = []
-    for drive, roles in cells.FAMILY_CELLS.items():
-        units = cells.cell(roles["buffer"])["units"]
-        families.append(report.stack_markdown(dc.headroom("slow", drive=drive, units=units))
-                        + "".join(report.headroom_markdown(dc.transparent_headroom(n), n)
-                                  for n in cells.latch_cells()
-                                  if cells.drive(n) == drive and cells.cell(n)["levels"] == 3))
-    write_text_atomic(tech.REPO / "reports" / "headroom.md", "\n".join(families))
+    write_text_atomic(tech.REPO / committed.HEADROOM, committed.headroom_text())
 
 
 def compare():
@@ -144,7 +108,8 @@ def compare():
     from .views import comparison
     t0 = time.time()
     res = kit_compare.compute()
-    outs = comparison.outputs(res, time.time() - t0)
+    wall = round(time.time() - t0, 1)
+    outs = {**comparison.outputs(res, wall), **committed.run_output("comparison", wall_s=wall)}
     write_all(outs)
     wrote(outs)
     print(f"comparison done in {time.time() - t0:.1f} s")
@@ -226,7 +191,7 @@ def prbs_eye():
           f"{demo._verdict(out['z_ok'])}; wrote {demo.EYE_JSON}, {demo.IMG / demo.EYE_TOP_PNG}")
 
 
-COMMANDS = ["build", "datasheet", "liberty", "mc", "compare", "prbs-sweep", "prbs-eye", "picture"]
+COMMANDS = ["build", "update-views", "datasheet", "liberty", "mc", "compare", "prbs-sweep", "prbs-eye", "picture"]
 
 
 def main(argv):
@@ -253,6 +218,8 @@ def main(argv):
         raise cli.Usage("--markdown-only and --jobs go with datasheet")
     if args.command == "build":
         build()
+    elif args.command == "update-views":
+        build(tech.REPO)
     elif args.command == "datasheet":
         from .views import readme_table
         datasheet(args.jobs, args.markdown_only, names)

@@ -29,13 +29,6 @@ def stack_markdown(rows):
     return "\n".join(lines) + "\n"
 
 
-def write_headroom_report(rows, path=None):
-    path = path or tech.BUILD / "reports" / "headroom.md"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(stack_markdown(rows))
-    return path
-
-
 def headroom_markdown(rows, name="ebcml_xorlatch_1", corner="slow"):
     """A section for reports/headroom.md from transparent_headroom rows."""
     L = ["", f"## {name}, transparent (clock at 1), {corner}, hand CDL", "",
