@@ -27,8 +27,13 @@ fails with `nokit`.
 `make` creates `.venv` (Python 3.11, versions pinned in `requirements.txt`:
 PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell, pdkmaster-io-klayout, klayout,
 numpy, matplotlib, pytest), copies `../shared/refs` verbatim into
-`docs/refs/`, draws every cell into `build/gds/` and writes `lib/ebcml.lef`
-and `lib/ebcml.v`. `make liberty` (about 45 minutes on 8 cores) re-measures
+`docs/refs/`, draws every cell into `build/gds/` and writes every view into
+`build/views/` (the LEF, the Verilog, the three Liberty files from the
+committed tables, `docs/datasheet.md` and `docs/comparison.md` from their
+JSON, `reports/headroom.md`). `make test` compares each committed view with
+such a regeneration byte by byte and never writes `lib/`, `docs/` or
+`reports/` (a run that does fails); `make update-views` writes the
+regenerated views over the committed ones, after a real change. `make liberty` (about 45 minutes on 8 cores) re-measures
 the NLDM tables (5 input transitions x 5 loads, every arc, typ/slow/fast) on
 the extracted cells into `reports/liberty_tables.json` and writes
 `lib/ebcml_typ.lib`, `lib/ebcml_slow.lib`, `lib/ebcml_fast.lib`: delays,
