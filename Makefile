@@ -2,15 +2,29 @@
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
+# Nothing is written to HOME: matplotlib's and KLayout's configuration live
+# under build/ (pip keeps no cache: --no-cache-dir below).
+export MPLCONFIGDIR := $(CURDIR)/build/home/matplotlib
+export KLAYOUT_HOME := $(CURDIR)/build/home/klayout
 
 .PHONY: all venv views update-views refs test datasheet mc liberty stage-report clean
 all: venv refs views
 
-$(VENV)/.stamp: requirements.txt
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+# The pinned packages, then the project itself (pyproject.toml), editable
+# (src/ebcml stays where it is), with the venv's own setuptools (pinned in
+# requirements.txt): `python -m ebcml...` and the console commands
+# (ebcml, ebcml-block, ...) then run with the venv alone, no PYTHONPATH.
+# pip runs `rustc --version` for its user-agent string; the machine's rustc
+# is rustup's proxy, which writes ~/.rustup: pip runs without cargo's bin
+# folders on its PATH.
+empty :=
+PIP_PATH := $(subst $(empty) $(empty),:,$(filter-out %cargo/bin,$(subst :, ,$(PATH))))
+PIP := PATH="$(PIP_PATH)" $(VENV)/bin/pip -q --disable-pip-version-check --no-cache-dir
+$(VENV)/.stamp: requirements.txt pyproject.toml
+	PATH="$(PIP_PATH)" $(PYTHON) -m venv $(VENV)
+	$(PIP) install -r requirements.txt
+	$(PIP) install --no-build-isolation --no-deps -e .
 	touch $@
 venv: $(VENV)/.stamp
 

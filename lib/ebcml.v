@@ -1,6 +1,13 @@
 // ebcml_buf_1: Z = A (CML buffer)
 `timescale 1ps/1fs
-module ebcml_buf_1 (A_P, A_N, Z_P, Z_N);
+module ebcml_buf_1 (A_P, A_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   output Z_P, Z_N;
   wire valid = ((A_P ^ A_N) === 1'b1);
@@ -18,7 +25,14 @@ endmodule
 
 // ebcml_buf_2: Z = A (CML buffer)
 `timescale 1ps/1fs
-module ebcml_buf_2 (A_P, A_N, Z_P, Z_N);
+module ebcml_buf_2 (A_P, A_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   output Z_P, Z_N;
   wire valid = ((A_P ^ A_N) === 1'b1);
@@ -36,7 +50,14 @@ endmodule
 
 // ebcml_lsbuf_1: Z = A, outputs one level step (0.20 V) down: drives level-2 inputs
 `timescale 1ps/1fs
-module ebcml_lsbuf_1 (A_P, A_N, Z_P, Z_N);
+module ebcml_lsbuf_1 (A_P, A_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   output Z_P, Z_N;
   wire valid = ((A_P ^ A_N) === 1'b1);
@@ -54,7 +75,14 @@ endmodule
 
 // ebcml_ls2buf_1: Z = A, outputs two level steps (0.40 V) down: drives level-3 inputs
 `timescale 1ps/1fs
-module ebcml_ls2buf_1 (A_P, A_N, Z_P, Z_N);
+module ebcml_ls2buf_1 (A_P, A_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   output Z_P, Z_N;
   wire valid = ((A_P ^ A_N) === 1'b1);
@@ -72,7 +100,14 @@ endmodule
 
 // ebcml_and2_1: Z = A & B (Z_N: NAND2)
 `timescale 1ps/1fs
-module ebcml_and2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
+module ebcml_and2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   input B_P, B_N;
   output Z_P, Z_N;
@@ -95,7 +130,14 @@ endmodule
 
 // ebcml_or2_1: Z = A | B (Z_N: NOR2)
 `timescale 1ps/1fs
-module ebcml_or2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
+module ebcml_or2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   input B_P, B_N;
   output Z_P, Z_N;
@@ -118,7 +160,14 @@ endmodule
 
 // ebcml_and3_1: Z = A & B & C (Z_N: NAND3)
 `timescale 1ps/1fs
-module ebcml_and3_1 (A_P, A_N, B_P, B_N, C_P, C_N, Z_P, Z_N);
+module ebcml_and3_1 (A_P, A_N, B_P, B_N, C_P, C_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   input B_P, B_N;
   input C_P, C_N;
@@ -146,7 +195,14 @@ endmodule
 
 // ebcml_ao21_1: Z = A1 & A2 | B (Z_N: AOI21)
 `timescale 1ps/1fs
-module ebcml_ao21_1 (A1_P, A1_N, A2_P, A2_N, B_P, B_N, Z_P, Z_N);
+module ebcml_ao21_1 (A1_P, A1_N, A2_P, A2_N, B_P, B_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A1_P, A1_N;
   input A2_P, A2_N;
   input B_P, B_N;
@@ -174,7 +230,14 @@ endmodule
 
 // ebcml_oa21_1: Z = (A1 | A2) & B (Z_N: OAI21)
 `timescale 1ps/1fs
-module ebcml_oa21_1 (A1_P, A1_N, A2_P, A2_N, B_P, B_N, Z_P, Z_N);
+module ebcml_oa21_1 (A1_P, A1_N, A2_P, A2_N, B_P, B_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A1_P, A1_N;
   input A2_P, A2_N;
   input B_P, B_N;
@@ -202,7 +265,14 @@ endmodule
 
 // ebcml_xor2_1: Z = A ^ B (Z_N: XNOR2)
 `timescale 1ps/1fs
-module ebcml_xor2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N);
+module ebcml_xor2_1 (A_P, A_N, B_P, B_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   input B_P, B_N;
   output Z_P, Z_N;
@@ -225,7 +295,14 @@ endmodule
 
 // ebcml_mux2_1: Z = S ? A1 : A0
 `timescale 1ps/1fs
-module ebcml_mux2_1 (A0_P, A0_N, A1_P, A1_N, S_P, S_N, Z_P, Z_N);
+module ebcml_mux2_1 (A0_P, A0_N, A1_P, A1_N, S_P, S_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A0_P, A0_N;
   input A1_P, A1_N;
   input S_P, S_N;
@@ -253,7 +330,14 @@ endmodule
 
 // ebcml_dlatch_1: D latch: Z = D while CK = 1, holds while CK = 0
 `timescale 1ps/1fs
-module ebcml_dlatch_1 (D_P, D_N, CK_P, CK_N, Z_P, Z_N);
+module ebcml_dlatch_1 (D_P, D_N, CK_P, CK_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input D_P, D_N;
   input CK_P, CK_N;
   output Z_P, Z_N;
@@ -281,7 +365,14 @@ endmodule
 
 // ebcml_xorlatch_1: XOR latch: Z = A ^ B while CK = 1, holds while CK = 0
 `timescale 1ps/1fs
-module ebcml_xorlatch_1 (A_P, A_N, B_P, B_N, CK_P, CK_N, Z_P, Z_N);
+module ebcml_xorlatch_1 (A_P, A_N, B_P, B_N, CK_P, CK_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   input B_P, B_N;
   input CK_P, CK_N;
@@ -314,7 +405,14 @@ endmodule
 
 // ebcml_buf_10: Z = A (fast buffer, 1 mA)
 `timescale 1ps/1fs
-module ebcml_buf_10 (A_P, A_N, Z_P, Z_N);
+module ebcml_buf_10 (A_P, A_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   output Z_P, Z_N;
   wire valid = ((A_P ^ A_N) === 1'b1);
@@ -332,7 +430,14 @@ endmodule
 
 // ebcml_buf_20: Z = A (fast buffer, 2 mA)
 `timescale 1ps/1fs
-module ebcml_buf_20 (A_P, A_N, Z_P, Z_N);
+module ebcml_buf_20 (A_P, A_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   output Z_P, Z_N;
   wire valid = ((A_P ^ A_N) === 1'b1);
@@ -350,7 +455,14 @@ endmodule
 
 // ebcml_lsbuf_10: Z = A, outputs one fast level step (0.10 V) down: drives fast level-2 inputs
 `timescale 1ps/1fs
-module ebcml_lsbuf_10 (A_P, A_N, Z_P, Z_N);
+module ebcml_lsbuf_10 (A_P, A_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   output Z_P, Z_N;
   wire valid = ((A_P ^ A_N) === 1'b1);
@@ -368,7 +480,14 @@ endmodule
 
 // ebcml_ls2buf_10: Z = A, outputs two fast level steps (0.20 V) down: drives fast level-3 inputs
 `timescale 1ps/1fs
-module ebcml_ls2buf_10 (A_P, A_N, Z_P, Z_N);
+module ebcml_ls2buf_10 (A_P, A_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   output Z_P, Z_N;
   wire valid = ((A_P ^ A_N) === 1'b1);
@@ -386,7 +505,14 @@ endmodule
 
 // ebcml_ckbuf_40: clock buffer: Z = A one fast level step down, drives four fast D-latch clock pairs
 `timescale 1ps/1fs
-module ebcml_ckbuf_40 (A_P, A_N, Z_P, Z_N);
+module ebcml_ckbuf_40 (A_P, A_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   output Z_P, Z_N;
   wire valid = ((A_P ^ A_N) === 1'b1);
@@ -404,7 +530,14 @@ endmodule
 
 // ebcml_ck2buf_40: clock buffer: Z = A two fast level steps down, drives four fast XOR-latch clock pairs
 `timescale 1ps/1fs
-module ebcml_ck2buf_40 (A_P, A_N, Z_P, Z_N);
+module ebcml_ck2buf_40 (A_P, A_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   output Z_P, Z_N;
   wire valid = ((A_P ^ A_N) === 1'b1);
@@ -422,7 +555,14 @@ endmodule
 
 // ebcml_or2_10: Z = A | B (Z_N: NOR2), fast
 `timescale 1ps/1fs
-module ebcml_or2_10 (A_P, A_N, B_P, B_N, Z_P, Z_N);
+module ebcml_or2_10 (A_P, A_N, B_P, B_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   input B_P, B_N;
   output Z_P, Z_N;
@@ -445,7 +585,14 @@ endmodule
 
 // ebcml_mux2_10: Z = S ? A1 : A0, fast
 `timescale 1ps/1fs
-module ebcml_mux2_10 (A0_P, A0_N, A1_P, A1_N, S_P, S_N, Z_P, Z_N);
+module ebcml_mux2_10 (A0_P, A0_N, A1_P, A1_N, S_P, S_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A0_P, A0_N;
   input A1_P, A1_N;
   input S_P, S_N;
@@ -473,7 +620,14 @@ endmodule
 
 // ebcml_dlatch_10: fast D latch: Z = D while CK = 1, holds while CK = 0
 `timescale 1ps/1fs
-module ebcml_dlatch_10 (D_P, D_N, CK_P, CK_N, Z_P, Z_N);
+module ebcml_dlatch_10 (D_P, D_N, CK_P, CK_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input D_P, D_N;
   input CK_P, CK_N;
   output Z_P, Z_N;
@@ -501,7 +655,14 @@ endmodule
 
 // ebcml_xorlatch_10: fast XOR latch: Z = A ^ B while CK = 1, holds while CK = 0
 `timescale 1ps/1fs
-module ebcml_xorlatch_10 (A_P, A_N, B_P, B_N, CK_P, CK_N, Z_P, Z_N);
+module ebcml_xorlatch_10 (A_P, A_N, B_P, B_N, CK_P, CK_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   input B_P, B_N;
   input CK_P, CK_N;
@@ -534,7 +695,14 @@ endmodule
 
 // ebcml_csf_1: clock source follower (the paper's): Z = A one V_GS lower
 `timescale 1ps/1fs
-module ebcml_csf_1 (A_P, A_N, Z_P, Z_N);
+module ebcml_csf_1 (A_P, A_N, Z_P, Z_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
   output Z_P, Z_N;
   wire valid = ((A_P ^ A_N) === 1'b1);
@@ -552,23 +720,51 @@ endmodule
 
 // ebcml_bias: bias reference: makes VBN for tail units of 100 uA
 `timescale 1ps/1fs
-module ebcml_bias ();
+module ebcml_bias (
+`ifdef USE_POWER_PINS
+  VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
 endmodule
 
 // ebcml_term: load termination: rppd from A_P and A_N to VDD
 `timescale 1ps/1fs
-module ebcml_term (A_P, A_N);
+module ebcml_term (A_P, A_N
+`ifdef USE_POWER_PINS
+  , VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
   input A_P, A_N;
 endmodule
 
 // ebcml_tap: substrate tap to VSS
 `timescale 1ps/1fs
-module ebcml_tap ();
+module ebcml_tap (
+`ifdef USE_POWER_PINS
+  VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
 endmodule
 
 // ebcml_fill: fill: carries VDD, VSS and VBN rails, no taps
 `timescale 1ps/1fs
-module ebcml_fill ();
+module ebcml_fill (
+`ifdef USE_POWER_PINS
+  VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
 endmodule
 
 // ebcml_and4_c: Z = A & B & C & D (Z_N: NAND4) (composition of our cells)

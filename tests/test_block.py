@@ -206,8 +206,8 @@ def test_sta_reports_the_logic_chain(block):
 
 
 def test_planted_netlist_without_timing_fails_sta(tmp_path):
-    """Only cells without Liberty timing: a path of zero delay through a
-    black box, and that is an error."""
+    """Only cells without timing arcs (the termination: a Liberty cell
+    with input pins and no arc): no path at all, and that is an error."""
     v = tmp_path / "t.v"
     v.write_text("module t (a_p, a_n);\n  input a_p, a_n;\n"
                  "  ebcml_term u0 (.A_P(a_p), .A_N(a_n));\nendmodule\n")

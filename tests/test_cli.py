@@ -17,9 +17,10 @@ CASES = tech.REPO / "tests" / "cases"
 
 
 def run(*args, code=None):
+    """The entry as the venv runs it: the installed package, no PYTHONPATH."""
     cmd = [sys.executable, "-m", *args] if code is None else [sys.executable, "-c", code]
-    return subprocess.run(cmd, capture_output=True, text=True, cwd=tech.REPO, timeout=120,
-                          env=dict(os.environ, PYTHONPATH=str(tech.REPO / "src")))
+    env = {k: v for k, v in os.environ.items() if k != "PYTHONPATH"}
+    return subprocess.run(cmd, capture_output=True, text=True, cwd=tech.REPO, timeout=120, env=env)
 
 
 def one_line_faults(r, *names):

@@ -10,10 +10,11 @@ import sys
 
 import pytest
 
-from ebcml import cells, prbs, tech
-from ebcml.compositions import COMPOSITIONS
+from ebcml import cells, tech
+from ebcml.checks import views_present as vp
 
 import gaps
+import test_release as release      # its cell lists and checks (no test_* name imported)
 
 TESTS = tech.REPO / "tests"
 
@@ -63,7 +64,6 @@ def measured():
     for cell, corner, *_, ps in gaps.transitions_outside_index():
         index[cell] = max(index.get(cell, 0), ps)
     spice = (tech.REPO / "reports" / "prbs7_spice.json").read_text()
-    ecl = [p for p in (tech.REPO / "cdl").glob("*.cdl") if "npn13G2" in p.read_text()]
     return {
         "prbs7-rate": f"{rate['typ']:.2f} Gb/s typ, {rate['slow']:.2f} Gb/s slow",
         "prbs7-vs-cmos": f"{rate['typ']:.2f} vs {cmos['typ']:.2f} Gb/s typ, "
@@ -93,13 +93,12 @@ def measured():
         "fast-replica-bias": "ebcml_buf_10 " + " / ".join(f"{v:.3f}" for v in swing.values())
                              + " V (typ / slow / fast) on the shared VBN",
         "lib-transition-index": ", ".join(f"{c} {v:.0f} ps" for c, v in index.items()) or "inside",
-        "hard-cells": "compositions only: " + ", ".join(COMPOSITIONS),
-        "ecl-set": "no ECL cell" if not ecl else ", ".join(p.stem for p in ecl),
-        "eye-trigger": "pattern trigger (/32) only, no EYE input"
-                       if "EYE_P" not in prbs.verilog_text() else "EYE input",
-        "cml-cmos-converters": "none" if not any(
-            (tech.REPO / "cdl" / f"{n}.cdl").exists()
-            for n in ("ebcml_cmos2cml_1", "ebcml_cml2cmos_1")) else "some",
+        "hard-cells": vp.describe(release.HARD_CELLS),
+        "cml-cmos-converters": vp.describe(release.CONVERTERS),
+        **{row: vp.describe([n]) for row, n in release.ECL_CELLS.items()},
+        "ecl-supply": "; ".join(release.ecl_operating_point_faults()) or "stated",
+        "ecl-prbs7": release.ecl_demonstrator_measured(),
+        "eye-trigger": release.trigger_measured(),
     }
 
 

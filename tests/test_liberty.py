@@ -1,5 +1,6 @@
-"""Liberty (src/ebcml/characterize/delay.py, latch_timing.py; views/liberty.py): committed .lib files equal the writer's
-output from the committed tables, OpenSTA reads them, the index covers the
+"""Liberty (src/ebcml/characterize/delay.py, latch_timing.py; views/liberty.py;
+the committed .lib files equal their regeneration: tests/test_views.py): the
+writer follows the tables, OpenSTA reads them, the index covers the
 cells' own FO1..FO4 loads, and one arc per cell re-simulated from scratch
 on the extracted cell lies within tech.LIB_RESIM_TOL of its table entry."""
 import copy
@@ -74,12 +75,6 @@ def test_table_entries_positive(data, name):
            for key in ("cell_rise_ps", "cell_fall_ps", "rise_transition_ps", "fall_transition_ps")
            if np.min(t[key]) <= 0]
     assert bad == []
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_committed_lib_equals_writer(data, corner):
-    assert liberty.lib_path(corner).read_text() == \
-        liberty.liberty_text(data, corner)
 
 
 def vbn_faults(text, corner):

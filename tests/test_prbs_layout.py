@@ -121,7 +121,8 @@ def timed(tiled):
 
 def test_prbs7_sta_times_every_logic_cell(timed):
     for s, _ in timed.values():
-        assert set(s["black_boxes"]) <= {"ebcml_bias", "ebcml_tap", "ebcml_fill"}
+        # the support cells (bias, tap, fill) have Liberty cells too
+        assert s["black_boxes"] == []
 
 
 def test_prbs7_sta_both_clock_phases(timed):

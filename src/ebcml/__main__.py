@@ -120,6 +120,12 @@ def liberty(names=None):
     from .characterize import bench, liberty_tables
     from .views import liberty as lib
     t0 = time.time()
+    if names and not set(names) & set(cells.lib_cells()):
+        # support cells only (bias, term, tap, fill): their section of the
+        # tables, seconds instead of the whole run
+        for p in liberty_tables.update_support():
+            print(f"wrote {p}")
+        return
     measured = names or cells.lib_cells()
     print(f"liberty: extracting {len(measured)} cells", flush=True)
     netlists = bench.extracted_netlists(with_partners(measured))

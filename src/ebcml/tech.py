@@ -371,6 +371,10 @@ LIB_EDGE1_PS, LIB_EDGE2_PS, LIB_STOP_PS = 100.0, 3100.0, 6100.0
 LIB_STEP_PS = 2.0                          # tran step (= max step) of the bench
 LIB_RESIM_TOL = 0.10                       # re-simulated arc vs table entry
 LIB_RESIM_POINT = (2, 2)                   # (transition, load) index re-run
+# The termination's Liberty pin capacitance comes from an AC run at this
+# frequency (characterize/liberty_tables.term_cap_ff): the kit's rppd model
+# lumps its capacitance at the terminals, flat from 10 MHz to 20 GHz.
+TERM_CAP_FREQ_HZ = 1e9
 # Latches (src/ebcml/characterize/latch_timing.py). CK->Z bench clock crossings (ps):
 # close, open (output rises), close, open (output falls); 2 ns after each
 # opening leaves the slowest edge (slow, 500 ps ramp, 200 fF) settled.

@@ -1,7 +1,7 @@
 """The Liberty writer: lib/ebcml_<corner>.lib from
 reports/liberty_tables.json only (characterize.liberty_tables measures it),
-so the files regenerate cheaply; VBN's voltage from the datasheet's bias
-cell figures."""
+so the files regenerate cheaply; VBN's voltage, the support cells' areas
+and the bias cell's current from the datasheet (reports/datasheet.json)."""
 import itertools
 import json
 
@@ -17,10 +17,45 @@ CONSTRAINT_TEMPLATE = "ebcml_constraint_3x3"
 ENERGY_TEMPLATE = "ebcml_energy_5x5"
 
 
+def datasheet():
+    """The committed datasheet figures (reports/datasheet.json)."""
+    return json.loads(DATASHEET_JSON.read_text())
+
+
 def bias_vbn(corner):
     """VBN (V) the bias cell makes at a corner: its extracted DC operating
     point in the datasheet (`make datasheet`)."""
-    return json.loads(DATASHEET_JSON.read_text())["ebcml_bias"][corner]["vbn_v"]
+    return datasheet()["ebcml_bias"][corner]["vbn_v"]
+
+
+def support_cells():
+    """The cells with no logic (bias, termination, tap, fill): in the
+    Liberty with area, pg_pins and pins but no arcs, so that OpenSTA and
+    OpenROAD know them (no black box)."""
+    return [n for n in cells.CELLS if n not in cells.lib_cells()]
+
+
+def support_figures(data, corner):
+    """{cell: {"area_um2", "leakage_nw", "pin_cap_ff": {pin: fF}}} at a
+    corner, every figure measured: the area (GDS prBoundary) and the bias
+    cell's current from the datasheet (reports/datasheet.json), the
+    termination's pin capacitance from the tables' support section
+    (characterize/liberty_tables.measure_support). The bias cell's static
+    power is VDD x its supply current; the termination carries the
+    driver's tail current (the driver's own leakage figure), the tap and
+    the fill have no devices: 0."""
+    ds = datasheet()
+    vdd = data["corners"][corner]["vdd"]
+    out = {}
+    for n in support_cells():
+        f = {"area_um2": ds[n]["area_um2"], "leakage_nw": 0, "pin_cap_ff": {}}
+        if cells.cell(n)["family"] == "bias":
+            # uA x V = uW; the library's leakage unit is nW
+            f["leakage_nw"] = round(ds[n][corner]["current_ua"] * vdd * 1e3, 1)
+        for p in (p for pair in cells.cell(n)["inputs"] for p in pair):
+            f["pin_cap_ff"][p] = data["support"][n]["input_cap_ff"][corner][p]
+        out[n] = f
+    return out
 
 
 def lib_path(corner):
@@ -107,7 +142,22 @@ def liberty_text(data, corner):
          "   (rising_edge), setup_falling, hold_falling and",
          "   min_pulse_width_high refer to CK_P (CK_N is its complement and",
          "   carries no arc); see src/ebcml/characterize/latch_timing.py for the",
-         "   capture criterion and the search resolution. */",
+         "   capture criterion and the search resolution.",
+         "   Support cells (no logic, no arcs; dont_use, placed by hand):",
+         "   area: the GDS prBoundary (reports/datasheet.json).",
+         "   ebcml_bias makes VBN: pg_pin VBN with direction output (the",
+         "   other cells' VBN pg_pins take it); cell_leakage_power = VDD x",
+         "   its supply current, the extracted DC operating point in",
+         "   reports/datasheet.json. ebcml_term: A_P, A_N inputs with",
+         "   capacitance and no function: Im(Y)/omega of the pin in an AC run",
+         "   (characterize/liberty_tables.py, "
+         f"{data['support']['ebcml_term']['frequency_hz'] / 1e9:g} GHz) of the Magic C-only",
+         "   extracted cell with the kit's rppd model, the pair driven",
+         "   differentially (A_P-A_N coupling counted twice, as for every",
+         "   input pair); its resistance to VDD is not in the Liberty (see",
+         "   the datasheet); its current is the driver's tail, counted in the",
+         "   driver's leakage, so 0 here. ebcml_tap (substrate ties to VSS)",
+         "   and ebcml_fill: rails only, no devices, leakage 0. */",
          f"library ({tech.LIB_NAME}_{corner}) {{",
          "  technology (cmos);", "  delay_model : table_lookup;",
          '  time_unit : "1ns";', '  voltage_unit : "1V";',
@@ -157,6 +207,8 @@ def liberty_text(data, corner):
           f'    index_2 ("{_fmt(data["loads_ff"])}");', "  }"]
     for name, cell in data["cells"].items():
         L += _cell_lines(name, cell, corner, data)
+    for name, fig in support_figures(data, corner).items():
+        L += _support_lines(name, fig)
     L.append("}")
     return "\n".join(L) + "\n"
 
@@ -209,16 +261,47 @@ def _constraint_lines(stem, side, clock, kind, tables):
     return L + ["      }"]
 
 
+def _pg_lines(vbn_out=False):
+    """VDD, VSS and the bias net VBN of every cell; vbn_out: the cell makes
+    VBN (the bias cell): Liberty's output supply pin (direction output,
+    pg_type internal_power), which OpenSTA 3.1 and OpenROAD read without a
+    word (neither models the direction: both list VBN as power)."""
+    L = []
+    for pg, typ in (("VDD", "primary_power"), ("VSS", "primary_ground"),
+                    ("VBN", "internal_power")):
+        L += [f"    pg_pin ({pg}) {{", f"      voltage_name : {pg};",
+              f"      pg_type : {typ};"]
+        if pg == "VBN" and vbn_out:
+            L.append("      direction : output;")
+        L.append("    }")
+    return L
+
+
+def _support_lines(name, fig):
+    """A support cell: area, static power, pg_pins, input pins with their
+    capacitance and no function (the termination), no arcs. dont_use and
+    dont_touch as the kit marks its fill cells: no tool maps logic to
+    them or removes them for driving nothing."""
+    family = cells.cell(name)["family"]
+    L = [f"  cell ({name}) {{", f"    area : {fig['area_um2']};",
+         f"    cell_leakage_power : {fig['leakage_nw']};",
+         "    dont_touch : true;", "    dont_use : true;"]
+    if family == "fill":
+        L.append("    is_filler_cell : true;")
+    L += _pg_lines(vbn_out=family == "bias")
+    for pin, cap in fig["pin_cap_ff"].items():
+        L += _input_pin(pin, cap)
+    L.append("  }")
+    return L
+
+
 def _cell_lines(name, cell, corner, data):
     cc = cell["corners"][corner]
     clocked = cc.get("clock")
     ck = cells.cell(name).get("clock")
     L = [f"  cell ({name}) {{", f"    area : {cell['area_um2']};",
          f"    cell_leakage_power : {cc['leakage_power_nw']};"]
-    for pg, typ in (("VDD", "primary_power"), ("VSS", "primary_ground"),
-                    ("VBN", "internal_power")):
-        L += [f"    pg_pin ({pg}) {{", f"      voltage_name : {pg};",
-              f"      pg_type : {typ};", "    }"]
+    L += _pg_lines()
     fn = function_of(name)
     if clocked:
         # Transparent while CK_P is above CK_N; Z follows fn of the data.

@@ -11,6 +11,24 @@ from itertools import product
 
 from .. import cells
 
+# The supply and bias ports of a cell model exist only with USE_POWER_PINS
+# defined (the usual guard of open cell libraries, e.g. sky130's; the kit's
+# own sg13g2_stdcell.v has no power ports at all): logic simulation and the
+# netlists of today connect signal pins only and stay as they are.
+POWER_GUARD = "USE_POWER_PINS"
+
+
+def _header(name, signal_pins):
+    """The module line and port declarations of the supply and bias pins
+    (cells.pins: VBN, VDD, VSS after the signal pins), guarded. inout: they
+    are rails, not logic (the bias cell makes VBN: its Liberty says so)."""
+    power = cells.pins(name)[len(signal_pins):]
+    sig = ", ".join(signal_pins)
+    return [f"module {name} ({sig}", f"`ifdef {POWER_GUARD}",
+            f"  {', ' if sig else ''}{', '.join(power)}", "`endif", "  );",
+            f"`ifdef {POWER_GUARD}", f"  inout {', '.join(power)};",
+            "`endif"]
+
 
 def _sop(inputs, logic):
     terms = []
@@ -30,7 +48,7 @@ def module(name, delays_ps):
     ins, outs = c["inputs"], c["outputs"]
     pins = [p for pair in ins + outs for p in pair]
     lines = [f"// {name}: {c['function']}", "`timescale 1ps/1fs",
-             f"module {name} ({', '.join(pins)});"]
+             *_header(name, pins)]
     for p, n in ins:
         lines.append(f"  input {p}, {n};")
     for p, n in outs:
@@ -67,7 +85,7 @@ def latch_module(name, delays_ps):
     (zp, zn), = c["outputs"]
     pins = [p for pair in c["inputs"] + c["outputs"] for p in pair]
     lines = [f"// {name}: {c['function']}", "`timescale 1ps/1fs",
-             f"module {name} ({', '.join(pins)});"]
+             *_header(name, pins)]
     lines += [f"  input {p}, {n};" for p, n in c["inputs"]]
     lines.append(f"  output {zp}, {zn};")
     lines.append(f"  wire ck_ok = (({ck_p} ^ {ck_n}) === 1'b1);")

@@ -19,10 +19,31 @@ cut while it holds a row.
 | fast-wiring | Wiring capacitance inside the fast cells (C-only extraction): each output net, each pair's common source node | <= 5 fF a output net, <= 3 fF a source node (tech.FAST_WIRING_BUDGET_FF) | 36 nodes over; worst output net 26.8 fF (ebcml_xorlatch_10 Z_P), worst source node 48.8 fF (ebcml_ckbuf_40 source of A) | - | tests/test_extract.py::test_fast_wiring_within_budget |
 | fast-replica-bias | Swing of the fast cells held over the corners (a replica bias on its own VBN) | within 5 % of 0.60 V at typ, slow, fast | ebcml_buf_10 0.657 / 0.537 / 0.777 V (typ / slow / fast) on the shared VBN | typ, slow, fast | tests/test_postlayout.py::test_fast_swing_held_over_corners |
 | lib-transition-index | FO4 output transition (mid input transition) inside the Liberty transition index | <= 500 ps (index top) | ebcml_and3_1 519 ps | slow | tests/test_liberty.py::test_index_covers_fo1_to_fo4_transitions |
-| hard-cells | DIV2, AO22/AOI22, AND4/NAND4, OR4/NOR4 as placeable cells with every view | cells of the library | compositions only: ebcml_and4_c, ebcml_or4_c, ebcml_ao22_c, ebcml_div2_c | - | tests/test_release.py::test_mission_functions_are_cells |
-| ecl-set | npn13G2 ECL gate set (next release) | the gate set in ECL, signed off | no ECL cell | - | tests/test_release.py::test_ecl_family_exists |
-| eye-trigger | Eye/pattern trigger select of the demonstrator (the paper's Fig. 2; next release) | EYE input, TRIG in both modes | pattern trigger (/32) only, no EYE input | - | tests/test_release.py::test_prbs7_has_eye_pattern_select |
-| cml-cmos-converters | CML/CMOS converters for START and TRIG (next release) | ebcml_cmos2cml_1, ebcml_cml2cmos_1 | none | - | tests/test_release.py::test_cml_cmos_converters_exist |
+| hard-cells | DIV2, AO22/AOI22, AND4/NAND4, OR4/NOR4 as placeable cells (today compositions: ebcml_div2_c, ebcml_ao22_c, ebcml_and4_c, ebcml_or4_c) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row) of ebcml_div2_1, ebcml_ao22_1, ebcml_and4_1, ebcml_or4_1 | ebcml_div2_1, ebcml_ao22_1, ebcml_and4_1, ebcml_or4_1: no view | typ, slow, fast | tests/test_release.py::test_mission_functions_are_cells |
+| ecl-buf-10 | ECL (npn13G2 family) buffer, 1 mA tail: ebcml_ecl_buf_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_buf_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-buf-20 | ECL (npn13G2 family) buffer, 2 mA tail: ebcml_ecl_buf_20 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_buf_20: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-and2 | ECL (npn13G2 family) AND2/NAND2: ebcml_ecl_and2_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_and2_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-or2 | ECL (npn13G2 family) OR2/NOR2: ebcml_ecl_or2_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_or2_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-and3 | ECL (npn13G2 family) AND3/NAND3: ebcml_ecl_and3_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_and3_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-ao21 | ECL (npn13G2 family) AO21/AOI21: ebcml_ecl_ao21_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_ao21_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-oa21 | ECL (npn13G2 family) OA21/OAI21: ebcml_ecl_oa21_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_oa21_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-ao22 | ECL (npn13G2 family) AO22/AOI22: ebcml_ecl_ao22_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_ao22_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-and4 | ECL (npn13G2 family) AND4/NAND4: ebcml_ecl_and4_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_and4_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-or4 | ECL (npn13G2 family) OR4/NOR4: ebcml_ecl_or4_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_or4_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-xor2 | ECL (npn13G2 family) XOR2/XNOR2: ebcml_ecl_xor2_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_xor2_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-xorlatch | ECL (npn13G2 family) XOR-latch: ebcml_ecl_xorlatch_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_xorlatch_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-dlatch | ECL (npn13G2 family) D latch: ebcml_ecl_dlatch_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_dlatch_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-mux2 | ECL (npn13G2 family) MUX2: ebcml_ecl_mux2_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_mux2_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-div2 | ECL (npn13G2 family) DIV2 (divide by 2): ebcml_ecl_div2_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_div2_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-ef | ECL (npn13G2 family) emitter follower (the counterpart of the clock source follower ebcml_csf_1): ebcml_ecl_ef_10 (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_ef_10: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-bias | ECL (npn13G2 family) bias reference: ebcml_ecl_bias (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row), the CDL holding npn13G2 | ebcml_ecl_bias: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-term | ECL (npn13G2 family) termination: ebcml_ecl_term (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row) | ebcml_ecl_term: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-tap | ECL (npn13G2 family) substrate tap: ebcml_ecl_tap (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row) | ebcml_ecl_tap: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-fill | ECL (npn13G2 family) fill: ebcml_ecl_fill (next release; the ECL gate set at the stated supply, row ecl-supply) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row) | ebcml_ecl_fill: no view | typ, slow, fast | tests/test_release.py::test_ecl_cell_has_every_view |
+| ecl-supply | ECL operating point stated in tech.py (next release): supply (VCC; VEE = 0 V), single-ended swing, tail current per drive suffix, corners (kit HBT section, rppd section, VCC, T) | ECL_SUPPLY_V, ECL_SWING_V, ECL_TAIL_UA, ECL_CORNERS; corners and rppd sections and temperatures those of tech.CORNERS, HBT sections of the kit's cornerHBT.lib, tails as the cell names say | tech.py states no ECL_SUPPLY_V, ECL_SWING_V, ECL_TAIL_UA, ECL_CORNERS | typ, slow, fast | tests/test_release.py::test_tech_states_the_ecl_operating_point |
+| ecl-prbs7 | PRBS7 demonstrator built of the ECL cells (src/ebcml/prbs_ecl.py with prbs.py's interface; next release) | every instance a cell of the ECL gate set with every view; netlist check clean; in Icarus the sequence and TRIG in pattern and eye mode (row eye-trigger) | none (ebcml.prbs_ecl does not exist) | - | tests/test_release.py::test_ecl_prbs7_demonstrator |
+| eye-trigger | Eye/pattern trigger select of the demonstrator (the paper's Fig. 2; next release): an EYE input; TRIG from Z through the 32:1 divider (pattern), or from the half-rate clock through a further 2:1 divider and the 32:1 (eye), simulated in Icarus over lib/ebcml.v | TRIG period 127 bits with EYE low, 128 bits (64 clock periods) with EYE high, one pulse a period; Z the sequence in both modes | no EYE input (Icarus: EYE_P is not a port); TRIG period 127 bits (pattern only) | - | tests/test_release.py::test_prbs7_trigger_in_pattern_and_eye_mode |
+| cml-cmos-converters | CML/CMOS converters for START and TRIG (next release) | every view (src/ebcml/checks/views_present.py: generated layout, hand CDL, LEF, Liberty typ/slow/fast, Verilog module with specify paths where the cell has an output, datasheet row) of ebcml_cmos2cml_1, ebcml_cml2cmos_1 | ebcml_cmos2cml_1, ebcml_cml2cmos_1: no view | typ, slow, fast | tests/test_release.py::test_cml_cmos_converters_exist |
 | fast-xorlatch-tail | Tail current of the fast XOR-latch (three levels) at slow, extracted: units x the bias cell's current (tech.TAIL_MIRROR_TOLERANCE) | >= 0.90 | 0.891 (the lowest input combination) | slow | tests/test_postlayout.py::test_datasheet_checks_clean |
 | mc-report | 200-sample Monte Carlo offset of every cell on the fixed RC extraction (`make mc`, reports/mc.json) | every logic cell and latch | missing: ebcml_buf_10, ebcml_buf_20, ebcml_lsbuf_10, ebcml_ls2buf_10, ebcml_ckbuf_40, ebcml_ck2buf_40, ebcml_or2_10, ebcml_mux2_10, ebcml_dlatch_10, ebcml_xorlatch_10; the others predate the RC-extraction fix | typ | tests/test_mc.py::test_mc_report_covers_every_cell |
 | fast-latch-liberty | Liberty timing of the fast latches (CK->Z tables, setup, hold, min pulse width at typ/slow/fast; `make liberty`): ebcml_dlatch_10 captures every pulse the min-pulse-width bench makes (20-600 ps, 10 ps edges, typ), so that search has no boundary and stops the run; the bench needs a lower floor | every cell of the library in lib/ebcml_*.lib | missing: ebcml_dlatch_10, ebcml_xorlatch_10 | typ, slow, fast | tests/test_liberty.py::test_every_cell_in_the_liberty |

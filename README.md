@@ -11,7 +11,8 @@ from these cells.
     make          # venv with pinned packages, reference docs, every cell and view
     make test     # all checks (kit DRC and LVS, extraction, ngspice, views)
 
-`.ci/run` runs `make test` and then prints [`GAPS.md`](GAPS.md): the one
+`.ci/run` checks the tools and the kit (`.ci/tools.sh`, below), runs
+`make test` and then prints [`GAPS.md`](GAPS.md): the one
 list of figures not yet met (figure, target, measured, corner, the test
 that holds it). A test may xfail only by naming its row there
 (`tests/gaps.py`); no test is skipped. Every command-line entry
@@ -26,7 +27,8 @@ fails with `nokit`.
 
 `make` creates `.venv` (Python 3.11, versions pinned in `requirements.txt`:
 PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell, pdkmaster-io-klayout, klayout,
-numpy, matplotlib, pytest), copies `../shared/refs` verbatim into
+numpy, matplotlib, pytest, and setuptools, which installs the project from
+`pyproject.toml` into it, editable: the code stays in `src/`), copies `../shared/refs` verbatim into
 `docs/refs/`, draws every cell into `build/gds/` and writes every view into
 `build/views/` (the LEF, the Verilog, the three Liberty files from the
 committed tables, `docs/datasheet.md` and `docs/comparison.md` from their
@@ -50,7 +52,32 @@ hold entry per latch from scratch (the value captures, three resolution
 steps less does not; a planted 20 ps shorter entry fails). `make datasheet` re-simulates the extracted cells and
 rewrites `reports/datasheet.json` and `docs/datasheet.md`. The tools used are
 those on the machine's PATH (KLayout with the kit's DRC/LVS decks, Magic,
-ngspice, Icarus Verilog); the kit is read from `$PDK_ROOT/ihp-sg13g2`.
+ngspice, Icarus Verilog, OpenROAD, OpenSTA); the kit is read from
+`$PDK_ROOT/ihp-sg13g2`, the OpenROAD platform from `$FLOW_HOME`, and the
+kit decks run with `$PYTHON_EXE`.
+
+Console commands: `make` installs them into `.venv` with the project.
+`ebcml COMMAND` is `python -m ebcml COMMAND`, `ebcml-block NETLIST.v TOP`
+is `python -m ebcml.block`, and `ebcml-prbs-report`, `ebcml-prbs`,
+`ebcml-centroid` are `python -m ebcml.block.prbs_report`,
+`python -m ebcml.prbs`, `python -m ebcml.checks.centroid`. With the venv
+activated (`. .venv/bin/activate`) every command shown here runs from any
+folder, no `PYTHONPATH` (`tests/test_readme_commands.py` runs each one's
+`--help` so).
+
+Tools (`.ci/tools.sh`, which `.ci/run` runs before `make test`; `bash
+.ci/tools.sh --list` shows all it checks): a missing tool that a Debian 13
+package provides is installed from it (`apt-get update`, then `apt-get
+install -y`): ngspice from `ngspice`, KLayout from `klayout`, `iverilog`
+and `vvp` from `iverilog`, `taskset` from `util-linux`, `make` from `make`.
+What only the `chip` machine brings stops it at once with one line naming
+what is missing: Magic (no Debian 13 package), OpenROAD (none), OpenSTA
+`sta` (Debian's `opensta` is a 2019 snapshot without `report_worst_slack
+-max` or `all_inputs -no_clocks`, which the block flow runs), `python3.11`
+(pyenv), `$PYTHON_EXE` with `klayout.db`, the kit and each kit file the
+code reads, the flow's tech LEF, layer map and scripts, and
+`../shared/refs`. Nothing is written to `HOME`: pip keeps no cache, and
+matplotlib's and KLayout's configuration live under `build/home/`.
 
 ## Operating point (src/ebcml/tech.py)
 
