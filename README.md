@@ -49,7 +49,14 @@ capture criterion) and `min_pulse_width_high`. `make test` checks the files
 against the tables, reads them with OpenSTA, re-simulates one arc per cell
 (and each latch's CK->Z point) within 10 %, and re-checks one setup and one
 hold entry per latch from scratch (the value captures, three resolution
-steps less does not; a planted 20 ps shorter entry fails). `make datasheet` re-simulates the extracted cells and
+steps less does not; a planted 20 ps shorter entry fails). The support
+cells are Liberty cells too, without arcs, so that OpenSTA and OpenROAD
+link a block with no black box: `ebcml_bias` (VBN an output pg_pin; static
+power VDD x its measured current), `ebcml_term` (A_P/A_N input capacitance
+from an AC run of its C-only extraction, `python -m ebcml liberty --cells
+ebcml_term` re-measures it in seconds), `ebcml_tap` and `ebcml_fill`. Every
+Verilog model has its VBN, VDD and VSS ports under `USE_POWER_PINS`.
+`make datasheet` re-simulates the extracted cells and
 rewrites `reports/datasheet.json` and `docs/datasheet.md`. The tools used are
 those on the machine's PATH (KLayout with the kit's DRC/LVS decks, Magic,
 ngspice, Icarus Verilog, OpenROAD, OpenSTA); the kit is read from
