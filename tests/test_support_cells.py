@@ -197,6 +197,15 @@ def test_planted_tap_area_doubled_fails(gds_areas):
     assert any(f.startswith("ebcml_tap") for f in area_faults(planted, gds_areas))
 
 
+@pytest.mark.parametrize("delta, fails", [(6e-4, True), (-6e-4, True),
+                                          (4e-4, False), (-4e-4, False)])
+def test_area_gate_just_past_its_limit(delta, fails):
+    """5e-4 um2 either way: just past fails, just inside passes."""
+    text = liberty.lib_path("typ").read_text()
+    areas = {"ebcml_tap": figure(text, "ebcml_tap", "area") + delta}
+    assert bool(area_faults(text, areas)) == fails
+
+
 @pytest.fixture(scope="module")
 def bias_current_a(library):
     """The bias cell's supply current (A) per corner, afresh on its RC
@@ -234,6 +243,25 @@ def test_planted_bias_power_doubled_fails(bias_current_a):
                       f"cell_leakage_power : {2 * p};")
     faults = bias_power_faults(planted, "typ", bias_current_a["typ"])
     assert any("datasheet" in f for f in faults) and any("fresh" in f for f in faults)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("off, fails", [(0.005, True), (-0.005, False)])
+def test_bias_power_gate_just_past_its_limit(side, off, fails):
+    """The fresh current tech.DATASHEET_RECHECK_TOL +- 0.005 away from
+    the Liberty's power (above and below); the committed figure 0.11 nW
+    off fails, 0.09 nW passes."""
+    text = liberty.lib_path("typ").read_text()
+    p, vdd = figure(text, "ebcml_bias", "cell_leakage_power"), tech.CORNERS["typ"][2]
+    current = p / (1 + side * (tech.DATASHEET_RECHECK_TOL + off)) / (vdd * 1e9)
+    faults = bias_power_faults(text, "typ", current)
+    assert [f for f in faults if "fresh" in f] == (faults if fails else [])
+    assert bool(faults) == fails
+    for d, bad in ((0.11, True), (0.09, False)):
+        planted = in_cell(text, "ebcml_bias", f"cell_leakage_power : {p};",
+                          f"cell_leakage_power : {p + side * d:.2f};")
+        got = bias_power_faults(planted, "typ", p / (vdd * 1e9))
+        assert bool([f for f in got if "datasheet" in f]) == bad, (d, got)
 
 
 @pytest.mark.parametrize("name", ["ebcml_term", "ebcml_tap", "ebcml_fill"])
@@ -285,6 +313,18 @@ def test_planted_term_cap_doubled_fails(term_fresh):
     assert any("A_P" in f for f in term_cap_faults(planted, "typ", term_fresh["typ"]))
 
 
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("off, fails", [(0.005, True), (-0.005, False)])
+def test_term_cap_gate_just_past_its_limit(side, off, fails):
+    """A fresh capacitance tech.LIB_RESIM_TOL +- 0.005 away from the
+    Liberty's, above and below, on each pin."""
+    text = liberty.lib_path("typ").read_text()
+    for pin in ("A_P", "A_N"):
+        got = figure(text, TERM, "capacitance", pin)
+        fresh = {pin: got / (1 + side * (tech.LIB_RESIM_TOL + off))}
+        assert bool(term_cap_faults(text, "typ", fresh)) == fails, (pin, fresh)
+
+
 def wiring_ff(c_text, pin, partner):
     """The extracted capacitance on `pin`'s net, the coupling to its partner
     pin counted twice (the pair swings in antiphase): a floor under the
@@ -311,6 +351,16 @@ def test_term_cap_above_extracted_wiring(term_c_text, corner):
 def test_planted_term_cap_halved_fails(term_c_text):
     planted = scaled_term_cap(liberty.lib_path("typ").read_text(), "A_N", 0.5)
     assert any(f.startswith("A_N") for f in term_floor_faults(planted, term_c_text))
+
+
+@pytest.mark.parametrize("factor, fails", [(0.995, True), (1.005, False)])
+def test_term_floor_just_past_its_limit(term_c_text, factor, fails):
+    """The pin capacitance 0.5 % below its extracted floor fails, 0.5 %
+    above passes."""
+    text = liberty.lib_path("typ").read_text()
+    floor = wiring_ff(term_c_text, "A_N", "A_P")
+    planted = scaled_term_cap(text, "A_N", floor * factor / figure(text, TERM, "capacitance", "A_N"))
+    assert bool(term_floor_faults(planted, term_c_text)) == fails
 
 
 def test_liberty_figures_are_the_tables():
