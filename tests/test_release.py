@@ -7,8 +7,6 @@ simulation shows it. Each check that can pass today only on a planted
 twin has that twin here, passing and failing."""
 import importlib.util
 import math
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -226,25 +224,13 @@ def eye_tb(name, half, n_bits, eye, start=1):
         "    end", "    $finish;", "  end", "endmodule", ""])
 
 
-class NotBuilt(RuntimeError):
-    """Icarus did not compile the demonstrator with this testbench."""
+NotBuilt = verilog_tb.NotBuilt
 
 
 def icarus(workdir, text, tb):
-    """Compile and run; the samples (Z, TRIG) one a bit, or NotBuilt with
-    Icarus' errors (verilog_tb.run, with the compiler's messages kept)."""
-    if not shutil.which("iverilog"):
-        raise RuntimeError("iverilog not on PATH")
-    (workdir / "lib.v").write_text(text)
-    (workdir / "tb.v").write_text(tb)
-    exe = workdir / "sim"
-    r = subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(workdir / "lib.v"),
-                        str(workdir / "tb.v")], capture_output=True, text=True)
-    if r.returncode:
-        errors = [ln.split("error:", 1)[1].strip() for ln in (r.stdout + r.stderr).splitlines()
-                  if "error:" in ln]
-        raise NotBuilt("; ".join(errors) or r.stderr.strip())
-    out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+    """The samples (Z, TRIG) one a bit of the testbench `tb` over the
+    Verilog `text`, or NotBuilt with Icarus' errors."""
+    out = verilog_tb.run(workdir, text, None, tb)
     pairs = {"10": 1, "01": 0}
     rows = [ln.split()[1:] for ln in out.splitlines() if ln.startswith("S ")]
     return [pairs.get(z, "x") for z, _ in rows], [pairs.get(t, "x") for _, t in rows]

@@ -13,7 +13,7 @@ import pytest
 
 from ebcml import cells, tech
 from ebcml.block import pnr
-from ebcml.characterize import bench, dc, liberty_tables
+from ebcml.characterize import bench, dc, figures, liberty_tables
 from ebcml.checks import extract as ex
 from ebcml.views import committed, liberty, verilog
 
@@ -220,7 +220,7 @@ def bias_power_faults(text, corner, current_a):
     tech.DATASHEET_RECHECK_TOL."""
     got = figure(text, "ebcml_bias", "cell_leakage_power")
     vdd = tech.CORNERS[corner][2]
-    committed_nw = vdd * liberty.datasheet()["ebcml_bias"][corner]["current_ua"] * 1e3
+    committed_nw = vdd * figures.load()["ebcml_bias"][corner]["current_ua"] * 1e3
     fresh_nw = vdd * current_a * 1e9
     out = []
     if abs(got - committed_nw) > 0.1:
@@ -368,7 +368,7 @@ def test_liberty_figures_are_the_tables():
     datasheet's area in the Liberty unchanged."""
     import json
     data = json.loads(liberty.JSON_PATH.read_text())
-    ds = liberty.datasheet()
+    ds = figures.load()
     for c in CORNERS:
         text = liberty.lib_path(c).read_text()
         for n in SUPPORT:

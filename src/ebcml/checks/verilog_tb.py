@@ -138,9 +138,13 @@ def testbench(name):
     return latch_tb(name) if cells.cell(name).get("clock") else truth_table_tb(name)
 
 
+class NotBuilt(RuntimeError):
+    """Icarus did not compile the models with the testbench (its errors)."""
+
+
 def run(workdir, model_text, name, tb_text=None):
     """Compile model + testbench (by default testbench(name)) with Icarus
-    and return what vvp printed."""
+    and return what vvp printed; NotBuilt with the compiler's errors."""
     import shutil
     import subprocess
     if not shutil.which("iverilog"):
@@ -148,8 +152,12 @@ def run(workdir, model_text, name, tb_text=None):
     (workdir / "lib.v").write_text(model_text)
     (workdir / "tb.v").write_text(tb_text or testbench(name))
     exe = workdir / "sim"
-    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(workdir / "lib.v"),
-                    str(workdir / "tb.v")], check=True)
+    r = subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(workdir / "lib.v"),
+                        str(workdir / "tb.v")], capture_output=True, text=True)
+    if r.returncode:
+        errors = [ln.split("error:", 1)[1].strip() for ln in (r.stdout + r.stderr).splitlines()
+                  if "error:" in ln]
+        raise NotBuilt("; ".join(errors) or r.stderr.strip())
     return subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
 
 

@@ -6,26 +6,20 @@ import itertools
 import json
 
 from .. import cells, tech
-from ..characterize import bench
+from ..characterize import bench, figures
 from .files import write_text_atomic
 
 JSON_PATH = tech.REPO / "reports" / "liberty_tables.json"
-DATASHEET_JSON = tech.REPO / "reports" / "datasheet.json"
 LIB_DIR = tech.REPO / "lib"
 TEMPLATE = "ebcml_nldm_5x5"
 CONSTRAINT_TEMPLATE = "ebcml_constraint_3x3"
 ENERGY_TEMPLATE = "ebcml_energy_5x5"
 
 
-def datasheet():
-    """The committed datasheet figures (reports/datasheet.json)."""
-    return json.loads(DATASHEET_JSON.read_text())
-
-
 def bias_vbn(corner):
     """VBN (V) the bias cell makes at a corner: its extracted DC operating
     point in the datasheet (`make datasheet`)."""
-    return datasheet()["ebcml_bias"][corner]["vbn_v"]
+    return figures.load()["ebcml_bias"][corner]["vbn_v"]
 
 
 def support_cells():
@@ -44,7 +38,7 @@ def support_figures(data, corner):
     power is VDD x its supply current; the termination carries the
     driver's tail current (the driver's own leakage figure), the tap and
     the fill have no devices: 0."""
-    ds = datasheet()
+    ds = figures.load()
     vdd = data["corners"][corner]["vdd"]
     out = {}
     for n in support_cells():
