@@ -272,6 +272,52 @@ def test_latch_lib_groups():
         assert word in out, word
 
 
+def _pulse_pwl(width_ps):
+    """(times, V(CK_P) - V(CK_N)) of pulse_deck's clock source for one
+    width, as written to the deck (ps, V), and the full pulse's height."""
+    name = "ebcml_dlatch_10"
+    hi, lo = bench.pair_levels(name, cells.clock_index(name), "typ")
+    ramp = bench.ramp_ps(tech.LATCH_PULSE_TR_PS)
+    f0, r1 = tech.LATCH_CK_EDGES_PS[:2]
+    text = latch_timing._pair_source(
+        "ck", ("ckp", "ckn"),
+        [(f0, ramp), (r1, ramp), (r1 + width_ps, ramp)], True, hi, lo)
+    (p, n) = [[float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+              for line in text.splitlines()]
+    assert p[::2] == n[::2]
+    return np.array(p[::2]) * 1e12, np.array(p[1::2]) - np.array(n[1::2]), \
+        hi - lo
+
+
+@pytest.mark.parametrize("frac", [0.0, 0.5, 0.999, 1.0, 2.0])
+def test_pulse_pwl_below_the_edge(frac):
+    """A pulse narrower than the clock's full ramp (the search's floor, half
+    the ramp, just under it, equal, a full pulse): the PWL is strictly
+    increasing in time, crosses zero exactly at the pulse's two ends and
+    nowhere else after the opening, and peaks at width / ramp of a full
+    pulse's height (full height from the ramp on)."""
+    ramp = bench.ramp_ps(tech.LATCH_PULSE_TR_PS)
+    width = tech.LATCH_PULSE_RANGE_PS[0] if frac == 0.0 else frac * ramp
+    assert width < ramp or frac >= 1.0
+    t, d, height = _pulse_pwl(width)
+    assert (np.diff(t) > 0).all(), t
+    r1 = tech.LATCH_CK_EDGES_PS[1]
+    after = t > r1 - ramp
+    tt, dd = t[after], d[after]
+    cross = [tt[i] + (tt[i + 1] - tt[i]) * -dd[i] / (dd[i + 1] - dd[i])
+             for i in range(len(tt) - 1) if dd[i] < 0 <= dd[i + 1]
+             or dd[i] > 0 >= dd[i + 1]]
+    # the PWL's times are written to 6 digits of seconds (0.01 ps here)
+    assert np.allclose(cross, [r1, r1 + width], atol=0.02), (cross, width)
+    assert dd.max() == pytest.approx(min(width / ramp, 1.0) * height, abs=1e-3)
+
+
+def test_pulse_pwl_zero_width_refused():
+    """No pulse (both crossings at one time) is no PWL the bench makes."""
+    with pytest.raises(ValueError):
+        _pulse_pwl(0.0)
+
+
 @pytest.fixture(scope="module")
 def latch_checks(data):
     """From scratch, per latch at typ: the CK->Z table point, and one setup

@@ -145,6 +145,8 @@ FAMILIES = {
         # common-mode rppd of a level-shifting cell: w per 2 units, l per
         # number of steps (the lsbufs are 2 units: CM_SHIFT_W wide)
         "cm_shift": (CM_SHIFT_W, CM_SHIFT_L),
+        # blocks after the tail's end (layout/cml.py); see the fast family
+        "pack_blocks": False,
     },
     # The fast family (cells ebcml_*_10/_20/_40: 1, 2, 4 mA tails of the
     # same 100 uA tail units): 0.6 V swing and ~125 uA/um in the pairs, where
@@ -166,6 +168,12 @@ FAMILIES = {
         # 100 ohm (one step) / 200 ohm (two) at 1 mA: rppd ~260 ohm/sq
         # plus ~67 ohm um of heads
         "cm_shift": (0.654, {1: 1.0, 2: 2.26}),
+        # The tail (8 um a unit: 80-320 um) is 5-10x as long as the first
+        # pair: the next blocks and the input pins sit right after the
+        # first block, over the tail, not after it. Measured (C-only
+        # extraction): ebcml_dlatch_10's outputs 20.0 / 14.5 fF -> 13.9 /
+        # 10.9 fF, its inner source nodes 17 -> 11 fF.
+        "pack_blocks": True,
     },
 }
 
@@ -452,6 +460,14 @@ LATCH_PASS_FAIL_STEP_PS = 10.0
 LATCH_VERIFY_MARGIN_STEPS = 3
 LATCH_SEARCH_FIRST, LATCH_SEARCH_SPLIT, LATCH_SEARCH_ROUNDS = 9, 5, 3
 # Minimum pulse width (high): sharp clock edges so that a short pulse is
-# still a pulse (10 ps 20-80 %); widths searched over this range.
+# still a pulse (10 ps 20-80 %, a 16.7 ps full ramp); widths searched over
+# this range, the width the time between the clock's differential zero
+# crossings. A width below the full ramp is a runt triangle at the same
+# slopes (characterize/latch_timing._pair_source): it crosses zero at both
+# ends and peaks at width / 16.7 ps of a full pulse's height (2 ps: 12 %),
+# so no latch captures the floor and the search always has its failing
+# end. The floor was 20 ps, a full pulse, which the fast latches were
+# reported to capture (GAPS.md fast-latch-liberty), leaving no failing end.
+# Resolution 598 / 8 / 6 / 6 = 2.1 ps.
 LATCH_PULSE_TR_PS = 10.0
-LATCH_PULSE_RANGE_PS = (20.0, 600.0)
+LATCH_PULSE_RANGE_PS = (2.0, 600.0)

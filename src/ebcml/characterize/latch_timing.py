@@ -27,18 +27,46 @@ from . import bench, delay, energy, sim
 EDGE_PS = 20.0      # data edges of the CK->Z bench (not a table index)
 
 
+def _ts(t_ps):
+    """A PWL time (ps) as written to the deck (s)."""
+    return float(f"{t_ps * 1e-12:.5e}")
+
+
 def _pwl(points):
-    return " ".join(f"{t * 1e-12:.5e} {v:.4f}" for t, v in points)
+    return " ".join(f"{_ts(t):.5e} {v:.4f}" for t, v in points)
 
 
 def _pair_source(tag, nets, edges, value0, hi, lo):
     """Ideal differential pair: starts at value0; edges [(t_cross_ps,
-    ramp_ps)] toggle it, each ramp centred on its zero crossing."""
-    pts_p, val = [(0.0, hi if value0 else lo)], value0
+    ramp_ps)] toggle it, each ramp centred on its zero crossing (crossings
+    strictly increasing). When two crossings are closer than their ramps'
+    mean (the ramps overlap), the pulse between them is a runt triangle:
+    both ramps keep their slope and meet where their lines cross, the peak
+    (or trough) of the differential reaching only
+    2 * (hi - lo) * d / (ramp1 + ramp2) from zero (d: the crossings'
+    distance; equal ramps: d / ramp of a full pulse's hi - lo). The pulse
+    still crosses zero at both crossings, and the PWL (as written) stays
+    strictly increasing in time."""
+    pts_p, val, prev = [(0.0, hi if value0 else lo)], value0, None
     for tc, ramp in edges:
+        if prev is not None and tc <= prev[0]:
+            raise ValueError(f"{tag}: crossings not increasing: {edges}")
         a, b = (hi, lo) if val else (lo, hi)
-        pts_p += [(tc - ramp / 2, a), (tc + ramp / 2, b)]
-        val = not val
+        start = (tc - ramp / 2, a)
+        if prev is not None and _ts(start[0]) <= _ts(pts_p[-1][0]):
+            # overlapping ramps: the meeting point of the two lines
+            # (slopes +-swing / ramp through the crossings) replaces the
+            # previous ramp's end and this ramp's start
+            tp, kp, k = prev[0], 1 / prev[1], 1 / ramp
+            t = (kp * tp + k * tc) / (kp + k)
+            v = (hi + lo) / 2 + (b - a) * (t - tc) / ramp
+            pts_p[-1] = (t, v)
+        else:
+            pts_p.append(start)
+        pts_p.append((tc + ramp / 2, b))
+        prev, val = (tc, ramp), not val
+    if any(_ts(t1) <= _ts(t0) for (t0, _), (t1, _) in zip(pts_p, pts_p[1:])):
+        raise ValueError(f"{tag}: edges too close for a PWL: {edges}")
     pts_n = [(t, hi + lo - v) for t, v in pts_p]
     p, n = nets
     return f"V{tag}p {p} 0 pwl({_pwl(pts_p)})\nV{tag}n {n} 0 pwl({_pwl(pts_n)})"
@@ -289,7 +317,10 @@ def pulse_deck(name, corner, widths_ps, rising, netlist_text):
     """Per width one copy with its own clock: high (transparent, data at the
     old value), closed at LATCH_CK_EDGES_PS[0]; the data moves to the new
     value; then a high pulse of `width` (between zero crossings, clock
-    transition LATCH_PULSE_TR_PS) from LATCH_CK_EDGES_PS[1]."""
+    transition LATCH_PULSE_TR_PS) from LATCH_CK_EDGES_PS[1]. A width below
+    the full edge bench.ramp_ps(LATCH_PULSE_TR_PS) is a runt triangle at
+    the same slopes (_pair_source): it crosses zero at both ends, its
+    differential peak width / ramp of a full pulse's."""
     ck = cells.clock_index(name)
     stem = bench.arcs(name)[0]
     j = [p[:-2] for p, _ in cells.cell(name)["inputs"]].index(stem)

@@ -24,7 +24,7 @@ the middle for B), drains rise from drain columns, so no two risers share an x.
 from .. import cells, tech
 from ..tech import nm
 from . import template as tp
-from .draw import MosRow, R, poly_contact, rppd, via1, via2
+from .draw import MosRow, R, poly_contact, row_plan, rppd, via1, via2
 
 L = nm(tech.L_MIN)
 TAIL_FINGER = nm(tech.TAIL_FINGER_W)
@@ -106,6 +106,17 @@ def load_pair(cv, w, l, net_p, net_n, cm=None):
     return points, x - RES_GAP + R["SalBlock.poly_space"]
 
 
+def tail_pattern(w_tail, top_net):
+    """The tail row's MosRow pattern: VSS g TS g TOP g TS g VSS ..."""
+    n_series = w_tail // TAIL_FINGER
+    assert n_series % 2 == 0, "tail rows end on VSS columns"
+    pat = ["c:VSS"]
+    for i in range(n_series):
+        top = f"c:{top_net}" if i % 2 == 0 else "c:VSS"
+        pat += ["g:VBN", "c:TS", "g:VBN", top]
+    return pat
+
+
 def tail_row(cv, x0, w_tail, top_net, x_vbn=None, rise=False):
     """The two-device tail: one finger row VSS g TS g TOP g TS g VSS ...,
     the lower device (VSS-TS) and upper device (TS-TOP) alternating, all
@@ -121,13 +132,8 @@ def tail_row(cv, x0, w_tail, top_net, x_vbn=None, rise=False):
     Metal1 stubs to the T bus.
     Returns the MosRow.
     """
-    n_series = w_tail // TAIL_FINGER
-    assert n_series % 2 == 0, "tail rows end on VSS columns"
-    pat = ["c:VSS"]
-    for i in range(n_series):
-        top = f"c:{top_net}" if i % 2 == 0 else "c:VSS"
-        pat += ["g:VBN", "c:TS", "g:VBN", top]
-    row = MosRow(cv, x0, tp.NMOS_Y0, TAIL_FINGER, nm(tech.TAIL_L), pat)
+    row = MosRow(cv, x0, tp.NMOS_Y0, TAIL_FINGER, nm(tech.TAIL_L),
+                 tail_pattern(w_tail, top_net))
     for (x, n), m1 in zip(row.contacts, row.m1):
         if n == "VSS":          # down to the rail
             cv.rect("Metal1", m1.left, 0, m1.right, m1.bottom)
@@ -165,6 +171,61 @@ def tail_row(cv, x0, w_tail, top_net, x_vbn=None, rise=False):
             elif n == "T":      # up to the T bus
                 cv.rect("Metal1", m1.left, m1.top, m1.right, Y_SOURCE_BUS + 1)
     return row
+
+
+def tail_row_under(cv, x0, w_tail, row, others_over):
+    """The tail row from x0, under the block `row` that sits on T, its top
+    columns joined to that block's source bus (node T).
+
+    Alone under the block: the tail joins on a Metal1 bus at Y_SOURCE_BUS
+    over all its top columns. With other blocks over it (packed, the fast
+    cells: 80-320 um of tail under 8-24 um pairs), their source buses lie
+    at that height, so its top columns rise
+    on Via1 to a Metal2 bus in the middle of the tail row, and those under
+    the T block also rise on Metal1 to the T bus, which spans that block
+    only."""
+    s_cols = [x for x, n in row.contacts if n == "S"]
+    if not others_over:
+        tail = tail_row(cv, x0, w_tail, "T", x_vbn=row.x1 + 250)
+        t_cols = tail.contacts_of("T") + s_cols
+        cv.rect("Metal1", min(t_cols) - 80, Y_SOURCE_BUS, max(t_cols) + 80,
+                Y_SOURCE_BUS + BUS_H)
+        return tail
+    tail = tail_row(cv, x0, w_tail, "T", x_vbn=row.x1 + 250, rise=True)
+    (x_a, y_bus), (x_b, _) = tail.risers[0], tail.risers[-1]
+    cv.rect("Metal2", x_a, y_bus - BUS_H // 2, x_b, y_bus + BUS_H // 2)
+    under = [(x, m1) for (x, n), m1 in zip(tail.contacts, tail.m1)
+             if n == "T" and row.x0 <= x <= row.x1]
+    assert under, "the T block stands over the tail"
+    for _, m1 in under:
+        cv.rect("Metal1", m1.left, m1.top, m1.right, Y_SOURCE_BUS + 1)
+    t_cols = [x for x, _ in under] + s_cols
+    cv.rect("Metal1", min(t_cols) - 80, Y_SOURCE_BUS, max(t_cols) + 80,
+            Y_SOURCE_BUS + BUS_H)
+    return tail
+
+
+def tail_length(w_tail):
+    """Length of a tail row (nm), as tail_row draws it."""
+    return row_plan(0, nm(tech.TAIL_L), tail_pattern(w_tail, "T"))[2]
+
+
+def output_first(blocks):
+    """Block indices in the packed floor plan's order: by series level
+    from the outputs (level 1: drains on Z_P/Z_N; a block on T last), so
+    that the output nets span the fewest blocks; a latch's hold pair last
+    in its level, next to the clock pair that its source net n0 comes from
+    (first, ebcml_xorlatch_10 needed 7 Metal3 tracks: its n0 ran over both
+    A pairs beside their m1/m2 and the outputs)."""
+    level = {}
+
+    def lv(i):
+        if i not in level:
+            _, _, d_p, d_n = blocks[i]
+            ups = [j for j, b in enumerate(blocks) if b[1] in (d_p, d_n)]
+            level[i] = 1 if not ups else 1 + max(lv(j) for j in ups)
+        return level[i]
+    return sorted(range(len(blocks)), key=lambda i: (lv(i), blocks[i][0] == "Z", i))
 
 
 def pair_block(cv, x0, wf, n_f, pin, source, drain_p, drain_n):
@@ -310,11 +371,20 @@ def gate(cv, name):
     points, x_right = load_pair(cv, r_w, r_l, zp, zn, cm)
     x = pin_pair(points, (zn, zp), x_right + 100) - PIN_GAP + 480
     blocks = c["blocks"]
-    last_use = {pin: i for i, (pin, *_rest) in enumerate(blocks)}
     pairs = {pair[0][:-2]: pair for pair in c["inputs"]}
     pairs["Z"] = (zp, zn)          # a latch's hold pair: gates on the outputs
-    tail = None
-    for i, (pin, source, d_p, d_n) in enumerate(blocks):
+    packed = tech.FAMILIES[cells.drive(name)]["pack_blocks"]
+    # Not packed: the blocks bottom level first, the tail under the first
+    # (on T) and every next block or pin pair after the tail's end. Packed
+    # (tech.FAMILIES): the blocks from the outputs down (output_first), each
+    # right after the last, the tail under them ending under the T block or
+    # later (tail_row_under), so that the outputs, the clock and the inner
+    # source nets stay short.
+    order = output_first(blocks) if packed else range(len(blocks))
+    last_use = {blocks[i][0]: k for k, i in enumerate(order)}
+    x_first, tail, t_row = x, None, None
+    for k, i in enumerate(order):
+        pin, source, d_p, d_n = blocks[i]
         nets = {"Z_P": zp, "Z_N": zn}
         n_f = nm(c["block_w"][i]) // (2 * wf)
         assert n_f % 2 == 0 and 2 * n_f * wf == nm(c["block_w"][i]), \
@@ -322,13 +392,15 @@ def gate(cv, name):
         row, pts = pair_block(cv, x, wf, n_f, pairs[pin], source,
                               nets.get(d_p, d_p), nets.get(d_n, d_n))
         points += pts
-        if i == 0:
+        if source == "T":
+            t_row = row
+        if k == 0 and not packed:
             assert source == "T", "the first block sits on the tail"
-            tail = tail_row(cv, x, w_tail, "T", x_vbn=row.x1 + 250)
-            t_cols = tail.contacts_of("T") + [x for x, n in row.contacts if n == "S"]
-            cv.rect("Metal1", min(t_cols) - 80, Y_SOURCE_BUS, max(t_cols) + 80,
-                    Y_SOURCE_BUS + BUS_H)
-        x = max(row.x1, tail.x1 + 400) + PIN_GAP
-        if last_use[pin] == i and pin != "Z":   # pins follow the pair's last block
+            tail = tail_row_under(cv, x, w_tail, row, False)
+        x = (row.x1 if packed else max(row.x1, tail.x1 + 400)) + PIN_GAP
+        if last_use[pin] == k and pin != "Z":   # pins follow the pair's last block
             x = pin_pair(points, pairs[pin], x)
-    return finish(cv, points, x)
+    if packed:
+        x0 = max(x_first, t_row.x1 - tail_length(w_tail))
+        tail = tail_row_under(cv, x0, w_tail, t_row, len(blocks) > 1)
+    return finish(cv, points, max(x, tail.x1 + 400 + PIN_GAP))

@@ -129,6 +129,35 @@ def rppd(cv, x0, y0, w, l):
     return cont_row(cv, x0, x0 + w, yb), cont_row(cv, x0, x0 + w, yt)
 
 
+def row_plan(x0, l, pattern):
+    """Where MosRow puts a pattern's columns and gates (nothing drawn):
+    ([(x, net)] contact centres, [(x0, x1, net)] gates, right end)."""
+    contacts, gates = [], []
+    x = x0
+    prev = None
+    for item in pattern:
+        kind, net = item.split(":", 1)
+        if kind == "c":
+            if prev == "g":
+                x += R["Cont.gate_space"]
+            elif prev is None:
+                x += R["Cont.enc"]
+            contacts.append((x + CONT // 2, net))
+            x += CONT
+        else:
+            if prev == "c":
+                x += R["Cont.gate_space"]
+            elif prev == "g":
+                x += R["GatPoly.space"]
+            elif prev is None:
+                x += R["Activ.ext_gate"]
+            gates.append((x, x + l, net))
+            x += l
+        prev = kind
+    x += R["Cont.enc"] if prev == "c" else R["Activ.ext_gate"]
+    return contacts, gates, x
+
+
 class MosRow:
     """A horizontal row of sg13_lv_nmos gates on one Activ strip.
 
@@ -140,30 +169,7 @@ class MosRow:
 
     def __init__(self, cv, x0, y0, w, l, pattern):
         self.y0, self.y1 = y0, y0 + w
-        self.contacts = []      # (x, net)
-        self.gates = []         # (x0, x1, net)
-        x = x0
-        prev = None
-        for item in pattern:
-            kind, net = item.split(":", 1)
-            if kind == "c":
-                if prev == "g":
-                    x += R["Cont.gate_space"]
-                elif prev is None:
-                    x += R["Cont.enc"]
-                self.contacts.append((x + CONT // 2, net))
-                x += CONT
-            else:
-                if prev == "c":
-                    x += R["Cont.gate_space"]
-                elif prev == "g":
-                    x += R["GatPoly.space"]
-                elif prev is None:
-                    x += R["Activ.ext_gate"]
-                self.gates.append((x, x + l, net))
-                x += l
-            prev = kind
-        x += R["Cont.enc"] if prev == "c" else R["Activ.ext_gate"]
+        self.contacts, self.gates, x = row_plan(x0, l, pattern)
         self.x0, self.x1 = x0, x
         cv.rect("Activ", x0, self.y0, x, self.y1)
         ext = R["Gat.ext"]
