@@ -242,6 +242,35 @@ def test_planted_inner_node_cut_fails_lvs(library, tmp_path):
     assert faults, "LVS passed with the inner node cut"
 
 
+def test_planted_packed_tail_bus_cut_fails_lvs(library, tmp_path):
+    """ebcml_dlatch_10 (packed: its tail runs on under the D and hold pairs)
+    with the Metal2 bus that joins its tail's top columns to T removed."""
+    def edit(ly, cell):
+        m2 = ly.find_layer(10, 0)
+        from ebcml.layout import cml
+        low = [s for s in cell.shapes(m2).each()
+               if s.is_box() and s.box.top < cml.Y_SOURCE_BUS and s.box.width() > 10000]
+        assert len(low) == 2, "the tail row's two Metal2 buses (TS, T)"
+        cell.shapes(m2).erase(max(low, key=lambda s: s.box.center().y))
+    gds = planted_copy(tmp_path, "ebcml_dlatch_10", edit)
+    faults = kit.lvs(gds, tech.REPO / "cdl" / "ebcml_dlatch_10.cdl", "ebcml_dlatch_10",
+                     tmp_path / "lvs")
+    assert faults, "LVS passed with the tail's T bus cut"
+
+
+def test_packed_order_from_the_outputs_down():
+    """The packed floor plan's block order: level 1 (drains on the outputs)
+    first, the hold pair last in it, the block on T last."""
+    from ebcml import cells
+    from ebcml.layout import cml
+    order = {n: [cells.cell(n)["blocks"][i][0] for i in cml.output_first(cells.cell(n)["blocks"])]
+             for n in ("ebcml_dlatch_10", "ebcml_xorlatch_10", "ebcml_mux2_10", "ebcml_buf_10")}
+    assert order == {"ebcml_dlatch_10": ["D", "Z", "CK"],
+                     "ebcml_xorlatch_10": ["A", "A", "Z", "B", "CK"],
+                     "ebcml_mux2_10": ["A1", "A0", "S"],
+                     "ebcml_buf_10": ["A"]}, order
+
+
 def test_planted_inputs_swapped_in_cdl_fails_lvs(library, tmp_path):
     """ebcml_and3_1's CDL with inputs A and C swapped (levels 1 and 3)."""
     text = (tech.REPO / "cdl" / "ebcml_and3_1.cdl").read_text()

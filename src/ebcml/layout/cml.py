@@ -6,9 +6,13 @@ the outputs or on the source of another block.
 
 Floor plan, left to right: the two rppd loads (net heads on top, VDD heads
 at the bottom tied to a Metal1 strap at the cell's left edge), the output
-pin pair, then the blocks in one row, bottom level first; the two-device
-tail row lies under the first block. After the last block that uses an
-input pair come that pair's two pin tracks.
+pin pair, then the blocks in one row; the two-device tail row lies under
+them. After the last block that uses an input pair come that pair's two
+pin tracks. Base family: bottom level first, the tail under the first
+block, each next block after the tail's end. Packed families (the fast
+cells, whose tails are 5-10x as long as a pair: tech.FAMILIES
+"pack_blocks"): the blocks from the outputs down (output_first), each
+right after the last, over a tail that ends under the block on T or later.
 
 Routing is two-layer, horizontal/vertical, in a channel above the row:
 every connection point (a drain, a gate contact, the source riser of a
