@@ -28,7 +28,7 @@ the middle for B), drains rise from drain columns, so no two risers share an x.
 from .. import cells, tech
 from ..tech import nm
 from . import template as tp
-from .draw import MosRow, R, poly_contact, row_plan, rppd, via1, via2
+from .draw import VIA, MosRow, R, poly_contact, row_plan, rppd, via1, via2
 
 L = nm(tech.L_MIN)
 TAIL_FINGER = nm(tech.TAIL_FINGER_W)
@@ -56,6 +56,12 @@ TRACK_PITCH = 480
 TRACK_W = 200
 TRACK_Y0 = Y_ROW + nm(tech.W_FINGER) + R["Gat.ext"] + STRAP_H + 800
 TRACK_TOP = tp.H - 350
+# Packed cells (tech.FAMILIES "pack_blocks") rise from the top of their
+# drain columns to a channel 0.5 um lower: the shortest riser, a gate's
+# (its via 0.33 um above the row, pads 0.145 each way), keeps the Metal2
+# minimum area (0.74 x 0.20 > 0.144 um2). Measured on ebcml_dlatch_10
+# (C-only): outputs 11.1 / 8.8 fF -> 10.3 / 8.2 fF from the channel alone.
+TRACK_Y0_PACKED = TRACK_Y0 - 500
 PIN_GAP = 400                   # block edge to pin stripe centre
 
 
@@ -232,8 +238,10 @@ def output_first(blocks):
     return sorted(range(len(blocks)), key=lambda i: (lv(i), blocks[i][0] == "Z", i))
 
 
-def pair_block(cv, x0, wf, n_f, pin, source, drain_p, drain_n):
+def pair_block(cv, x0, wf, n_f, pin, source, drain_p, drain_n, top=False):
     """One switching pair at x0: groups A B B A of n_f fingers each.
+    top: drains rise from the top of their columns, not the middle (a
+    shorter riser).
 
     Returns (row, points) with points = [(net, x, y)] where a Metal2 riser
     must start: drains (a Via1 on the drain column), gates (a Via1 on the
@@ -257,7 +265,7 @@ def pair_block(cv, x0, wf, n_f, pin, source, drain_p, drain_n):
     # Drains rise from their columns.
     for (x, nn), m1 in zip(row.contacts, row.m1):
         if nn in (drain_p, drain_n) and nn != "S":
-            yc = m1.center().y
+            yc = m1.top - VIA // 2 - R["Via1.enc"] if top else m1.center().y
             via1(cv, x, yc)
             points.append((nn, x, yc))
     # Gate straps: A at each end (over the end source column), B over the
@@ -287,6 +295,35 @@ def pair_block(cv, x0, wf, n_f, pin, source, drain_p, drain_n):
     return row, points
 
 
+def spread_tracks(tracks, spans, points, capacity, outputs=("Z_P", "Z_N")):
+    """The packed channel: the left-edge tracks reordered and spaced over
+    `capacity` tracks so that the two nets of a pair (X_P / X_N) lie on
+    adjacent tracks over as little length as can be, then the outputs
+    beside any net, then that nets with many risers lie low. Measured on ebcml_dlatch_10 (C-only): Z_P/Z_N on
+    adjacent tracks coupled 3.8 fF, one empty track apart 2.2 fF (the
+    pair's coupling counts twice against a differential edge)."""
+    from itertools import combinations, permutations
+    rows = sorted(set(tracks.values()))
+    members = {r: [n for n, t in tracks.items() if t == r] for r in rows}
+    risers = {n: sum(1 for m, _, y in points if m == n and y is not None) for n in tracks}
+
+    def overlap(a, b):
+        (a0, a1), (b0, b1) = spans[a], spans[b]
+        return max(0, min(a1, b1) - max(a0, b0))
+    best = None
+    for slots in combinations(range(capacity), len(rows)):
+        for perm in permutations(rows):
+            pos = {n: slot for r, slot in zip(perm, slots) for n in members[r]}
+            adjacent = [(a, b) for a, b in combinations(pos, 2) if abs(pos[a] - pos[b]) == 1]
+            near = sum(overlap(a, b) for a, b in adjacent if a[:-2] == b[:-2]
+                       and {a[-2:], b[-2:]} == {"_P", "_N"})
+            beside_z = sum(overlap(a, b) for a, b in adjacent if {a, b} & set(outputs))
+            cost = (near, beside_z, sum(pos[n] * risers[n] for n in pos))
+            if best is None or cost < best[0]:
+                best = (cost, pos)
+    return best[1]
+
+
 def assign_tracks(spans):
     """Left-edge packing: spans {net: (x0, x1)} -> {net: track index}."""
     ends = []                         # right end of each track's last span
@@ -303,34 +340,35 @@ def assign_tracks(spans):
     return out
 
 
-def track_y(i):
-    return TRACK_Y0 + i * TRACK_PITCH
-
-
-def route(cv, points):
+def route(cv, points, packed=False):
     """Metal2 risers from every point (net, x, y) to its net's Metal3 track;
     a point with y None is a pin stripe, which meets its track directly.
-    Returns {net: track y}."""
+    packed: the lower channel and spread_tracks. Returns {net: track y}."""
+    y0 = TRACK_Y0_PACKED if packed else TRACK_Y0
+    capacity = (TRACK_TOP - y0) // TRACK_PITCH + 1
     spans = {}
     for net, x, _ in points:
         lo, hi = spans.get(net, (x, x))
         spans[net] = (min(lo, x), max(hi, x))
     tracks = assign_tracks(spans)
     needed = max(tracks.values()) + 1
-    if track_y(needed - 1) > TRACK_TOP:
+    if needed > capacity:
         raise RoutingError(f"{cv.cell.name}: {needed} Metal3 tracks needed, the "
-                           f"channel holds {(TRACK_TOP - TRACK_Y0) // TRACK_PITCH + 1}")
+                           f"channel holds {capacity}")
+    if packed:
+        tracks = spread_tracks(tracks, spans, points, capacity)
+    ys = {net: y0 + i * TRACK_PITCH for net, i in tracks.items()}
     for net, (x0, x1) in spans.items():
-        y = track_y(tracks[net])
+        y = ys[net]
         if x1 - x0 < 800:             # Metal3 minimum area, with the pads
             x0, x1 = (x0 + x1) // 2 - 400, (x0 + x1) // 2 + 400
         cv.rect("Metal3", x0 - 145, y - TRACK_W // 2, x1 + 145, y + TRACK_W // 2)
-    for net, x, y0 in points:
-        y = track_y(tracks[net])
-        if y0 is not None:
-            cv.rect("Metal2", x - 100, min(y0, y), x + 100, max(y0, y))
+    for net, x, yp in points:
+        y = ys[net]
+        if yp is not None:
+            cv.rect("Metal2", x - 100, min(yp, y), x + 100, max(yp, y))
         via2(cv, x, y)
-    return {net: track_y(i) for net, i in tracks.items()}
+    return ys
 
 
 def pin_stripe(cv, net, x, y0, y1):
@@ -354,10 +392,10 @@ def pin_pair(points, pair, x):
     return tp.track_x(t + 1) + PIN_GAP
 
 
-def finish(cv, points, x):
+def finish(cv, points, x, packed=False):
     """Route every point, draw the pin stripes on their tracks; returns the
     cell width (x: the position after the last pin pair)."""
-    track = route(cv, points)
+    track = route(cv, points, packed)
     for net, px, py in points:
         if py is None:
             pin_stripe(cv, net, px, track[net] - 145, track[net] + 145)
@@ -394,7 +432,7 @@ def gate(cv, name):
         assert n_f % 2 == 0 and 2 * n_f * wf == nm(c["block_w"][i]), \
             "pair: even fingers a group"
         row, pts = pair_block(cv, x, wf, n_f, pairs[pin], source,
-                              nets.get(d_p, d_p), nets.get(d_n, d_n))
+                              nets.get(d_p, d_p), nets.get(d_n, d_n), top=packed)
         points += pts
         if source == "T":
             t_row = row
@@ -407,4 +445,4 @@ def gate(cv, name):
     if packed:
         x0 = max(x_first, t_row.x1 - tail_length(w_tail))
         tail = tail_row_under(cv, x0, w_tail, t_row, len(blocks) > 1)
-    return finish(cv, points, max(x, tail.x1 + 400 + PIN_GAP))
+    return finish(cv, points, max(x, tail.x1 + 400 + PIN_GAP), packed)
