@@ -271,6 +271,21 @@ def test_packed_order_from_the_outputs_down():
                      "ebcml_buf_10": ["A"]}, order
 
 
+def test_packed_channel_keeps_pairs_apart():
+    """spread_tracks on four overlapping nets (two pairs): the pairs'
+    nets never side by side (interleaved even with no spare track), every
+    net on a track of its own, the output with most risers lowest."""
+    from ebcml.layout import cml
+    spans = {"Z_P": (0, 9000), "Z_N": (500, 9000), "A_P": (2000, 4000), "A_N": (2500, 4000)}
+    points = [(n, x, 100) for n, (x, _) in spans.items()] + [("Z_P", 8000, 100)]
+    tracks = cml.assign_tracks(spans)
+    for capacity in (4, 5):
+        got = cml.spread_tracks(tracks, spans, points, capacity)
+        assert len(set(got.values())) == 4, got
+        assert abs(got["Z_P"] - got["Z_N"]) > 1 and abs(got["A_P"] - got["A_N"]) > 1, got
+    assert cml.spread_tracks(tracks, spans, points, 4)["Z_P"] == 0
+
+
 def test_planted_inputs_swapped_in_cdl_fails_lvs(library, tmp_path):
     """ebcml_and3_1's CDL with inputs A and C swapped (levels 1 and 3)."""
     text = (tech.REPO / "cdl" / "ebcml_and3_1.cdl").read_text()
