@@ -290,6 +290,11 @@ MIN_LOGIC_SWING_FRACTION = 0.5
 # Toggle-rate criterion: the output differential must still reach this
 # fraction of its DC swing in both directions.
 TOGGLE_SWING_FRACTION = 0.5
+# DIV2 highest clock: log bisection between 1 and 40 GHz in this many steps,
+# resolution 40^(1/2^steps): 1.45 %. With 6 steps (5.9 %) the fast D
+# latch's divider passed at 11.92 GHz and failed at the next grid point,
+# 12.63 GHz, straddling the 12 GHz target (GAPS.md div2-rate).
+DIV2_BISECTION_STEPS = 8
 # A cell's tail copies the bias cell: I_tail = units x I_bias within this
 # (the tail sees another drain voltage than the diode-connected bias copy).
 TAIL_MIRROR_TOLERANCE = 0.10

@@ -169,8 +169,8 @@ def div2(corner, f_clk, dlatch_text=None, master=latch.DLATCH, master_text=None)
             "ck_q_s": float(np.mean(delays)) if delays else math.nan}
 
 
-def div2_max_clock(corner, dlatch_text=None, steps=6, master=latch.DLATCH,
-                   master_text=None):
+def div2_max_clock(corner, dlatch_text=None, steps=tech.DIV2_BISECTION_STEPS,
+                   master=latch.DLATCH, master_text=None):
     """Highest clock (Hz) at which the DIV2 divides, by bisection in log f
     between DIV2_F_LO and DIV2_F_HI (resolution 40^(1/2^steps))."""
     lo, hi = DIV2_F_LO, DIV2_F_HI
