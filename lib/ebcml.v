@@ -420,7 +420,7 @@ module ebcml_buf_10 (A_P, A_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 20.2, t_fall = 20.2;
+    specparam t_rise = 19.2, t_fall = 19.2;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -445,7 +445,7 @@ module ebcml_buf_20 (A_P, A_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 22.1, t_fall = 22.1;
+    specparam t_rise = 21.3, t_fall = 21.3;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -470,7 +470,7 @@ module ebcml_lsbuf_10 (A_P, A_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 19.8, t_fall = 19.8;
+    specparam t_rise = 18.8, t_fall = 18.8;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -495,7 +495,7 @@ module ebcml_ls2buf_10 (A_P, A_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 19.2, t_fall = 19.2;
+    specparam t_rise = 18.3, t_fall = 18.3;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -520,7 +520,7 @@ module ebcml_ckbuf_40 (A_P, A_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 26.4, t_fall = 26.4;
+    specparam t_rise = 25.6, t_fall = 25.6;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -545,7 +545,7 @@ module ebcml_ck2buf_40 (A_P, A_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 25.8, t_fall = 25.8;
+    specparam t_rise = 25.2, t_fall = 25.2;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -571,7 +571,7 @@ module ebcml_or2_10 (A_P, A_N, B_P, B_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 42.5, t_fall = 42.5;
+    specparam t_rise = 40.7, t_fall = 40.7;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -602,7 +602,7 @@ module ebcml_mux2_10 (A0_P, A0_N, A1_P, A1_N, S_P, S_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 54.2, t_fall = 54.2;
+    specparam t_rise = 51.9, t_fall = 51.9;
     (A0_P *> Z_P) = (t_rise, t_fall);
     (A0_P *> Z_N) = (t_rise, t_fall);
     (A0_N *> Z_P) = (t_rise, t_fall);
@@ -641,7 +641,7 @@ module ebcml_dlatch_10 (D_P, D_N, CK_P, CK_N, Z_P, Z_N
   assign Z_P = ck_ok ? q : 1'bx;
   assign Z_N = ck_ok ? ~q : 1'bx;
   specify
-    specparam t_d_z = 34.0, t_ck_z = 46.9;
+    specparam t_d_z = 32.1, t_ck_z = 45.4;
     (D_P *> Z_P) = (t_d_z, t_d_z);
     (D_P *> Z_N) = (t_d_z, t_d_z);
     (D_N *> Z_P) = (t_d_z, t_d_z);
@@ -677,7 +677,7 @@ module ebcml_xorlatch_10 (A_P, A_N, B_P, B_N, CK_P, CK_N, Z_P, Z_N
   assign Z_P = ck_ok ? q : 1'bx;
   assign Z_N = ck_ok ? ~q : 1'bx;
   specify
-    specparam t_d_z = 70.3, t_ck_z = 80.0;
+    specparam t_d_z = 67.2, t_ck_z = 75.0;
     (A_P *> Z_P) = (t_d_z, t_d_z);
     (A_P *> Z_N) = (t_d_z, t_d_z);
     (A_N *> Z_P) = (t_d_z, t_d_z);
@@ -721,6 +721,18 @@ endmodule
 // ebcml_bias: bias reference: makes VBN for tail units of 100 uA
 `timescale 1ps/1fs
 module ebcml_bias (
+`ifdef USE_POWER_PINS
+  VBN, VDD, VSS
+`endif
+  );
+`ifdef USE_POWER_PINS
+  inout VBN, VDD, VSS;
+`endif
+endmodule
+
+// ebcml_rbias: replica bias: makes VBN that holds the fast family's 0.60 V swing
+`timescale 1ps/1fs
+module ebcml_rbias (
 `ifdef USE_POWER_PINS
   VBN, VDD, VSS
 `endif

@@ -88,11 +88,13 @@ def test_missing_template_edge_shape_is_a_fault():
 
 
 def test_layer_without_an_edge_rule_is_a_fault():
-    """Planted: a shape on NWell (31/0), which EDGE_KEEP does not name."""
+    """Planted: a shape on nSD (7/0), which EDGE_KEEP does not name (NWell,
+    31/0, the planted layer before ebcml_rbias drew it, has its keep now)."""
+    assert "NWell" in tech.EDGE_KEEP and (7, 0) not in tech.GDS_LAYERS.values()
     ly, cv = synthetic()
-    cv.cell.shapes(ly.layer(31, 0)).insert(kdb.Box(1000, 3000, 2000, 4000))
+    cv.cell.shapes(ly.layer(7, 0)).insert(kdb.Box(1000, 3000, 2000, 4000))
     faults = template_check.edge_faults(ly, cv.cell, W, H, taps=False)
-    assert faults == ["synthetic: layer 31/0 has no edge rule (tech.EDGE_KEEP)"], faults
+    assert faults == ["synthetic: layer 7/0 has no edge rule (tech.EDGE_KEEP)"], faults
 
 
 def test_template_edge_shapes_are_mirror_symmetric():

@@ -35,6 +35,23 @@ def strap_moved(dx):
     return plant
 
 
+NWELL_CELL = "ebcml_rbias"       # the one cell with an NWell (its PMOS)
+
+
+def nwell_at(d):
+    """plant(): NWELL_CELL's NWell widened to d nm from its right edge
+    (flipped neighbours' wells, all on VDD, are then 2 d apart)."""
+    def plant(ly, cell):
+        if cell.name != NWELL_CELL:
+            return
+        right = cell.bbox_per_layer(ly.layer(*tech.GDS_LAYERS["prBoundary"])).right
+        nw = list(cell.shapes(ly.layer(*tech.GDS_LAYERS["NWell"])).each())
+        assert len(nw) == 1, nw
+        b = nw[0].box
+        nw[0].box = kdb.Box(b.left, b.bottom, right - d, b.top)
+    return plant
+
+
 @pytest.fixture(scope="module")
 def drc_results(library):
     """Kit DRC of every lone cell, of the abutment array, and of two arrays
@@ -47,6 +64,10 @@ def drc_results(library):
     jobs[array.TOP] = (path, array.TOP)
     for top, dx in (("strap_at_rule", 0), ("strap_past_rule", -10)):
         p, _ = array.build_array([STRAP_CELL], strap_moved(dx), top, PLANTED_DIR)
+        jobs[top] = (p, top)
+    keep = tech.nm(tech.EDGE_KEEP["NWell"])
+    for top, d in (("nwell_at_rule", keep), ("nwell_past_rule", keep - 5)):
+        p, _ = array.build_array([NWELL_CELL], nwell_at(d), top, PLANTED_DIR)
         jobs[top] = (p, top)
     with ThreadPoolExecutor() as pool:
         futures = {k: pool.submit(run_drc, *v) for k, v in jobs.items()}
@@ -74,6 +95,25 @@ def test_planted_edge_shape_past_the_rule_fails(drc_results):
     faults = template_check.check_layout(ly, cv.cell)
     keep = tech.nm(tech.EDGE_KEEP["Metal1"])
     assert len(faults) == 1 and f"Metal1 shape within {keep} nm" in faults[0], faults
+
+
+def test_nwell_at_the_rule_passes_drc(drc_results):
+    """ebcml_rbias's NWell at exactly its EDGE_KEEP from the right edge:
+    flipped neighbours' wells NW.b (0.62 um) apart, clean."""
+    assert drc_results["nwell_at_rule"] == []
+
+
+def test_planted_nwell_past_the_rule_fails(drc_results):
+    """The NWell one grid step (5 nm) past its keep: NW.b where two wells
+    meet, and nothing else; the template check names it too."""
+    items = drc_results["nwell_past_rule"]
+    assert items and {r for r, _ in items} == {"NW.b"}, items
+    ly = build.new_layout()
+    cv = build.draw_cell(ly, NWELL_CELL)
+    keep = tech.nm(tech.EDGE_KEEP["NWell"])
+    nwell_at(keep - 5)(ly, cv.cell)
+    faults = template_check.check_layout(ly, cv.cell)
+    assert len(faults) == 1 and f"NWell shape within {keep} nm" in faults[0], faults
 
 
 def planted_copy(tmp_path, name, edit):

@@ -48,7 +48,7 @@ def dc(netlists):
                                                                netlists[n])
     for c in CHECK_CORNERS:
         for n in BIAS:
-            calls["bias", n, c] = lambda n=n, c=c: dc_benches.bias_dc(c, netlists[n])
+            calls["bias", n, c] = lambda n=n, c=c: dc_benches.bias_dc(c, netlists[n], n)
         for n in TERM:
             calls["term", n, c] = lambda n=n, c=c: dc_benches.term_dc(c, netlists[n])
     return sim.parallel(calls)
@@ -205,7 +205,7 @@ def test_planted_bias_string_cut(netlists, tmp_path, name):
     text = _cut(netlists[name],
                 lambda t: "rppd" in t and _net(t[1]) == "VDD",
                 lambda t: [2])
-    errors = dc_benches.bias_dc("typ", _plant(tmp_path, name, text))["errors"]
+    errors = dc_benches.bias_dc("typ", _plant(tmp_path, name, text), name)["errors"]
     assert any("current" in e for e in errors), errors
 
 

@@ -71,6 +71,24 @@ def test_edge_wide_rule_is_the_kits(rule):
     assert (width, space) == pytest.approx((kit_value(rule, "_w"), kit_value(rule))), rule
 
 
+# The PMOS rules of ebcml_rbias (no PDKMaster value to compare): the kit's.
+KIT_RULE_OF = {"pSD.enc_pactiv": "pSD_c", "pSD.gate_enc": "pSD_i",
+               "NWell.enc_pactiv": "NW_c"}
+
+
+@pytest.mark.parametrize("rule", sorted(KIT_RULE_OF))
+def test_pmos_rule_value_is_the_kits(rule):
+    assert tech.RULE[rule] == pytest.approx(KIT_RULES[KIT_RULE_OF[rule]]), rule
+
+
+def test_nwell_keep_holds_the_nwell_rules():
+    """NWell keeps half NW.b (all our wells are VDD: the same-net space);
+    with Activ's keep that also clears NW.d (N+Activ) and NW.f (ties)."""
+    rules = {r: v for r, v in tech.EDGE_SPACE_RULES.items() if "NWell" in v[:2]}
+    assert sorted(rules) == ["NW.b", "NW.d", "NW.f"]
+    assert tech.EDGE_KEEP["NWell"] * 2 == pytest.approx(tech.EDGE_SPACE_RULES["NW.b"][2])
+
+
 def keep_faults(keep, wide_keep):
     """Rules that two shapes, each keeping its distance from a shared edge,
     could break; and layers whose keep no rule needs (not the least value)."""

@@ -366,8 +366,9 @@ def test_headroom_check_fails_on_wide_steps():
 # Cells without logic
 
 @pytest.mark.parametrize("corner", list(tech.CORNERS))
-def test_bias_dc(corner):
-    r = dc_benches.bias_dc(corner)
+@pytest.mark.parametrize("name", cells.family_cells("bias"))
+def test_bias_dc(name, corner):
+    r = dc_benches.bias_dc(corner, name=name)
     assert not r["errors"], r["errors"]
 
 

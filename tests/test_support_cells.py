@@ -1,7 +1,7 @@
-"""The support cells (ebcml_bias, ebcml_term, ebcml_tap, ebcml_fill) in the
+"""The support cells (ebcml_bias, ebcml_rbias, ebcml_term, ebcml_tap, ebcml_fill) in the
 Liberty and the Verilog: OpenSTA and OpenROAD link a netlist of them with
 no black box and no missing Liberty cell; their Liberty figures are the
-measured ones (area: the GDS prBoundary; the bias cell's power: VDD x its
+measured ones (area: the GDS prBoundary; the bias cells' power: VDD x their
 current, re-measured; the termination's pin capacitance: a fresh
 extraction and AC run); the Verilog models carry VDD, VSS and VBN under
 USE_POWER_PINS and nothing more without it. Each check with a planted
@@ -27,6 +27,7 @@ NETLIST = """module top (a_p, a_n, z_p, z_n);
   input a_p, a_n;
   output z_p, z_n;
   ebcml_bias u_bias ();
+  ebcml_rbias u_rbias ();
   ebcml_tap u_tap ();
   ebcml_fill u_fill ();
   ebcml_buf_1 u_buf (.A_P(a_p), .A_N(a_n), .Z_P(z_p), .Z_N(z_n));
@@ -37,7 +38,7 @@ MASTERS = sorted(set(re.findall(r"^\s+(ebcml_\w+) u_", NETLIST, re.M)))
 
 
 def test_support_cells_are_the_cells_without_logic():
-    assert SUPPORT == ["ebcml_bias", "ebcml_term", "ebcml_tap", "ebcml_fill"]
+    assert SUPPORT == ["ebcml_bias", "ebcml_rbias", "ebcml_term", "ebcml_tap", "ebcml_fill"]
     assert set(MASTERS) >= set(SUPPORT)
 
 
@@ -128,7 +129,7 @@ def test_planted_lib_without_bias_has_no_liberty_cell(tmp_path):
 
 def group_faults(text):
     """Each support cell: VDD/VSS/VBN pg_pins (VBN an output of the bias
-    cell only), its signal pins as inputs with a capacitance and no
+    cells only), its signal pins as inputs with a capacitance and no
     function, no timing group."""
     out = []
     for n in SUPPORT:
@@ -137,7 +138,7 @@ def group_faults(text):
         if sorted(p for p, _ in pgs) != ["VBN", "VDD", "VSS"]:
             out.append(f"{n}: pg_pins {[p for p, _ in pgs]}")
         vbn_out = any(p == "VBN" and "direction : output;" in b for p, b in pgs)
-        if vbn_out != (n == "ebcml_bias"):
+        if vbn_out != (cells.cell(n)["family"] == "bias"):
             out.append(f"{n}: VBN direction output is {vbn_out}")
         pins = re.findall(r"\n    pin \((\w+)\) \{\n(.*?)\n    \}", block, re.S)
         want = [p for pair in cells.cell(n)["inputs"] for p in pair]
@@ -206,21 +207,24 @@ def test_area_gate_just_past_its_limit(delta, fails):
     assert bool(area_faults(text, areas)) == fails
 
 
+BIAS = cells.family_cells("bias")
+
+
 @pytest.fixture(scope="module")
 def bias_current_a(library):
-    """The bias cell's supply current (A) per corner, afresh on its RC
+    """Each bias cell's supply current (A) per corner, afresh on its RC
     extraction (as the datasheet measures it)."""
-    text = ex.extract("ebcml_bias").read_text()
-    return {c: dc.bias_dc(c, text)["current"] for c in CORNERS}
+    texts = {n: ex.extract(n).read_text() for n in BIAS}
+    return {n: {c: dc.bias_dc(c, texts[n], n)["current"] for c in CORNERS} for n in BIAS}
 
 
-def bias_power_faults(text, corner, current_a):
-    """cell_leakage_power (nW) of the bias cell vs VDD x the current: the
+def bias_power_faults(text, corner, current_a, name="ebcml_bias"):
+    """cell_leakage_power (nW) of a bias cell vs VDD x the current: the
     datasheet's figure to its rounding, a fresh run within
     tech.DATASHEET_RECHECK_TOL."""
-    got = figure(text, "ebcml_bias", "cell_leakage_power")
+    got = figure(text, name, "cell_leakage_power")
     vdd = tech.CORNERS[corner][2]
-    committed_nw = vdd * figures.load()["ebcml_bias"][corner]["current_ua"] * 1e3
+    committed_nw = vdd * figures.load()[name][corner]["current_ua"] * 1e3
     fresh_nw = vdd * current_a * 1e9
     out = []
     if abs(got - committed_nw) > 0.1:
@@ -231,9 +235,10 @@ def bias_power_faults(text, corner, current_a):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_bias_power_is_vdd_times_current(bias_current_a, corner):
+@pytest.mark.parametrize("name", BIAS)
+def test_bias_power_is_vdd_times_current(bias_current_a, name, corner):
     text = liberty.lib_path(corner).read_text()
-    assert bias_power_faults(text, corner, bias_current_a[corner]) == []
+    assert bias_power_faults(text, corner, bias_current_a[name][corner], name) == []
 
 
 def test_planted_bias_power_doubled_fails(bias_current_a):
@@ -241,7 +246,7 @@ def test_planted_bias_power_doubled_fails(bias_current_a):
     p = figure(text, "ebcml_bias", "cell_leakage_power")
     planted = in_cell(text, "ebcml_bias", f"cell_leakage_power : {p};",
                       f"cell_leakage_power : {2 * p};")
-    faults = bias_power_faults(planted, "typ", bias_current_a["typ"])
+    faults = bias_power_faults(planted, "typ", bias_current_a["ebcml_bias"]["typ"])
     assert any("datasheet" in f for f in faults) and any("fresh" in f for f in faults)
 
 

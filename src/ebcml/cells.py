@@ -189,6 +189,15 @@ CELLS = {
                     % tech.TAIL_UNIT_UA,
         "inputs": [], "outputs": [], "levels": 0,
     },
+    # The replica bias (tech.RBIAS_*): VBN that holds the fast family's
+    # swing over the corners; a "bias" cell (VBN its output), drawn and
+    # checked by its own generator and checks ("replica").
+    "ebcml_rbias": {
+        "family": "bias", "units": 0, "replica": True,
+        "function": "replica bias: makes VBN that holds the fast family's "
+                    "%.2f V swing" % tech.FAMILIES["fast"]["swing"],
+        "inputs": [], "outputs": [], "levels": 0,
+    },
     "ebcml_term": {
         "family": "term", "units": 0,
         "function": "load termination: rppd from A_P and A_N to VDD",
@@ -211,9 +220,10 @@ SUPPLY_PINS = ("VDD", "VSS")
 # The cells a family's benches drive and load with (characterize/).
 FAMILY_CELLS = {"base": {"buffer": "ebcml_buf_1", "dlatch": "ebcml_dlatch_1",
                          "bias": "ebcml_bias"},
-                # the fast tails are 10-40 of the same units: the same VBN
+                # the fast tails are 10-40 of the same units, on the VBN of
+                # the replica bias, which holds their swing over the corners
                 "fast": {"buffer": "ebcml_buf_10", "dlatch": "ebcml_dlatch_10",
-                         "bias": "ebcml_bias"}}
+                         "bias": "ebcml_rbias"}}
 
 
 def drive(name):

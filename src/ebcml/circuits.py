@@ -4,7 +4,7 @@ This is a second, independent description of every cell (it never reads the
 CDL), so that checks.invariants can compare the hand-written CDL with it.
 
 PDKMaster facts this relies on (c4m-pdk-ihpsg13g2 0.1.3, pdkmaster 0.12.1):
-- sg13g2_lv_nmos ports: sourcedrain1, sourcedrain2, gate, bulk; params w
+- sg13g2_lv_nmos (and sg13g2_lv_pmos) ports: sourcedrain1, sourcedrain2, gate, bulk; params w
   (total width, no finger count), l.
 - Rppd ports: port1, port2 only (the kit's rppd has a third, bulk, terminal:
   PDKMaster cannot express it, so it is checked on the CDL alone); params
@@ -17,6 +17,7 @@ from c4m.pdk import ihpsg13g2 as p
 from . import cells, tech
 
 NMOS = "sg13g2_lv_nmos"
+PMOS = "sg13g2_lv_pmos"
 RPPD = "Rppd"
 
 
@@ -28,12 +29,16 @@ class _Builder:
         self.ports = list(cells.pins(name))
         self.conn = {net: [] for net in self.ports}
 
-    def nmos(self, name, d, g, s, w, l):
-        inst = self.circuit.instantiate(p.tech.primitives[NMOS], name=name,
+    def nmos(self, name, d, g, s, w, l, prim=NMOS, bulk="VSS"):
+        inst = self.circuit.instantiate(p.tech.primitives[prim], name=name,
                                         w=w, l=l)
         for port, net in (("sourcedrain1", d), ("gate", g),
-                          ("sourcedrain2", s), ("bulk", "VSS")):
+                          ("sourcedrain2", s), ("bulk", bulk)):
             self.conn.setdefault(net, []).append(inst.ports[port])
+
+    def pmos(self, name, d, g, s, w, l):
+        """sg13g2_lv_pmos, its bulk (the NWell) on VDD."""
+        self.nmos(name, d, g, s, w, l, prim=PMOS, bulk="VDD")
 
     def rppd(self, name, n1, n2, width, length):
         inst = self.circuit.instantiate(p.tech.primitives[RPPD], name=name,
@@ -93,6 +98,38 @@ def _bias(b, c):
     _tail(b, "VBN", "BS", "MB", c["units"])
 
 
+def _chain(b, prefix, a, z, n, w, l, mid):
+    """n rppd segments in series from net a to net z (inner nets mid1..)."""
+    nodes = [a] + [f"{mid}{i}" for i in range(1, n)] + [z]
+    for i in range(n):
+        b.rppd(f"{prefix}{i + 1}", nodes[i], nodes[i + 1], w, l)
+
+
+def _rbias(b, c):
+    """The replica bias (tech.RBIAS_*): V_GS reference (R1, M1, M2, R_s)
+    and VREF (R_ref); the replica half buffer; the OTA; MPX into the
+    diode-connected tail copy (VBN); MCC, a PMOS capacitor to VDD."""
+    t = tech
+    _chain(b, "R1", "VDD", "A", t.RBIAS_R1_SEGMENTS, *t.RBIAS_SEG, "AR")
+    _chain(b, "RS", "B", "VSS", t.RBIAS_RS_SEGMENTS, *t.RBIAS_SEG, "S")
+    _chain(b, "RF", "VDD", "VREF", t.RBIAS_RREF_SEGMENTS, *t.RBIAS_SEG, "F")
+    _chain(b, "RP", "VDD", "ZR", t.RBIAS_LOAD_SEGMENTS, *t.RBIAS_LOAD_SEG, "P")
+    b.nmos("M1", "A", "B", "VSS", *t.RBIAS_M1[:2])
+    b.nmos("M2", "VREF", "A", "B", *t.RBIAS_M2[:2])
+    b.nmos("MR", "ZR", "VDD", "TR", *t.RBIAS_ON[:2])
+    b.nmos("MRT1", "TR", "VBN", "TRS", *t.RBIAS_TAIL[:2])
+    b.nmos("MRT2", "TRS", "VBN", "VSS", *t.RBIAS_TAIL[:2])
+    b.nmos("MA1", "X", "VREF", "CS", *t.RBIAS_OTA_IN[:2])
+    b.nmos("MA2", "G", "ZR", "CS", *t.RBIAS_OTA_IN[:2])
+    b.pmos("MA3", "X", "X", "VDD", *t.RBIAS_OTA_LOAD[:2])
+    b.pmos("MA4", "G", "X", "VDD", *t.RBIAS_OTA_LOAD[:2])
+    b.nmos("MA5", "CS", "B", "VSS", *t.RBIAS_OTA_TAIL[:2])
+    b.pmos("MPX", "VBN", "G", "VDD", *t.RBIAS_MPX[:2])
+    b.nmos("MC1", "VBN", "VBN", "CPS", *t.RBIAS_TAIL[:2])
+    b.nmos("MC2", "CPS", "VBN", "VSS", *t.RBIAS_TAIL[:2])
+    b.pmos("MCC", "VDD", "G", "VDD", *t.RBIAS_MCC[:2])
+
+
 def _term(b, c):
     (a_p, a_n), = c["inputs"]
     for k in (1, 2):
@@ -110,8 +147,9 @@ def circuit(name):
     if c["family"] not in _FAMILIES:
         raise ValueError(f"{name}: no circuit for family {c['family']!r}")
     b = _Builder(name)
-    if _FAMILIES[c["family"]]:
-        _FAMILIES[c["family"]](b, c)
+    make = _rbias if c.get("replica") else _FAMILIES[c["family"]]
+    if make:
+        make(b, c)
     return b.done()
 
 
@@ -136,8 +174,8 @@ def devices_of(ckt):
     out = []
     for inst in ckt.instances:
         pins = {port: net_of.get((inst.name, port)) for port in inst.ports.keys()}
-        if inst.prim.name == NMOS:
-            out.append(("nmos", {"d": pins["sourcedrain1"], "g": pins["gate"],
+        if inst.prim.name in (NMOS, PMOS):
+            out.append(("nmos" if inst.prim.name == NMOS else "pmos", {"d": pins["sourcedrain1"], "g": pins["gate"],
                                  "s": pins["sourcedrain2"], "b": pins["bulk"]},
                         {"w": _size(inst.params["w"]),
                          "l": _size(inst.params["l"])}))
@@ -147,7 +185,7 @@ def devices_of(ckt):
                          "l": _size(inst.params["length"])}))
         else:
             raise ValueError(f"{ckt.name}: instance {inst.name} is a "
-                             f"{inst.prim.name}, not {NMOS} or {RPPD}")
+                             f"{inst.prim.name}, not {NMOS}, {PMOS} or {RPPD}")
     return out
 
 

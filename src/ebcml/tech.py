@@ -111,6 +111,24 @@ RLOAD_W_PER_2UNITS = 1.0
 BIAS_SEG_W = 0.5
 BIAS_SEG_L = 5.6
 BIAS_SEGMENTS = 3
+# Replica bias (ebcml_rbias): VBN for the fast family's 0.60 V swing. A
+# 5-transistor OTA holds a 1/RBIAS_SCALE replica of half an ebcml_buf_10 at
+# VREF = VDD - (RF/RS segments) x V_GS(M1) and drives a PMOS source (MPX)
+# into a diode-connected tail copy: VBN. Sizes from its pre-layout study;
+# MOS as (w total, l, fingers), rppd segments (w, l), all in um.
+RBIAS_SCALE = 20               # replica = 1/20 of half a buf_10: 1/20 of its current
+RBIAS_SEG = (0.5, 4.4)         # R1, R_s and R_ref segment: one size, R_ref/R_s a count ratio
+RBIAS_R1_SEGMENTS = 9          # R1, VDD to M1: the study's 0.5u x 40u as two-tier segments
+RBIAS_RS_SEGMENTS = 8          # R_s: I(M2) = V_GS(M1) / R_s
+RBIAS_RREF_SEGMENTS = 10       # R_ref: VREF = VDD - 10/8 V_GS(M1), ~0.60 V below VDD
+RBIAS_M1 = (2.1, 0.6, 1)       # the V_GS: long, low density, its TC cancels at R1's current
+RBIAS_M2 = (8.0, 0.3, 2)       # closes M1's local loop (V(B) = V_GS(M1)), carries I(R_s)
+RBIAS_OTA_IN = (4.0, 0.5, 2)   # OTA input pair: long L for offset; A B B A in the layout
+RBIAS_OTA_LOAD = (1.0, 1.0, 1)  # OTA PMOS mirror load
+RBIAS_OTA_TAIL = (0.5, 0.6, 1)  # OTA tail, mirrored from M1 (M1's L)
+RBIAS_MPX = (16.0, 1.0, 8)     # PMOS source into the copy: the mirror's current density
+RBIAS_MCC = (14.0, 10.0, 2)    # PMOS capacitor to VDD: the loop's dominant pole
+# (the replica's sizes derive from the fast family: after FAMILIES)
 # Level-shifting buffers: one rppd from VDD to both loads carries the whole
 # tail current and shifts the output levels down by steps x LEVEL_SHIFT_V.
 CM_SHIFT_W = 1.0
@@ -182,6 +200,28 @@ FAMILIES = {
 # study met the speed targets with 3 fF + 0.25 fF/um of device width a node.
 FAST_WIRING_BUDGET_FF = {"output": 5.0, "source": 3.0}
 
+# ebcml_rbias's replica (see RBIAS_SCALE), the buf_10 scaled: 10 series
+# halves of its load (1u x 4.4u each, 20 x its 600 ohm), its pair device
+# / 20, two stacked tail devices of TAIL_L, one TAIL_FINGER_W finger each
+# (half a tail unit, as the VBN copy: the two match).
+RBIAS_REPLICA_UNITS = 10       # ebcml_buf_10
+RBIAS_LOAD_SEG = (round(FAMILIES["fast"]["load"][0] * RBIAS_REPLICA_UNITS / 4, 3),
+                  FAMILIES["fast"]["load"][1])   # one half of one buf_10 load
+RBIAS_LOAD_SEGMENTS = RBIAS_SCALE // 2           # two halves a load, x RBIAS_SCALE
+RBIAS_ON = (round(FAMILIES["fast"]["pair_w_per_unit"] * RBIAS_REPLICA_UNITS
+                  / RBIAS_SCALE, 3), L_MIN, 1)   # the on pair device / 20
+RBIAS_TAIL = (round(TAIL_W_PER_UNIT * RBIAS_REPLICA_UNITS / RBIAS_SCALE, 3),
+              TAIL_L, 1)                         # each stacked tail device / 20
+# Its DC test (checks on its hand CDL, tests/test_support_dc.py): an
+# ebcml_buf_10 biased by it swings within this fraction of the fast
+# family's swing at typ/slow/fast (the study: 1.5 %; with R1 as 9
+# segments, 2.2 %).
+RBIAS_SWING_TOL = 0.05
+# Its supply current (reference, OTA, replica and VBN copy: 160 uA at typ
+# in the study, 1.6 tail units) within BIAS_CURRENT_UA's windows scaled by
+# it (BIAS_CURRENT_UA is below; bias_dc applies these to ebcml_rbias).
+RBIAS_NOM_UA = 160.0
+
 # --------------------------------------------------------------------------
 # Cell template. Grids are the routing grids of ../shared/TOOLCHAIN.md.
 DBU = 0.001
@@ -210,6 +250,7 @@ GDS_LAYERS = {
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25), "EXTBlock": (111, 0), "PolyRes": (128, 0),
+    "NWell": (31, 0),
     "prBoundary": (189, 0),
 }
 
@@ -228,6 +269,8 @@ RULE = {
     "pSD.enc_activ": 0.03, "pSD.gate_space": 0.30,
     "Rppd.pSD_enc": 0.18, "Rppd.EXT_enc": 0.18, "SalBlock.poly_space": 0.20,
     "Rppd.head": 0.43,
+    # PMOS in an NWell (ebcml_rbias): the kit's pSD.c, pSD.i, NW.c
+    "pSD.enc_pactiv": 0.18, "pSD.gate_enc": 0.30, "NWell.enc_pactiv": 0.31,
 }
 
 # Abutment: what a neighbouring cell can see. A placer may put any cell
@@ -261,6 +304,12 @@ EDGE_SPACE_RULES = {
     "Sal.d": ("SalBlock", "Activ", 0.20),   # and to unrelated GatPoly:
     "Sal.d.poly": ("SalBlock", "GatPoly", 0.20),
     "Sal.e": ("SalBlock", "Cont", 0.20),
+    # NWell (ebcml_rbias's PMOS, tied to VDD): every NWell is VDD, so the
+    # same-net space applies between neighbours (NW.b1, 1.8 um, is for
+    # wells on different nets)
+    "NW.b": ("NWell", "NWell", 0.62),
+    "NW.d": ("NWell", "Activ", 0.31),       # to external N+Activ
+    "NW.f": ("NWell", "Activ", 0.24),       # to a substrate tie (P+Activ)
 }
 # Lines wider than a threshold keep a larger space (kit rule: (layer,
 # width over which it applies, space)); a wide line keeps that space less
@@ -277,6 +326,7 @@ EDGE_KEEP = {
     "Activ": 0.105, "GatPoly": 0.145, "Cont": 0.09, "Metal1": 0.09,
     "Metal2": 0.105, "Metal3": 0.105, "Via1": 0.11, "Via2": 0.11,
     "pSD": 0.155, "EXTBlock": 0.155, "SalBlock": 0.21, "PolyRes": 0.0,
+    "NWell": 0.31,
 }
 EDGE_KEEP_WIDE = {layer: round(space - EDGE_KEEP[layer], 3)
                   for layer, _w, space in EDGE_WIDE_RULES.values()}
@@ -304,6 +354,8 @@ TAIL_MIRROR_TOLERANCE = 0.10
 # MOS threshold, not fitted to a run.
 BIAS_CURRENT_UA = {"typ": (90.0, 110.0), "slow": (65.0, 110.0),
                    "fast": (100.0, 160.0)}
+RBIAS_CURRENT_UA = {c: (lo * RBIAS_NOM_UA / TAIL_UNIT_UA, hi * RBIAS_NOM_UA / TAIL_UNIT_UA)
+                    for c, (lo, hi) in BIAS_CURRENT_UA.items()}
 # VBN must stay above the tail threshold and leave the bias rppd string a drop.
 # The lower bound was 0.55 V for the 4 um x 0.13 um tail (VBN 0.70-0.72 V);
 # the 8 um x 0.30 um tail runs at lower overdrive by design (VBN 0.54-0.55

@@ -23,6 +23,8 @@ module block_all (a_p, a_n, b_p, b_n, c_p, c_n, y_p, y_n, ck_p, ck_n,
   wire and3_p, and3_n, ao21_p, ao21_n, oa21_p, oa21_n, c2_p, c2_n, q_p, q_n;
 
   ebcml_bias u_bias ();
+  // every cell places, routes and signs off; a real block has one bias cell
+  ebcml_rbias u_rbias ();
   ebcml_tap u_tap ();
   ebcml_fill u_fill ();
   ebcml_term u_term (.A_P(a_p), .A_N(a_n));

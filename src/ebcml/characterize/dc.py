@@ -7,6 +7,19 @@ from .. import cells, tech
 from . import bench, latch, sim
 
 
+def unit_reference(vbn="vbn"):
+    """Deck lines of one tail unit (two stacked tech.TAIL_W_PER_UNIT x
+    TAIL_L devices, as in ebcml_bias) on VBN, its drain held at V(VBN) by a
+    VCVS (no load on VBN): a diode-connected unit, whose current i(vunit)
+    is one bias unit at any bias cell's VBN."""
+    w, l, nf = (tech.TAIL_W_PER_UNIT, tech.TAIL_L,
+                round(tech.TAIL_W_PER_UNIT / tech.TAIL_FINGER_W))
+    return "\n".join([
+        f"Eunit unit_d 0 {vbn} 0 1", "Vunit unit_d unit_t 0",
+        f"Xunit1 unit_t {vbn} unit_s 0 sg13_lv_nmos w={w}u l={l}u ng={nf} m=1",
+        f"Xunit2 unit_s {vbn} 0 0 sg13_lv_nmos w={w}u l={l}u ng={nf} m=1"])
+
+
 def dc_logic(name, corner="typ", netlist_text=None, scheme="library"):
     """Every input combination in one operating point, each input pair at
     its level's CML levels (pair_shift with `scheme`; other schemes than
@@ -18,15 +31,18 @@ def dc_logic(name, corner="typ", netlist_text=None, scheme="library"):
     inputs, expected outputs, differential V(P)-V(N) and swing per output
     pair, and the tail current. Errors: a wrong or too small (below
     MIN_LOGIC_SWING_FRACTION x SWING_TARGET) output differential, or a tail
-    current off units x bias current by more than TAIL_MIRROR_TOLERANCE.
+    current off units x one bias unit by more than TAIL_MIRROR_TOLERANCE.
+    One bias unit ("bias_current"): the current of a diode-connected tail
+    unit at the deck's VBN (unit_reference), which is ebcml_bias itself;
+    the replica bias's supply current is 1.6 units of its own branches.
     """
     c = cells.cell(name)
     text, ports = bench.cell_netlist(name, netlist_text)
     bias_text, bias_line = bench._bias(name)
     v = sim.vdd(corner)
     combos = bench._combos(name)
-    body = [f"Vvdd_bias vdd_bias 0 {v}", bias_line]
-    ctl = ["op", sim.echo("ibias", "-i(vvdd_bias)")]
+    body = [f"Vvdd_bias vdd_bias 0 {v}", bias_line, unit_reference()]
+    ctl = ["op", sim.echo("ibias", "i(vunit)")]
     for k, combo in enumerate(combos):
         ins = [(f"i{k}_{j}p", f"i{k}_{j}n") for j in range(len(combo))]
         outs = [(f"o{k}_{j}p", f"o{k}_{j}n") for j in range(len(c["outputs"]))]
@@ -271,7 +287,7 @@ def follower_shift(name, corner="typ", netlist_text=None):
 
 def bias_dc(corner="typ", netlist_text=None, name="ebcml_bias"):
     """VBN (V), the bias cell's supply current (A) and errors against
-    tech.BIAS_CURRENT_UA / BIAS_VBN_V."""
+    tech.BIAS_CURRENT_UA (the replica bias: RBIAS_CURRENT_UA) / BIAS_VBN_V."""
     text, ports = bench.cell_netlist(name, netlist_text)
     v = sim.vdd(corner)
     body = f"Vvdd vdd 0 {v}\n" + sim.instance(
@@ -279,7 +295,8 @@ def bias_dc(corner="typ", netlist_text=None, name="ebcml_bias"):
     ctl = "op\n" + sim.echo("vbn", "v(vbn)") + sim.echo("i", "-i(vvdd)")
     res, _ = sim.run(sim.deck(corner, body, ctl, [text], "bias"),
                      f"bias-{corner}")
-    lo, hi = tech.BIAS_CURRENT_UA[corner]
+    lo, hi = (tech.RBIAS_CURRENT_UA if cells.cell(name).get("replica")
+              else tech.BIAS_CURRENT_UA)[corner]
     errors = []
     if not lo <= res["i"] * 1e6 <= hi:
         errors.append(f"bias {corner}: current {res['i'] * 1e6:.1f} uA "
@@ -288,6 +305,44 @@ def bias_dc(corner="typ", netlist_text=None, name="ebcml_bias"):
         errors.append(f"bias {corner}: VBN {res['vbn']:.3f} V outside "
                       f"{tech.BIAS_VBN_V}")
     return {"vbn": res["vbn"], "current": res["i"], "errors": errors}
+
+
+def rbias_swing_faults(swing, corner, buffer="ebcml_buf_10"):
+    """The replica bias's DC test: the buffer's swing (V) within
+    tech.RBIAS_SWING_TOL of its family's swing."""
+    want = cells.swing(buffer)
+    if abs(swing / want - 1) <= tech.RBIAS_SWING_TOL:
+        return []
+    return [f"{buffer} {corner}: swing {swing:.4f} V, more than "
+            f"{tech.RBIAS_SWING_TOL:.0%} from {want:.2f} V (biased by ebcml_rbias)"]
+
+
+def rbias_swing(corner="typ", netlist_text=None, name="ebcml_rbias",
+                buffer="ebcml_buf_10"):
+    """DC swing of `buffer` (its hand CDL) biased by the replica bias (its
+    hand CDL, or netlist_text) on its own supply: the input pair held at
+    the family's CML levels, then swapped; swing = half the difference of
+    the two output differentials. Returns {"swing", "vbn", "current"
+    (the bias's supply, A), "errors"}."""
+    text, ports = bench.cell_netlist(name, netlist_text)
+    buf_text, buf_ports = bench.cell_netlist(buffer)
+    v, sw = sim.vdd(corner), cells.swing(buffer)
+    body = "\n".join([
+        f"Vvdd vdd 0 {v}", f"Vvdd_bias vdd_bias 0 {v}",
+        sim.instance("bias", name, ports, {"VBN": "vbn", "VDD": "vdd_bias", "VSS": "0"}),
+        bench._drive("in", ("ip", "in"), True, corner, sw).strip(),
+        sim.instance("dut", buffer, buf_ports, bench._conn(buffer, [("ip", "in")],
+                                                             [("op", "on")]))])
+    hi, lo = v, v - sw
+    ctl = ("op\n" + sim.echo("d1", "v(op)-v(on)") + sim.echo("vbn", "v(vbn)")
+           + sim.echo("i", "-i(vvdd_bias)")
+           + f"alter vinp dc={lo}\nalter vinn dc={hi}\nop\n"
+           + sim.echo("d2", "v(op)-v(on)"))
+    res, _ = sim.run(sim.deck(corner, body, ctl, [text, buf_text], f"{name} swing"),
+                     f"{name}-swing-{corner}")
+    swing = (res["d1"] - res["d2"]) / 2
+    return {"swing": swing, "vbn": res["vbn"], "current": res["i"],
+            "errors": rbias_swing_faults(swing, corner, buffer)}
 
 
 def term_dc(corner="typ", netlist_text=None):

@@ -102,7 +102,7 @@ def measure(netlists, workers=None, quiet=False, names=None):
         if kind == "dc":
             return dc.dc_logic(n, c, netlists[n])
         if kind == "bias":
-            return dc.bias_dc(c, netlists[n])
+            return dc.bias_dc(c, netlists[n], n)
         if kind == "shift":
             return dc.follower_shift(n, c, netlists[n])
         return dc.term_dc(c, netlists[n])

@@ -24,7 +24,7 @@ from .. import cells, tech
 GDS_DIR = tech.BUILD / "gds"
 OUT_DIR = tech.BUILD / "extract"
 DONE = "EBCML-EXTRACT-DONE"
-MODELS = ("sg13_lv_nmos", "rppd")
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")
 TIMEOUT_S = 120
 
 
@@ -201,14 +201,15 @@ def _net(node):
 
 
 def device_summary(netlist_text):
-    """Counts of sg13_lv_nmos and rppd devices.
+    """Counts of sg13_lv_nmos, sg13_lv_pmos and rppd devices.
 
-    {"nmos": {"count": n, "w_by_l": {l: total W}},
+    {"nmos": {"count": n, "w_by_l": {l: total W}}, "pmos": the same,
      "rppd": {"count": n, "by_wl": {(w, l): count}, "body_nets": [...]}}
     Lengths in um; m= multiplies. The rppd body is its third terminal
     (Magic may leave it on its own node; sims add `.option rshunt=1e12`).
     """
     nmos = {"count": 0, "w_by_l": {}}
+    pmos = {"count": 0, "w_by_l": {}}
     rppd = {"count": 0, "by_wl": {}, "body_nets": []}
     for tok in _lines(netlist_text):
         if tok[0][0].upper() not in "XMR":
@@ -220,16 +221,16 @@ def device_summary(netlist_text):
         par = dict(t.split("=", 1) for t in tok if "=" in t)
         mult = int(float(par.get("m", "1")))
         w, l = _um(par["w"]), _um(par["l"])
-        if model == "sg13_lv_nmos":
-            nmos["count"] += mult
-            nmos["w_by_l"][l] = round(nmos["w_by_l"].get(l, 0.0)
-                                      + w * mult, 6)
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            mos = nmos if model == "sg13_lv_nmos" else pmos
+            mos["count"] += mult
+            mos["w_by_l"][l] = round(mos["w_by_l"].get(l, 0.0) + w * mult, 6)
         else:
             rppd["count"] += mult
             rppd["by_wl"][(w, l)] = rppd["by_wl"].get((w, l), 0) + mult
             rppd["body_nets"] += [_net(nodes[2]) if len(nodes) > 2
                                   else None] * mult
-    return {"nmos": nmos, "rppd": rppd}
+    return {"nmos": nmos, "pmos": pmos, "rppd": rppd}
 
 
 def port_mismatches(cell, ports):
@@ -248,15 +249,16 @@ def port_mismatches(cell, ports):
 
 def device_mismatches(extracted, reference):
     """Differences between two device summaries that matter for LVS-like
-    equality: same rppd (w, l) multiset, same total nmos W per l. The
+    equality: same rppd (w, l) multiset, same total nmos (and pmos) W per l. The
     finger count and body nets are not compared. Empty list = equal."""
     out = []
     a, b = extracted["rppd"]["by_wl"], reference["rppd"]["by_wl"]
     if a != b:
         out.append(f"rppd (w, l): count extracted {a} != reference {b}")
-    a, b = extracted["nmos"]["w_by_l"], reference["nmos"]["w_by_l"]
-    if a != b:
-        out.append(f"nmos total W by l: extracted {a} != reference {b}")
+    for kind in ("nmos", "pmos"):
+        a, b = extracted[kind]["w_by_l"], reference[kind]["w_by_l"]
+        if a != b:
+            out.append(f"{kind} total W by l: extracted {a} != reference {b}")
     return out
 
 

@@ -6,7 +6,8 @@ string "<cell>: <what>"; an empty list is a pass. Two kinds of checks:
   same ports, device kinds and sizes, and connectivity up to renaming of
   internal nets;
 - the CML rules: fully differential loads, a two-device tail on VBN,
-  switching pairs, series levels, only sg13_lv_nmos and rppd.
+  switching pairs, series levels, only sg13_lv_nmos and rppd (the replica
+  bias also sg13_lv_pmos: its own rules, _check_rbias).
 Malformed CDL raises netlist.NetlistError; an unknown cell cells.UnknownCell.
 """
 from collections import Counter
@@ -15,8 +16,16 @@ from itertools import permutations, product
 from .. import cells, circuits, netlist, tech
 
 NMOS_MODEL = "sg13_lv_nmos"
+PMOS_MODEL = "sg13_lv_pmos"        # the replica bias only (cells.py "replica")
 RPPD_MODEL = "rppd"
-_KIND = {NMOS_MODEL: "nmos", RPPD_MODEL: "rppd"}
+_KIND = {NMOS_MODEL: "nmos", PMOS_MODEL: "pmos", RPPD_MODEL: "rppd"}
+# The replica bias's MOS: (w, l, fingers) of each CDL device (tech.py).
+RBIAS_MOS = {"M1": tech.RBIAS_M1, "M2": tech.RBIAS_M2, "MR": tech.RBIAS_ON,
+             "MRT1": tech.RBIAS_TAIL, "MRT2": tech.RBIAS_TAIL,
+             "MC1": tech.RBIAS_TAIL, "MC2": tech.RBIAS_TAIL,
+             "MA1": tech.RBIAS_OTA_IN, "MA2": tech.RBIAS_OTA_IN,
+             "MA3": tech.RBIAS_OTA_LOAD, "MA4": tech.RBIAS_OTA_LOAD,
+             "MA5": tech.RBIAS_OTA_TAIL, "MPX": tech.RBIAS_MPX, "MCC": tech.RBIAS_MCC}
 RAILS = ("VDD", "VSS", "VBN")
 
 
@@ -69,22 +78,42 @@ def _signature(devs, net):
     return tuple(sorted(sig))
 
 
+def _refined(devs, ports, rounds):
+    """Each net's signature refined `rounds` times by its neighbours' (the
+    nets on the same devices, with their roles): renaming-proof like the
+    signature, but it tells apart the inner nets of rppd chains (the
+    replica bias has chains of 8-10 equal segments: 24 nets of one
+    signature, too many to permute)."""
+    role = {"d": "sd", "s": "sd", "p1": "r", "p2": "r"}
+    col = {n: hash((n,) if n in ports else _signature(devs, n)) for n in _nets(devs)}
+    for _ in range(rounds):
+        col = {n: hash((col[n], tuple(sorted(
+            (kind, s["w"], s["l"], role.get(r, r),
+             tuple(sorted((role.get(r2, r2), col[m]) for r2, m in t.items() if r2 != r)))
+            for kind, t, s in devs for r, m in t.items() if m == n))))
+               for n in col}
+    return col
+
+
 def same_connectivity(a, b, ports):
     """True if device lists a and b are equal up to renaming internal nets.
 
     Port nets are fixed; internal nets are matched only to nets of equal
-    signature, then every remaining permutation is tried (cells are small).
+    signature (refined by their neighbours'), then every remaining
+    permutation is tried (cells are small).
     """
     target = Counter(_key(d) for d in b)
     a_int = sorted(_nets(a) - set(ports))
     b_int = sorted(_nets(b) - set(ports))
     if len(a_int) != len(b_int):
         return False
+    rounds = len(a_int)
+    col_a, col_b = _refined(a, ports, rounds), _refined(b, ports, rounds)
     classes = {}
     for n in a_int:
-        classes.setdefault(_signature(a, n), ([], []))[0].append(n)
+        classes.setdefault(col_a[n], ([], []))[0].append(n)
     for n in b_int:
-        sig = _signature(b, n)
+        sig = col_b[n]
         if sig not in classes:
             return False
         classes[sig][1].append(n)
@@ -144,10 +173,22 @@ def _size(d):
 
 
 def _check_types(name, sub):
-    """Only sg13_lv_nmos and rppd; rppd bulk on VSS; fingers of W_FINGER."""
+    """Only sg13_lv_nmos and rppd (and sg13_lv_pmos, bulk on VDD, in the
+    replica bias); rppd bulk on VSS; fingers of W_FINGER (the replica
+    bias: each device's finger count of tech.RBIAS_*)."""
     faults = []
+    replica = cells.cell(name).get("replica")
     for d in sub.devices:
-        if d.model not in _KIND:
+        if replica and d.model in (NMOS_MODEL, PMOS_MODEL):
+            ng = d.params.get("ng")
+            want = RBIAS_MOS.get(d.name)
+            if want is None or ng != want[2]:
+                faults.append(f"{name}: {d.name} ng={ng}, not the "
+                              f"{want[2] if want else 'no'} fingers of tech.RBIAS_*")
+            if d.model == PMOS_MODEL and d.nodes[3] != "VDD":
+                faults.append(f"{name}: PMOS {d.name} bulk {d.nodes[3]}, not VDD")
+            continue
+        if d.model not in _KIND or d.model == PMOS_MODEL:
             what = "a PMOS" if "pmos" in d.model.lower() else "not allowed"
             faults.append(f"{name}: device {d.name} is {d.model} ({what}): "
                           f"only {NMOS_MODEL} and {RPPD_MODEL} are allowed")
@@ -383,6 +424,86 @@ def _check_bias(name, sub):
     return faults
 
 
+def _rppd_chain(rs, start, stop):
+    """The rppd segments of the one unbranched rppd path from net `start`
+    to net `stop` (None if there is none)."""
+    for first in [r for r in rs if start in r.nodes[:2]]:
+        path, net = [first], _other(first.nodes[:2], start)
+        while net != stop and net not in RAILS:
+            nxt = [r for r in rs if net in r.nodes[:2] and r is not path[-1]]
+            if len(nxt) != 1:
+                break
+            path.append(nxt[0])
+            net = _other(nxt[0].nodes[:2], net)
+        if net == stop:
+            return path
+    return None
+
+
+def _check_rbias(name, sub):
+    """The replica bias: VBN a diode-connected copy of the replica's tail
+    (two stacked devices of one size, fed by a PMOS from VDD whose gate is
+    the OTA output); the replica (on device gate at VDD, on its own two
+    stacked tail devices at VBN, load a chain of RBIAS_LOAD_SEGMENTS
+    segments from VDD); the OTA's pair: the replica's output on the device
+    whose drain is the OTA output (negative feedback), VREF on the other,
+    VREF a chain of RBIAS_RREF_SEGMENTS segments from VDD."""
+    f = []
+    nmos = [d for d in sub.devices if d.model == NMOS_MODEL]
+    pmos = [d for d in sub.devices if d.model == PMOS_MODEL]
+    rs = [d for d in sub.devices if d.model == RPPD_MODEL]
+
+    def stack(top):
+        """[upper, lower] devices from `top` down to VSS, gates on VBN."""
+        up = [d for d in nmos if top in _sd(d) and d.nodes[1] == "VBN"]
+        if len(up) != 1:
+            return None
+        mid = _other(_sd(up[0]), top)
+        lo = [d for d in nmos if d is not up[0] and mid in _sd(d)
+              and "VSS" in _sd(d) and d.nodes[1] == "VBN"]
+        return [up[0], lo[0]] if mid not in RAILS and len(lo) == 1 else None
+
+    copy = stack("VBN")
+    if copy is None:
+        f.append(f"{name}: rbias: VBN is not a diode-connected two-device stack")
+    src = [d for d in pmos if "VBN" in _sd(d) and "VDD" in _sd(d)]
+    if len(src) != 1:
+        f.append(f"{name}: rbias: VBN has {len(src)} PMOS sources from VDD, not one")
+        return f
+    g = src[0].nodes[1]
+    pair = [d for d in nmos if g in _sd(d) and d.nodes[1] not in RAILS]
+    if len(pair) != 1:
+        f.append(f"{name}: rbias: the OTA output {g} (MPX's gate) is the drain "
+                 f"of {len(pair)} NMOS, not one")
+        return f
+    zr = pair[0].nodes[1]
+    cs = _other(_sd(pair[0]), g)
+    other = [d for d in nmos if cs in _sd(d) and d is not pair[0] and "VSS" not in _sd(d)]
+    vref = other[0].nodes[1] if len(other) == 1 else None
+    on = [d for d in nmos if zr in _sd(d) and d.nodes[1] == "VDD"]
+    if len(on) != 1:
+        f.append(f"{name}: rbias: the OTA input {zr} on the output side is not "
+                 f"the replica (no on device with its gate at VDD)")
+        return f
+    tail = stack(_other(_sd(on[0]), zr))
+    if tail is None or copy is None:
+        f.append(f"{name}: rbias: the replica's on device is not on a "
+                 f"two-device tail at VBN")
+    elif {_size(d) for d in tail + copy} != {tuple(tech.RBIAS_TAIL[:2])}:
+        f.append(f"{name}: rbias: replica tail and VBN copy are not all "
+                 f"{tech.RBIAS_TAIL[:2]}: {[_size(d) for d in tail + copy]}")
+    load = _rppd_chain(rs, "VDD", zr)
+    if load is None or len(load) != tech.RBIAS_LOAD_SEGMENTS or \
+            {_size(r) for r in load} != {tuple(tech.RBIAS_LOAD_SEG)}:
+        f.append(f"{name}: rbias: the replica load is not {tech.RBIAS_LOAD_SEGMENTS} "
+                 f"segments {tech.RBIAS_LOAD_SEG} from VDD to {zr}")
+    ref = _rppd_chain(rs, "VDD", vref) if vref else None
+    if ref is None or len(ref) != tech.RBIAS_RREF_SEGMENTS:
+        f.append(f"{name}: rbias: the OTA's other input {vref} is not VREF "
+                 f"({tech.RBIAS_RREF_SEGMENTS} rppd segments from VDD)")
+    return f
+
+
 def _check_term(name, sub, c):
     faults = []
     rs = [d for d in sub.devices if d.model == RPPD_MODEL]
@@ -458,7 +579,7 @@ def check(name, text=None):
     elif c["outputs"]:
         faults += _check_logic(name, sub, c)
     elif c["family"] == "bias":
-        faults += _check_bias(name, sub)
+        faults += (_check_rbias if c.get("replica") else _check_bias)(name, sub)
     elif c["family"] == "term":
         faults += _check_term(name, sub, c)
     return faults

@@ -3,14 +3,14 @@ library GDS). A failed cell leaves no file behind."""
 import klayout.db as kdb
 
 from .. import cells, tech
-from . import cml, follower, support, template
+from . import cml, follower, rbias, support, template
 from .draw import Canvas
 
 GDS_DIR = tech.BUILD / "gds"
 GENERATORS = {
     "cml": lambda cv, c: cml.gate(cv, cv.cell.name),
     "follower": lambda cv, c: follower.follower(cv, cv.cell.name),
-    "bias": lambda cv, c: support.bias(cv),
+    "bias": lambda cv, c: rbias.rbias(cv) if c.get("replica") else support.bias(cv),
     "term": lambda cv, c: support.term(cv),
     "tap": lambda cv, c: support.tap(cv),
     "fill": lambda cv, c: support.fill(cv),

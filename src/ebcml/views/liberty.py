@@ -42,6 +42,9 @@ def support_figures(data, corner):
     vdd = data["corners"][corner]["vdd"]
     out = {}
     for n in support_cells():
+        if n not in ds:
+            raise RuntimeError(f"{figures.JSON_PATH} has no entry for {n}: run "
+                               f"`python -m ebcml datasheet --cells {n}`")
         f = {"area_um2": ds[n]["area_um2"], "leakage_nw": 0, "pin_cap_ff": {}}
         if cells.cell(n)["family"] == "bias":
             # uA x V = uW; the library's leakage unit is nW
@@ -139,8 +142,9 @@ def liberty_text(data, corner):
          "   capture criterion and the search resolution.",
          "   Support cells (no logic, no arcs; dont_use, placed by hand):",
          "   area: the GDS prBoundary (reports/datasheet.json).",
-         "   ebcml_bias makes VBN: pg_pin VBN with direction output (the",
-         "   other cells' VBN pg_pins take it); cell_leakage_power = VDD x",
+         "   ebcml_bias and ebcml_rbias (the replica bias) make VBN: pg_pin",
+         "   VBN with direction output (the other cells' VBN pg_pins take",
+         "   it; a block uses one of them); cell_leakage_power = VDD x",
          "   its supply current, the extracted DC operating point in",
          "   reports/datasheet.json. ebcml_term: A_P, A_N inputs with",
          "   capacitance and no function: Im(Y)/omega of the pin in an AC run",

@@ -155,6 +155,7 @@ as wide (the 0.30 V swing then turns the off devices fully off).
 | `ebcml_dlatch_10` | fast D latch, 1 mA | 2 |
 | `ebcml_xorlatch_10` | fast XOR-latch, 1 mA | 3 |
 | `ebcml_bias` | bias reference: makes VBN (100 uA per tail unit) | - |
+| `ebcml_rbias` | replica bias of the fast family: makes the VBN that holds its 0.6 V swing over the corners | - |
 | `ebcml_term` | load termination, rppd from A_P and A_N to VDD | - |
 | `ebcml_tap` | substrate tap | - |
 | `ebcml_fill` | fill, carries the three rails | - |
@@ -199,20 +200,21 @@ Measured on the Magic RC-extracted cells (`make datasheet`; details in `docs/dat
 | `ebcml_oa21_1` | 417.7 | 0.310 / 0.248 / 0.377 | 208 | 129.4 / 148.7 | 205.7 / 229.4 | 2.21 / 1.78 |
 | `ebcml_xor2_1` | 276.6 | 0.312 / 0.253 / 0.373 | 214 | 100.4 / 117.0 | 161.6 / 181.4 | 3.40 / 2.74 |
 | `ebcml_mux2_1` | 287.9 | 0.312 / 0.253 / 0.373 | 214 | 100.5 / 117.1 | 161.7 / 181.5 | 3.40 / 2.74 |
-| `ebcml_dlatch_1` | 304.8 | 0.323 / 0.264 / 0.387 | 216 | CK->Z 122.9 / 140.8 | D->Z 127.2 / 140.6 | DIV2 3.99 / 2.66 |
-| `ebcml_xorlatch_1` | 429.0 | 0.303 / 0.243 / 0.365 | 207 | CK->Z 172.3 / 204.9 | D->Z 185.0 / 207.9 | DIV2 3.55 / 2.37 |
-| `ebcml_buf_10` | 417.7 | 0.657 / 0.537 / 0.777 | 1052 | 20.2 / 23.2 | 44.0 / 49.9 | 13.34 / 11.55 |
-| `ebcml_buf_20` | 784.6 | 0.678 / 0.554 / 0.796 | 2087 | 22.1 / 25.0 | 47.3 / 53.6 | 10.75 / 8.66 |
-| `ebcml_lsbuf_10` | 468.5 | 0.650 / 0.534 / 0.745 | 1044 | 19.8 / 22.9 | 43.3 / 49.4 | 13.34 / 11.55 |
-| `ebcml_ls2buf_10` | 468.5 | 0.637 / 0.530 / 0.693 | 1033 | 19.2 / 22.6 | 41.9 / 48.5 | 13.34 / 11.55 |
-| `ebcml_ckbuf_40` | 1682.2 | 0.700 / 0.580 / 0.764 | 4043 | 26.4 / 29.1 | 56.2 / 63.0 | 6.98 / 6.04 |
-| `ebcml_ck2buf_40` | 1682.2 | 0.672 / 0.572 / 0.688 | 3990 | 25.8 / 28.7 | 54.8 / 61.8 | 6.98 / 6.04 |
-| `ebcml_or2_10` | 417.7 | 0.634 / 0.514 / 0.734 | 1041 | 42.5 / 49.5 | 92.6 / 103.4 | 6.49 / 4.87 |
-| `ebcml_mux2_10` | 417.7 | 0.635 / 0.515 / 0.742 | 1022 | 54.2 / 62.2 | 106.6 / 118.6 | 6.49 / 5.23 |
-| `ebcml_dlatch_10` | 417.7 | 0.639 / 0.518 / 0.762 | 1022 | CK->Z 46.9 / 54.3 | D->Z 55.3 / 61.8 | DIV2 11.26 / 7.96 |
-| `ebcml_xorlatch_10` | 547.5 | 0.621 / 0.497 / 0.733 | 998 | CK->Z 80.0 / 93.5 | D->Z 119.9 / 132.6 | DIV2 9.47 / 6.70 |
+| `ebcml_dlatch_1` | 304.8 | 0.323 / 0.264 / 0.387 | 216 | CK->Z 122.9 / 140.8 | D->Z 127.2 / 140.6 | DIV2 4.16 / 2.78 |
+| `ebcml_xorlatch_1` | 429.0 | 0.303 / 0.243 / 0.365 | 207 | CK->Z 172.3 / 204.9 | D->Z 185.0 / 207.9 | DIV2 3.66 / 2.44 |
+| `ebcml_buf_10` | 417.7 | 0.625 / 0.606 / 0.626 | 1000 | 19.2 / 21.3 | 42.4 / 46.8 | 14.33 / 13.34 |
+| `ebcml_buf_20` | 784.6 | 0.646 / 0.624 / 0.648 | 1986 | 21.3 / 23.4 | 46.0 / 50.7 | 10.75 / 10.00 |
+| `ebcml_lsbuf_10` | 468.5 | 0.621 / 0.600 / 0.622 | 994 | 18.8 / 21.0 | 41.7 / 46.1 | 14.33 / 13.34 |
+| `ebcml_ls2buf_10` | 468.5 | 0.612 / 0.589 / 0.615 | 986 | 18.3 / 20.4 | 40.6 / 44.6 | 14.33 / 13.34 |
+| `ebcml_ckbuf_40` | 1682.2 | 0.673 / 0.643 / 0.680 | 3860 | 25.6 / 27.5 | 55.0 / 59.7 | 6.98 / 6.49 |
+| `ebcml_ck2buf_40` | 1682.2 | 0.655 / 0.623 / 0.661 | 3814 | 25.2 / 26.9 | 53.8 / 57.8 | 6.98 / 6.49 |
+| `ebcml_or2_10` | 417.7 | 0.605 / 0.573 / 0.610 | 990 | 40.7 / 45.6 | 88.3 / 96.9 | 6.49 / 5.62 |
+| `ebcml_mux2_10` | 417.7 | 0.606 / 0.575 / 0.610 | 973 | 51.9 / 57.6 | 103.2 / 112.2 | 6.98 / 6.04 |
+| `ebcml_dlatch_10` | 417.7 | 0.608 / 0.581 / 0.611 | 972 | CK->Z 45.4 / 49.9 | D->Z 53.7 / 59.3 | DIV2 11.58 / 9.47 |
+| `ebcml_xorlatch_10` | 547.5 | 0.592 / 0.549 / 0.598 | 950 | CK->Z 75.0 / 83.3 | D->Z 116.6 / 127.4 | DIV2 10.18 / 8.20 |
 | `ebcml_csf_1` | 180.6 | 0.257 / 0.254 / 0.261 | 220 | 18.7 / 24.1 | 37.5 / 48.9 | 8.06 / 6.04 |
 | `ebcml_bias` | 84.7 | - | - | - | - | - |
+| `ebcml_rbias` | 671.7 | - | - | - | - | - |
 | `ebcml_term` | 84.7 | - | - | - | - | - |
 | `ebcml_tap` | 11.3 | - | - | - | - | - |
 | `ebcml_fill` | 5.6 | - | - | - | - | - |
@@ -229,11 +231,29 @@ generator and pass every check the base cells pass; the benches take each
 cell's own swing and level step and drive and load it with its own
 family's buffer and D latch. A fast input fed by a base output is a netlist
 fault (the swings differ). The fast family's headroom at slow is in
-`reports/headroom.md`. What it does not meet yet (twice the kit buffer's
-speed at slow, the DIV2 rates, the wiring budget, a swing held over the
-corners) is in GAPS.md with the measured figures. A replica bias that
-holds the swing over the corners needs its own VBN domain in the block
-flow and is not built yet.
+`reports/headroom.md`.
+
+Its VBN comes from `ebcml_rbias`, a replica bias (`tech.RBIAS_*`): a
+5-transistor OTA holds a 1/20 replica of half an `ebcml_buf_10` (its load,
+an on device, a tail) at VREF = VDD - 1.25 V_GS of one device (a ratio of
+rppd segments times a V_GS, whose temperature drift cancels at its
+current), and drives a PMOS source into a diode-connected tail copy, so the
+swing holds within `tech.RBIAS_SWING_TOL` at typ, slow and fast (its own
+DC test with a planted twin, tests/test_support_dc.py; the datasheet
+measures every fast cell on it). The tail-mirror check counts bias units
+as the current of a diode-connected tail unit at the deck's VBN
+(`dc.unit_reference`), which is `ebcml_bias`'s own current. A block has one
+VBN net: a fast block takes `ebcml_rbias`, a base block `ebcml_bias`
+(`tests/cases/block_all.v`, which only checks that every cell places,
+routes and signs off, holds both).
+
+Layout: the fast tails are 5-10x as long as a pair, so the generator packs
+the blocks over the tail (`tech.FAMILIES["fast"]["pack_blocks"]`, the
+floor plan in `src/ebcml/layout/cml.py`): blocks from the outputs down,
+each input pair's pins right after its last block, drains rising from the
+top of their columns to a lower channel whose tracks keep a pair's two nets
+and the outputs apart. What the family does not meet yet is in GAPS.md with
+the measured figures.
 
 ## Latches
 
