@@ -441,7 +441,18 @@ def test_planted_slow_fast_buffer_fails(monkeypatch):
         test_fast_buffer_faster_than_kit_buffer()
 
 
-@gaps.xfail("fast-buffer-2x")
 def test_fast_buffer_twice_as_fast_as_kit_at_slow():
     ours, kit = gaps.fo1_ps("slow", FAST_BUFFER, KIT_BUFFER)
     assert kit / ours >= 2.0, (ours, kit)
+
+
+def test_planted_fast_buffer_just_under_twice_fails(monkeypatch):
+    """The 2x gate just past its limit: ours at kit / 1.99 fails, at kit /
+    2.0 passes."""
+    real = gaps.fo1_ps
+    kit = real("slow", FAST_BUFFER, KIT_BUFFER)[1]
+    monkeypatch.setattr(gaps, "fo1_ps", lambda c, a, b: (kit / 1.99, kit))
+    with pytest.raises(AssertionError):
+        test_fast_buffer_twice_as_fast_as_kit_at_slow()
+    monkeypatch.setattr(gaps, "fo1_ps", lambda c, a, b: (kit / 2.0, kit))
+    test_fast_buffer_twice_as_fast_as_kit_at_slow()

@@ -55,11 +55,9 @@ def measured():
     buf, kit_buf = gaps.fo1_ps("slow", "ebcml_buf_1", "sg13g2_buf_1")
     div2 = gaps.div2_ghz()
     d, x = div2["ebcml_dlatch_10"], div2["ebcml_xorlatch_10"]
-    fast_buf, fast_kit = gaps.fo1_ps("slow", "ebcml_buf_10", "sg13g2_buf_1")
     wiring = gaps.fast_wiring_faults()
     w_out = max((w for w in wiring if w[1] in ("Z_P", "Z_N")), key=lambda w: w[2])
     w_src = max((w for w in wiring if w[1].startswith("source")), key=lambda w: w[2])
-    swing = gaps.fast_swings()
     index = {}
     for cell, corner, *_, ps in gaps.transitions_outside_index():
         index[cell] = max(index.get(cell, 0), ps)
@@ -74,8 +72,6 @@ def measured():
                              f"ebcml_buf_1 {buf:.1f} vs {kit_buf:.1f} ps",
         "div2-rate": f"D latch {d['typ']:.2f} / {d['slow']:.2f} GHz, XOR-latch "
                      f"{x['typ']:.2f} / {x['slow']:.2f} GHz (typ / slow)",
-        "fast-buffer-2x": f"kit/ours {fast_kit / fast_buf:.2f} (ebcml_buf_10 {fast_buf:.1f} ps, "
-                          f"sg13g2_buf_1 {fast_kit:.1f} ps)",
         "fast-wiring": f"{len(wiring)} nodes over; worst output net {w_out[2]} fF ({w_out[0]} "
                        f"{w_out[1]}), worst source node {w_src[2]} fF ({w_src[0]} {w_src[1]})",
         "mc-report": "missing: " + ", ".join(
@@ -87,11 +83,10 @@ def measured():
             if n not in json.loads((tech.REPO / "reports" / "liberty_tables.json").read_text())["cells"]),
         "lib-negative-delay": ", ".join(f"{n} {v:.1f} ps" for n, v in gaps.lowest_delays().items()),
         "lib-load-index": ", ".join(f"{n} {v:.0f} fF" for n, v in gaps.fo4_over_index().items()),
-        "fast-xorlatch-tail": "{:.3f}".format(min(
-            float(e.split(" is ")[1].split(" x ")[0]) for *_, e in gaps_checks("ebcml_xorlatch_10")
-            if " tail " in e)) + " (the lowest input combination)",
-        "fast-replica-bias": "ebcml_buf_10 " + " / ".join(f"{v:.3f}" for v in swing.values())
-                             + " V (typ / slow / fast) on the shared VBN",
+        "fast-tail-slow": ", ".join(
+            "{} {:.3f}".format(n, min(float(e.split(" is ")[1].split(" x ")[0])
+                                      for *_, e in gaps_checks(n) if " tail " in e))
+            for n in ("ebcml_xorlatch_10", "ebcml_ck2buf_40")) + " (the lowest input combination)",
         "lib-transition-index": ", ".join(f"{c} {v:.0f} ps" for c, v in index.items()) or "inside",
         "hard-cells": vp.describe(release.HARD_CELLS),
         "cml-cmos-converters": vp.describe(release.CONVERTERS),

@@ -263,7 +263,7 @@ def test_datasheet_shape():
 
 
 # A cell whose recorded check fails only where a GAPS.md row says so.
-CHECK_GAPS = {"ebcml_xorlatch_10": "fast-xorlatch-tail"}
+CHECK_GAPS = {"ebcml_xorlatch_10": "fast-tail-slow", "ebcml_ck2buf_40": "fast-tail-slow"}
 
 
 @pytest.mark.parametrize("name", [
@@ -372,13 +372,24 @@ def test_div2_rate_meets_target():
                for c, t in tc.items()), got
 
 
-# The fast family's swing over corners: a bias that holds it (a replica
-# bias) keeps every corner within this fraction of the family's swing.
-FAST_SWING_TOL = 0.05
-
-
-@gaps.xfail("fast-replica-bias")
-def test_fast_swing_held_over_corners():
-    swing = gaps.fast_swings()
+def swing_held_faults(swing):
+    """Corners whose swing (V) is more than tech.RBIAS_SWING_TOL off the
+    fast family's: the replica bias holds it (datasheet, extracted)."""
     target = tech.FAMILIES["fast"]["swing"]
-    assert all(abs(v / target - 1) <= FAST_SWING_TOL for v in swing.values()), swing
+    return {c: v for c, v in swing.items() if abs(v / target - 1) > tech.RBIAS_SWING_TOL}
+
+
+def test_fast_swing_held_over_corners():
+    assert swing_held_faults(gaps.fast_swings()) == {}
+
+
+def test_swing_just_past_the_tolerance_fails():
+    """0.1 % of the swing past the tolerance on either side, at each
+    corner alone, fails; 0.1 % inside passes."""
+    target, tol = tech.FAMILIES["fast"]["swing"], tech.RBIAS_SWING_TOL
+    for c in tech.CORNERS:
+        for sign in (1, -1):
+            past = {k: target for k in tech.CORNERS} | {c: target * (1 + sign * (tol + 0.001))}
+            inside = {k: target for k in tech.CORNERS} | {c: target * (1 + sign * (tol - 0.001))}
+            assert swing_held_faults(past) == {c: past[c]}
+            assert swing_held_faults(inside) == {}
