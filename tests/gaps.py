@@ -89,18 +89,8 @@ def fast_swings(cell="ebcml_buf_10"):
 def fast_wiring_faults():
     """[(cell, node, fF)] over the fast cells' wiring budget
     (tech.FAST_WIRING_BUDGET_FF, C-only extraction)."""
-    from concurrent.futures import ThreadPoolExecutor
-    from ebcml.checks import extract as ex
-    fast = [n for n in cells.CELLS if cells.drive(n) == "fast"]
-    with ThreadPoolExecutor(len(fast)) as pool:
-        texts = dict(zip(fast, pool.map(lambda n: ex.extract(n, rc=False).read_text(), fast)))
-    out = []
-    for n in fast:
-        for node, ff in ex.node_wiring_ff(n, texts[n]).items():
-            kind = "output" if node in ("Z_P", "Z_N") else "source"
-            if ff > tech.FAST_WIRING_BUDGET_FF[kind]:
-                out.append((n, node.split(" (")[0], round(ff, 1)))
-    return out
+    from ebcml.views import wiring
+    return [(n, node.split(" (")[0], round(ff, 1)) for n, node, ff in wiring.over(wiring.measure())]
 
 
 def lowest_delays():

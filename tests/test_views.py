@@ -71,6 +71,9 @@ PLANTS = {
     # V(T) of the one-level stack at slow
     "headroom-figure": (committed.HEADROOM, r"^\| 1 \| [\d.]+ \| [\d.]+ \| [\d.]+",
                         lambda m: _last_digit_up(m.group(0))),
+    # ebcml_buf_10's Z_P wiring
+    "wiring-figure": (committed.WIRING, r"^\| ebcml_buf_10 \| Z_P \| output \| [\d.]+",
+                      lambda m: _last_digit_up(m.group(0))),
 }
 
 

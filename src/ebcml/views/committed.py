@@ -1,7 +1,8 @@
 """Every committed view, regenerated from the layout and the committed
 measurements: the LEF, the Verilog models, the Liberty of each corner (from
 reports/liberty_tables.json), the datasheet and comparison pages (from
-their JSON) and the headroom report (a few DC runs of the hand CDL at slow).
+their JSON), the headroom report (a few DC runs of the hand CDL at slow)
+and the fast cells' wiring report (their C-only extraction).
 
 `make` writes them into build/views/ (same relative paths as in the repo);
 `make test` compares the committed files with such a regeneration byte by
@@ -19,7 +20,8 @@ LIBERTY = tuple(f"lib/{tech.LIB_NAME}_{c}.lib" for c in tech.CORNERS)
 DATASHEET = "docs/datasheet.md"
 COMPARISON = "docs/comparison.md"
 HEADROOM = "reports/headroom.md"
-VIEWS = (LEF, VERILOG, *LIBERTY, DATASHEET, COMPARISON, HEADROOM)
+WIRING = "reports/wiring.md"
+VIEWS = (LEF, VERILOG, *LIBERTY, DATASHEET, COMPARISON, HEADROOM, WIRING)
 # Where the committed views live: make test must leave them as they are.
 COMMITTED_DIRS = ("lib", "docs", "reports")
 RUNS_JSON = tech.REPO / "reports" / "runs.json"
@@ -102,6 +104,12 @@ def headroom_text():
     return "\n".join(families)
 
 
+def wiring_text():
+    """The fast cells' wiring per net (C-only extraction of build/gds)."""
+    from . import wiring
+    return wiring.markdown(wiring.measure())
+
+
 def render(layout):
     """{relative path: text} of every view (layout: every cell drawn)."""
     from . import liberty
@@ -109,7 +117,7 @@ def render(layout):
     out = {LEF: lef_text(layout), VERILOG: verilog_text()}
     out.update({rel: liberty.liberty_text(tables, c) for rel, c in zip(LIBERTY, tech.CORNERS)})
     out.update({DATASHEET: datasheet_text(), COMPARISON: comparison_text(),
-                HEADROOM: headroom_text()})
+                HEADROOM: headroom_text(), WIRING: wiring_text()})
     assert set(out) == set(VIEWS)
     return out
 
