@@ -245,7 +245,7 @@ def run_chunk(name, netlist_text, seeds):
     (samples x pairs, V), "errors", "params" {seed: {inst: (model, value)}}}."""
     _, work = sim.run(deck(name, netlist_text, seeds),
                       f"{name}-mc-{seeds[0]}-{seeds[-1]}",
-                      timeout=max(600, 10 * len(seeds)))
+                      timeout=max(600, MAX_SAMPLE_S * len(seeds)))
     log = (work / "ngspice.log").read_text()
     done = [int(m) for m in re.findall(r"^SAMPLE (\d+)", log, re.M)]
     if done != list(seeds):
@@ -350,9 +350,15 @@ def check(s):
 
 # Chunks: about CHUNKS_PER_WORKER chunks a worker over all cells (so that
 # the pool stays busy to the end and progress shows), never below
-# MIN_CHUNK samples (an ngspice start costs a few samples' time).
+# MIN_CHUNK samples (an ngspice start costs a few samples' time) nor above
+# MAX_CHUNK: a 150-sample chunk of the 4 mA clock buffer (its 320 um tail
+# extracted) ran past the 1500 s hang guard of one ngspice run on a busy
+# machine.
 CHUNKS_PER_WORKER = 4
-MIN_CHUNK = 10
+MIN_CHUNK, MAX_CHUNK = 10, 25
+# The hang guard of one chunk: this many seconds a sample (at least 600 s
+# a run). The 4 mA buffer took more than 10 s a sample on a busy machine.
+MAX_SAMPLE_S = 40
 
 
 def _chunks(seeds, size):
@@ -370,8 +376,8 @@ def run_cells(netlists, samples=tech.MC_SAMPLES, seed0=tech.MC_SEED0,
     """
     workers = workers or len(os.sched_getaffinity(0))
     seeds = list(range(seed0, seed0 + samples))
-    size = max(MIN_CHUNK, math.ceil(samples * len(netlists)
-                                    / (CHUNKS_PER_WORKER * workers)))
+    size = min(MAX_CHUNK, max(MIN_CHUNK, math.ceil(samples * len(netlists)
+                                                / (CHUNKS_PER_WORKER * workers))))
     jobs = []
     for name, text in netlists.items():
         jobs.append((name, "nominal", lambda n=name, t=text: nominal_offsets(n, t)))
