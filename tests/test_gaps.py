@@ -74,10 +74,10 @@ def measured():
                      f"{x['typ']:.2f} / {x['slow']:.2f} GHz (typ / slow)",
         "fast-wiring": f"{len(wiring)} nodes over; worst output net {w_out[2]} fF ({w_out[0]} "
                        f"{w_out[1]}), worst source node {w_src[2]} fF ({w_src[0]} {w_src[1]})",
-        "mc-report": "missing: " + ", ".join(
-            n for n in cells.logic_cells() + cells.latch_cells()
-            if n not in json.loads((tech.REPO / "reports" / "mc.json").read_text()))
-            + "; the others predate the RC-extraction fix",
+        "fast-layout-offset": ", ".join(
+            f"{n} {pair} {float(e.split('layout adds ')[1].split(' mV')[0]):+.2f} mV"
+            for n, pairs in json.loads((tech.REPO / "reports" / "mc.json").read_text()).items()
+            for pair, s in pairs.items() for e in s["errors"] if "layout adds" in e),
         "fast-latch-liberty": "missing: " + ", ".join(
             n for n in cells.lib_cells()
             if n not in json.loads((tech.REPO / "reports" / "liberty_tables.json").read_text())["cells"]),

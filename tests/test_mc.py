@@ -313,10 +313,33 @@ def test_composition_planted_half_width_lands_on_its_pins(comp_runs):
                <= tech.MC_SYSTEMATIC_MAX_MV for s in clean)
 
 
-@gaps.xfail("mc-report")
+def _mc_report():
+    import json
+    return json.loads((tech.REPO / "reports" / "mc.json").read_text())
+
+
 def test_mc_report_covers_every_cell():
     """reports/mc.json (`make mc`, 200 samples) holds every logic cell and
     latch."""
-    import json
-    got = json.loads((tech.REPO / "reports" / "mc.json").read_text())
+    got = _mc_report()
     assert [n for n in cells.logic_cells() + cells.latch_cells() if n not in got] == []
+
+
+def mc_report_faults(report):
+    """["cell pair: error"] of the committed 200-sample report."""
+    return [f"{n} {pair}: {e}" for n, pairs in report.items()
+            for pair, s in pairs.items() for e in s["errors"]]
+
+
+@gaps.xfail("fast-layout-offset")
+def test_mc_report_checks_clean():
+    """Every pair of the committed 200-sample report passes its checks
+    (margin, margin with the systematic offset, the layout's share of it)."""
+    assert mc_report_faults(_mc_report()) == []
+
+
+def test_planted_mc_report_error_fails():
+    report = {n: v for n, v in _mc_report().items() if n == "ebcml_buf_1"}
+    assert mc_report_faults(report) == []
+    report["ebcml_buf_1"]["A_P/A_N"]["errors"] = ["planted"]
+    assert mc_report_faults(report) == ["ebcml_buf_1 A_P/A_N: planted"]
