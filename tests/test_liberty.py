@@ -59,7 +59,7 @@ def test_tables_cover_every_arc(data):
 
 
 # Cells with a table entry that is not positive, each held by a GAPS.md row.
-TABLE_GAPS = {"ebcml_and2_1": "lib-negative-delay", "ebcml_or2_1": "lib-negative-delay"}
+TABLE_GAPS = {n: "lib-negative-delay" for n in ("ebcml_and2_1", "ebcml_or2_1", "ebcml_or2_10")}
 
 
 def row_marked(names, gap_of):
@@ -170,7 +170,7 @@ def test_sta_planted_malformed_lib(tmp_path):
 # Index covers the cells' own use
 
 # Cells whose FO4 load lies past the load index, held by a GAPS.md row.
-LOAD_GAPS = {n: "lib-load-index" for n in ("ebcml_buf_20", "ebcml_ckbuf_40", "ebcml_ck2buf_40")}
+LOAD_GAPS = {n: "lib-load-index" for n in ("ebcml_ckbuf_40", "ebcml_ck2buf_40")}
 
 
 @pytest.mark.parametrize("name", row_marked(LIB_CELLS, LOAD_GAPS))

@@ -188,16 +188,16 @@ Static power = VDD x the cell's supply current (CML draws it at every rate). Mat
 | ebcml_mux2_1 | Z = S ? A1 : A0 | 320 / 213 / 470 | 5.85 | 17.8 | ![ebcml_mux2_1](img/cells/ebcml_mux2_1.png) |
 | ebcml_dlatch_1 | D latch: Z = D while CK = 1, holds while CK = 0 | 324 / 216 / 475 | 5.95 | 18.1 | ![ebcml_dlatch_1](img/cells/ebcml_dlatch_1.png) |
 | ebcml_xorlatch_1 | XOR latch: Z = A ^ B while CK = 1, holds while CK = 0 | 310 / 204 / 458 | 5.83 | 17.3 | ![ebcml_xorlatch_1](img/cells/ebcml_xorlatch_1.png) |
-| ebcml_buf_10 | Z = A (fast buffer, 1 mA) | 1500 / 1188 / 1823 | - | - | ![ebcml_buf_10](img/cells/ebcml_buf_10.png) |
-| ebcml_buf_20 | Z = A (fast buffer, 2 mA) | 2978 / 2360 / 3617 | - | - | ![ebcml_buf_20](img/cells/ebcml_buf_20.png) |
-| ebcml_lsbuf_10 | Z = A, outputs one fast level step (0.10 V) down: drives fast level-2 inputs | 1492 / 1180 / 1813 | - | - | ![ebcml_lsbuf_10](img/cells/ebcml_lsbuf_10.png) |
-| ebcml_ls2buf_10 | Z = A, outputs two fast level steps (0.20 V) down: drives fast level-3 inputs | 1478 / 1168 / 1799 | - | - | ![ebcml_ls2buf_10](img/cells/ebcml_ls2buf_10.png) |
-| ebcml_ckbuf_40 | clock buffer: Z = A one fast level step down, drives four fast D-latch clock pairs | 5789 / 4579 / 7024 | - | - | ![ebcml_ckbuf_40](img/cells/ebcml_ckbuf_40.png) |
-| ebcml_ck2buf_40 | clock buffer: Z = A two fast level steps down, drives four fast XOR-latch clock pairs | 5720 / 4503 / 6952 | - | - | ![ebcml_ck2buf_40](img/cells/ebcml_ck2buf_40.png) |
-| ebcml_or2_10 | Z = A \| B (Z_N: NOR2), fast | 1485 / 1171 / 1807 | - | - | ![ebcml_or2_10](img/cells/ebcml_or2_10.png) |
-| ebcml_mux2_10 | Z = S ? A1 : A0, fast | 1459 / 1139 / 1781 | - | - | ![ebcml_mux2_10](img/cells/ebcml_mux2_10.png) |
-| ebcml_dlatch_10 | fast D latch: Z = D while CK = 1, holds while CK = 0 | 1459 / 1138 / 1780 | - | - | ![ebcml_dlatch_10](img/cells/ebcml_dlatch_10.png) |
-| ebcml_xorlatch_10 | fast XOR latch: Z = A ^ B while CK = 1, holds while CK = 0 | 1425 / 1082 / 1746 | - | - | ![ebcml_xorlatch_10](img/cells/ebcml_xorlatch_10.png) |
+| ebcml_buf_10 | Z = A (fast buffer, 1 mA) | 1500 / 1188 / 1823 | 5.68 | 36.7 | ![ebcml_buf_10](img/cells/ebcml_buf_10.png) |
+| ebcml_buf_20 | Z = A (fast buffer, 2 mA) | 2978 / 2360 / 3617 | 3.97 | 54.3 | ![ebcml_buf_20](img/cells/ebcml_buf_20.png) |
+| ebcml_lsbuf_10 | Z = A, outputs one fast level step (0.10 V) down: drives fast level-2 inputs | 1492 / 1180 / 1813 | 5.56 | 37.2 | ![ebcml_lsbuf_10](img/cells/ebcml_lsbuf_10.png) |
+| ebcml_ls2buf_10 | Z = A, outputs two fast level steps (0.20 V) down: drives fast level-3 inputs | 1478 / 1168 / 1799 | 5.57 | 36.6 | ![ebcml_ls2buf_10](img/cells/ebcml_ls2buf_10.png) |
+| ebcml_ckbuf_40 | clock buffer: Z = A one fast level step down, drives four fast D-latch clock pairs | 5789 / 4579 / 7024 | 2.87 | 78.3 | ![ebcml_ckbuf_40](img/cells/ebcml_ckbuf_40.png) |
+| ebcml_ck2buf_40 | clock buffer: Z = A two fast level steps down, drives four fast XOR-latch clock pairs | 5720 / 4503 / 6952 | 2.87 | 76.1 | ![ebcml_ck2buf_40](img/cells/ebcml_ck2buf_40.png) |
+| ebcml_or2_10 | Z = A \| B (Z_N: NOR2), fast | 1485 / 1171 / 1807 | 5.98 | 33.7 | ![ebcml_or2_10](img/cells/ebcml_or2_10.png) |
+| ebcml_mux2_10 | Z = S ? A1 : A0, fast | 1459 / 1139 / 1781 | 5.65 | 35.7 | ![ebcml_mux2_10](img/cells/ebcml_mux2_10.png) |
+| ebcml_dlatch_10 | fast D latch: Z = D while CK = 1, holds while CK = 0 | 1459 / 1138 / 1780 | 5.44 | 37.3 | ![ebcml_dlatch_10](img/cells/ebcml_dlatch_10.png) |
+| ebcml_xorlatch_10 | fast XOR latch: Z = A ^ B while CK = 1, holds while CK = 0 | 1425 / 1082 / 1746 | 6.03 | 32.8 | ![ebcml_xorlatch_10](img/cells/ebcml_xorlatch_10.png) |
 | ebcml_csf_1 | clock source follower (the paper's): Z = A one V_GS lower | 330 / 221 / 482 | 5.83 | 14.7 | ![ebcml_csf_1](img/cells/ebcml_csf_1.png) |
 | ebcml_bias | bias reference: makes VBN for tail units of 100 uA | 158 / 108 / 225 | - | - | ![ebcml_bias](img/cells/ebcml_bias.png) |
 | ebcml_rbias | replica bias: makes VBN that holds the fast family's 0.60 V swing | 235 / 181 / 301 | - | - | ![ebcml_rbias](img/cells/ebcml_rbias.png) |
