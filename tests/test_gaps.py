@@ -83,6 +83,9 @@ def measured():
             if n not in json.loads((tech.REPO / "reports" / "liberty_tables.json").read_text())["cells"]),
         "lib-negative-delay": ", ".join(f"{n} {v:.1f} ps" for n, v in gaps.lowest_delays().items()),
         "lib-load-index": ", ".join(f"{n} {v:.0f} fF" for n, v in gaps.fo4_over_index().items()),
+        "ck2buf-tail-slow": "{:.3f} (the lower input value; datasheet check)".format(min(
+            float(e.split(" is ")[1].split(" x ")[0]) for *_, e in gaps_checks("ebcml_ck2buf_40")
+            if " tail " in e)),
         "fast-tail-slow": ", ".join(
             "{} {:.3f}".format(n, min(float(e.split(" is ")[1].split(" x ")[0])
                                       for *_, e in gaps_checks(n) if " tail " in e))

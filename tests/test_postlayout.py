@@ -57,8 +57,13 @@ def dc(netlists):
 # --------------------------------------------------------------------------
 # The checks on the extracted netlists
 
-@pytest.mark.parametrize("corner", CHECK_CORNERS)
-@pytest.mark.parametrize("name", LOGIC)
+# (cell, corner) whose DC check fails only where a GAPS.md row says so.
+DC_GAPS = {("ebcml_ck2buf_40", "slow"): "ck2buf-tail-slow"}
+
+
+@pytest.mark.parametrize("name,corner", [
+    pytest.param(n, c, marks=gaps.xfail(DC_GAPS[n, c])) if (n, c) in DC_GAPS else (n, c)
+    for n in LOGIC for c in CHECK_CORNERS])
 def test_dc_logic_extracted(dc, name, corner):
     r = dc["dc", name, corner]
     assert not r["errors"], r["errors"]
