@@ -83,13 +83,11 @@ def measured():
             if n not in json.loads((tech.REPO / "reports" / "liberty_tables.json").read_text())["cells"]),
         "lib-negative-delay": ", ".join(f"{n} {v:.1f} ps" for n, v in gaps.lowest_delays().items()),
         "lib-load-index": ", ".join(f"{n} {v:.0f} fF" for n, v in gaps.fo4_over_index().items()),
-        "ck2buf-tail-slow": "{:.3f} (the lower input value; datasheet check)".format(min(
-            float(e.split(" is ")[1].split(" x ")[0]) for *_, e in gaps_checks("ebcml_ck2buf_40")
-            if " tail " in e)),
-        "fast-tail-slow": ", ".join(
-            "{} {:.3f}".format(n, min(float(e.split(" is ")[1].split(" x ")[0])
-                                      for *_, e in gaps_checks(n) if " tail " in e))
-            for n in ("ebcml_xorlatch_10", "ebcml_ck2buf_40")) + " (the lowest input combination)",
+        "ck2buf-tail-slow": f"{lowest_tail_ratio('ebcml_ck2buf_40'):.3f} "
+                            "(the lower input value; datasheet check)",
+        "fast-tail-slow": ", ".join(f"{n} {lowest_tail_ratio(n):.3f}" for n in
+                                    ("ebcml_xorlatch_10", "ebcml_ck2buf_40"))
+                          + " (the lowest input combination)",
         "lib-transition-index": ", ".join(f"{c} {v:.0f} ps" for c, v in index.items()) or "inside",
         "hard-cells": vp.describe(release.HARD_CELLS),
         "cml-cmos-converters": vp.describe(release.CONVERTERS),
@@ -98,6 +96,13 @@ def measured():
         "ecl-prbs7": release.ecl_demonstrator_measured(),
         "eye-trigger": release.trigger_measured(),
     }
+
+
+def lowest_tail_ratio(name):
+    """The lowest tail / (units x bias unit) among the cell's failed
+    datasheet checks."""
+    return min(float(e.split(" is ")[1].split(" x ")[0])
+               for *_, e in gaps_checks(name) if " tail " in e)
 
 
 def gaps_checks(name):

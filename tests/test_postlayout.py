@@ -378,10 +378,10 @@ def test_div2_rate_meets_target():
 
 
 def swing_held_faults(swing):
-    """Corners whose swing (V) is more than tech.RBIAS_SWING_TOL off the
-    fast family's: the replica bias holds it (datasheet, extracted)."""
-    target = tech.FAMILIES["fast"]["swing"]
-    return {c: v for c, v in swing.items() if abs(v / target - 1) > tech.RBIAS_SWING_TOL}
+    """Corners whose swing (V, datasheet, extracted) fails the replica
+    bias's own gate (dc.rbias_swing_faults: within tech.RBIAS_SWING_TOL of
+    the fast family's swing)."""
+    return {c: v for c, v in swing.items() if dc_benches.rbias_swing_faults(v, c)}
 
 
 def test_fast_swing_held_over_corners():

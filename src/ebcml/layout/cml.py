@@ -299,9 +299,10 @@ def spread_tracks(tracks, spans, points, capacity, outputs=("Z_P", "Z_N")):
     """The packed channel: the left-edge tracks reordered and spaced over
     `capacity` tracks so that the two nets of a pair (X_P / X_N) lie on
     adjacent tracks over as little length as can be, then the outputs
-    beside any net, then that nets with many risers lie low. Measured on ebcml_dlatch_10 (C-only): Z_P/Z_N on
-    adjacent tracks coupled 3.8 fF, one empty track apart 2.2 fF (the
-    pair's coupling counts twice against a differential edge)."""
+    beside any net, then that nets with many risers lie low. Measured on
+    ebcml_dlatch_10 (C-only): Z_P/Z_N on adjacent tracks coupled 3.8 fF,
+    one empty track apart 2.2 fF (the pair's coupling counts twice against
+    a differential edge)."""
     from itertools import combinations, permutations
     rows = sorted(set(tracks.values()))
     members = {r: [n for n, t in tracks.items() if t == r] for r in rows}
