@@ -93,15 +93,36 @@ def fast_wiring_faults():
     return [(n, node.split(" (")[0], round(ff, 1)) for n, node, ff in wiring.over(wiring.measure())]
 
 
-def lowest_delays():
-    """{cell: lowest delay entry (ps)} of the cells with one <= 0."""
+def delay_arcs(corner_tables):
+    """{arc: tables} of one cell at one corner of the Liberty tables: its
+    data arcs and, for a latch, its clock arc (as "CK->Z")."""
+    out = dict(corner_tables["arcs"])
+    if "clock" in corner_tables:
+        out["CK->Z"] = corner_tables["clock"]["ck_arc"]
+    return out
+
+
+def nonpositive_entries(data, name):
+    """[(corner, arc, table, lowest entry)] of a cell's delay and
+    transition tables that hold an entry <= 0."""
     import numpy as np
+    return [(c, a, key, float(np.min(t[key])))
+            for c, cc in data["cells"][name]["corners"].items()
+            for a, t in delay_arcs(cc).items()
+            for key in ("cell_rise_ps", "cell_fall_ps", "rise_transition_ps",
+                        "fall_transition_ps")
+            if np.min(t[key]) <= 0]
+
+
+def lowest_delays(data=None):
+    """{cell: lowest delay entry (ps)} of the cells with one <= 0."""
+    data = data or _json("liberty_tables.json")
     out = {}
-    for n, cell in _json("liberty_tables.json")["cells"].items():
-        low = min(float(np.min(a[k])) for cc in cell["corners"].values()
-                  for a in cc["arcs"].values() for k in ("cell_rise_ps", "cell_fall_ps"))
-        if low <= 0:
-            out[n] = low
+    for n in data["cells"]:
+        low = [v for _c, _a, key, v in nonpositive_entries(data, n)
+               if key.startswith("cell_")]
+        if low:
+            out[n] = min(low)
     return out
 
 
@@ -113,7 +134,7 @@ def fo4_over_index():
     for n, cell in data["cells"].items():
         fo4 = max(4 * a["input_cap_ff"] for cc in cell["corners"].values()
                   for a in cc["arcs"].values())
-        if fo4 > data["loads_ff"][-1]:
+        if fo4 > data["loads_ff"][cells.drive(n)][-1]:
             out[n] = fo4
     return out
 
@@ -123,9 +144,10 @@ def transitions_outside_index(data=None):
     and FO4 (mid input transition) outside the Liberty transition index."""
     import numpy as np
     data = data or _json("liberty_tables.json")
-    tr, ld = data["transitions_ps"], data["loads_ff"]
+    tr = data["transitions_ps"]
     out = []
     for n, cell in data["cells"].items():
+        ld = data["loads_ff"][cells.drive(n)]
         for c, cc in cell["corners"].items():
             cin = max(a["input_cap_ff"] for a in cc["arcs"].values())
             for arc, a in cc["arcs"].items():

@@ -43,7 +43,7 @@ def test_every_cell_in_the_liberty(data):
 def test_tables_cover_every_arc(data):
     assert sorted(data["cells"]) == sorted(LIB_CELLS)
     assert data["transitions_ps"] == list(tech.LIB_TRANSITIONS_PS)
-    assert data["loads_ff"] == list(tech.LIB_LOADS_FF)
+    assert data["loads_ff"] == {f: list(v) for f, v in tech.LIB_LOADS_FF.items()}
     for n in LIB_CELLS:
         for c in CORNERS:
             arcs = data["cells"][n]["corners"][c]["arcs"]
@@ -68,13 +68,19 @@ def row_marked(names, gap_of):
 
 @pytest.mark.parametrize("name", row_marked(LIB_CELLS, TABLE_GAPS))
 def test_table_entries_positive(data, name):
-    """Every delay and transition of every arc, corner and table point > 0."""
-    bad = [(c, a, key, float(np.min(t[key])))
-           for c, cc in data["cells"][name]["corners"].items()
-           for a, t in cc["arcs"].items()
-           for key in ("cell_rise_ps", "cell_fall_ps", "rise_transition_ps", "fall_transition_ps")
-           if np.min(t[key]) <= 0]
-    assert bad == []
+    """Every delay and transition of every arc (a latch's clock arc too),
+    corner and table point > 0."""
+    assert gaps.nonpositive_entries(data, name) == []
+
+
+def test_planted_negative_clock_entry_fails(data):
+    """One CK->Z entry of a latch with positive tables made -0.1 ps: the
+    positivity check (test_table_entries_positive's) sees it."""
+    name = next(n for n in LATCHES if n not in TABLE_GAPS)
+    planted = copy.deepcopy(data)
+    planted["cells"][name]["corners"]["slow"]["clock"]["ck_arc"]["cell_fall_ps"][4][0] = -0.1
+    assert name not in gaps.lowest_delays(data)
+    assert gaps.lowest_delays(planted)[name] == -0.1
 
 
 def vbn_faults(text, corner):
@@ -169,19 +175,73 @@ def test_sta_planted_malformed_lib(tmp_path):
 # --------------------------------------------------------------------------
 # Index covers the cells' own use
 
-# Cells whose FO4 load lies past the load index, held by a GAPS.md row.
+# Cells whose FO4 load lies past their family's load index, held by a
+# GAPS.md row.
 LOAD_GAPS = {n: "lib-load-index" for n in ("ebcml_ckbuf_40", "ebcml_ck2buf_40")}
 
 
 @pytest.mark.parametrize("name", row_marked(LIB_CELLS, LOAD_GAPS))
 def test_index_covers_fo1_to_fo4(data, name):
     """FO1..FO4 loads (n x the cell's own largest input pin capacitance) lie
-    inside the load index (transitions: the next test)."""
-    ld = data["loads_ff"]
-    for c in CORNERS:
-        arcs = data["cells"][name]["corners"][c]["arcs"]
-        cin = max(a["input_cap_ff"] for a in arcs.values())
-        assert ld[0] <= cin and 4 * cin <= ld[-1], (name, c, cin)
+    inside its family's load index (transitions: the next test)."""
+    assert liberty.index_faults(data, name) == []
+
+
+def _with_pin_cap(data, name, corner, cap):
+    planted = copy.deepcopy(data)
+    arcs = planted["cells"][name]["corners"][corner]["arcs"]
+    for a in arcs.values():
+        a["input_cap_ff"] = min(a["input_cap_ff"], cap)
+    next(iter(arcs.values()))["input_cap_ff"] = cap
+    return planted
+
+
+@pytest.mark.parametrize("name", ["ebcml_buf_1", "ebcml_buf_10"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_index_limits_just_past(data, name, corner):
+    """One corner of one cell of each family planted at each end of its
+    index: FO4 at the top passes, 0.01 fF past it fails; FO1 at the bottom
+    passes, 0.01 fF below it fails; the other corners stay as measured."""
+    ld = tech.LIB_LOADS_FF[cells.drive(name)]
+    for cap, bad in ((ld[-1] / 4, False), (ld[-1] / 4 + 0.0025, True),
+                     (ld[0], False), (ld[0] - 0.01, True)):
+        faults = liberty.index_faults(_with_pin_cap(data, name, corner, cap), name)
+        assert bool(faults) == bad and all(f" {corner}: " in f for f in faults), \
+            (cap, faults)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_lib_cells_use_their_family_index(corner):
+    """Read from the committed .lib: every table of a cell names its
+    family's template, whose loads are tech.LIB_LOADS_FF's, and its
+    outputs' max_capacitance is the top."""
+    assert liberty.template_faults(liberty.lib_path(corner).read_text()) == []
+
+
+def test_planted_template_faults():
+    """A fast cell's table on the base template, the fast template's top
+    load doubled, one fast output's max_capacitance doubled, the fast
+    template gone (garbled input): each fails."""
+    text = liberty.lib_path("typ").read_text()
+    fast, base = "ebcml_fast_nldm_5x5", "ebcml_nldm_5x5"
+    loads = tech.LIB_LOADS_FF["fast"]
+    top = _fmt_loads(loads)
+    fast_cell = text.index("  cell (ebcml_buf_10) {")
+    cap = f"max_capacitance : {loads[-1]};"
+    at = text.index(cap, fast_cell)
+    plants = [text.replace(f"cell_fall ({fast})", f"cell_fall ({base})", 1),
+              text.replace(f'index_2 ("{top}")',
+                           f'index_2 ("{_fmt_loads(loads[:-1] + (2 * loads[-1],))}")', 1),
+              text[:at] + f"max_capacitance : {2 * loads[-1]};" + text[at + len(cap):],
+              re.sub(r"  lu_table_template \(ebcml_fast_nldm_5x5\) \{.*?\n  \}\n", "",
+                     text, count=1, flags=re.S)]
+    for planted in plants:
+        assert planted != text
+        assert liberty.template_faults(planted)
+
+
+def _fmt_loads(xs):
+    return ", ".join(f"{x:g}" for x in xs)
 
 
 @gaps.xfail("lib-transition-index")
@@ -237,8 +297,10 @@ def test_latch_tables_shape(data):
             for key in ("cell_rise_ps", "cell_fall_ps", "rise_transition_ps",
                         "fall_transition_ps"):
                 t = np.array(k["ck_arc"][key])
-                assert t.shape == (n_tr, len(tech.LIB_LOADS_FF)), (n, c, key)
-                assert (t > 0).all(), (n, c, key)
+                assert t.shape == (n_tr, len(cells.lib_loads(n))), (n, c, key)
+                # delays may be negative (test_table_entries_positive)
+                if key.endswith("transition_ps"):
+                    assert (t > 0).all(), (n, c, key)
                 if key.startswith("cell_"):
                     assert (np.diff(t, axis=1) > 0).all(), (n, c, key)
             assert k["min_pulse_width_high_ps"] > 0
@@ -316,6 +378,52 @@ def test_pulse_pwl_zero_width_refused():
     """No pulse (both crossings at one time) is no PWL the bench makes."""
     with pytest.raises(ValueError):
         _pulse_pwl(0.0)
+
+
+def _ck_wave(work, tr_ps, delay_ps, swing=0.6):
+    """A planted CK->Z run (wave.txt as ck_deck's): the clock of ck_deck at
+    transition tr_ps; the output, held low, crosses zero delay_ps after
+    each opening crossing of the clock (a 20 ps edge), high, then low."""
+    f0, r1, f1, r2 = tech.LATCH_CK_EDGES_PS
+    ramp = bench.ramp_ps(tr_ps)
+    t = np.arange(0.0, r2 + (r2 - f1), 0.5)
+    dck = np.interp(t, [0, f0 - ramp / 2, f0 + ramp / 2, r1 - ramp / 2, r1 + ramp / 2,
+                        f1 - ramp / 2, f1 + ramp / 2, r2 - ramp / 2, r2 + ramp / 2],
+                    [swing, swing, -swing, -swing, swing, swing, -swing, -swing, swing])
+    z1, z2 = r1 + delay_ps, r2 + delay_ps
+    dz = np.interp(t, [0, z1 - 10, z1 + 10, z2 - 10, z2 + 10],
+                   [-swing, -swing, swing, swing, -swing])
+    rows = np.column_stack([t * 1e-12, dz, np.full_like(t, 1e-3), dck, 0 * t])
+    np.savetxt(work / "wave.txt", rows, header="time dz0 idd0 dck ick", comments="")
+    return work
+
+
+@pytest.mark.parametrize("delay_ps", [30.0, -24.0, -400.0])
+def test_ck_analysis_takes_edges_of_the_open_phase(tmp_path, delay_ps):
+    """An output edge 30 ps after the clock's crossing, and one 24 ps
+    before it but after the clock's 500 ps ramp began (the fast latches
+    at small loads), are recorded as measured; one 400 ps before the
+    crossing (before the 417 ps half ramp: data through a closed latch)
+    is an error. Rise and fall alike."""
+    work = _ck_wave(tmp_path, 500.0, delay_ps)
+    if delay_ps < -bench.ramp_ps(500.0) / 2 + 10:
+        with pytest.raises(sim.SimError, match="open phase"):
+            latch_timing.ck_analyse(work, 1, 1.5, 0.6, 500.0)
+        return
+    r = latch_timing.ck_analyse(work, 1, 1.5, 0.6, 500.0)
+    assert r["cell_rise"][0] * 1e12 == pytest.approx(delay_ps, abs=0.01)
+    assert r["cell_fall"][0] * 1e12 == pytest.approx(delay_ps, abs=0.01)
+
+
+def test_ck_analysis_edge_just_before_the_ramp_fails(tmp_path):
+    """The output edge's crossing 0.5 ps before the clock's ramp begins
+    (10 ps ramp) fails, 0.5 ps after it passes."""
+    half = bench.ramp_ps(10.0) / 2
+    bad = _ck_wave(tmp_path, 10.0, -half - 0.5)
+    with pytest.raises(sim.SimError, match="open phase"):
+        latch_timing.ck_analyse(bad, 1, 1.5, 0.6, 10.0)
+    r = latch_timing.ck_analyse(_ck_wave(tmp_path, 10.0, -half + 0.5), 1, 1.5, 0.6, 10.0)
+    assert r["cell_rise"][0] * 1e12 == pytest.approx(-half + 0.5, abs=0.01)
 
 
 @pytest.fixture(scope="module")

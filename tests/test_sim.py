@@ -80,6 +80,23 @@ def test_ngspice_error_has_log_tail():
         sim.run(sim.deck("typ", bad, "op\n" + sim.echo("x", "v(a)")), "bad")
 
 
+def test_parallel_stops_at_the_first_failure():
+    """One worker, the first call fails: sim.parallel raises it and drops
+    the calls not yet started (of 200 quick ones, some never run)."""
+    ran = []
+
+    def fail():
+        raise sim.SimError("planted failure")
+
+    def work(i):
+        sum(range(20000))
+        ran.append(i)
+    calls = {0: fail, **{i: (lambda i=i: work(i)) for i in range(1, 201)}}
+    with pytest.raises(sim.SimError, match="planted failure"):
+        sim.parallel(calls, n_workers=1)
+    assert len(ran) < 200, len(ran)
+
+
 def test_port_order_read_from_subckt(tmp_path):
     """An 'extracted' netlist with other port order and X device lines gives
     the same operating point: pins are mapped by name."""

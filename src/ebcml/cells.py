@@ -241,6 +241,11 @@ def level_step(name):
     return tech.FAMILIES[drive(name)]["level_step"]
 
 
+def lib_loads(name):
+    """The Liberty load index (fF on each output pin) of the cell's family."""
+    return tech.LIB_LOADS_FF[drive(name)]
+
+
 def partner(name, role):
     """The cell of `name`'s family that plays `role` in a bench: "buffer"
     (the driver), "dlatch" (latch loads, DIV2 slave), "bias" (VBN)."""

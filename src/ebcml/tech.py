@@ -481,7 +481,13 @@ CENTROID_TOL_NM = 5
 # lower pair of and2 (its +35 mV systematic offset) switches before the
 # input crosses zero, a negative delay the bench rejects.
 LIB_TRANSITIONS_PS = (10.0, 40.0, 100.0, 250.0, 500.0)
-LIB_LOADS_FF = (2.0, 15.0, 40.0, 100.0, 200.0)
+# Load index per drive family (cells.lib_loads): each is to bracket its own
+# family's FO1..FO4 (4 x the largest input pin). The fast clock buffers'
+# FO4 (82-88 fF pins: up to 351 fF) lies past the 200 fF top that the
+# fast tables were measured with (GAPS.md lib-load-index); 15 fF stays in
+# every index (the datasheet's CK->Z point, the latch constraint load).
+LIB_LOADS_FF = {"base": (2.0, 15.0, 40.0, 100.0, 200.0),
+                "fast": (2.0, 15.0, 40.0, 100.0, 200.0)}
 LIB_SLEW_LOW, LIB_SLEW_HIGH = 0.2, 0.8     # transition thresholds (fraction)
 LIB_EDGE1_PS, LIB_EDGE2_PS, LIB_STOP_PS = 100.0, 3100.0, 6100.0
 LIB_STEP_PS = 2.0                          # tran step (= max step) of the bench
@@ -493,7 +499,8 @@ LIB_RESIM_POINT = (2, 2)                   # (transition, load) index re-run
 TERM_CAP_FREQ_HZ = 1e9
 # Latches (src/ebcml/characterize/latch_timing.py). CK->Z bench clock crossings (ps):
 # close, open (output rises), close, open (output falls); 2 ns after each
-# opening leaves the slowest edge (slow, 500 ps ramp, 200 fF) settled.
+# opening leaves the slowest edge (slow, 500 ps ramp, the index's top
+# load) settled.
 LATCH_CK_EDGES_PS = (600.0, 1900.0, 3900.0, 5200.0)
 # Setup/hold benches: the clock closes at LATCH_CLOSE_PS, the output is
 # judged LATCH_SAMPLE_PS later (the hold phase regenerates a caught value

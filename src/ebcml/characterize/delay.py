@@ -10,8 +10,8 @@ one falling edge; the stated transition is 20-80 % of the swing, the full
 ramp is transition / 0.6), the other inputs sit at the sensitising
 combination (bench.sensitizing), every input pair at its level's shift
 (bench.pair_shift). VBN comes from the bias cell netlist (bench._bias). One
-DUT copy per load of tech.LIB_LOADS_FF, each with that capacitor on Z_P and
-on Z_N. Delay: input differential zero crossing to output differential zero
+DUT copy per load of the cell's family's index (cells.lib_loads), each with
+that capacitor on Z_P and on Z_N. Delay: input differential zero crossing to output differential zero
 crossing. Transition: 20-80 % of the output differential swing (settled
 levels before each edge). Input capacitance: charge drawn by the P-side
 source over its rising edge (all copies, Miller included) / swing / copies.
@@ -233,8 +233,8 @@ def _jobs(netlists, names, corners, only=None):
                 if only is not None:
                     trs = [trs[only[0]]]
                 for i, tr in trs:
-                    loads = tech.LIB_LOADS_FF if only is None else \
-                        (tech.LIB_LOADS_FF[only[1]],)
+                    loads = cells.lib_loads(n) if only is None else \
+                        (cells.lib_loads(n)[only[1]],)
                     keys.append((n, a, c, i))
                     jobs.append((bench_deck(n, a, c, tr, loads, netlists[n]),
                                  f"lib-{n}-{a}-{c}-tr{i}"))
@@ -262,11 +262,11 @@ def measure(netlists, names=None, corners=None, quiet=False):
     keys, jobs = _jobs(netlists, names, corners)
     results = sim.parallel({job: (lambda d=deck, job=job: sim.run(d, job))
                             for deck, job in jobs}, quiet)
-    got = {k: analyse(results[job][1], len(tech.LIB_LOADS_FF), sim.vdd(k[2]),
+    got = {k: analyse(results[job][1], len(cells.lib_loads(k[0])), sim.vdd(k[2]),
                       cells.swing(k[0]))
            for k, (_, job) in zip(keys, jobs)}
     data = {"transitions_ps": list(tech.LIB_TRANSITIONS_PS),
-            "loads_ff": list(tech.LIB_LOADS_FF),
+            "loads_ff": {f: list(v) for f, v in tech.LIB_LOADS_FF.items()},
             "slew_thresholds": [tech.LIB_SLEW_LOW, tech.LIB_SLEW_HIGH],
             "corners": {c: {"vdd": sim.vdd(c),
                             "temperature": tech.CORNERS[c][3]}

@@ -160,12 +160,19 @@ def ck_deck(name, corner, tr_ps, loads_ff, netlist_text):
                  shared_ck=(ck_edges, True))
 
 
-def ck_analyse(work, n_loads, vdd, swing):
+def ck_analyse(work, n_loads, vdd, swing, tr_ps):
     """cell_rise/fall, rise/fall_transition (s), rise/fall_energy (J) per
-    copy of a ck_deck run (rise: edge 1; fall: edge 2)."""
+    copy of a ck_deck run (rise: edge 1; fall: edge 2) with clock
+    transition tr_ps. The output edge must come after the clock's ramp
+    began (an edge before it is data leaking through a closed latch: an
+    error) and before the clock closes again; it may come before the
+    clock's zero crossing: a negative delay, recorded as measured (the
+    fast latches flip while the clock still favours the hold pair by a
+    few tens of mV when its ramp is slow and their load small)."""
     w = sim.read_wrdata(work / "wave.txt")
     t = w["time"]
     f0, r1, f1, r2 = (x * 1e-12 for x in tech.LATCH_CK_EDGES_PS)
+    half_ramp = bench.ramp_ps(tr_ps) * 1e-12 / 2
     stop = t[-1]
     tck1 = bench._cross(t, w["dck"], 0.0, (f0 + r1) / 2, +1)
     tck2 = bench._cross(t, w["dck"], 0.0, (f1 + r2) / 2, +1)
@@ -185,9 +192,9 @@ def ck_analyse(work, n_loads, vdd, swing):
         s1, s2 = (f0 + r1) / 2 + 150e-12, (f1 + r2) / 2 + 150e-12
         tz1 = bench._cross(t, y, 0.0, s1, +1)
         tz2 = bench._cross(t, y, 0.0, s2, -1)
-        if not (tck1 < tz1 < f1 and tck2 < tz2):
-            raise sim.SimError(f"{work}: copy {k} output edge not after the "
-                               f"clock's rising crossing")
+        if not (r1 - half_ramp < tz1 < f1 - half_ramp and r2 - half_ramp < tz2):
+            raise sim.SimError(f"{work}: copy {k} output edge not inside the "
+                               f"clock's open phase (from its ramp's start)")
         out["cell_rise"].append(tz1 - tck1)
         out["cell_fall"].append(tz2 - tck2)
         out["rise_transition"].append(bench._cross(t, y, b, s1, 1)
@@ -374,9 +381,9 @@ def measure(netlists, names=None, corners=None, quiet=False):
         for c in corners:
             for i, tr in enumerate(trs):
                 calls["ck", n, c, i] = lambda n=n, c=c, tr=tr, nl=nl: ck_analyse(
-                    sim.run(ck_deck(n, c, tr, tech.LIB_LOADS_FF, nl),
+                    sim.run(ck_deck(n, c, tr, cells.lib_loads(n), nl),
                             f"lib-{n}-ck-{c}-{tr:g}")[1],
-                    len(tech.LIB_LOADS_FF), sim.vdd(c), cells.swing(n))
+                    len(cells.lib_loads(n)), sim.vdd(c), cells.swing(n), tr)
             calls["mpw", n, c] = lambda n=n, c=c, nl=nl: \
                 min_pulse_width_high(nl, n, c)
             for stem in bench.arcs(n):
@@ -434,7 +441,8 @@ def resim_ck(netlist_text, name, corner="typ", point=None):
     """(cell_rise, cell_fall) in ps of one CK->Z table point, afresh."""
     i, j = point or tech.LIB_RESIM_POINT
     _, work = sim.run(ck_deck(name, corner, tech.LIB_TRANSITIONS_PS[i],
-                              (tech.LIB_LOADS_FF[j],), netlist_text),
+                              (cells.lib_loads(name)[j],), netlist_text),
                       f"lib-resim-ck-{name}-{corner}")
-    r = ck_analyse(work, 1, sim.vdd(corner), cells.swing(name))
+    r = ck_analyse(work, 1, sim.vdd(corner), cells.swing(name),
+                   tech.LIB_TRANSITIONS_PS[i])
     return r["cell_rise"][0] * 1e12, r["cell_fall"][0] * 1e12

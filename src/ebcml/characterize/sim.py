@@ -230,7 +230,14 @@ def parallel(calls, quiet=True, n_workers=None):
         futs = {pool.submit(f): k for k, f in calls.items()}
         for i, f in enumerate(concurrent.futures.as_completed(futs), 1):
             k = futs[f]
-            res[k] = f.result()
+            try:
+                res[k] = f.result()
+            except BaseException:
+                # the first failure ends the run: the calls not yet started
+                # are dropped (only the running ones finish), not run for
+                # an hour to a result that is thrown away
+                pool.shutdown(wait=False, cancel_futures=True)
+                raise
             if not quiet:
                 label = " ".join(str(x) for x in k) if isinstance(k, tuple) else k
                 print(f"[{time.time() - t0:6.1f} s] {i}/{len(calls)} {label}",

@@ -297,7 +297,6 @@ def latch_timing_section():
         return []
     lib = json.loads(liberty.JSON_PATH.read_text())
     i = lib["transitions_ps"].index(100.0)
-    j = lib["loads_ff"].index(15.0)
     k = lib["constraint_transitions_ps"].index(100.0)
     L = ["### Latch timing (Liberty)", "",
          "From `make liberty` (reports/liberty_tables.json, "
@@ -314,6 +313,7 @@ def latch_timing_section():
             continue
         for c in CORNERS:
             k_ = lib["cells"][n]["corners"][c]["clock"]
+            j = lib["loads_ff"][cells.drive(n)].index(15.0)
             a = k_["ck_arc"]
 
             def worst(kind):

@@ -4,6 +4,7 @@ so the files regenerate cheaply; VBN's voltage, the support cells' areas
 and the bias cell's current from the datasheet (reports/datasheet.json)."""
 import itertools
 import json
+import re
 
 from .. import cells, tech
 from ..characterize import bench, figures
@@ -11,9 +12,28 @@ from .files import write_text_atomic
 
 JSON_PATH = tech.REPO / "reports" / "liberty_tables.json"
 LIB_DIR = tech.REPO / "lib"
-TEMPLATE = "ebcml_nldm_5x5"
 CONSTRAINT_TEMPLATE = "ebcml_constraint_3x3"
-ENERGY_TEMPLATE = "ebcml_energy_5x5"
+
+
+def _family_template(kind, family):
+    return f"ebcml_{kind}_5x5" if family == "base" else f"ebcml_{family}_{kind}_5x5"
+
+
+def template(name):
+    """The NLDM table template of a cell: its drive family's load index."""
+    return _family_template("nldm", cells.drive(name))
+
+
+def energy_template(name):
+    """The internal-energy table template of a cell (its family's loads)."""
+    return _family_template("energy", cells.drive(name))
+
+
+def _index_template(group, name, variable_1, trs, loads):
+    return [f"  {group} ({name}) {{", f"    variable_1 : {variable_1};",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{_fmt(trs)}");', f'    index_2 ("{_fmt(loads)}");',
+            "  }"]
 
 
 def bias_vbn(corner):
@@ -52,6 +72,50 @@ def support_figures(data, corner):
         for p in (p for pair in cells.cell(n)["inputs"] for p in pair):
             f["pin_cap_ff"][p] = data["support"][n]["input_cap_ff"][corner][p]
         out[n] = f
+    return out
+
+
+def index_faults(data, name):
+    """The cell's FO1 and FO4 loads (1 and 4 x its largest data input pin,
+    each corner) that lie outside its family's load index (the tables'
+    loads_ff): a list of lines, empty when the index covers them."""
+    ld = data["loads_ff"][cells.drive(name)]
+    out = []
+    for c, cc in data["cells"][name]["corners"].items():
+        cin = max(a["input_cap_ff"] for a in cc["arcs"].values())
+        if cin < ld[0]:
+            out.append(f"{name} {c}: FO1 {cin:g} fF below the index's "
+                       f"{ld[0]:g} fF")
+        if 4 * cin > ld[-1]:
+            out.append(f"{name} {c}: FO4 {4 * cin:g} fF past the index's "
+                       f"{ld[-1]:g} fF")
+    return out
+
+
+def template_faults(text):
+    """Lines where a .lib's cells do not use their family's load index:
+    each NLDM and energy table of a cell names template(cell) /
+    energy_template(cell), whose index_2 is tech.LIB_LOADS_FF of the
+    cell's family, and each output's max_capacitance is its top."""
+    idx = {m[0]: [float(x) for x in m[1].split(",")] for m in re.findall(
+        r"(?:lu_table|power_lut)_template \((\w+)\) \{[^}]*?index_2 \(\"([^\"]*)\"\)",
+        text)}
+    out = []
+    for name, body in re.findall(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
+        if name not in cells.lib_cells():
+            continue
+        want = list(tech.LIB_LOADS_FF[cells.drive(name)])
+        used = set(re.findall(r"(?:cell_rise|cell_fall|rise_transition|"
+                              r"fall_transition|rise_power|fall_power) \((\w+)\)", body))
+        if used != {template(name), energy_template(name)}:
+            out.append(f"{name}: tables name {sorted(used)}")
+        for t in used:
+            if idx.get(t) != want:
+                out.append(f"{name}: template {t} loads {idx.get(t)}, "
+                           f"its family's index {want}")
+        caps = {float(x) for x in re.findall(r"max_capacitance : ([\d.]+);", body)}
+        if caps != {want[-1]}:
+            out.append(f"{name}: max_capacitance {sorted(caps)}, index top {want[-1]}")
     return out
 
 
@@ -103,7 +167,7 @@ def _fmt(xs):
     return ", ".join(f"{x:.6g}" for x in xs)
 
 
-def _table(kind, rows, ind, template=TEMPLATE, scale=1e-3):
+def _table(kind, rows, ind, template, scale=1e-3):
     """A table of values x scale (default: ps written as ns)."""
     vals = (",\\\n" + ind + "  ").join(
         '"' + _fmt([x * scale for x in r]) + '"' for r in rows)
@@ -126,7 +190,10 @@ def liberty_text(data, corner):
          " below stand for these crossings.",
          f"   Transitions are {lo}-{hi} % of the differential swing. Input "
          "transition index: ideal differential ramps. Load index: the same",
-         "   capacitance on EACH pin of the output pair (Z_P and Z_N).",
+         "   capacitance on EACH pin of the output pair (Z_P and Z_N), one",
+         "   index per drive family (its own FO1..FO4): ebcml_nldm_5x5 for",
+         "   the base cells, ebcml_fast_nldm_5x5 for the fast cells (_10, _20,",
+         "   _40); max_capacitance: the top of the cell's index.",
          "   Input capacitance: charge drawn by one input pin over a swing"
          " edge (Miller included) / swing.",
          "   cell_leakage_power: VDD x the tail (supply) current, static.",
@@ -184,12 +251,12 @@ def liberty_text(data, corner):
          "  default_inout_pin_cap : 0;", "  default_fanout_load : 1;",
          "  default_max_transition : %g;" % trs[-1],
          "  default_leakage_power_density : 0;",
-         "  default_cell_leakage_power : 0;",
-         f"  lu_table_template ({TEMPLATE}) {{",
-         "    variable_1 : input_net_transition;",
-         "    variable_2 : total_output_net_capacitance;",
-         f'    index_1 ("{_fmt(trs)}");',
-         f'    index_2 ("{_fmt(data["loads_ff"])}");', "  }"]
+         "  default_cell_leakage_power : 0;"]
+    families = sorted({cells.drive(n) for n in data["cells"]},
+                      key=list(tech.FAMILIES).index)
+    for f in families:
+        L += _index_template("lu_table_template", _family_template("nldm", f),
+                             "input_net_transition", trs, data["loads_ff"][f])
     if any("clock" in cell["corners"][corner]
            for cell in data["cells"].values()):
         ctr = [x / 1000 for x in data["constraint_transitions_ps"]]
@@ -198,11 +265,9 @@ def liberty_text(data, corner):
               "    variable_2 : related_pin_transition;",
               f'    index_1 ("{_fmt(ctr)}");', f'    index_2 ("{_fmt(ctr)}");',
               "  }"]
-    L += [f"  power_lut_template ({ENERGY_TEMPLATE}) {{",
-          "    variable_1 : input_transition_time;",
-          "    variable_2 : total_output_net_capacitance;",
-          f'    index_1 ("{_fmt(trs)}");',
-          f'    index_2 ("{_fmt(data["loads_ff"])}");', "  }"]
+    for f in families:
+        L += _index_template("power_lut_template", _family_template("energy", f),
+                             "input_transition_time", trs, data["loads_ff"][f])
     for name, cell in data["cells"].items():
         L += _cell_lines(name, cell, corner, data)
     for name, fig in support_figures(data, corner).items():
@@ -217,7 +282,7 @@ def _input_pin(pin, cap, extra=()):
             f"      capacitance : {cap};", *extra, "    }"]
 
 
-def _arc_lines(related, sense, ttype, a, side):
+def _arc_lines(related, sense, ttype, a, side, tpl):
     """A timing group of output side P or N (Z_N rises when Z_P falls)."""
     swap = side == "N"
     L = ["      timing () {", f'        related_pin : "{related}";']
@@ -230,17 +295,17 @@ def _arc_lines(related, sense, ttype, a, side):
                               "fall_transition_ps"),
                              ("fall_transition", "fall_transition_ps",
                               "rise_transition_ps")):
-        L += _table(kind, a[other if swap else key], "        ")
+        L += _table(kind, a[other if swap else key], "        ", tpl)
     return L + ["      }"]
 
 
-def _energy_lines(related, a):
+def _energy_lines(related, a, tpl):
     """Internal energy (fJ) of a differential edge, on Z_P only: both pins
     of a pair switch together, so one pin carries the pair's energy."""
     L = ["      internal_power () {", f'        related_pin : "{related}";']
     for kind, key in (("rise_power", "rise_energy_fj"),
                       ("fall_power", "fall_energy_fj")):
-        L += _table(kind, a[key], "        ", ENERGY_TEMPLATE, scale=1)
+        L += _table(kind, a[key], "        ", tpl, scale=1)
     return L + ["      }"]
 
 
@@ -327,7 +392,7 @@ def _cell_lines(name, cell, corner, data):
               f'      function : "{func}";',
               "      related_power_pin : VDD;",
               "      related_ground_pin : VSS;",
-              f"      max_capacitance : {data['loads_ff'][-1]};"]
+              f"      max_capacitance : {data['loads_ff'][cells.drive(name)][-1]};"]
         for stem, a in cc["arcs"].items():
             sense = timing_sense(name, stem)
             # A latch's data arcs only from the P pin, which the latch group
@@ -339,15 +404,16 @@ def _cell_lines(name, cell, corner, data):
                 if (side == "N") != (in_side == "N"):
                     s = _FLIP[s]
                 L += _arc_lines(f"{stem}_{in_side}", s, "combinational", a,
-                                side)
+                                side, template(name))
             if side == "P":
-                L += _energy_lines(f"{stem}_P", a)
+                L += _energy_lines(f"{stem}_P", a, energy_template(name))
         if clocked:
             # Z opens to the data at the rising edge of CK_P.
             L += _arc_lines(f"{ck}_P", None, "rising_edge", clocked["ck_arc"],
-                            side)
+                            side, template(name))
             if side == "P":
-                L += _energy_lines(f"{ck}_P", clocked["ck_arc"])
+                L += _energy_lines(f"{ck}_P", clocked["ck_arc"],
+                                   energy_template(name))
         L.append("    }")
     L.append("  }")
     return L
