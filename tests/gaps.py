@@ -126,19 +126,6 @@ def lowest_delays(data=None):
     return out
 
 
-def fo4_over_index():
-    """{cell: largest FO4 load (fF)} of the cells whose FO4 load (4 x the
-    largest input pin) lies past the load index."""
-    data = _json("liberty_tables.json")
-    out = {}
-    for n, cell in data["cells"].items():
-        fo4 = max(4 * a["input_cap_ff"] for cc in cell["corners"].values()
-                  for a in cc["arcs"].values())
-        if fo4 > data["loads_ff"][cells.drive(n)][-1]:
-            out[n] = fo4
-    return out
-
-
 def transitions_outside_index(data=None):
     """[(cell, corner, arc, edge, fanout, ps)]: output transitions at FO1
     and FO4 (mid input transition) outside the Liberty transition index."""

@@ -82,7 +82,6 @@ def measured():
             n for n in cells.lib_cells()
             if n not in json.loads((tech.REPO / "reports" / "liberty_tables.json").read_text())["cells"]),
         "lib-negative-delay": ", ".join(f"{n} {v:.1f} ps" for n, v in gaps.lowest_delays().items()),
-        "lib-load-index": ", ".join(f"{n} {v:.0f} fF" for n, v in gaps.fo4_over_index().items()),
         "ck2buf-tail-slow": f"{lowest_tail_ratio('ebcml_ck2buf_40'):.3f} "
                             "(the lower input value; datasheet check)",
         "fast-tail-slow": ", ".join(f"{n} {lowest_tail_ratio(n):.3f}" for n in

@@ -175,12 +175,7 @@ def test_sta_planted_malformed_lib(tmp_path):
 # --------------------------------------------------------------------------
 # Index covers the cells' own use
 
-# Cells whose FO4 load lies past their family's load index, held by a
-# GAPS.md row.
-LOAD_GAPS = {n: "lib-load-index" for n in ("ebcml_ckbuf_40", "ebcml_ck2buf_40")}
-
-
-@pytest.mark.parametrize("name", row_marked(LIB_CELLS, LOAD_GAPS))
+@pytest.mark.parametrize("name", LIB_CELLS)
 def test_index_covers_fo1_to_fo4(data, name):
     """FO1..FO4 loads (n x the cell's own largest input pin capacitance) lie
     inside its family's load index (transitions: the next test)."""
@@ -196,7 +191,7 @@ def _with_pin_cap(data, name, corner, cap):
     return planted
 
 
-@pytest.mark.parametrize("name", ["ebcml_buf_1", "ebcml_buf_10"])
+@pytest.mark.parametrize("name", ["ebcml_buf_1", "ebcml_ckbuf_40"])
 @pytest.mark.parametrize("corner", CORNERS)
 def test_index_limits_just_past(data, name, corner):
     """One corner of one cell of each family planted at each end of its

@@ -481,13 +481,13 @@ CENTROID_TOL_NM = 5
 # lower pair of and2 (its +35 mV systematic offset) switches before the
 # input crosses zero, a negative delay the bench rejects.
 LIB_TRANSITIONS_PS = (10.0, 40.0, 100.0, 250.0, 500.0)
-# Load index per drive family (cells.lib_loads): each is to bracket its own
-# family's FO1..FO4 (4 x the largest input pin). The fast clock buffers'
-# FO4 (82-88 fF pins: up to 351 fF) lies past the 200 fF top that the
-# fast tables were measured with (GAPS.md lib-load-index); 15 fF stays in
-# every index (the datasheet's CK->Z point, the latch constraint load).
+# Load index per drive family (cells.lib_loads): each brackets its own
+# family's FO1..FO4 (4 x the largest input pin; tests/test_liberty.py). One
+# index for both left the fast clock buffers' FO4 (82-88 fF pins: up to
+# 351 fF) past its 200 fF top. 15 fF is in every index (the datasheet's
+# CK->Z point, the latch constraint load).
 LIB_LOADS_FF = {"base": (2.0, 15.0, 40.0, 100.0, 200.0),
-                "fast": (2.0, 15.0, 40.0, 100.0, 200.0)}
+                "fast": (5.0, 15.0, 50.0, 150.0, 400.0)}
 LIB_SLEW_LOW, LIB_SLEW_HIGH = 0.2, 0.8     # transition thresholds (fraction)
 LIB_EDGE1_PS, LIB_EDGE2_PS, LIB_STOP_PS = 100.0, 3100.0, 6100.0
 LIB_STEP_PS = 2.0                          # tran step (= max step) of the bench

@@ -37,7 +37,8 @@ such a regeneration byte by byte and never writes `lib/`, `docs/` or
 `reports/` (a run that does fails); `make update-views` writes the
 regenerated views over the committed ones, after a real change. `make liberty` (about 45 minutes on 8 cores) re-measures
 the NLDM tables (5 input transitions x 5 loads, every arc, typ/slow/fast;
-one load index per drive family, `tech.LIB_LOADS_FF`) on
+one load index per drive family, each bracketing its own cells' FO1 to FO4:
+2-200 fF base, 5-400 fF fast, `tech.LIB_LOADS_FF`) on
 the extracted cells into `reports/liberty_tables.json` and writes
 `lib/ebcml_typ.lib`, `lib/ebcml_slow.lib`, `lib/ebcml_fast.lib`: delays,
 transitions, input capacitance, static power (VDD x tail current) and
