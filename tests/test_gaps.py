@@ -78,9 +78,6 @@ def measured():
             f"{n} {pair} {float(e.split('layout adds ')[1].split(' mV')[0]):+.2f} mV"
             for n, pairs in json.loads((tech.REPO / "reports" / "mc.json").read_text()).items()
             for pair, s in pairs.items() for e in s["errors"] if "layout adds" in e),
-        "fast-latch-liberty": "missing: " + ", ".join(
-            n for n in cells.lib_cells()
-            if n not in json.loads((tech.REPO / "reports" / "liberty_tables.json").read_text())["cells"]),
         "lib-negative-delay": ", ".join(f"{n} {v:.1f} ps" for n, v in gaps.lowest_delays().items()),
         "ck2buf-tail-slow": f"{lowest_tail_ratio('ebcml_ck2buf_40'):.3f} "
                             "(the lower input value; datasheet check)",

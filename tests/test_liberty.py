@@ -35,7 +35,6 @@ def data():
 # --------------------------------------------------------------------------
 # Committed files = writer output
 
-@gaps.xfail("fast-latch-liberty")
 def test_every_cell_in_the_liberty(data):
     assert [n for n in cells.lib_cells() if n not in data["cells"]] == []
 
@@ -59,7 +58,8 @@ def test_tables_cover_every_arc(data):
 
 
 # Cells with a table entry that is not positive, each held by a GAPS.md row.
-TABLE_GAPS = {n: "lib-negative-delay" for n in ("ebcml_and2_1", "ebcml_or2_1", "ebcml_or2_10")}
+TABLE_GAPS = {n: "lib-negative-delay" for n in ("ebcml_and2_1", "ebcml_or2_1", "ebcml_or2_10",
+                                                "ebcml_dlatch_10")}
 
 
 def row_marked(names, gap_of):

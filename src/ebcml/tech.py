@@ -530,8 +530,8 @@ LATCH_SEARCH_FIRST, LATCH_SEARCH_SPLIT, LATCH_SEARCH_ROUNDS = 9, 5, 3
 # slopes (characterize/latch_timing._pair_source): it crosses zero at both
 # ends and peaks at width / 16.7 ps of a full pulse's height (2 ps: 12 %),
 # so no latch captures the floor and the search always has its failing
-# end. The floor was 20 ps, a full pulse, which the fast latches were
-# reported to capture (GAPS.md fast-latch-liberty), leaving no failing end.
+# end. The floor was 20 ps, a full pulse, which the fast latches
+# captured, leaving no failing end (measured now: 24.8-41.5 ps).
 # Resolution 598 / 8 / 6 / 6 = 2.1 ps.
 LATCH_PULSE_TR_PS = 10.0
 LATCH_PULSE_RANGE_PS = (2.0, 600.0)

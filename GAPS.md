@@ -45,5 +45,4 @@ cut while it holds a row.
 | fast-tail-slow | Tail current of the fast cells at slow, extracted, on the replica bias: units x one bias unit (a diode-connected tail unit at VBN, tech.TAIL_MIRROR_TOLERANCE); the three-level XOR-latch and the two-step clock buffer (4 mA through its common-mode rppd) leave their tails the least V_DS | >= 0.90 | ebcml_xorlatch_10 0.862, ebcml_ck2buf_40 0.897 (the lowest input combination) | slow | tests/test_postlayout.py::test_datasheet_checks_clean |
 | ck2buf-tail-slow | The same tail ratio of ebcml_ck2buf_40 at slow (row fast-tail-slow) in the fresh DC check of its extracted netlist: its 4 mA flow through the two-step common-mode rppd and leave the tail the least V_DS of the one-level cells | >= 0.90 | 0.897 (the lower input value; datasheet check) | slow | tests/test_postlayout.py::test_dc_logic_extracted |
 | fast-layout-offset | Systematic offset the fast layouts add to their hand CDL's (extracted minus CDL, no mismatch; 200-sample MC report, `make mc`, reports/mc.md): their outputs' wiring is not symmetric (ebcml_or2_10: Z_P 4.3 fF, Z_N 6.9 fF; 4 mA through the clock buffers' output wiring) | within +-2.0 mV (tech.MC_SYSTEMATIC_MAX_MV) | ebcml_ckbuf_40 A_P/A_N -2.46 mV, ebcml_ck2buf_40 A_P/A_N -2.48 mV, ebcml_or2_10 A_P/A_N -3.82 mV, ebcml_mux2_10 A0_P/A0_N +2.13 mV, ebcml_mux2_10 A1_P/A1_N +2.36 mV | typ | tests/test_mc.py::test_mc_report_checks_clean |
-| fast-latch-liberty | Liberty timing of the fast latches (CK->Z tables, setup, hold, min pulse width at typ/slow/fast; `make liberty`). The pulse-width search now starts at 2 ps (runt pulses below the edge, tech.LATCH_PULSE_RANGE_PS) and brackets at typ (ebcml_dlatch_10 29.0 ps, ebcml_xorlatch_10 45.6 ps, measured on an earlier packed layout); their 144 searches on the RC-extracted cells ran about 5 min each on 8 busy cores (about 100 min for the two latches) and were stopped unfinished: batching them is issue #23's | every cell of the library in lib/ebcml_*.lib | missing: ebcml_dlatch_10, ebcml_xorlatch_10 | typ, slow, fast | tests/test_liberty.py::test_every_cell_in_the_liberty |
-| lib-negative-delay | NLDM delay entries of ebcml_and2_1 (B fall), ebcml_or2_1 and ebcml_or2_10 (B rise) at the 500 ps input transition and the smallest load: the lower pair's systematic offset switches the output before the input crosses zero | every entry > 0 | ebcml_and2_1 -0.8 ps, ebcml_or2_1 -1.6 ps, ebcml_or2_10 -1.0 ps | typ, slow, fast | tests/test_liberty.py::test_table_entries_positive |
+| lib-negative-delay | NLDM delay entries of ebcml_and2_1 (B fall), ebcml_or2_1 and ebcml_or2_10 (B rise) at the 500 ps input transition and the smallest load: the lower pair's systematic offset switches the output before the input crosses zero; the CK->Z entries of ebcml_dlatch_10 at the 500 ps clock transition and the two smallest loads (5, 15 fF): its output crosses zero after the clock's ramp began but before the clock's own zero crossing (`make liberty`, src/ebcml/characterize/latch_timing.py ck_analyse) | every entry > 0 | ebcml_and2_1 -0.8 ps, ebcml_or2_1 -1.6 ps, ebcml_or2_10 -1.0 ps, ebcml_dlatch_10 -34.1 ps | typ, slow, fast | tests/test_liberty.py::test_table_entries_positive |

@@ -35,7 +35,7 @@ committed tables, `docs/datasheet.md` and `docs/comparison.md` from their
 JSON, `reports/headroom.md`). `make test` compares each committed view with
 such a regeneration byte by byte and never writes `lib/`, `docs/` or
 `reports/` (a run that does fails); `make update-views` writes the
-regenerated views over the committed ones, after a real change. `make liberty` (about 45 minutes on 8 cores) re-measures
+regenerated views over the committed ones, after a real change. `make liberty` re-measures
 the NLDM tables (5 input transitions x 5 loads, every arc, typ/slow/fast;
 one load index per drive family, each bracketing its own cells' FO1 to FO4:
 2-200 fF base, 5-400 fF fast, `tech.LIB_LOADS_FF`) on
@@ -47,7 +47,16 @@ steers a constant current). The latches are Liberty `latch` groups enabled
 by CK_P: D->Z (transparent) and CK->Z (`rising_edge`) NLDM tables,
 `setup_falling`/`hold_falling` 3 x 3 tables (data x clock transition, found
 by a bracketing search to 2.8 ps: `src/ebcml/characterize/latch_timing.py` states the
-capture criterion) and `min_pulse_width_high`. `make test` checks the files
+capture criterion) and `min_pulse_width_high`. A CK->Z edge counts from
+the start of the clock's ramp: an output edge before it is data through a
+closed latch (an error); one between the ramp's start and the clock's zero
+crossing is a negative delay, written as measured (`ebcml_dlatch_10` at a
+500 ps clock transition and 5-15 fF: down to -34 ps, GAPS.md
+lib-negative-delay). A whole `make liberty` has not been timed since the
+fast family came: the `python -m ebcml liberty --cells` runs of 2026-12-17
+took 72 min for the eight fast logic cells and 176 min for the two fast
+latches (144 setup, hold, pulse-width searches and CK->Z runs), the two
+runs side by side on 8 cores. `make test` checks the files
 against the tables, reads them with OpenSTA, re-simulates one arc per cell
 (and each latch's CK->Z point) within 10 %, and re-checks one setup and one
 hold entry per latch from scratch (the value captures, three resolution

@@ -166,8 +166,12 @@ From `make liberty` (reports/liberty_tables.json, src/ebcml/characterize/latch_t
 | ebcml_xorlatch_1 | typ | 163.3 / 164.5 | A -0.0, B 58.3 | A 5.6, B -52.8 | 96.5 |
 | ebcml_xorlatch_1 | slow | 191.8 / 193.4 | A -16.7, B 63.9 | A 50.0, B -36.1 | 108.6 |
 | ebcml_xorlatch_1 | fast | 141.9 / 142.9 | A 11.1, B 58.3 | A -8.3, B -55.6 | 88.5 |
-| ebcml_dlatch_10 | - | not in the Liberty yet (`make liberty`) | | | |
-| ebcml_xorlatch_10 | - | not in the Liberty yet (`make liberty`) | | | |
+| ebcml_dlatch_10 | typ | 46.0 / 46.0 | D 2.8 | D 0.0 | 26.9 |
+| ebcml_dlatch_10 | slow | 50.7 / 50.7 | D -2.8 | D 5.6 | 26.9 |
+| ebcml_dlatch_10 | fast | 42.5 / 42.5 | D 2.8 | D 0.0 | 24.8 |
+| ebcml_xorlatch_10 | typ | 73.8 / 74.7 | A -13.9, B 25.0 | A 16.7, B -22.2 | 39.4 |
+| ebcml_xorlatch_10 | slow | 83.1 / 84.1 | A -25.0, B 22.2 | A 27.8, B -19.4 | 41.5 |
+| ebcml_xorlatch_10 | fast | 68.6 / 69.5 | A -11.1, B 22.2 | A 13.9, B -19.4 | 37.3 |
 
 ## Per cell: power, matching, layout
 
