@@ -445,7 +445,7 @@ module ebcml_buf_20 (A_P, A_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 21.3, t_fall = 21.3;
+    specparam t_rise = 21.7, t_fall = 21.7;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -520,7 +520,7 @@ module ebcml_ckbuf_40 (A_P, A_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 25.6, t_fall = 25.6;
+    specparam t_rise = 25.3, t_fall = 25.3;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -545,7 +545,7 @@ module ebcml_ck2buf_40 (A_P, A_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 25.2, t_fall = 25.2;
+    specparam t_rise = 25.0, t_fall = 25.0;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -571,7 +571,7 @@ module ebcml_or2_10 (A_P, A_N, B_P, B_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 40.7, t_fall = 40.7;
+    specparam t_rise = 40.2, t_fall = 40.2;
     (A_P *> Z_P) = (t_rise, t_fall);
     (A_P *> Z_N) = (t_rise, t_fall);
     (A_N *> Z_P) = (t_rise, t_fall);
@@ -602,7 +602,7 @@ module ebcml_mux2_10 (A0_P, A0_N, A1_P, A1_N, S_P, S_N, Z_P, Z_N
   assign Z_P = valid ? f : 1'bx;
   assign Z_N = valid ? ~f : 1'bx;
   specify
-    specparam t_rise = 51.9, t_fall = 51.9;
+    specparam t_rise = 52.8, t_fall = 52.8;
     (A0_P *> Z_P) = (t_rise, t_fall);
     (A0_P *> Z_N) = (t_rise, t_fall);
     (A0_N *> Z_P) = (t_rise, t_fall);
@@ -641,7 +641,7 @@ module ebcml_dlatch_10 (D_P, D_N, CK_P, CK_N, Z_P, Z_N
   assign Z_P = ck_ok ? q : 1'bx;
   assign Z_N = ck_ok ? ~q : 1'bx;
   specify
-    specparam t_d_z = 32.1, t_ck_z = 45.4;
+    specparam t_d_z = 32.2, t_ck_z = 45.6;
     (D_P *> Z_P) = (t_d_z, t_d_z);
     (D_P *> Z_N) = (t_d_z, t_d_z);
     (D_N *> Z_P) = (t_d_z, t_d_z);
@@ -677,7 +677,7 @@ module ebcml_xorlatch_10 (A_P, A_N, B_P, B_N, CK_P, CK_N, Z_P, Z_N
   assign Z_P = ck_ok ? q : 1'bx;
   assign Z_N = ck_ok ? ~q : 1'bx;
   specify
-    specparam t_d_z = 67.2, t_ck_z = 75.0;
+    specparam t_d_z = 67.3, t_ck_z = 74.9;
     (A_P *> Z_P) = (t_d_z, t_d_z);
     (A_P *> Z_N) = (t_d_z, t_d_z);
     (A_N *> Z_P) = (t_d_z, t_d_z);

@@ -2,7 +2,6 @@
 holds it with gaps.xfail(row), every measured entry is what the committed
 reports say, no test is skipped or xfailed outside it (the hooks in
 tests/gaps.py, each with a planted twin), and .ci/run prints the list."""
-import json
 import os
 import re
 import subprocess
@@ -74,16 +73,9 @@ def measured():
                      f"{x['typ']:.2f} / {x['slow']:.2f} GHz (typ / slow)",
         "fast-wiring": f"{len(wiring)} nodes over; worst output net {w_out[2]} fF ({w_out[0]} "
                        f"{w_out[1]}), worst source node {w_src[2]} fF ({w_src[0]} {w_src[1]})",
-        "fast-layout-offset": ", ".join(
-            f"{n} {pair} {float(e.split('layout adds ')[1].split(' mV')[0]):+.2f} mV"
-            for n, pairs in json.loads((tech.REPO / "reports" / "mc.json").read_text()).items()
-            for pair, s in pairs.items() for e in s["errors"] if "layout adds" in e),
         "lib-negative-delay": ", ".join(f"{n} {v:.1f} ps" for n, v in gaps.lowest_delays().items()),
-        "ck2buf-tail-slow": f"{lowest_tail_ratio('ebcml_ck2buf_40'):.3f} "
-                            "(the lower input value; datasheet check)",
-        "fast-tail-slow": ", ".join(f"{n} {lowest_tail_ratio(n):.3f}" for n in
-                                    ("ebcml_xorlatch_10", "ebcml_ck2buf_40"))
-                          + " (the lowest input combination)",
+        "fast-tail-slow": f"ebcml_xorlatch_10 {lowest_tail_ratio('ebcml_xorlatch_10'):.3f}"
+                          " (the lowest input combination)",
         "lib-transition-index": ", ".join(f"{c} {v:.0f} ps" for c, v in index.items()) or "inside",
         "hard-cells": vp.describe(release.HARD_CELLS),
         "cml-cmos-converters": vp.describe(release.CONVERTERS),

@@ -298,6 +298,35 @@ def test_planted_packed_tail_bus_cut_fails_lvs(library, tmp_path):
     assert faults, "LVS passed with the tail's T bus cut"
 
 
+def test_planted_strap_links_cut_fails_lvs(library, tmp_path):
+    """ebcml_ckbuf_40 (strapped: its tail reaches the pair's source bus
+    only through the two Metal2 links at the A|B group boundaries) with
+    both links removed: LVS must fail, so no other path joins the tail to
+    the pair's sources (a Metal1 riser from the tail under the pair would
+    feed the bus off the group boundaries again)."""
+    def edit(ly, cell):
+        m2 = ly.find_layer(10, 0)
+        links = [s for s in cell.shapes(m2).each() if s.is_box()
+                 and s.box.bottom < cml.Y_SOURCE_BUS < s.box.top
+                 and s.box.width() == 2 * cml.LINK_HALF]
+        assert len(links) == 2, "the two links of the strapped tail"
+        for s in links:
+            cell.shapes(m2).erase(s)
+    gds = planted_copy(tmp_path, "ebcml_ckbuf_40", edit)
+    faults = kit.lvs(gds, tech.REPO / "cdl" / "ebcml_ckbuf_40.cdl", "ebcml_ckbuf_40",
+                     tmp_path / "lvs")
+    assert faults, "LVS passed with the strapped tail's links cut"
+
+
+def test_strapped_cells():
+    """The cells drawn strapped (tech.FAMILIES "strap_units"): the fast
+    family's 2 and 4 mA cells, one block each (tail_row_fed feeds one
+    block); no base cell."""
+    strapped = {n for n in cells.CELLS if cells.cell(n)["family"] == "cml" and cml.strapped(n)}
+    assert strapped == {"ebcml_buf_20", "ebcml_ckbuf_40", "ebcml_ck2buf_40"}
+    assert all(len(cells.cell(n)["blocks"]) == 1 for n in strapped)
+
+
 def test_packed_order_from_the_outputs_down():
     """The packed floor plan's block order: level 1 (drains on the outputs)
     first, the hold pair last in it, the block on T last."""

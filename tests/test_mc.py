@@ -16,8 +16,6 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-import gaps
-
 from ebcml import cells, compositions, tech
 from ebcml.characterize import composed, montecarlo, sim
 from ebcml.checks import extract as ex
@@ -331,7 +329,6 @@ def mc_report_faults(report):
             for pair, s in pairs.items() for e in s["errors"]]
 
 
-@gaps.xfail("fast-layout-offset")
 def test_mc_report_checks_clean():
     """Every pair of the committed 200-sample report passes its checks
     (margin, margin with the systematic offset, the layout's share of it)."""

@@ -57,8 +57,10 @@ def dc(netlists):
 # --------------------------------------------------------------------------
 # The checks on the extracted netlists
 
-# (cell, corner) whose DC check fails only where a GAPS.md row says so.
-DC_GAPS = {("ebcml_ck2buf_40", "slow"): "ck2buf-tail-slow"}
+# (cell, corner) whose DC check fails only where a GAPS.md row says so
+# (none now: ebcml_ck2buf_40's slow tail, row ck2buf-tail-slow, passes
+# since its strapped layout).
+DC_GAPS = {}
 
 
 @pytest.mark.parametrize("name,corner", [
@@ -268,7 +270,7 @@ def test_datasheet_shape():
 
 
 # A cell whose recorded check fails only where a GAPS.md row says so.
-CHECK_GAPS = {"ebcml_xorlatch_10": "fast-tail-slow", "ebcml_ck2buf_40": "fast-tail-slow"}
+CHECK_GAPS = {"ebcml_xorlatch_10": "fast-tail-slow"}
 
 
 @pytest.mark.parametrize("name", [

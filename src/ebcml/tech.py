@@ -165,6 +165,8 @@ FAMILIES = {
         "cm_shift": (CM_SHIFT_W, CM_SHIFT_L),
         # blocks after the tail's end (layout/cml.py); see the fast family
         "pack_blocks": False,
+        # no cell is strapped (see the fast family)
+        "strap_units": None,
     },
     # The fast family (cells ebcml_*_10/_20/_40: 1, 2, 4 mA tails of the
     # same 100 uA tail units): 0.6 V swing and ~125 uA/um in the pairs, where
@@ -192,6 +194,20 @@ FAMILIES = {
         # extraction): ebcml_dlatch_10's outputs 20.0 / 14.5 fF -> 13.9 /
         # 10.9 fF, its inner source nodes 17 -> 11 fF.
         "pack_blocks": True,
+        # Cells of this many tail units or more (2 mA: ebcml_buf_20 and
+        # the 4 mA clock buffers) are strapped (layout/cml.py load_pair,
+        # tail_row_fed): the loads' supply bar doubled on Metal2, two
+        # risers an output, P's placed as N's one track on, and the tail
+        # fed into the pair's source bus at its two A|B group boundaries
+        # only. Why (scratch runs of dc.dc_logic and
+        # montecarlo.nominal_offsets on the unstrapped extraction, with a
+        # net's wiring R set to 1 mOhm): wiring R, not the circuit, cost
+        # ebcml_ck2buf_40 its slow tail ratio (0.897; hand CDL 0.939; the
+        # supply bar's R gone 0.901, the T net's too 0.911, the outputs'
+        # too 0.928) and the clock buffers their layout offset (-2.46 mV:
+        # -1.09 from the bar, which feeds the P N N P halves from one end,
+        # -1.58 from the tail entering the source bus at one end).
+        "strap_units": 20,
     },
 }
 
@@ -459,9 +475,11 @@ MC_SWING_SIGMAS = 3.0
 # in the CDL already) must stay within MC_SYSTEMATIC_MAX_MV, and the MC mean
 # within that plus MC_MEAN_Z x sigma / sqrt(N) of the nominal (the sampling
 # spread of a mean). Why 2 mV: the only systematic source the layout adds
-# is the wiring R of the extracted cell; a few ohm of unequal source/drain wiring at the 100-200 uA tail
-# gives well under 1 mV, so 2 mV is twice that, while a sizing or wiring
-# fault of a pair gives tens of mV.
+# is the wiring R of the extracted cell; a few ohm of unequal source/drain
+# wiring at the base cells' 100-200 uA tails gives well under 1 mV, so 2 mV
+# is twice that, while a sizing or wiring fault of a pair gives tens of
+# mV. The fast cells' 1-4 mA make the same ohms count 5-40x: their layout
+# is drawn for it (FAMILIES "fast": strap_units; cml.gate's inner nets).
 MC_SYSTEMATIC_MAX_MV = 2.0
 MC_MEAN_Z = 4.0
 # Centroids: the two halves of a matched pair (area-weighted centroid of

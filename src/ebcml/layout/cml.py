@@ -63,13 +63,28 @@ TRACK_TOP = tp.H - 350
 # (C-only): outputs 11.1 / 8.8 fF -> 10.3 / 8.2 fF from the channel alone.
 TRACK_Y0_PACKED = TRACK_Y0 - 500
 PIN_GAP = 400                   # block edge to pin stripe centre
+# Strapped cells (tech.FAMILIES "strap_units"): the supply bar from the VSS
+# rail's wide-metal spacing up (M1.e: both are over 0.30 um wide); Via1
+# cuts along it at their minimum pitch; the P bar's height; the risers of
+# each output, every second track from N's head (k x 2 pitches); the Via1
+# cuts of each of the tail's links up to the pair's source bus. Measured
+# on ebcml_ck2buf_40 (extracted, slow tail ratio / typ offset / C-only
+# wiring of Z_P): one riser 0.904 / -0.27 mV / 12.1 fF, two 0.909 / +0.15
+# mV / 12.8 fF, three 0.910 / -0.27 mV / 14.0 fF (0.897 / -2.48 mV / 10.7
+# fF unstrapped); a 0.6 um P bar gave the same as 0.3 um.
+STRAP_BAR_Y0 = tp.RAIL_HALF + R["Metal1.space_wide"]
+VIA_PITCH = VIA + R["Via1.space"]
+STRAP_P_BAR_H = 300
+STRAP_RISERS = (0, 1)
+LINK_VIAS = 3
+LINK_HALF = (LINK_VIAS * VIA_PITCH - R["Via1.space"]) // 2 + R["Via1.enc"]
 
 
 class RoutingError(RuntimeError):
     pass
 
 
-def load_pair(cv, w, l, net_p, net_n, cm=None):
+def load_pair(cv, w, l, net_p, net_n, cm=None, strap=False):
     """The two loads, each as two parallel rppd of half width, in the
     common-centroid order P N N P, net heads on top, supply heads at the
     bottom joined by one Metal1 bar (to the VDD strap at the cell's left
@@ -80,7 +95,13 @@ def load_pair(cv, w, l, net_p, net_n, cm=None):
     [(net, x, y)] where each output rises on Metal2, and the right edge.
 
     cm = (w, l) of a common-mode rppd: it stands left of the loads, its top
-    head on the VDD rail, its bottom head on the supply bar (node VL)."""
+    head on the VDD rail, its bottom head on the supply bar (node VL).
+
+    strap (tech.FAMILIES "strap_units"): the supply bar, which carries the
+    whole tail current from one end past the P N N P halves, reaches down
+    to the VSS rail's spacing and is doubled on Metal2; the P bar and the N
+    join are taller; each output rises on STRAP_RISERS risers, P's from
+    its bar."""
     x = RES_X0
     if cm:
         cm_w, cm_l = cm
@@ -96,23 +117,50 @@ def load_pair(cv, w, l, net_p, net_n, cm=None):
     bots = [b for _, b, _ in heads]
     left = bot_c.left if cm else VDD_STRAP_X[0]
     cv.rect("Metal1", left, bots[0].bottom, bots[-1].right, bots[0].top)
+    if strap:
+        # clear of the edge keep (EDGE_KEEP_WIDE: the bar is wide metal);
+        # on the VDD strap's side it meets the strap at the strap's right
+        x_m1 = left if cm else VDD_STRAP_X[1]
+        x_m2 = left if cm else bots[0].left
+        cv.rect("Metal1", x_m1, STRAP_BAR_Y0, bots[-1].right, bots[0].top)
+        cv.rect("Metal2", x_m2, STRAP_BAR_Y0, bots[-1].right, bots[0].top)
+        y_v = (STRAP_BAR_Y0 + bots[0].top) // 2
+        h, e = VIA // 2, R["Via1.enc"]
+        for xv in range(x_m2 + h + e, bots[-1].right - h - e + 1, VIA_PITCH):
+            cv.rect("Via1", xv - h, y_v - h, xv + h, y_v + h)
     if not cm:
         cv.rect("Metal1", VDD_STRAP_X[0], bots[0].bottom, VDD_STRAP_X[1], tp.H)
     (_, _, p1), (_, _, n1), (_, _, n2), (_, _, p2) = heads
     y = p1.center().y
-    cv.rect("Metal1", n1.left, n1.bottom, n2.right, n1.top)
     # P halves: up from each head, across above the N heads' via pads.
     y_bar = p1.top + 290
+    bar_h = STRAP_P_BAR_H if strap else 160
+    n_top = y_bar - R["Metal1.space_wide"] if strap else n1.top
+    cv.rect("Metal1", n1.left, n1.bottom, n2.right, n_top)
     for h in (p1, p2):
         xc = h.center().x
-        cv.rect("Metal1", xc - 80, h.bottom, xc + 80, y_bar + 160)
-    cv.rect("Metal1", p1.center().x - 80, y_bar, p2.center().x + 80, y_bar + 160)
+        cv.rect("Metal1", xc - 80, h.bottom, xc + 80, y_bar + bar_h)
+    cv.rect("Metal1", p1.center().x - 80, y_bar, p2.center().x + 80, y_bar + bar_h)
     points = []
-    for net, h in ((net_n, n2), (net_p, p2)):
-        # The riser to a low track can be short: a tall pad keeps the
-        # Metal2 area (0.144 um2).
-        via1(cv, h.center().x, y, m2_h=750)
-        points.append((net, h.center().x, y))
+    # The riser to a low track can be short: a tall pad keeps the Metal2
+    # area (0.144 um2).
+    if strap:
+        # P's risers on the P bar one track right of N's on their join:
+        # the same pattern shifted by the pins' own offset, so both outputs
+        # see the same wiring from their risers to their pins (rising from
+        # n2 and p2, N's ran a head pitch further: on ebcml_ckbuf_40,
+        # -1.2 mV of offset).
+        xn = n2.center().x
+        for k in STRAP_RISERS:
+            xr = xn + 2 * k * TRACK_PITCH
+            via1(cv, xr, y, m2_h=750)
+            points.append((net_n, xr, y))
+            via1(cv, xr + TRACK_PITCH, y_bar + bar_h // 2, m2_h=750)
+            points.append((net_p, xr + TRACK_PITCH, y_bar + bar_h // 2))
+    else:
+        for net, h in ((net_n, n2), (net_p, p2)):
+            via1(cv, h.center().x, y, m2_h=750)
+            points.append((net, h.center().x, y))
     return points, x - RES_GAP + R["SalBlock.poly_space"]
 
 
@@ -215,6 +263,52 @@ def tail_row_under(cv, x0, w_tail, row, others_over):
     return tail
 
 
+def tail_row_fed(cv, x0, w_tail, row, feeds):
+    """The tail row from x0 under a strapped cell's one block `row` (on T).
+    Every top column rises on Via1 to a Metal2 bus in the middle of the
+    tail row; those clear of the block's source bus also rise on Metal1 to
+    a T bus beside it. The block's source bus takes the tail current only
+    through a Metal2 link at each x of `feeds` (group_bounds), so each half
+    of its A B B A is fed at the line between its A and B groups: the
+    tail's bulk lies to one side, and fed from there the source bus
+    favoured the near group (tech.FAMILIES "strap_units")."""
+    tail = tail_row(cv, x0, w_tail, "T", x_vbn=row.x1 + 250, rise=True)
+    (x_a, y_bus), (x_b, _) = tail.risers[0], tail.risers[-1]
+    h, e = VIA // 2, R["Via1.enc"]
+    # as tall as the risers' pads: none sticks out beside a link
+    cv.rect("Metal2", x_a, y_bus - h - e, x_b, y_bus + h + e)
+    s_cols = [x for x, n in row.contacts if n == "S"]
+    keep = 80 + R["Metal1.space"] + 80      # column edge to the block's bus
+    for side in ([x for x in tail.contacts_of("T") if x <= s_cols[0] - keep],
+                 [x for x in tail.contacts_of("T") if x >= s_cols[-1] + keep]):
+        for x in side:
+            m1 = tail.m1[[c for c, _ in tail.contacts].index(x)]
+            cv.rect("Metal1", m1.left, m1.top, m1.right, Y_SOURCE_BUS + 1)
+        if side:
+            cv.rect("Metal1", min(side) - 80, Y_SOURCE_BUS, max(side) + 80,
+                    Y_SOURCE_BUS + BUS_H)
+    half = LINK_HALF
+    # the Via1 pads flush with the bus top (the drain columns above keep
+    # M1.b), 10 nm below its bottom
+    y_v = Y_SOURCE_BUS + BUS_H - h - e
+    for xf in feeds:
+        cv.rect("Metal2", xf - half, y_bus, xf + half, y_v + h + e)
+        cv.rect("Metal1", xf - half, y_v - h - e, xf + half, y_v + h + e)
+        for k in range(LINK_VIAS):
+            xv = xf - half + e + h + k * VIA_PITCH
+            cv.rect("Via1", xv - h, y_v - h, xv + h, y_v + h)
+    return tail
+
+
+def group_bounds(row, n_f):
+    """x of a block's source columns between its first A and B groups and
+    between its last B and A groups (A B B A, n_f fingers a group)."""
+    g = row.gates
+    s = [x for x, n in row.contacts if n == "S"]
+    return (next(x for x in s if g[n_f - 1][1] < x < g[n_f][0]),
+            next(x for x in s if g[3 * n_f - 1][1] < x < g[3 * n_f][0]))
+
+
 def tail_length(w_tail):
     """Length of a tail row (nm), as tail_row draws it."""
     return row_plan(0, nm(tech.TAIL_L), tail_pattern(w_tail, "T"))[2]
@@ -238,10 +332,11 @@ def output_first(blocks):
     return sorted(range(len(blocks)), key=lambda i: (lv(i), blocks[i][0] == "Z", i))
 
 
-def pair_block(cv, x0, wf, n_f, pin, source, drain_p, drain_n, top=False):
+def pair_block(cv, x0, wf, n_f, pin, source, drain_p, drain_n, top=False,
+               double=()):
     """One switching pair at x0: groups A B B A of n_f fingers each.
     top: drains rise from the top of their columns, not the middle (a
-    shorter riser).
+    shorter riser). double: nets whose risers start on two Via1 cuts.
 
     Returns (row, points) with points = [(net, x, y)] where a Metal2 riser
     must start: drains (a Via1 on the drain column), gates (a Via1 on the
@@ -266,7 +361,11 @@ def pair_block(cv, x0, wf, n_f, pin, source, drain_p, drain_n, top=False):
     for (x, nn), m1 in zip(row.contacts, row.m1):
         if nn in (drain_p, drain_n) and nn != "S":
             yc = m1.top - VIA // 2 - R["Via1.enc"] if top else m1.center().y
-            via1(cv, x, yc)
+            if nn in double:            # the second cut lower on the column
+                yc -= VIA_PITCH
+                via1_second(cv, x, yc)
+            else:
+                via1(cv, x, yc)
             points.append((nn, x, yc))
     # Gate straps: A at each end (over the end source column), B over the
     # middle (the source column between the two B groups).
@@ -285,14 +384,27 @@ def pair_block(cv, x0, wf, n_f, pin, source, drain_p, drain_n, top=False):
         via1(cv, x_c, y_gate, m1_h=320)
         points.append((gate_net, x_c, y_gate))
     # An internal source net rises from the source column between the first
-    # A and B groups (no strap above it).
+    # A and B groups (no strap above it); in a packed cell also from the one
+    # between the last B and A groups.
     if source != "T":
-        x_r = next(x for x, _ in s_cols if a1[-1][1] < x < b[0][0])
-        m1 = dict(s_cols)[x_r]
-        y_r = m1.center().y
-        via1(cv, x_r, y_r)
-        points.append((source, x_r, y_r))
+        bounds = group_bounds(row, n_f)
+        for x_r in (bounds if top else bounds[:1]):
+            y_r = dict(s_cols)[x_r].center().y
+            if source in double:        # the second cut higher, on the riser
+                via1_second(cv, x_r, y_r)
+            else:
+                via1(cv, x_r, y_r)
+            points.append((source, x_r, y_r))
     return row, points
+
+
+def via1_second(cv, x, y):
+    """A Via1 at (x, y) and one VIA_PITCH above it, under one Metal1 pad
+    (two pads wider than the column would leave a notch under M1.b)."""
+    via1(cv, x, y)
+    via1(cv, x, y + VIA_PITCH)
+    d = VIA // 2 + R["Via1.enc"]
+    cv.rect("Metal1", x - d, y - d, x + d, y + VIA_PITCH + d)
 
 
 def spread_tracks(tracks, spans, points, capacity, outputs=("Z_P", "Z_N")):
@@ -403,6 +515,12 @@ def finish(cv, points, x, packed=False):
     return tp.width_for(x - PIN_GAP + 100 + 300)
 
 
+def strapped(name):
+    """Whether a CML cell is drawn strapped (tech.FAMILIES "strap_units")."""
+    units = tech.FAMILIES[cells.drive(name)]["strap_units"]
+    return units is not None and cells.cell(name)["units"] >= units
+
+
 def gate(cv, name):
     c = cells.cell(name)
     units = c["units"]
@@ -411,12 +529,14 @@ def gate(cv, name):
     r_w, r_l = (nm(x) for x in c["load"])
     (zp, zn), = c["outputs"]
     cm = tuple(nm(x) for x in c["cm_rppd"]) if c["cm_rppd"] else None
-    points, x_right = load_pair(cv, r_w, r_l, zp, zn, cm)
+    fam = tech.FAMILIES[cells.drive(name)]
+    strap = strapped(name)
+    points, x_right = load_pair(cv, r_w, r_l, zp, zn, cm, strap)
     x = pin_pair(points, (zn, zp), x_right + 100) - PIN_GAP + 480
     blocks = c["blocks"]
     pairs = {pair[0][:-2]: pair for pair in c["inputs"]}
     pairs["Z"] = (zp, zn)          # a latch's hold pair: gates on the outputs
-    packed = tech.FAMILIES[cells.drive(name)]["pack_blocks"]
+    packed = fam["pack_blocks"]
     # Not packed: the blocks bottom level first, the tail under the first
     # (on T) and every next block or pin pair after the tail's end. Packed
     # (tech.FAMILIES): the blocks from the outputs down (output_first), each
@@ -424,6 +544,15 @@ def gate(cv, name):
     # later (tail_row_under), so that the outputs, the clock and the inner
     # source nets stay short.
     order = output_first(blocks) if packed else range(len(blocks))
+    # Packed cells: the inner nets (a lower pair's drains, an upper pair's
+    # source) carry a whole pair's current up and down through single
+    # Via1/Via2 cuts (~9 ohm each in Magic's extraction); their R lowers
+    # the lower pair's V_DS, and so raises the offset a pair has by
+    # topology: the layout added -3.82 mV to ebcml_or2_10's A pair with one
+    # source riser, -2.10 mV with two (pair_block), -1.68 mV with their
+    # Via1 cuts doubled too (montecarlo.nominal_offsets on the extraction).
+    inner = {b[1] for b in blocks} | {d for b in blocks for d in b[2:]}
+    inner -= {"T", "Z_P", "Z_N", zp, zn}
     last_use = {blocks[i][0]: k for k, i in enumerate(order)}
     x_first, tail, t_row = x, None, None
     for k, i in enumerate(order):
@@ -433,7 +562,8 @@ def gate(cv, name):
         assert n_f % 2 == 0 and 2 * n_f * wf == nm(c["block_w"][i]), \
             "pair: even fingers a group"
         row, pts = pair_block(cv, x, wf, n_f, pairs[pin], source,
-                              nets.get(d_p, d_p), nets.get(d_n, d_n), top=packed)
+                              nets.get(d_p, d_p), nets.get(d_n, d_n), top=packed,
+                              double=inner if packed else ())
         points += pts
         if source == "T":
             t_row = row
@@ -445,5 +575,9 @@ def gate(cv, name):
             x = pin_pair(points, pairs[pin], x)
     if packed:
         x0 = max(x_first, t_row.x1 - tail_length(w_tail))
-        tail = tail_row_under(cv, x0, w_tail, t_row, len(blocks) > 1)
+        if strap:
+            assert len(blocks) == 1, "a strapped cell is one block on T"
+            tail = tail_row_fed(cv, x0, w_tail, t_row, group_bounds(t_row, n_f))
+        else:
+            tail = tail_row_under(cv, x0, w_tail, t_row, len(blocks) > 1)
     return finish(cv, points, max(x, tail.x1 + 400 + PIN_GAP), packed)

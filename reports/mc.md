@@ -29,23 +29,23 @@ Magic RC-extracted netlists, corner typ (1.5 V, 25.0 C), kit sections `mos_tt_mi
 | ebcml_mux2_1 | A1_P/A1_N | 200 | 5.85 | +2.48 | -11.7..+20.2 | +2.71 | +2.63 | 312 | 17.80 | 15.42 | yes |
 | ebcml_mux2_1 | S_P/S_N | 200 | 5.64 | +0.09 | -13.9..+13.1 | -0.09 | +0.00 | 312 | 18.46 | 18.37 | yes |
 | ebcml_buf_10 | A_P/A_N | 200 | 5.68 | -1.02 | -14.4..+17.8 | -0.30 | +0.00 | 625 | 36.71 | 36.07 | yes |
-| ebcml_buf_20 | A_P/A_N | 200 | 3.97 | -0.63 | -11.4..+9.3 | -0.63 | +0.00 | 646 | 54.25 | 51.52 | yes |
+| ebcml_buf_20 | A_P/A_N | 200 | 3.97 | -0.05 | -10.8..+10.0 | -0.05 | +0.00 | 627 | 52.56 | 52.33 | yes |
 | ebcml_lsbuf_10 | A_P/A_N | 200 | 5.56 | -0.22 | -17.4..+15.2 | -0.31 | +0.00 | 621 | 37.19 | 36.53 | yes |
 | ebcml_ls2buf_10 | A_P/A_N | 200 | 5.57 | -0.22 | -17.4..+15.2 | -0.31 | +0.00 | 612 | 36.64 | 35.98 | yes |
-| ebcml_ckbuf_40 | A_P/A_N | 200 | 2.87 | -2.40 | -8.9..+7.7 | -2.46 | +0.00 | 673 | 78.31 | 60.88 | NO: layout adds -2.46 mV of systematic offset (extracted -2.46 mV, CDL +0.00 mV), beyond +-2.0 mV |
-| ebcml_ck2buf_40 | A_P/A_N | 200 | 2.87 | -2.42 | -8.9..+7.7 | -2.48 | +0.00 | 655 | 76.12 | 59.08 | NO: layout adds -2.48 mV of systematic offset (extracted -2.48 mV, CDL +0.00 mV), beyond +-2.0 mV |
-| ebcml_or2_10 | A_P/A_N | 200 | 5.98 | -8.38 | -24.0..+5.2 | -8.54 | -4.72 | 605 | 33.72 | 22.84 | NO: layout adds -3.82 mV of systematic offset (extracted -8.54 mV, CDL -4.72 mV), beyond +-2.0 mV |
-| ebcml_or2_10 | B_P/B_N | 200 | 4.21 | -35.95 | -46.7..-23.1 | -35.76 | -35.20 | 605 | 47.92 | 12.50 | yes |
-| ebcml_mux2_10 | A0_P/A0_N | 200 | 5.21 | +5.97 | -5.8..+20.7 | +5.66 | +3.53 | 606 | 38.78 | 28.46 | NO: layout adds +2.13 mV of systematic offset (extracted +5.66 mV, CDL +3.53 mV), beyond +-2.0 mV |
-| ebcml_mux2_10 | A1_P/A1_N | 200 | 5.65 | +5.68 | -8.2..+19.1 | +5.89 | +3.53 | 606 | 35.70 | 26.50 | NO: layout adds +2.36 mV of systematic offset (extracted +5.89 mV, CDL +3.53 mV), beyond +-2.0 mV |
-| ebcml_mux2_10 | S_P/S_N | 200 | 3.93 | -0.64 | -10.0..+10.8 | -0.30 | +0.00 | 606 | 51.39 | 50.13 | yes |
+| ebcml_ckbuf_40 | A_P/A_N | 200 | 2.88 | +0.22 | -6.2..+10.3 | +0.16 | +0.00 | 643 | 74.53 | 73.15 | yes |
+| ebcml_ck2buf_40 | A_P/A_N | 200 | 2.88 | +0.21 | -6.3..+10.3 | +0.15 | +0.00 | 631 | 73.09 | 71.82 | yes |
+| ebcml_or2_10 | A_P/A_N | 200 | 5.96 | -6.27 | -21.9..+7.4 | -6.40 | -4.72 | 608 | 34.03 | 25.06 | yes |
+| ebcml_or2_10 | B_P/B_N | 200 | 4.20 | -35.00 | -45.8..-22.2 | -34.81 | -35.20 | 608 | 48.23 | 12.83 | yes |
+| ebcml_mux2_10 | A0_P/A0_N | 200 | 5.18 | +4.77 | -7.0..+19.3 | +4.45 | +3.53 | 609 | 39.17 | 30.45 | yes |
+| ebcml_mux2_10 | A1_P/A1_N | 200 | 5.63 | +4.41 | -9.5..+17.9 | +4.60 | +3.53 | 609 | 36.02 | 28.31 | yes |
+| ebcml_mux2_10 | S_P/S_N | 200 | 3.92 | -0.48 | -9.8..+10.9 | -0.14 | +0.00 | 609 | 51.70 | 51.07 | yes |
 | ebcml_csf_1 | A_P/A_N | 200 | 5.83 | +0.09 | -13.9..+16.5 | -0.21 | +0.00 | 257 | 14.71 | 14.54 | yes |
 | ebcml_dlatch_1 | D_P/D_N | 200 | 5.95 | +0.66 | -15.3..+16.9 | -0.04 | +0.00 | 323 | 18.10 | 18.06 | yes |
 | ebcml_xorlatch_1 | A_P/A_N | 200 | 5.50 | +0.06 | -14.7..+13.6 | -0.04 | +0.00 | 303 | 18.39 | 18.35 | yes |
 | ebcml_xorlatch_1 | B_P/B_N | 200 | 5.83 | +0.53 | -16.0..+14.6 | -0.07 | +0.00 | 303 | 17.34 | 17.28 | yes |
-| ebcml_dlatch_10 | D_P/D_N | 200 | 5.44 | -0.17 | -12.7..+15.3 | -0.20 | +0.00 | 608 | 37.28 | 36.82 | yes |
-| ebcml_xorlatch_10 | A_P/A_N | 200 | 6.03 | -0.48 | -16.9..+17.1 | -0.60 | +0.00 | 592 | 32.75 | 31.69 | yes |
-| ebcml_xorlatch_10 | B_P/B_N | 200 | 4.31 | -0.01 | -12.7..+11.3 | -0.32 | +0.00 | 592 | 45.80 | 44.70 | yes |
+| ebcml_dlatch_10 | D_P/D_N | 200 | 5.44 | -0.17 | -12.7..+15.2 | -0.20 | +0.00 | 610 | 37.37 | 36.92 | yes |
+| ebcml_xorlatch_10 | A_P/A_N | 200 | 5.96 | -0.48 | -16.8..+16.7 | -0.60 | +0.00 | 596 | 33.32 | 32.23 | yes |
+| ebcml_xorlatch_10 | B_P/B_N | 200 | 4.31 | -0.00 | -12.6..+11.3 | -0.31 | +0.00 | 596 | 46.13 | 45.06 | yes |
 
 Independent draws (copy 0 of each cell: delvto of every MOS instance, nsmm_rsh of every rppd instance, per sample):
 
@@ -76,4 +76,4 @@ Independent draws (copy 0 of each cell: delvto of every MOS instance, nsmm_rsh o
 | ebcml_dlatch_10 | 76 | yes | yes | 0.29 |
 | ebcml_xorlatch_10 | 108 | yes | yes | 0.29 |
 
-Wall time 2595.0 s on 8 parallel ngspice runs (extraction included).
+Wall time 3666.6 s on 8 parallel ngspice runs (extraction included).
