@@ -124,10 +124,9 @@ def load_pair(cv, w, l, net_p, net_n, cm=None, strap=False):
         x_m2 = left if cm else bots[0].left
         cv.rect("Metal1", x_m1, STRAP_BAR_Y0, bots[-1].right, bots[0].top)
         cv.rect("Metal2", x_m2, STRAP_BAR_Y0, bots[-1].right, bots[0].top)
-        y_v = (STRAP_BAR_Y0 + bots[0].top) // 2
-        h, e = VIA // 2, R["Via1.enc"]
-        for xv in range(x_m2 + h + e, bots[-1].right - h - e + 1, VIA_PITCH):
-            cv.rect("Via1", xv - h, y_v - h, xv + h, y_v + h)
+        d = VIA // 2 + R["Via1.enc"]
+        via1_cuts(cv, x_m2 + d, (STRAP_BAR_Y0 + bots[0].top) // 2,
+                  (bots[-1].right - x_m2 - 2 * d) // VIA_PITCH + 1)
     if not cm:
         cv.rect("Metal1", VDD_STRAP_X[0], bots[0].bottom, VDD_STRAP_X[1], tp.H)
     (_, _, p1), (_, _, n1), (_, _, n2), (_, _, p2) = heads
@@ -279,24 +278,21 @@ def tail_row_fed(cv, x0, w_tail, row, feeds):
     cv.rect("Metal2", x_a, y_bus - h - e, x_b, y_bus + h + e)
     s_cols = [x for x, n in row.contacts if n == "S"]
     keep = 80 + R["Metal1.space"] + 80      # column edge to the block's bus
-    for side in ([x for x in tail.contacts_of("T") if x <= s_cols[0] - keep],
-                 [x for x in tail.contacts_of("T") if x >= s_cols[-1] + keep]):
-        for x in side:
-            m1 = tail.m1[[c for c, _ in tail.contacts].index(x)]
+    t_cols = [(x, m1) for (x, n), m1 in zip(tail.contacts, tail.m1) if n == "T"]
+    for side in ([c for c in t_cols if c[0] <= s_cols[0] - keep],
+                 [c for c in t_cols if c[0] >= s_cols[-1] + keep]):
+        for _, m1 in side:
             cv.rect("Metal1", m1.left, m1.top, m1.right, Y_SOURCE_BUS + 1)
         if side:
-            cv.rect("Metal1", min(side) - 80, Y_SOURCE_BUS, max(side) + 80,
+            cv.rect("Metal1", side[0][0] - 80, Y_SOURCE_BUS, side[-1][0] + 80,
                     Y_SOURCE_BUS + BUS_H)
-    half = LINK_HALF
     # the Via1 pads flush with the bus top (the drain columns above keep
     # M1.b), 10 nm below its bottom
     y_v = Y_SOURCE_BUS + BUS_H - h - e
     for xf in feeds:
-        cv.rect("Metal2", xf - half, y_bus, xf + half, y_v + h + e)
-        cv.rect("Metal1", xf - half, y_v - h - e, xf + half, y_v + h + e)
-        for k in range(LINK_VIAS):
-            xv = xf - half + e + h + k * VIA_PITCH
-            cv.rect("Via1", xv - h, y_v - h, xv + h, y_v + h)
+        cv.rect("Metal2", xf - LINK_HALF, y_bus, xf + LINK_HALF, y_v + h + e)
+        cv.rect("Metal1", xf - LINK_HALF, y_v - h - e, xf + LINK_HALF, y_v + h + e)
+        via1_cuts(cv, xf - LINK_HALF + e + h, y_v, LINK_VIAS)
     return tail
 
 
@@ -396,6 +392,15 @@ def pair_block(cv, x0, wf, n_f, pin, source, drain_p, drain_n, top=False,
                 via1(cv, x_r, y_r)
             points.append((source, x_r, y_r))
     return row, points
+
+
+def via1_cuts(cv, x, y, n):
+    """n bare Via1 cuts centred on y, the first centred on x, at the
+    minimum pitch (their Metal1 and Metal2 are drawn by the caller)."""
+    h = VIA // 2
+    for k in range(n):
+        xv = x + k * VIA_PITCH
+        cv.rect("Via1", xv - h, y - h, xv + h, y + h)
 
 
 def via1_second(cv, x, y):
