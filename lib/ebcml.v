@@ -641,7 +641,7 @@ module ebcml_dlatch_10 (D_P, D_N, CK_P, CK_N, Z_P, Z_N
   assign Z_P = ck_ok ? q : 1'bx;
   assign Z_N = ck_ok ? ~q : 1'bx;
   specify
-    specparam t_d_z = 32.2, t_ck_z = 45.6;
+    specparam t_d_z = 29.8, t_ck_z = 40.2;
     (D_P *> Z_P) = (t_d_z, t_d_z);
     (D_P *> Z_N) = (t_d_z, t_d_z);
     (D_N *> Z_P) = (t_d_z, t_d_z);
@@ -677,7 +677,7 @@ module ebcml_xorlatch_10 (A_P, A_N, B_P, B_N, CK_P, CK_N, Z_P, Z_N
   assign Z_P = ck_ok ? q : 1'bx;
   assign Z_N = ck_ok ? ~q : 1'bx;
   specify
-    specparam t_d_z = 67.3, t_ck_z = 74.9;
+    specparam t_d_z = 67.3, t_ck_z = 75.1;
     (A_P *> Z_P) = (t_d_z, t_d_z);
     (A_P *> Z_N) = (t_d_z, t_d_z);
     (A_N *> Z_P) = (t_d_z, t_d_z);

@@ -52,8 +52,6 @@ def measured():
     ratios = gaps.speed_ratios("slow")
     lo, hi = min(ratios, key=ratios.get), max(ratios, key=ratios.get)
     buf, kit_buf = gaps.fo1_ps("slow", "ebcml_buf_1", "sg13g2_buf_1")
-    div2 = gaps.div2_ghz()
-    d, x = div2["ebcml_dlatch_10"], div2["ebcml_xorlatch_10"]
     wiring = gaps.fast_wiring_faults()
     w_out = max((w for w in wiring if w[1] in ("Z_P", "Z_N")), key=lambda w: w[2])
     w_src = max((w for w in wiring if w[1].startswith("source")), key=lambda w: w[2])
@@ -69,8 +67,6 @@ def measured():
                         "not measured: cells joined by ideal wires only",
         "cml-vs-cmos-delay": f"kit/ours {ratios[lo]:.2f} ({lo}) to {ratios[hi]:.2f} ({hi}); "
                              f"ebcml_buf_1 {buf:.1f} vs {kit_buf:.1f} ps",
-        "div2-rate": f"D latch {d['typ']:.2f} / {d['slow']:.2f} GHz, XOR-latch "
-                     f"{x['typ']:.2f} / {x['slow']:.2f} GHz (typ / slow)",
         "fast-wiring": f"{len(wiring)} nodes over; worst output net {w_out[2]} fF ({w_out[0]} "
                        f"{w_out[1]}), worst source node {w_src[2]} fF ({w_src[0]} {w_src[1]})",
         "lib-negative-delay": ", ".join(f"{n} {v:.1f} ps" for n, v in gaps.lowest_delays().items()),

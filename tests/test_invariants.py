@@ -95,6 +95,16 @@ PLANTED = {
                           r"rppd RLP1 third terminal is missing"),
     "fingers_not_w_finger": (BUF, {"MT1": "MT1 T VBN TS VSS sg13_lv_nmos w=16u l=0.3u ng=3"},
                              [], r"MT1 w=16u with ng=3.0 is not ng x 4u"),
+    # the fast D latch's hold pair: as many fingers as its data pair, each
+    # tech.FAST_DLATCH_HOLD_FACTOR x W_FINGER (1.5 um) wide
+    "hold_fingers_of_w_finger": ("ebcml_dlatch_10",
+                                 {"MHP": "MHP Z_N Z_P n0 VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1",
+                                  "MHN": "MHN Z_P Z_N n0 VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1"},
+                                 [], r"MHP w=6u with ng=3.0 is not ng x 1.5u"),
+    "hold_pair_as_data_pair": ("ebcml_dlatch_10",
+                               {"MHP": "MHP Z_N Z_P n0 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1",
+                                "MHN": "MHN Z_P Z_N n0 VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1"},
+                               [], r"CDL extra 2 x nmos w=8.0 l=0.13; CDL missing 2 x nmos w=6.0"),
     "switching_gate_on_rail": (BUF, {"M1N": "M1N Z_P VBN T VSS " + N}, [],
                                r"switching device M1N gate on VBN"),
     "device_off_the_tail": (BUF, {}, ["MX N8 A_P N9 VSS " + N],

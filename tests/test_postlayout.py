@@ -366,17 +366,38 @@ def test_planted_follower_without_shift_fails(netlists, tmp_path):
     assert dc_benches.follower_shift(name, "typ", _plant(tmp_path, name, text))["errors"]
 
 
-# Highest DIV2 clock targets of the fast latches (GHz; a 24 Gb/s half-rate
-# core needs a 12 GHz clock).
-DIV2_TARGET_GHZ = {"ebcml_dlatch_10": {"typ": 12.0, "slow": 8.0},
-                   "ebcml_xorlatch_10": {"typ": 10.0, "slow": 7.0}}
+def div2_shortfalls(got):
+    """[(latch, corner, GHz)] whose highest DIV2 clock is below its target
+    (tech.DIV2_TARGET_GHZ); a latch or corner missing from `got` raises
+    KeyError (no figure is no pass)."""
+    return [(n, c, got[n][c]) for n, tc in tech.DIV2_TARGET_GHZ.items()
+            for c, t in tc.items() if not got[n][c] >= t]
 
 
-@gaps.xfail("div2-rate")
 def test_div2_rate_meets_target():
-    got = gaps.div2_ghz()
-    assert all(got[n][c] >= t for n, tc in DIV2_TARGET_GHZ.items()
-               for c, t in tc.items()), got
+    assert div2_shortfalls(gaps.div2_ghz()) == []
+
+
+def test_div2_target_just_past_fails():
+    """Each latch and corner alone 0.1 % below its target fails, the rest
+    at the target; 0.1 % above passes; a missing figure or a NaN fails."""
+    at = {n: dict(tc) for n, tc in tech.DIV2_TARGET_GHZ.items()}
+    assert div2_shortfalls(at) == []
+    for n, tc in tech.DIV2_TARGET_GHZ.items():
+        for c, t in tc.items():
+            below = {m: dict(x) for m, x in at.items()}
+            below[n][c] = t * 0.999
+            assert [(f[0], f[1]) for f in div2_shortfalls(below)] == [(n, c)]
+            above = {m: dict(x) for m, x in at.items()}
+            above[n][c] = t * 1.001
+            assert div2_shortfalls(above) == []
+            nan = {m: dict(x) for m, x in at.items()}
+            nan[n][c] = float("nan")
+            assert div2_shortfalls(nan) != []
+            gone = {m: dict(x) for m, x in at.items()}
+            del gone[n][c]
+            with pytest.raises(KeyError):
+                div2_shortfalls(gone)
 
 
 def swing_held_faults(swing):

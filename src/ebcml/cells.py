@@ -27,7 +27,7 @@ def block_levels(blocks):
 
 
 def _gate(function, pins, blocks, logic, units=2, cm_shift=0, clock=None,
-          wide_3level=True, clock_factor=1, drive="base"):
+          wide_3level=True, clock_factor=1, hold_factor=1, drive="base"):
     """A series-gated CML gate. blocks: (input pair stem, source net, drain
     of the P-gate device, drain of the N-gate device), bottom level first;
     the first block sits on the tail node T. A block on stem "Z" is the
@@ -39,6 +39,9 @@ def _gate(function, pins, blocks, logic, units=2, cm_shift=0, clock=None,
     pairs (an AND3 output leaks through three off devices); the XOR-latch
     opts out (see its entry). clock_factor: the clock pair this many times
     wider than the other pairs (block_w: every block's device width).
+    hold_factor: a latch's hold pair (stem "Z") this fraction of the width
+    it would have, in as many fingers, each hold_factor x W_FINGER wide
+    (block_wf: every block's finger width).
     drive: the family (tech.FAMILIES) whose operating point and sizing the
     cell takes."""
     fam = tech.FAMILIES[drive]
@@ -52,7 +55,10 @@ def _gate(function, pins, blocks, logic, units=2, cm_shift=0, clock=None,
         "family": "cml", "units": units, "function": function,
         "block_w": [pair_w * fam["level_w_factor"][lv - 1] *
                     (clock_factor if pin == clock else 1)
+                    * (hold_factor if pin == "Z" else 1)
                     for (pin, *_), lv in zip(blocks, levels)],
+        "block_wf": [tech.W_FINGER * (hold_factor if pin == "Z" else 1)
+                     for pin, *_ in blocks],
         # each switching device's width (um); see tech.PAIR_W_3LEVEL_FACTOR
         "pair_w": pair_w,
         "inputs": [(f"{p}_P", f"{p}_N") for p in pins],
@@ -169,7 +175,8 @@ CELLS = {
                              ["D", "CK"],
                              [("CK", "T", "n1", "n0"), ("D", "n1", "Z_N", "Z_P"),
                               ("Z", "n0", "Z_N", "Z_P")],
-                             lambda d: d, 10, clock="CK", drive="fast"),
+                             lambda d: d, 10, clock="CK", drive="fast",
+                             hold_factor=tech.FAST_DLATCH_HOLD_FACTOR),
     "ebcml_xorlatch_10": _gate("fast XOR latch: Z = A ^ B while CK = 1, holds "
                                "while CK = 0", ["A", "B", "CK"],
                                [("CK", "T", "n1", "n0"), ("Z", "n0", "Z_N", "Z_P"),
@@ -305,6 +312,16 @@ def clock_index(name):
     c = cell(name)
     stems = [p[:-2] for p, _ in c["inputs"]]
     return stems.index(c["clock"]) if c.get("clock") else None
+
+
+def finger_w(name, gate):
+    """Finger width (um) of a cell's switching device whose gate is on net
+    `gate` (an input pin, or Z_P/Z_N for a latch's hold pair); W_FINGER for
+    a gate on no block's pins (such a device is another check's fault)."""
+    c = cell(name)
+    stem = "Z" if gate in c["outputs"][0] else gate[:-2]
+    return next((wf for (pin, *_), wf in zip(c["blocks"], c["block_wf"])
+                 if pin == stem and gate in pins(name)), tech.W_FINGER)
 
 
 def data_inputs(name):

@@ -77,7 +77,7 @@ MIN_TAIL_STACK_V = 0.20
 # --------------------------------------------------------------------------
 # Device sizing (per 100 uA tail unit). Widths in um, lengths in um.
 L_MIN = 0.13
-W_FINGER = 2.0                 # every MOS finger is 2 um wide
+W_FINGER = 2.0                 # MOS finger width (a fast D latch's hold pair: below)
 PAIR_W_PER_UNIT = 4.0          # each switching device of a pair
 # Three-level cells: pairs twice as wide. With 4 um the three off devices on
 # one output of AND3 leaked 20 % of the current at typ (swing 0.24 V for
@@ -92,6 +92,20 @@ PAIR_W_3LEVEL_FACTOR = 2
 # ebcml_lsbuf_1, ~0.16-0.20 V) did so; a wider pair steers fully at a lower
 # swing.
 LATCH_CLOCK_FACTOR = 2
+# The fast D latch's hold pair: as many fingers as its data pair, each this
+# fraction of W_FINGER wide (ebcml_dlatch_10: 6 um against 8 um). Why
+# (extracted ebcml_dlatch_10, its devices rescaled in the RC netlist, DIV2
+# of two such latches, scratch runs): its divider failed on output swing,
+# not on timing (12 GHz typ: 0.268 V, need 0.300 V); the hold pair's gates
+# and drains sit on the outputs. Hold pair x0.75: DIV2 11.58 -> 12.45 GHz
+# typ, 9.47 GHz slow unchanged; x0.5: 11.75 typ, and at slow the divider
+# did not divide at 1 GHz (the hold pair no longer holds); the clock pair
+# x1.5 or the data pair x1.25 made it slower. The pre-layout study's rule
+# (hold pair = data pair) was set without wiring. Drawn so (`python -m
+# ebcml datasheet --cells ebcml_dlatch_10,ebcml_xorlatch_10`,
+# reports/datasheet.json): DIV2 12.27 GHz typ, 9.33 slow; CK->Z 45.6 ->
+# 40.2 ps typ.
+FAST_DLATCH_HOLD_FACTOR = 0.75
 # Why 4 um: at 2 um (the 200 uA buffer of TOOLCHAIN.md) a three-level stack
 # left the tail 0.17 V at slow; the lower current density of 4 um gives the
 # pairs a smaller V_GS and the tail the headroom (build/reports/headroom.md).
@@ -359,8 +373,13 @@ TOGGLE_SWING_FRACTION = 0.5
 # DIV2 highest clock: log bisection between 1 and 40 GHz in this many steps,
 # resolution 40^(1/2^steps): 1.45 %. With 6 steps (5.9 %) the fast D
 # latch's divider passed at 11.92 GHz and failed at the next grid point,
-# 12.63 GHz, straddling the 12 GHz target (GAPS.md div2-rate).
+# 12.63 GHz, straddling the 12 GHz target.
 DIV2_BISECTION_STEPS = 8
+# Highest DIV2 clock targets of the fast latches (GHz, extracted, by
+# corner): a 24 Gb/s half-rate core needs a 12 GHz clock; the XOR-latch's
+# own targets are lower (issue #14's targets).
+DIV2_TARGET_GHZ = {"ebcml_dlatch_10": {"typ": 12.0, "slow": 8.0},
+                   "ebcml_xorlatch_10": {"typ": 10.0, "slow": 7.0}}
 # A cell's tail copies the bias cell: I_tail = units x I_bias within this
 # (the tail sees another drain voltage than the diode-connected bias copy).
 TAIL_MIRROR_TOLERANCE = 0.10

@@ -198,10 +198,14 @@ def _check_types(name, sub):
                 faults.append(f"{name}: rppd {d.name} third terminal is "
                               f"{bulk or 'missing'}, not VSS")
         else:
-            # Every finger is W_FINGER wide, a tail finger (gate on VBN)
-            # TAIL_FINGER_W (the layout generators draw so).
+            # Every finger is its block's finger width (cells.finger_w:
+            # W_FINGER but a fast D latch's hold pair), a tail finger (gate
+            # on VBN) TAIL_FINGER_W (the layout generators draw so).
             ng = d.params.get("ng")
-            wf = tech.TAIL_FINGER_W if d.nodes[1] == "VBN" else tech.W_FINGER
+            c = cells.cell(name)
+            wf = (tech.TAIL_FINGER_W if d.nodes[1] == "VBN" else
+                  cells.finger_w(name, d.nodes[1]) if c.get("blocks") else
+                  tech.W_FINGER)
             if not isinstance(ng, float) or abs(ng * wf - _um(d.params["w"])) > 1e-6:
                 faults.append(f"{name}: {d.name} w={_um(d.params['w']):g}u "
                               f"with ng={ng} is not ng x {wf:g}u (finger width)")

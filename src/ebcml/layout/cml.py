@@ -530,7 +530,6 @@ def gate(cv, name):
     c = cells.cell(name)
     units = c["units"]
     w_tail = nm(tech.TAIL_W_PER_UNIT * units)
-    wf = nm(tech.W_FINGER)
     r_w, r_l = (nm(x) for x in c["load"])
     (zp, zn), = c["outputs"]
     cm = tuple(nm(x) for x in c["cm_rppd"]) if c["cm_rppd"] else None
@@ -563,6 +562,7 @@ def gate(cv, name):
     for k, i in enumerate(order):
         pin, source, d_p, d_n = blocks[i]
         nets = {"Z_P": zp, "Z_N": zn}
+        wf = nm(c["block_wf"][i])
         n_f = nm(c["block_w"][i]) // (2 * wf)
         assert n_f % 2 == 0 and 2 * n_f * wf == nm(c["block_w"][i]), \
             "pair: even fingers a group"

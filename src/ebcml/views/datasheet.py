@@ -269,7 +269,10 @@ def latch_section(data):
          "D pair of the family's D latch, ebcml_dlatch_1 or ebcml_dlatch_10). "
          "DIV2 clock: the highest clock at which a divider with this latch "
          "as master and the family's D latch as slave divides (an output edge within half a period of each rising "
-         f"clock edge, swing >= {bench.need_v(latch.DLATCH):.2f} V; log bisection 1-40 GHz, "
+         f"clock edge, differential swing >= "
+         + " / ".join(f"{bench.need_v(roles['dlatch']):.2f} V ({f})"
+                      for f, roles in cells.FAMILY_CELLS.items())
+         + "; log bisection 1-40 GHz, "
          f"{tech.DIV2_BISECTION_STEPS} steps, resolution "
          f"{(40 ** (1 / 2 ** tech.DIV2_BISECTION_STEPS) - 1) * 100:.1f} %). "
          "The function bench also checks hold: the data flip while the clock "

@@ -137,7 +137,7 @@ Delay of every arc (average of rise and fall, ps); level: the input pair's serie
 
 ## Latches
 
-Swing, tail and FO1/FO4 (worst data arc) with the clock held at 1 (transparent), as for the logic cells. CK->Z: clock zero crossing to output zero crossing in the function bench (1 GHz clock, data set a quarter period before the edge, load one D pair of the family's D latch, ebcml_dlatch_1 or ebcml_dlatch_10). DIV2 clock: the highest clock at which a divider with this latch as master and the family's D latch as slave divides (an output edge within half a period of each rising clock edge, swing >= 0.15 V; log bisection 1-40 GHz, 8 steps, resolution 1.5 %). The function bench also checks hold: the data flip while the clock is 0 and the output must keep its value.
+Swing, tail and FO1/FO4 (worst data arc) with the clock held at 1 (transparent), as for the logic cells. CK->Z: clock zero crossing to output zero crossing in the function bench (1 GHz clock, data set a quarter period before the edge, load one D pair of the family's D latch, ebcml_dlatch_1 or ebcml_dlatch_10). DIV2 clock: the highest clock at which a divider with this latch as master and the family's D latch as slave divides (an output edge within half a period of each rising clock edge, differential swing >= 0.15 V (base) / 0.30 V (fast); log bisection 1-40 GHz, 8 steps, resolution 1.5 %). The function bench also checks hold: the data flip while the clock is 0 and the output must keep its value.
 
 | cell | corner | area (um2) | swing (V) | tail (uA) | FO1 (ps) | FO4 (ps) | CK->Z (ps) | DIV2 clock (GHz) | checks |
 |---|---|---|---|---|---|---|---|---|---|
@@ -147,12 +147,12 @@ Swing, tail and FO1/FO4 (worst data arc) with the clock held at 1 (transparent),
 | ebcml_xorlatch_1 | typ | 429.00 | 0.303 | 206.6 | 133.2 | 185.0 | 172.3 | 3.66 | none failed |
 | ebcml_xorlatch_1 | slow | 429.00 | 0.243 | 150.8 | 154.6 | 207.9 | 204.9 | 2.44 | none failed |
 | ebcml_xorlatch_1 | fast | 429.00 | 0.365 | 277.6 | 117.4 | 167.6 | 148.0 | 4.74 | none failed |
-| ebcml_dlatch_10 | typ | 417.71 | 0.610 | 975.1 | 32.2 | 53.7 | 45.6 | 11.58 | none failed |
-| ebcml_dlatch_10 | slow | 417.71 | 0.583 | 846.7 | 35.6 | 59.3 | 50.3 | 9.47 | none failed |
-| ebcml_dlatch_10 | fast | 417.71 | 0.613 | 1081.6 | 29.8 | 50.0 | 42.5 | 12.81 | none failed |
-| ebcml_xorlatch_10 | typ | 547.55 | 0.596 | 955.5 | 67.3 | 116.1 | 74.9 | 10.18 | none failed |
-| ebcml_xorlatch_10 | slow | 547.55 | 0.556 | 812.0 | 75.0 | 127.1 | 83.5 | 8.20 | 4 errors |
-| ebcml_xorlatch_10 | fast | 547.55 | 0.602 | 1063.5 | 62.6 | 109.3 | 69.6 | 11.09 | none failed |
+| ebcml_dlatch_10 | typ | 417.71 | 0.610 | 975.1 | 29.8 | 51.6 | 40.2 | 12.27 | none failed |
+| ebcml_dlatch_10 | slow | 417.71 | 0.583 | 846.7 | 32.9 | 57.0 | 42.8 | 9.33 | none failed |
+| ebcml_dlatch_10 | fast | 417.71 | 0.613 | 1081.6 | 27.6 | 48.0 | 37.7 | 13.77 | none failed |
+| ebcml_xorlatch_10 | typ | 547.55 | 0.596 | 955.5 | 67.3 | 116.1 | 75.1 | 10.47 | none failed |
+| ebcml_xorlatch_10 | slow | 547.55 | 0.556 | 812.0 | 75.0 | 127.1 | 83.6 | 8.20 | 4 errors |
+| ebcml_xorlatch_10 | fast | 547.55 | 0.602 | 1063.5 | 62.6 | 109.3 | 69.7 | 11.75 | none failed |
 
 ### Latch timing (Liberty)
 
@@ -166,9 +166,9 @@ From `make liberty` (reports/liberty_tables.json, src/ebcml/characterize/latch_t
 | ebcml_xorlatch_1 | typ | 163.3 / 164.5 | A -0.0, B 58.3 | A 5.6, B -52.8 | 96.5 |
 | ebcml_xorlatch_1 | slow | 191.8 / 193.4 | A -16.7, B 63.9 | A 50.0, B -36.1 | 108.6 |
 | ebcml_xorlatch_1 | fast | 141.9 / 142.9 | A 11.1, B 58.3 | A -8.3, B -55.6 | 88.5 |
-| ebcml_dlatch_10 | typ | 46.5 / 46.4 | D 2.8 | D 0.0 | 26.9 |
-| ebcml_dlatch_10 | slow | 51.4 / 51.4 | D -2.8 | D 5.6 | 26.9 |
-| ebcml_dlatch_10 | fast | 43.0 / 42.9 | D 2.8 | D 0.0 | 24.8 |
+| ebcml_dlatch_10 | typ | 40.6 / 40.4 | D -5.6 | D 8.3 | 20.7 |
+| ebcml_dlatch_10 | slow | 42.8 / 42.6 | D -13.9 | D 19.4 | 20.7 |
+| ebcml_dlatch_10 | fast | 37.5 / 37.3 | D -5.6 | D 8.3 | 20.7 |
 | ebcml_xorlatch_10 | typ | 73.7 / 74.7 | A -13.9, B 25.0 | A 16.7, B -22.2 | 39.4 |
 | ebcml_xorlatch_10 | slow | 83.2 / 84.3 | A -25.0, B 25.0 | A 27.8, B -19.4 | 41.5 |
 | ebcml_xorlatch_10 | fast | 68.4 / 69.4 | A -13.9, B 25.0 | A 16.7, B -19.4 | 37.3 |
@@ -293,7 +293,7 @@ Quoted by code from docs/refs/000_380db966ecb24ba2.txt (a 24 Gb/s PRBS7 generato
 |---|---|---|
 | technology | 0.13 um bulk CMOS | IHP SG13G2 0.13 um (kit models, sg13_lv_nmos) |
 | output bit rate (PRBS7, half-rate mux) | 24 Gb/s | PRBS7 demonstrator (extracted cells, ngspice): typ: 3.65 Gb/s, slow: 0.95 Gb/s |
-| highest clock frequency | 12 GHz | highest toggle rate per cell (worst arc, FO1 bench): ebcml_buf_1: 5.62 GHz, ebcml_buf_2: 4.22 GHz, ebcml_lsbuf_1: 5.62 GHz, ebcml_ls2buf_1: 6.04 GHz, ebcml_and2_1: 3.92 GHz, ebcml_or2_1: 3.92 GHz, ebcml_and3_1: 2.05 GHz, ebcml_ao21_1: 2.37 GHz, ebcml_oa21_1: 2.21 GHz, ebcml_xor2_1: 3.40 GHz, ebcml_mux2_1: 3.40 GHz, ebcml_buf_10: 14.33 GHz, ebcml_buf_20: 10.75 GHz, ebcml_lsbuf_10: 14.33 GHz, ebcml_ls2buf_10: 14.33 GHz, ebcml_ckbuf_40: 7.50 GHz, ebcml_ck2buf_40: 7.50 GHz, ebcml_or2_10: 6.98 GHz, ebcml_mux2_10: 6.49 GHz, ebcml_csf_1: 8.06 GHz; latches: ebcml_dlatch_1: DIV2 clock 4.16 GHz, ebcml_xorlatch_1: DIV2 clock 3.66 GHz, ebcml_dlatch_10: DIV2 clock 11.58 GHz, ebcml_xorlatch_10: DIV2 clock 10.18 GHz |
+| highest clock frequency | 12 GHz | highest toggle rate per cell (worst arc, FO1 bench): ebcml_buf_1: 5.62 GHz, ebcml_buf_2: 4.22 GHz, ebcml_lsbuf_1: 5.62 GHz, ebcml_ls2buf_1: 6.04 GHz, ebcml_and2_1: 3.92 GHz, ebcml_or2_1: 3.92 GHz, ebcml_and3_1: 2.05 GHz, ebcml_ao21_1: 2.37 GHz, ebcml_oa21_1: 2.21 GHz, ebcml_xor2_1: 3.40 GHz, ebcml_mux2_1: 3.40 GHz, ebcml_buf_10: 14.33 GHz, ebcml_buf_20: 10.75 GHz, ebcml_lsbuf_10: 14.33 GHz, ebcml_ls2buf_10: 14.33 GHz, ebcml_ckbuf_40: 7.50 GHz, ebcml_ck2buf_40: 7.50 GHz, ebcml_or2_10: 6.98 GHz, ebcml_mux2_10: 6.49 GHz, ebcml_csf_1: 8.06 GHz; latches: ebcml_dlatch_1: DIV2 clock 4.16 GHz, ebcml_xorlatch_1: DIV2 clock 3.66 GHz, ebcml_dlatch_10: DIV2 clock 12.27 GHz, ebcml_xorlatch_10: DIV2 clock 10.47 GHz |
 | supply current and voltage (whole chip) | 183 mA at 1.5 V (274.5 mW) | per cell at 1.50 V: ebcml_buf_1: 223 uA, ebcml_buf_2: 445 uA, ebcml_lsbuf_1: 222 uA, ebcml_ls2buf_1: 219 uA, ebcml_and2_1: 214 uA, ebcml_or2_1: 214 uA, ebcml_and3_1: 208 uA, ebcml_ao21_1: 208 uA, ebcml_oa21_1: 208 uA, ebcml_xor2_1: 214 uA, ebcml_mux2_1: 214 uA, ebcml_buf_10: 1000 uA, ebcml_buf_20: 1988 uA, ebcml_lsbuf_10: 994 uA, ebcml_ls2buf_10: 986 uA, ebcml_ckbuf_40: 3890 uA, ebcml_ck2buf_40: 3849 uA, ebcml_or2_10: 991 uA, ebcml_mux2_10: 975 uA, ebcml_csf_1: 220 uA |
 | internal swing (simulated) | two times 600 mVpp | DC swing per side: ebcml_buf_1: 2 x 332 mV = 665 mVpp diff., ebcml_buf_2: 2 x 339 mV = 678 mVpp diff., ebcml_lsbuf_1: 2 x 328 mV = 657 mVpp diff., ebcml_ls2buf_1: 2 x 288 mV = 575 mVpp diff., ebcml_and2_1: 2 x 307 mV = 614 mVpp diff., ebcml_or2_1: 2 x 307 mV = 614 mVpp diff., ebcml_and3_1: 2 x 307 mV = 613 mVpp diff., ebcml_ao21_1: 2 x 310 mV = 620 mVpp diff., ebcml_oa21_1: 2 x 310 mV = 620 mVpp diff., ebcml_xor2_1: 2 x 312 mV = 625 mVpp diff., ebcml_mux2_1: 2 x 312 mV = 625 mVpp diff., ebcml_buf_10: 2 x 625 mV = 1250 mVpp diff., ebcml_buf_20: 2 x 627 mV = 1253 mVpp diff., ebcml_lsbuf_10: 2 x 621 mV = 1241 mVpp diff., ebcml_ls2buf_10: 2 x 612 mV = 1225 mVpp diff., ebcml_ckbuf_40: 2 x 643 mV = 1286 mVpp diff., ebcml_ck2buf_40: 2 x 631 mV = 1263 mVpp diff., ebcml_or2_10: 2 x 608 mV = 1217 mVpp diff., ebcml_mux2_10: 2 x 609 mV = 1217 mVpp diff., ebcml_csf_1: 2 x 257 mV = 515 mVpp diff. |
 | data-pair width / clock-pair width (latch) | 3/5 | 1/2 (ebcml_dlatch_1, ebcml_xorlatch_1) |

@@ -76,4 +76,4 @@ Independent draws (copy 0 of each cell: delvto of every MOS instance, nsmm_rsh o
 | ebcml_dlatch_10 | 76 | yes | yes | 0.29 |
 | ebcml_xorlatch_10 | 108 | yes | yes | 0.29 |
 
-Wall time 3666.6 s on 8 parallel ngspice runs (extraction included).
+Wall time 3935.2 s on 8 parallel ngspice runs (extraction included).

@@ -31,11 +31,11 @@ Magic C-only extraction of each fast cell (wiring and poly, no junctions: the de
 | ebcml_mux2_10 | source of S (a_1656_100) | source | 14.64 | 3 | no |
 | ebcml_mux2_10 | source of A1 (a_1392_1122) | source | 11.38 | 3 | no |
 | ebcml_mux2_10 | source of A0 (a_2528_1122) | source | 10.24 | 3 | no |
-| ebcml_dlatch_10 | Z_P | output | 8.87 | 5 | no |
-| ebcml_dlatch_10 | Z_N | output | 6.80 | 5 | no |
+| ebcml_dlatch_10 | Z_P | output | 8.99 | 5 | no |
+| ebcml_dlatch_10 | Z_N | output | 6.92 | 5 | no |
 | ebcml_dlatch_10 | source of CK (a_1656_100) | source | 14.72 | 3 | no |
-| ebcml_dlatch_10 | source of D (a_1392_1122) | source | 11.47 | 3 | no |
-| ebcml_dlatch_10 | source of Z (a_2528_1122) | source | 9.88 | 3 | no |
+| ebcml_dlatch_10 | source of D (a_1392_1122) | source | 11.48 | 3 | no |
+| ebcml_dlatch_10 | source of Z (a_2528_1122) | source | 9.48 | 3 | no |
 | ebcml_xorlatch_10 | Z_P | output | 10.34 | 5 | no |
 | ebcml_xorlatch_10 | Z_N | output | 11.92 | 5 | no |
 | ebcml_xorlatch_10 | source of CK (a_3736_100) | source | 17.32 | 3 | no |
