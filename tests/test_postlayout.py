@@ -381,23 +381,23 @@ def test_div2_rate_meets_target():
 def test_div2_target_just_past_fails():
     """Each latch and corner alone 0.1 % below its target fails, the rest
     at the target; 0.1 % above passes; a missing figure or a NaN fails."""
-    at = {n: dict(tc) for n, tc in tech.DIV2_TARGET_GHZ.items()}
-    assert div2_shortfalls(at) == []
+    def at_target(n=None, c=None, value=None):
+        """Every figure at its target, (n, c)'s replaced (None: removed)."""
+        got = {m: dict(tc) for m, tc in tech.DIV2_TARGET_GHZ.items()}
+        if n is not None:
+            del got[n][c]
+            if value is not None:
+                got[n][c] = value
+        return got
+    assert div2_shortfalls(at_target()) == []
     for n, tc in tech.DIV2_TARGET_GHZ.items():
         for c, t in tc.items():
-            below = {m: dict(x) for m, x in at.items()}
-            below[n][c] = t * 0.999
-            assert [(f[0], f[1]) for f in div2_shortfalls(below)] == [(n, c)]
-            above = {m: dict(x) for m, x in at.items()}
-            above[n][c] = t * 1.001
-            assert div2_shortfalls(above) == []
-            nan = {m: dict(x) for m, x in at.items()}
-            nan[n][c] = float("nan")
-            assert div2_shortfalls(nan) != []
-            gone = {m: dict(x) for m, x in at.items()}
-            del gone[n][c]
+            below = div2_shortfalls(at_target(n, c, t * 0.999))
+            assert [(f[0], f[1]) for f in below] == [(n, c)]
+            assert div2_shortfalls(at_target(n, c, t * 1.001)) == []
+            assert div2_shortfalls(at_target(n, c, float("nan"))) != []
             with pytest.raises(KeyError):
-                div2_shortfalls(gone)
+                div2_shortfalls(at_target(n, c))
 
 
 def swing_held_faults(swing):

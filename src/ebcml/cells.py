@@ -46,6 +46,7 @@ def _gate(function, pins, blocks, logic, units=2, cm_shift=0, clock=None,
     cell takes."""
     fam = tech.FAMILIES[drive]
     levels = block_levels(blocks)
+    hold = [hold_factor if pin == "Z" else 1 for pin, *_ in blocks]
     pin_level = {}
     for (pin, *_), lv in zip(blocks, levels):
         assert pin_level.setdefault(pin, lv) == lv, f"{pin} used at two levels"
@@ -54,11 +55,9 @@ def _gate(function, pins, blocks, logic, units=2, cm_shift=0, clock=None,
     return {
         "family": "cml", "units": units, "function": function,
         "block_w": [pair_w * fam["level_w_factor"][lv - 1] *
-                    (clock_factor if pin == clock else 1)
-                    * (hold_factor if pin == "Z" else 1)
-                    for (pin, *_), lv in zip(blocks, levels)],
-        "block_wf": [tech.W_FINGER * (hold_factor if pin == "Z" else 1)
-                     for pin, *_ in blocks],
+                    (clock_factor if pin == clock else 1) * k
+                    for (pin, *_), lv, k in zip(blocks, levels, hold)],
+        "block_wf": [tech.W_FINGER * k for k in hold],
         # each switching device's width (um); see tech.PAIR_W_3LEVEL_FACTOR
         "pair_w": pair_w,
         "inputs": [(f"{p}_P", f"{p}_N") for p in pins],
@@ -314,14 +313,20 @@ def clock_index(name):
     return stems.index(c["clock"]) if c.get("clock") else None
 
 
+def block_gates(name):
+    """{block stem: (P, N) gate nets} of a series-gated cell: an input pair,
+    or for stem "Z" (a latch's hold pair) the outputs."""
+    c = cell(name)
+    return {pair[0][:-2]: pair for pair in c["inputs"]} | {"Z": c["outputs"][0]}
+
+
 def finger_w(name, gate):
     """Finger width (um) of a cell's switching device whose gate is on net
-    `gate` (an input pin, or Z_P/Z_N for a latch's hold pair); W_FINGER for
-    a gate on no block's pins (such a device is another check's fault)."""
-    c = cell(name)
-    stem = "Z" if gate in c["outputs"][0] else gate[:-2]
-    return next((wf for (pin, *_), wf in zip(c["blocks"], c["block_wf"])
-                 if pin == stem and gate in pins(name)), tech.W_FINGER)
+    `gate`; W_FINGER for a gate on no block's pins (such a device is
+    another check's fault)."""
+    c, gates = cell(name), block_gates(name)
+    return next((wf for (stem, *_), wf in zip(c["blocks"], c["block_wf"])
+                 if gate in gates[stem]), tech.W_FINGER)
 
 
 def data_inputs(name):

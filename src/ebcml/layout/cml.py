@@ -538,8 +538,7 @@ def gate(cv, name):
     points, x_right = load_pair(cv, r_w, r_l, zp, zn, cm, strap)
     x = pin_pair(points, (zn, zp), x_right + 100) - PIN_GAP + 480
     blocks = c["blocks"]
-    pairs = {pair[0][:-2]: pair for pair in c["inputs"]}
-    pairs["Z"] = (zp, zn)          # a latch's hold pair: gates on the outputs
+    pairs = cells.block_gates(name)   # "Z": a latch's hold pair, on the outputs
     packed = fam["pack_blocks"]
     # Not packed: the blocks bottom level first, the tail under the first
     # (on T) and every next block or pin pair after the tail's end. Packed
